@@ -115,8 +115,11 @@ class Modulator(Block):
         from ..layout.blockgen import LayoutHints
         # The integrator node (iin: S2's drain, the OTA's gate, Cint's capm plate) inside
         # an n+ ring held at vnsh (brief); Cint and Cref as one common-centroid MIM pair
-        # so their ratio (the packet's gain) tracks.
-        return LayoutHints(guard=("iin", "vnsh"), mim_pairs=(("CINT", "CREF"),))
+        # so their ratio (the packet's gain) tracks.  S1 joins S2 in the ring: every
+        # femtofarad on the packet node p adds to the packet, and with S1 in the top
+        # logic row p ran a 76 um spine beside vo's (11.8 fF; post full scale 3.56 nA).
+        return LayoutHints(guard=("iin", "vnsh"), mim_pairs=(("CINT", "CREF"),),
+                           zone_nets=("p",))
 
     # --- gates ---------------------------------------------------------------
     @staticmethod

@@ -69,6 +69,10 @@ class Centroid:
 class LayoutHints:
     centroid: tuple[Centroid, ...] = ()
     guard: tuple[str, str] | None = None            # (node net, ring net)
+    # internal nets kept inside the guard ring with the node: every device on one of
+    # them is drawn in the zone, so the net never reaches a spine beside a far net
+    # (the packet node p of the modulator: its parasitics are part of the packet)
+    zone_nets: tuple[str, ...] = ()
     mim_pairs: tuple[tuple[str, str], ...] = ()     # MIM group pairs; others paired in order
     row_width_um: float | None = None
     # sub-blocks drawn each by itself and placed as parts (layout/floorplan.py)
@@ -526,7 +530,8 @@ def _generate(block, hints: LayoutHints, faults: Faults, width_factor: float | N
         zpairs = [p for p in pairs if any(node in d.net.values() for d in p[0] + p[1])]
         for p in zpairs:
             pairs.remove(p)
-        zdev = [d for d in mos if node in (d.net["d"], d.net["g"], d.net["s"])]
+        near = (node, *hints.zone_nets)
+        zdev = [d for d in mos if any(n in near for n in (d.net["d"], d.net["g"], d.net["s"]))]
         if node in {d.net["b"] for d in mos}:
             raise LayoutError(f"guarded node '{node}' is a body net")
         kinds: OrderedDict[tuple, list] = OrderedDict()

@@ -127,7 +127,8 @@ def _prefixed(h: blockgen.LayoutHints, inst: str, pinmap: dict[str, str]) -> blo
         centroid=tuple(replace(c, groups=tuple(map(g, c.groups)),
                                dummy=g(c.dummy) if c.dummy else None) for c in h.centroid),
         guard=(n(h.guard[0]), n(h.guard[1])) if h.guard else None,
-        mim_pairs=tuple((g(a), g(b)) for a, b in h.mim_pairs))
+        mim_pairs=tuple((g(a), g(b)) for a, b in h.mim_pairs),
+        zone_nets=tuple(n(x) for x in h.zone_nets))
 
 
 def parts(block, hints: blockgen.LayoutHints, glue_with: int | None = None,
@@ -196,7 +197,8 @@ def parts(block, hints: blockgen.LayoutHints, glue_with: int | None = None,
                 pm = dict(zip(kid.pins, nets_of[ln]))
                 sub = _prefixed(kh(), name_of[ln], pm)
                 h = replace(h, centroid=h.centroid + sub.centroid,
-                            mim_pairs=h.mim_pairs + sub.mim_pairs, guard=h.guard or sub.guard)
+                            mim_pairs=h.mim_pairs + sub.mim_pairs, guard=h.guard or sub.guard,
+                            zone_nets=h.zone_nets + sub.zone_nets)
         mine = tuple(i + "/" for i in insts)
         h = replace(h, centroid=h.centroid + tuple(c for c in hints.centroid
                                                   if all(g.startswith(mine) for g in c.groups)),
