@@ -65,10 +65,14 @@ def test_pedestal_lets_the_zero_input_count_remove_the_floor():
     p = LoopParams(i_floor_a=300e-15, shot_noise=False)
     c = calibrate(p, I_SWEEP, 1 << 16, 1e-9, i_pedestal_a=10e-12)
     assert c.count_zero > 100
-    assert c.offset_a == pytest.approx(10e-12 - 300e-15, rel=0.05)
-    # what is left is the quantisation of two conversions (zero and reading): 2 counts
+    # what is left is the quantisation of two conversions (zero and reading): 2 counts,
+    # and the gain's share of the floor (the one-hot calibration tap runs without the
+    # pedestal, its zero reads 0): floor / i_cal of the reading
     q = 2 * p.full_scale_a / (1 << 16)
-    assert np.all(np.abs(c.err * I_SWEEP) <= q + 1e-18), c.err
+    assert c.offset_a == pytest.approx(-300e-15, abs=q)
+    assert np.all(np.abs(c.err * I_SWEEP) <= q + 300e-15 / 1e-9 * I_SWEEP * 1.01), c.err
+    # without the pedestal the 20 pA reading is 1.5 % low
+    assert calibrate(p, I_SWEEP, 1 << 16, 1e-9).err[0] < -0.012
 
 
 def test_floor_into_the_node_is_read_by_the_zero_input_count():

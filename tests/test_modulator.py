@@ -6,6 +6,7 @@ import pytest
 from vufemtoamp import check, gen, registry, spec
 from vufemtoamp.block import device_lines, ideal_elements
 from vufemtoamp.blocks import modulator_bench as mb
+from vufemtoamp.blocks import tile_bench as tb
 from vufemtoamp.blocks.modulator import Modulator, from_params
 from vufemtoamp.params import TileParams
 from vufemtoamp.results import Figure
@@ -31,7 +32,7 @@ def test_factory_and_registry():
     assert (m.cint_f, m.cref_f) == (300e-15, 50e-15)
     assert gen.FACTORIES["modulator"].endswith(":from_params")
     assert registry.resolve(registry.BENCH, "modulator") is mb.bench_modulator
-    assert registry.resolve(registry.BENCH, "tile") is mb.bench_tile
+    assert registry.resolve(registry.BENCH, "tile") is tb.bench
     assert registry.SIGNOFF["modulator"] == "vufemtoamp.signoff.flow:signoff_modulator"
     # the layout draws the integrator node inside a ring on vnsh, Cint/Cref as one pair
     h = MOD.layout_hints()
@@ -51,7 +52,9 @@ def test_floor_held_confirmed_by_ramp_and_fault_fails(tmp_path):
     fault = mb.run_floor(MOD, ["tt", "ss", "ff"], [27.0], tmp_path, bias=mb.Bias(vnsh_v=0.0),
                          tag="fault")
     for f in good:
-        assert 0 < f.i_net_a < FLOOR_LIMIT_A, f
+        # the floor-sign junction SJ outweighs S2's drain junction: net INTO iin
+        assert -FLOOR_LIMIT_A < f.i_net_a < 0, f
+        assert -f.per_device_a["SJ junctions"] > f.per_device_a["S2 drain junction"] > 0, f
         # the junction of S2 is the floor; the source-shifted channel is decades below it
         assert abs(f.per_device_a["S2 channel"]) < 0.01 * f.per_device_a["S2 drain junction"]
         # the ramp of the open input agrees with the op's node current
@@ -90,7 +93,7 @@ def test_transients_model_agreement_and_procedure(tmp_path):
         assert abs(a["count_model"] - a["count_tran"]) <= 1, a
         assert a["over_model"] == a["over_tran"], a
     # the spec procedure on this loop: zero-input count, one-point gain, the row's limit;
-    # the floor leaves the node, so the strict zero-input count reads 0
+    # the floor (0.5 fA into the node at 27 C) is below one count over the conversion
     nl = mb.nonlinearity(p, short=True)
     # (0, or the one start-up decision on the reset level)
     assert nl["strict"].count_zero <= 1 and nl["pedestal"].count_zero > 100

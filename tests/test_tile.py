@@ -43,6 +43,7 @@ def test_wiring_of_the_five_blocks():
     assert spl["iout"] == "sout"
     glue = "\n".join(TILE.glue())
     assert re.search(r"^XSIO iout cal sout ", glue, re.M)
+    assert re.search(r"^XSCL cm cal sout vss sky130_fd_pr__nfet", glue, re.M)
     assert re.search(r"^XSX iin calb co ", glue, re.M)
     assert re.search(r"^XSH co calb vnsh ", glue, re.M)
     assert re.search(r"^XMPIB_\d ibias pbias vdd ", glue, re.M)
@@ -87,3 +88,13 @@ def test_tile_counts_calibrates_and_stays_within_power(tmp_path):
     assert row.passes(tot), tot
     assert set(by) == set(tb.SUPPLIES) and all(v > 0 for v in by.values())
     assert tot == pytest.approx(-TILE.params.vdd_v * res[0].measures["ivdd"], rel=1e-4)
+
+
+def test_calibration_path_at_tt(tmp_path):
+    """tt 27 C: the floor flows into iin (the floor-sign junction), the path with no tap
+    adds a few pA (SCL holds sout ~0.4 V under vdd; a PMOS SCL on the mirror diode let
+    the splitter's off switches add 69 pA), and the tap reaches iin within 10 %."""
+    (r,) = tb.run_cal_path(TILE, [("tt", 27.0)], tmp_path, tap=2)
+    assert -5e-15 < r.floor_a < 0, r
+    assert 0 < r.leak_a < 10e-12, r
+    assert 0.8e-9 < r.tap_a < 1.3e-9 and 1.0 < r.gain < 1.1, r

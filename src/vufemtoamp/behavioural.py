@@ -125,20 +125,28 @@ def calibrate(p: LoopParams, iin_a, cycles: int, i_cal_a: float, n_zero: int | N
     Each conversion carries its own quantisation and noise (its own seed).
 
     A count cannot go below zero: a floor that leaves the node (i_floor_a > 0) reads
-    as count 0 at zero input, so that offset is NOT removed.  i_pedestal_a adds a
-    constant known-sign current to every conversion (zero, calibration and inputs
-    alike: a low splitter tap left on) so the zero-input count is positive and
-    carries the floor with it; its value drops out of the difference.
+    as count 0 at zero input, so that offset is NOT removed.  The modulator therefore
+    carries a floor-sign junction (Modulator.sign_junction) that makes the floor flow
+    into iin.  i_pedestal_a is the other remedy, kept for comparison: a constant current
+    added to the zero-input conversion and every reading, so the zero-input count is
+    positive and carries the floor with it; its value drops out of the difference.  (On
+    the tile a low splitter tap is not a clean pedestal above ~50 C: the calibration
+    mirror's own leakage, tile_bench.run_cal_path.)  The
+    splitter's taps are one-hot, so the calibration conversion runs its own tap with no
+    pedestal: gain = i_cal / (r_cal - r_zero) with r_zero the plain zero-input reading
+    (count 0 when the floor leaves: the gain then carries floor/i_cal, 3e-4 at 85 C).
     """
     iin = np.asarray(iin_a, dtype=float)
     n_zero, n_cal = n_zero or cycles, n_cal or cycles
     # conversions of equal length run as one vector (each element has its own noise)
-    want = {"zero": (i_pedestal_a, n_zero), "cal": (i_cal_a + i_pedestal_a, n_cal)}
+    want = {"zero": (0.0, n_zero), "cal": (i_cal_a, n_cal)}
+    if i_pedestal_a:
+        want["ped"] = (i_pedestal_a, n_zero)
     by_n: dict[int, list] = {}
     for k, (i, n) in want.items():
         by_n.setdefault(n, []).append((k, i))
     by_n.setdefault(cycles, []).append(("in", iin + i_pedestal_a))
-    read, count0 = {}, 0
+    read, count = {}, {}
     for n, items in by_n.items():
         cur = np.concatenate([np.atleast_1d(i) for _, i in items])
         run = simulate(p, cur, n, seed=seed + n)
@@ -146,13 +154,14 @@ def calibrate(p: LoopParams, iin_a, cycles: int, i_cal_a: float, n_zero: int | N
         for k, i in items:
             m = np.atleast_1d(i).size
             read[k] = r[at:at + m]
-            if k == "zero":
-                count0 = int(c[at])
+            count[k] = int(c[at])
             at += m
-    r0 = read["zero"][0]
-    gain = i_cal_a / (read["cal"][0] - r0)
+    gain = i_cal_a / (read["cal"][0] - read["zero"][0])
+    r0 = read["ped" if i_pedestal_a else "zero"][0]
+    count0 = count["ped" if i_pedestal_a else "zero"]
     err = gain * (read["in"] - r0) / iin - 1
-    return Calibrated(err, float(gain), float(gain * r0), count0, n_zero, n_cal, cycles)
+    return Calibrated(err, float(gain), float(gain * r0 - i_pedestal_a), count0, n_zero, n_cal,
+                      cycles)
 
 
 def calibrated_error(p: LoopParams, iin_a, cycles: int, i_cal_a: float,

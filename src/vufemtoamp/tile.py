@@ -15,15 +15,23 @@ Glue drawn here (all kit LVT devices, no ideal element):
     (the extractor's I2 ~ 11 nA tracks I_S like IREF does: 19..27 nA over corners).
   * dump -> vpsh: the splitter's unselected legs go to a voltage source (the paper's
     dump).  Vpsh (0.66 V at tt 27 C, measured in the tile) sources up to 500 nA from
-    its nvt follower; IREF (~100 nA) is well inside that.  In calibration sout sits at
-    the mirror diode's ~0.8 V, so the unselected legs' off switches to sout see
-    ~0.15 V (the splitter bench measured -0.1 pA for 0.2 V at ff 27 C: 1e-4 of a
-    1 nA calibration tap).
+    its nvt follower; IREF (~100 nA) is well inside that.  In calibration sout sits
+    one NMOS Vgs below vdd (~0.8 V, SCL), so the unselected legs' off switches on sout
+    have Vsg ~ -0.4 V.  With sout on the PMOS mirror diode itself (~1.03 V at pA, a
+    PMOS SCL) they had -0.17 V and added 69 pA at tt 27 C; now 3.8 pA (measured).
+  * calibration path leakage (measured, `bench tile`, input open, cal = 1, no tap):
+    3.8 pA at tt 27 C, 145 pA at tt 85 C, 0.83 nA ff 85 C, 1.5 nA fs 85 C.  At zero
+    tap the 1:1 PMOS mirror (sources on vdd) sits at Vsg ~ 0 and its output device
+    carries its own off-current: a conventional mirror cannot go below it (the
+    paper's Fig. 13 point).  It adds to the calibration tap, i.e. a gain error of the
+    one-point calibration above ~50 C; the fix is a gate-shifted mirror on a shifted
+    source rail (~0.9 V), not drawn yet.
   * calibration path.  The splitter SINKS its tap current; the modulator wants current
     INTO iin.  A 1:1 PMOS mirror (MC1 diode on node cm, MC2 out on node co; splitter
     unit size W/L 1/4 in PMOS) turns the sink into a source.  Switches:
         SIO  PMOS sout -> iout pin        on when cal = 0 (gate cal)
-        SCL  PMOS sout -> cm              on when cal = 1 (gate calb)
+        SCL  NMOS cm -> sout              on when cal = 1 (gate cal): switch and
+                                          cascode, holds sout at vdd - Vgs ~ 0.8 V
         SX   PMOS co   -> iin             on when cal = 1 (gate calb)
         SH   NMOS co   -> vnsh            on when cal = 0 (gate calb)
     With cal = 0, SH parks co at Vnsh, so SX (gate at vdd, terminals at 0.4 and
@@ -84,6 +92,11 @@ from .params import ParamError, TileParams
 # mirror units the splitter's unit in PMOS (W/L 1/4, weak inversion at 1 nA).
 SWITCH_P = Mos("pfet_01v8_lvt", w=1.0, l=0.35)
 PARK_N = Mos("nfet_01v8_lvt", w=0.42, l=0.35)
+# SCL: NMOS switch + cascode, gate at vdd in calibration: it holds sout at vdd - Vgs
+# (~0.8 V) below the mirror diode (~1.0 V at pA), so the splitter's off leg switches
+# (PMOS, gate at vdd) on sout see Vsg <= -0.4 V instead of -0.17 V: with a PMOS SCL
+# they leaked ~60 pA into the tap at tt 27 C and > 70 pA at 85 C (measured, tile ramp)
+CASC_N = Mos("nfet_01v8_lvt", w=1.0, l=0.35)
 CAL_MIRROR = Mos("pfet_01v8_lvt", w=1.0, l=4.0)
 INV_N = Mos("nfet_01v8_lvt", w=0.42, l=0.35)
 INV_P = Mos("pfet_01v8_lvt", w=0.84, l=0.35)
@@ -155,7 +168,7 @@ class Tile(Block):
         l += INV_N.instance("CAL1", "calb", "cal", "vss", "vss")
         l += INV_P.instance("CAL2", "calb", "cal", vdd, vdd)
         l += SWITCH_P.instance("SIO", "iout", "cal", "sout", vdd)
-        l += SWITCH_P.instance("SCL", "cm", "calb", "sout", vdd)
+        l += CASC_N.instance("SCL", "cm", "cal", "sout", "vss")
         l += CAL_MIRROR.instance("MC1", "cm", "cm", vdd, vdd)
         l += CAL_MIRROR.instance("MC2", "co", "cm", vdd, vdd)
         l += SWITCH_P.instance("SX", "iin", "calb", "co", vdd)

@@ -82,6 +82,13 @@ class Modulator(Block):
     ota_load: Mos = Mos("pfet_01v8_lvt", 1.0, 2.0)
     ota_tail: Mos = Mos("nfet_01v8_lvt", 1.0, 2.0)
     cmp_in: Mos = Mos("nfet_01v8_lvt", 0.42, 0.35)
+    # Floor-sign junction: a PMOS with drain and source both on iin (no channel current,
+    # Vds = 0), gate and nwell at vdd: its two p+ junctions leak INTO iin.  S2's n+ drain
+    # leaks OUT of iin, and a floor leaving the node reads as count 0 at zero input, so
+    # the offset could not be removed (85 C: 294 fA out, nonlinearity 2.9 % at 10 pA).
+    # W = 5 um outweighs S2 at every corner and temperature: net 0.48 fA INTO iin at
+    # 27 C, 268 fA at 85 C (measured, modulator floor bench); the zero-input count carries it.
+    sign_junction: Mos | None = Mos("pfet_01v8_lvt", 5.0, 0.35)
 
     name: ClassVar[str] = "modulator"
 
@@ -108,7 +115,8 @@ class Modulator(Block):
     @property
     def iin_devices(self) -> dict[str, str]:
         """Instances with a terminal on the integrator node -> which terminal."""
-        return {"XS2": "drain", "XOTA_M1": "gate",
+        sj = {"XSJ": "drain+source junctions"} if self.sign_junction else {}
+        return {"XS2": "drain", "XOTA_M1": "gate", **sj,
                 **{n.split()[0]: "capm plate" for n in self.cint.instance("CINT", "iin", "vo")}}
 
     def layout_hints(self):
@@ -197,6 +205,8 @@ class Modulator(Block):
         l += self._inv("OB1", "bitb", "bit")
         l += self.switch.instance("S1", "p", "ph1", "vnsh", "vss")
         l += self.switch.instance("S2", "iin", "g2", "p", "vss")
+        if self.sign_junction:
+            l += self.sign_junction.instance("SJ", "iin", "vdd", "iin", "vdd")
         l += self.cref.instance("CREF", "p", "vss")
         l += self.cint.instance("CINT", "iin", "vo")
         return l

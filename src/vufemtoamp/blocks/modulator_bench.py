@@ -218,8 +218,13 @@ class Floor:
 def floor_jobs(mod: Modulator, corners: list[str], temps: list[float],
                bias: Bias = Bias(), tag: str = "") -> list[runner.Job]:
     v = bias.vrefp_v(mod)
+    sj = ""
+    if mod.sign_junction:
+        # + = leaving iin: the p+ junctions' bulk currents (into the device's bulk)
+        m = f"@m.xdut.xsj.msky130_fd_pr__{mod.sign_junction.model}"
+        sj = f"let sj_jn = {m}[ibd] + {m}[ibs]\necho \"@@ sj_junction $&sj_jn\""
     return [_job(f"floor{tag}_{c}_{t:g}C", "floor", c, t, STATIC_OPTS, **_common(mod, bias),
-                 vlo=v - 2e-3, vhi=v + 2e-3)
+                 vlo=v - 2e-3, vhi=v + 2e-3, sj_meas=sj)
             for c in corners for t in temps]
 
 
@@ -252,6 +257,8 @@ def run_floor(mod: Modulator, corners: list[str], temps: list[float], root: Path
             per = {"S2 channel": m["s2_channel"], "S2 drain junction": m["s2_junction"],
                    "S2 GIDL": m["s2_gidl"], "OTA input gate": m["ota_gate"],
                    "Cint (MIM)": 0.0}
+            if "sj_junction" in m:
+                per["SJ junctions"] = m["sj_junction"]
             i_ramp = None
             if ramp_s:
                 rm = res[f"ramp{tag}_{c}_{t:g}C"].measures
@@ -420,7 +427,7 @@ I_POWER_A = 1e-9          # input while the modulator's supply current is averag
 # 10 pA.  The zero-input and calibration conversions are as long as the readings: their
 # own quantisation (+/-1 count) and noise enter every reading's error.
 N_CONV = 1 << 17
-I_PEDESTAL_A = 10e-12     # the remedy variant: a low splitter tap left on (see calibrate())
+I_PEDESTAL_A = 10e-12     # a low splitter tap (cal = 1) left on while reading (see calibrate())
 
 
 def nonlinearity(p: LoopParams, short: bool = False) -> dict:
@@ -441,6 +448,9 @@ def _cal_dict(c: behavioural.Calibrated) -> dict:
 
 
 def nonlinearity_figure(mod: Modulator, nl: dict, corner: str, temp_c: float) -> Figure:
+    """The row's figure: the spec procedure as written (plain zero-input offset; the
+    floor-sign junction SJ makes the floor flow into iin so the count carries it).  The
+    pedestal variant (a low tap left on) is reported beside it."""
     c = nl["strict"]
     worst = 100 * float(np.max(np.abs(c.err)))
     ped = 100 * float(np.max(np.abs(nl["pedestal"].err)))
@@ -482,25 +492,6 @@ def plot_power(pw: list[dict], path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=80)
     plt.close(fig)
-
-
-def bench_tile(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
-    """`vufemtoamp bench tile --iin ... --cycles ...`: the modulator's transistor-level
-    conversions (input from a bench current source until the tile is assembled)."""
-    mod = Modulator()
-    corners, temps = corners or ["tt"], temps or [27.0]
-    cycles = cycles or (64 if short else 256)
-    conv = run_transients(mod, iin or BRIEF_CURRENTS, cycles, corners, temps,
-                          work_dir("tile_tran"))
-    print(conversion_table(conv))
-    for c in conv:
-        print(f"{fmt_eng(c.iin_a, 'A'):>8} {c.corner} {c.temp_c:g}C: {c.bits}")
-    plot_conversions(mod, conv, results.build_dir() / "plots" / "tile_bitstreams.png")
-    BenchResult("tile", [], TRAN_OPTS.record(),
-                dict(cycles=cycles, fclk_hz=mod.fclk_hz, input="bench current source into iin",
-                     note="modulator only: the other blocks are not in this transient"),
-                dict(conversions=[asdict(c) for c in conv])).write()
-    return 0
 
 
 def bench_modulator(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:

@@ -3,7 +3,8 @@
 * and reads the current that source supplies; clk is held low (phi1: S1 on, S2 off),
 * the state the node spends its time in.  Then a +/-2 mV sweep of V(iin) gives the
 * OTA's DC gain (open loop: Cint is open at DC), written to gain.dat.  Per device: S2's drain terminal
-* (channel + drain junction + GIDL) and the OTA input gate; the MIM plates carry none.
+* (channel + drain junction + GIDL), the OTA input gate and the floor-sign junction SJ
+* (its p+ drain and source junctions); the MIM plates carry none.
 .lib ${lib} ${section}
 ${options}
 .temp ${temp}
@@ -33,6 +34,7 @@ echo "@@ s2_channel $$&s2_ch"
 echo "@@ s2_junction $$&s2_jn"
 echo "@@ s2_gidl $$&s2_gidl"
 echo "@@ ota_gate $$&ota_g"
+${sj_meas}
 echo "@@ v_p $$&vp"
 echo "@@ v_g2 $$&vg2"
 dc Viin ${vlo} ${vhi} 0.05m

@@ -23,7 +23,7 @@ from ..units import fmt_eng
 from . import modulator_bench as mb
 
 HERE = Path(__file__).parent
-DECK = {k: HERE / f"tile_{k}.sp" for k in ("tran", "ramp", "op")}
+DECK = {k: HERE / f"tile_{k}.sp" for k in ("tran", "ramp", "op", "cal")}
 SPLIT_CELL = "vfa_tile_split"
 SUPPLIES = tuple(WIRING) + ("glue",)
 
@@ -106,13 +106,17 @@ def tran_job(dut: Dut, params: TileParams, iin_a: float, cycles: int, corner: st
 
 
 def ramp_job(dut: Dut, params: TileParams, corner: str = "tt", temp_c: float = 27.0,
-             tstop_s: float = 0.02, name: str | None = None) -> runner.Job:
+             tstop_s: float = 0.02, name: str | None = None, tap: int = 2,
+             cal: bool = False, opts: runner.SimOptions = STATIC_OPTS) -> runner.Job:
     treset = 20e-6
     supplies, _ = dut.supplies(params.vdd_v)
-    return _job(name or f"ramp_{corner}_{temp_c:g}C", "ramp", corner, temp_c, STATIC_OPTS,
+    vdd = params.vdd_v
+    sel = {f"sel{b}": vdd if (tap >> b) & 1 else 0 for b in range(3)}
+    return _job(name or f"ramp_{corner}_{temp_c:g}C", "ramp", corner, temp_c, opts,
                 netlist=dut.netlist, cell=dut.cell, dutpins=dut.pin_line(), supplies=supplies,
                 vdd=params.vdd_v, treset=treset, treset_off=treset + 1e-6,
-                t1=treset + 0.1 * tstop_s, tstop=tstop_s, tmax=tstop_s / 200, **HOLD_V)
+                t1=treset + 0.1 * tstop_s, tstop=tstop_s, tmax=tstop_s / 200,
+                cal=vdd if cal else 0, **sel, **HOLD_V)
 
 
 def _run(jobs: list[runner.Job], root: Path, label: str) -> list[runner.SimResult]:
@@ -193,26 +197,132 @@ def floor_from_ramp(r: runner.SimResult, cint_f: float, tstop_s: float) -> float
     return cint_f * (m["vo2"] - m["vo1"]) / (m["t2"] - m["t1"])
 
 
+# --- calibration path leakage ------------------------------------------------------------
+
+CAL_OFF_TAP = 7           # IREF/10^7 ~ 10 fA: cal = 1 with no tap current to speak of
+CAL_RAMP_S = 60e-6        # short: at fs 85 C the path leaks ~1.5 nA (vo moves 0.2 V)
+FLOOR_RAMP_S = 2e-3
+
+
+@dataclass(frozen=True)
+class CalPath:
+    corner: str
+    temp_c: float
+    floor_a: float        # input open, cal = 0: net current leaving iin (ramp)
+    leak_a: float         # input open, cal = 1 at tap 7: what the path adds INTO iin (ramp)
+    tap: int
+    tap_a: float          # DC, cal = 0: the tap read on the iout pin (at V(vpsh))
+    delivered_a: float    # DC, cal = 1: what the path puts into iin (held at 0.7 V)
+
+    @property
+    def gain(self) -> float:
+        """Error factor of a one-point calibration that takes the iout reading as true."""
+        return self.delivered_a / self.tap_a
+
+
+def run_cal_path(tile: Tile, points, root: Path, tap: int = 2) -> list[CalPath]:
+    """The calibration path per corner: input-open ramps with it off and on (no tap),
+    and at DC the tap on iout (cal = 0) against what cal = 1 puts into iin.  With
+    cal = 1 the PMOS mirror's output device (Vsg ~ 0 at zero tap) and the splitter's
+    off leg switches on sout add their leakage to the calibration current: a gain
+    error of the one-point calibration that grows with temperature (recorded)."""
+    dut = Dut.schematic(tile)
+    p = tile.params
+    vdd = p.vdd_v
+    sel = {f"sel{b}": vdd if (tap >> b) & 1 else 0 for b in range(3)}
+    supplies, _ = dut.supplies(vdd)
+    jobs = []
+    for c, t in points:
+        jobs += [ramp_job(dut, p, c, t, FLOOR_RAMP_S, name=f"floor_{c}_{t:g}C"),
+                 ramp_job(dut, p, c, t, CAL_RAMP_S, name=f"cal_{c}_{t:g}C", tap=CAL_OFF_TAP,
+                          cal=True, opts=TRAN_OPTS)]
+        jobs += [_job(f"calgain_{c}_{t:g}C_cal{k}", "cal", c, t, STATIC_OPTS,
+                      netlist=dut.netlist, cell=dut.cell, dutpins=dut.pin_line(),
+                      supplies=supplies, vdd=vdd, cal=vdd if k else 0,
+                      viin=p.shift_v + p.vref_v, **sel, **HOLD_V) for k in (0, 1)]
+    res = _run(jobs, root, "tile calibration path")
+    cint = _mod(tile).cint.c_f
+    return [CalPath(c, t, floor_from_ramp(res[4 * k], cint, FLOOR_RAMP_S),
+                    -floor_from_ramp(res[4 * k + 1], cint, CAL_RAMP_S), tap,
+                    -res[4 * k + 2].measures["i_iout"], res[4 * k + 3].measures["i_iin"])
+            for k, (c, t) in enumerate(points)]
+
+
+def cal_path_table(rows: list[CalPath]) -> str:
+    out = [f"{'corner':6} {'T/C':>5} {'floor (out)':>12} {'path, no tap':>13} "
+           f"{'tap on iout':>12} {'into iin':>10} {'path gain':>10}"]
+    out += [f"{r.corner:6} {r.temp_c:5g} {fmt_eng(r.floor_a, 'A'):>12} "
+            f"{fmt_eng(r.leak_a, 'A'):>13} {fmt_eng(r.tap_a, 'A'):>12} "
+            f"{fmt_eng(r.delivered_a, 'A'):>10} {r.gain:10.4f}" for r in rows]
+    return "\n".join(out)
+
+
 # --- the benches -------------------------------------------------------------------------
 
+CAL_TAP = 2               # IREF/10^2 ~ 1 nA: the one-point calibration tap
+
+
 def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
-    """Tile power at tt and the extremes (split by block, bar plot), and the whole-tile
-    conversions at the given currents (tt)."""
+    """`vufemtoamp bench tile --iin ... --cycles ...`: whole-tile transistor-level
+    conversions (every bias from the tile's own blocks; the input a bench current source
+    on the iin pin) at the given currents, plus one conversion with the input open and
+    cal = 1 at tap 2 (the splitter as the calibration source); then the tile's power at
+    every corner (split by block) and the calibration path's leakage.  Conversions at
+    --corners/--temps (default tt 27 C); power and leakage at tt..fs, 27 and 85 C unless
+    given."""
     tile = Tile()
-    corners = corners or list(POWER_CORNERS)
-    temps = temps or list(POWER_TEMPS)
-    cycles = cycles or (8 if short else 32)
+    mod, p = _mod(tile), tile.params
+    conv_pts = [(c, t) for c in (corners or ["tt"]) for t in (temps or [27.0])]
+    cycles = cycles or (16 if short else 256)
+    currents = iin or mb.BRIEF_CURRENTS
     root = mb.work_dir("tile")
-    pw = run_power(tile, corners, temps, cycles, root / "power")
+    dut = Dut.schematic(tile)
+    jobs = [tran_job(dut, p, i, cycles, c, t) for c, t in conv_pts for i in currents]
+    jobs += [tran_job(dut, p, 0.0, cycles, c, t, tap=CAL_TAP, cal=True,
+                      name=f"tile_cal_tap{CAL_TAP}_{c}_{t:g}C") for c, t in conv_pts]
+    res = _run(jobs, root / "tran", "tile conversions")
+    n = len(currents)
+    conv, cal = [], []
+    for k, (c, t) in enumerate(conv_pts):
+        conv += [mb.conversion(mod, res[k * n + j], i, cycles) for j, i in enumerate(currents)]
+        cal.append(mb.conversion(mod, res[len(conv_pts) * n + k], 0.0, cycles))
+    print(mb.conversion_table(conv))
+    for cv in conv:
+        print(f"{fmt_eng(cv.iin_a, 'A'):>8} {cv.corner} {cv.temp_c:g}C: {cv.bits}")
+    for cv in cal:
+        print(f"calibration, input open, cal = 1 at tap {CAL_TAP}: {cv.corner} {cv.temp_c:g} C "
+              f"count {cv.count}/{cv.cycles}, tap delivers {fmt_eng(cv.i_residue_a, 'A')} "
+              f"(count + residue)")
+    mb.plot_conversions(mod, conv, results.build_dir() / "plots" / "tile_bitstreams.png")
+    BenchResult("tile", [], TRAN_OPTS.record(),
+                dict(cycles=cycles, fclk_hz=p.fclk_hz, cal_tap=CAL_TAP,
+                     input="bench current source into the tile's iin pin; biases from the "
+                           "tile's extractor and shift generator"),
+                dict(conversions=[asdict(cv) for cv in conv],
+                     calibration=[asdict(cv) for cv in cal])).write()
+
+    pcorners = corners or list(POWER_CORNERS)
+    ptemps = temps or list(POWER_TEMPS)
+    pw = run_power(tile, pcorners, ptemps, 8, root / "power")
     print(power_table(pw))
     plot_power(pw, results.build_dir() / "plots" / "power_by_block.png")
-    figs = [Figure("power", p.total_w, "W", p.corner, p.temp_c,
-                   note=f"whole tile, VDD {tile.params.vdd_v} V, average over {p.cycles} clocks "
+    figs = [Figure("power", pp.total_w, "W", pp.corner, pp.temp_c,
+                   note=f"whole tile, VDD {p.vdd_v} V, average over {pp.cycles} clocks "
                         f"at Iin {fmt_eng(POWER_IIN_A, 'A')}, tap 2 to iout")
-            for p in pw]
+            for pp in pw]
     BenchResult("tile_power", figs, TRAN_OPTS.record(),
-                dict(corners=corners, temps=temps, cycles=cycles, iin_a=POWER_IIN_A),
-                dict(power=[asdict(p) for p in pw])).write()
+                dict(corners=pcorners, temps=ptemps, cycles=8, iin_a=POWER_IIN_A),
+                dict(power=[asdict(pp) for pp in pw])).write()
+    cp = run_cal_path(tile, [(c, t) for c in pcorners for t in ptemps], root / "cal_path",
+                      tap=CAL_TAP)
+    print(f"calibration path: floor and path leakage by input-open ramps (cal = 0; cal = 1 "
+          f"at tap {CAL_OFF_TAP}); gain at tap {CAL_TAP} (DC) = into iin (cal = 1) / iout "
+          f"reading (cal = 0)")
+    print(cal_path_table(cp))
+    BenchResult("tile_cal_path", [], TRAN_OPTS.record(),
+                dict(tap=CAL_TAP, no_tap=CAL_OFF_TAP, ramp_s=CAL_RAMP_S,
+                     floor_ramp_s=FLOOR_RAMP_S, static_sim_options=STATIC_OPTS.record()),
+                dict(rows=[asdict(r) | {"gain": r.gain} for r in cp])).write()
     return 0
 
 

@@ -2,7 +2,7 @@
 * clock held low (phi1: S1 on, S2 off, the state the node spends its time in), iin
 * open, the integrator released from a bench reset at ${treset} s.  vo drifts at
 * dv(vo)/dt = I/Cint, I the net current leaving iin (junctions, switch channels, OTA
-* gate).  Bench-only elements: supplies, pin levels, the reset switch (roff 1e18 ohm).
+* gate); with cal = 1 the selected splitter tap adds (the offset pedestal).  Bench-only elements: supplies, pin levels, the reset switch (roff 1e18 ohm).
 .lib ${lib} ${section}
 ${options}
 .option method=gear
@@ -12,11 +12,11 @@ ${netlist}
 
 ${supplies}
 Vclk clk 0 0
-Vsel0 sel0 0 0
-Vsel1 sel1 0 ${vdd}
-Vsel2 sel2 0 0
+Vsel0 sel0 0 ${sel0}
+Vsel1 sel1 0 ${sel1}
+Vsel2 sel2 0 ${sel2}
 Ven en 0 ${vdd}
-Vcal cal 0 0
+Vcal cal 0 ${cal}
 Viout iout 0 ${viout}
 Vmno mn_out 0 ${vmn_out}
 Vmpo mp_out 0 ${vmp_out}
