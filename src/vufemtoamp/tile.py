@@ -20,12 +20,13 @@ Glue drawn here (all kit LVT devices, no ideal element):
     have Vsg ~ -0.4 V.  With sout on the PMOS mirror diode itself (~1.03 V at pA, a
     PMOS SCL) they had -0.17 V and added 69 pA at tt 27 C; now 3.8 pA (measured).
   * calibration path leakage (measured, `bench tile`, input open, cal = 1, no tap):
-    3.8 pA at tt 27 C, 145 pA at tt 85 C, 0.83 nA ff 85 C, 1.5 nA fs 85 C.  At zero
+    2.7 pA at tt 27 C, 109 pA at tt 85 C, 0.60 nA ff 85 C, 0.64 nA fs 85 C.  At zero
     tap the 1:1 PMOS mirror (sources on vdd) sits at Vsg ~ 0 and its output device
     carries its own off-current: a conventional mirror cannot go below it (the
-    paper's Fig. 13 point).  It adds to the calibration tap, i.e. a gain error of the
-    one-point calibration above ~50 C; the fix is a gate-shifted mirror on a shifted
-    source rail (~0.9 V), not drawn yet.
+    paper's Fig. 13 point).  With a 1 nA tap the path delivers 0.998..1.027 x the iout
+    reading at 27 C and 1.005..1.20 x at 85 C (fs worst): the gain error of a one-point
+    calibration that trusts the iout reading above ~50 C.  The fix is a gate-shifted
+    mirror on a shifted source rail (~0.9 V), not drawn yet.
   * calibration path.  The splitter SINKS its tap current; the modulator wants current
     INTO iin.  A 1:1 PMOS mirror (MC1 diode on node cm, MC2 out on node co; splitter
     unit size W/L 1/4 in PMOS) turns the sink into a source.  Switches:
@@ -97,7 +98,12 @@ PARK_N = Mos("nfet_01v8_lvt", w=0.42, l=0.35)
 # (PMOS, gate at vdd) on sout see Vsg <= -0.4 V instead of -0.17 V: with a PMOS SCL
 # they leaked ~60 pA into the tap at tt 27 C and > 70 pA at 85 C (measured, tile ramp)
 CASC_N = Mos("nfet_01v8_lvt", w=1.0, l=0.35)
-CAL_MIRROR = Mos("pfet_01v8_lvt", w=1.0, l=4.0)
+# Mirror W/L 0.42/8: at zero tap it sits at Vsg ~ 0 and its output carries its own
+# off-current into iin; 4.8x less than the first W/L 1/4 (fs 85 C: 1.5 nA -> 0.64 nA
+# no-tap leakage, tap-2 path gain 1.74 -> 1.20; measured, `bench tile`)
+CAL_MIRROR = Mos("pfet_01v8_lvt", w=0.42, l=8.0)
+# SX, the switch on iin: L = 1 um, its off channel (Vsg -0.5 V) leaves iin at cal = 0
+SWITCH_X = Mos("pfet_01v8_lvt", w=1.0, l=1.0)
 INV_N = Mos("nfet_01v8_lvt", w=0.42, l=0.35)
 INV_P = Mos("pfet_01v8_lvt", w=0.84, l=0.35)
 ONCHIP_VREF_V = 0.30     # ShiftGen's Vref = V(vrefp) - V(vnsh), nominal (its docstring)
@@ -171,7 +177,7 @@ class Tile(Block):
         l += CASC_N.instance("SCL", "cm", "cal", "sout", "vss")
         l += CAL_MIRROR.instance("MC1", "cm", "cm", vdd, vdd)
         l += CAL_MIRROR.instance("MC2", "co", "cm", vdd, vdd)
-        l += SWITCH_P.instance("SX", "iin", "calb", "co", vdd)
+        l += SWITCH_X.instance("SX", "iin", "calb", "co", vdd)
         l += PARK_N.instance("SH", "co", "calb", "vnsh", "vss")
         return l
 

@@ -301,6 +301,8 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
                 dict(conversions=[asdict(cv) for cv in conv],
                      calibration=[asdict(cv) for cv in cal])).write()
 
+    # power and the calibration path: 27 and 85 C (a -20 C op of the path is below
+    # double precision, as the splitter's -20 C floor)
     pcorners = corners or list(POWER_CORNERS)
     ptemps = temps or list(POWER_TEMPS)
     pw = run_power(tile, pcorners, ptemps, 8, root / "power")
@@ -313,7 +315,8 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     BenchResult("tile_power", figs, TRAN_OPTS.record(),
                 dict(corners=pcorners, temps=ptemps, cycles=8, iin_a=POWER_IIN_A),
                 dict(power=[asdict(pp) for pp in pw])).write()
-    cp = run_cal_path(tile, [(c, t) for c in pcorners for t in ptemps], root / "cal_path",
+    cp = run_cal_path(tile, [(c, t) for c in pcorners for t in ptemps if t > 0],
+                      root / "cal_path",
                       tap=CAL_TAP)
     print(f"calibration path: floor and path leakage by input-open ramps (cal = 0; cal = 1 "
           f"at tap {CAL_OFF_TAP}); gain at tap {CAL_TAP} (DC) = into iin (cal = 1) / iout "
