@@ -119,4 +119,25 @@ def write_views(params: TileParams, tile, gds: Path, areas_um2: dict[str, float]
            "3. The tap current through the calibration mirror is (N1 - N0)/N x "
            "Cref*Vref*fclk: the gain is (IREF/100) / that; N0 cancels the input and the "
            "floor.  The mirror's gain error (1:1 PMOS, mismatch) enters the calibration.", ""]
+    md += _cal_path_section()
     return ["tile_model.json"], "\n".join(md)
+
+
+def _cal_path_section() -> list[str]:
+    """The measured calibration path (`bench tile`): what a one-point calibration that
+    trusts the iout reading gets wrong, per corner and temperature."""
+    from . import results
+    doc = next((d for d in results.load_all() if d["bench"] == "tile_cal_path"), None)
+    if doc is None:
+        return ["Calibration path: not measured (run `vufemtoamp bench tile`).", ""]
+    md = ["Measured (`vufemtoamp bench tile`, schematic): the floor and the path's own "
+          "leakage by input-open ramps (cal = 0; cal = 1 with no tap), and at DC the tap-2 "
+          "current into iin (cal = 1) over the iout reading (cal = 0).  The path gain is the "
+          "error factor of the calibration above; at 85 C the PMOS mirror's off-current "
+          "(Vsg ~ 0 at zero tap) adds to the tap.", "",
+          "| corner | T (C) | floor (+ = out of iin) | path leakage, no tap | tap on iout | "
+          "into iin | path gain |", "|---|---|---|---|---|---|---|"]
+    md += [f"| {r['corner']} | {r['temp_c']:g} | {fmt_eng(r['floor_a'], 'A')} | "
+           f"{fmt_eng(r['leak_a'], 'A')} | {fmt_eng(r['tap_a'], 'A')} | "
+           f"{fmt_eng(r['delivered_a'], 'A')} | {r['gain']:.3f} |" for r in doc["data"]["rows"]]
+    return md + [""]

@@ -23,6 +23,12 @@ Topology (all devices sky130 LVT at VDD = 1.2 V, L >= 0.35 um; no ideal element)
   leaves only its drain junction on iin.  S1's source is vnsh for the same reason.
   With Vnsh shorted to ground S2 sees Vgs = 0 and Vds = Vref: the floor rises.
 
+  Floor sign: S2's n+ drain junction leaks OUT of iin; SJ, a PMOS with drain and source
+  on iin (Vds = 0, no channel current) and gate and nwell at vdd, leaks INTO it through
+  two p+ junctions, sized to outweigh S2 at every corner and temperature.  A floor into
+  the node makes the zero-input count positive, so the spec procedure removes it as an
+  offset; a floor out of it reads as count 0 and stays in every reading.
+
   Clocked comparator: NMOS StrongARM latch comparing vo with vrefp, evaluating in
   phi1, held by a NAND SR latch; the bit is valid from phi1 through the next phi2.
   Clock phases: non-overlapping two-phase generator (cross-coupled NORs + delays) from

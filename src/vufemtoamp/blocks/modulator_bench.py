@@ -430,10 +430,21 @@ N_CONV = 1 << 17
 I_PEDESTAL_A = 10e-12     # a low splitter tap (cal = 1) left on while reading (see calibrate())
 
 
+I_TOP_A = 2.9e-9          # top of the nonlinearity sweep (the row says "to 3 nA")
+
+
+def span_top_a(p: LoopParams) -> float:
+    return min(I_TOP_A, 0.97 * (p.q_nominal_c + p.q_extra_c) * p.fclk_hz)
+
+
 def nonlinearity(p: LoopParams, short: bool = False) -> dict:
     """The spec row's procedure on the behavioural loop, as written (strict zero input)
-    and with a pedestal, over 10 pA..2.9 nA (>= 10 points per decade in the full form)."""
-    i = np.logspace(np.log10(10e-12), np.log10(2.9e-9), 12 if short else 31)
+    and with a pedestal, over 10 pA up to the range's top (>= 10 points per decade in the
+    full form).  The top is 2.9 nA, or 97 % of this corner's own full scale (the packet
+    fitted at transistor level) where that is lower: the full-scale row allows 2.7..3.3 nA,
+    and above its full scale a modulator saturates rather than bends (fs -20 C: 2.83 nA,
+    S2's channel still settling at the end of phi2 shortens the packet by 5 %)."""
+    i = np.logspace(np.log10(10e-12), np.log10(span_top_a(p)), 12 if short else 31)
     kw = dict(n_zero=N_CONV, n_cal=N_CONV)
     return dict(i_a=i,
                 strict=behavioural.calibrate(p, i, N_CONV, I_CAL_A, **kw),
@@ -460,7 +471,7 @@ def nonlinearity_figure(mod: Modulator, nl: dict, corner: str, temp_c: float) ->
                        f"({c.n_zero * T:.2f} s, count {c.count_zero}, offset "
                        f"{fmt_eng(c.offset_a, 'A')}), one-point gain at {fmt_eng(I_CAL_A, 'A')} "
                        f"({c.n_cal} clocks), readings {c.cycles} clocks, {len(nl['i_a'])} points "
-                       f"10 pA..2.9 nA; with a {fmt_eng(I_PEDESTAL_A, 'A')} pedestal: {ped:.3f}%")
+                       f"10 pA..{fmt_eng(float(nl['i_a'][-1]), 'A')}; with a {fmt_eng(I_PEDESTAL_A, 'A')} pedestal: {ped:.3f}%")
 
 
 def nonlinearity_line(nl: dict) -> str:
@@ -546,6 +557,11 @@ def bench_modulator(corners=None, temps=None, short=False, iin=None, cycles=None
             curves[key] = (nl["i_a"], nl["strict"].err)
             curves[key + " (pedestal)"] = (nl["i_a"], nl["pedestal"].err)
             figs.append(nonlinearity_figure(mod, nl, corner, temp))
+            if temp != 27.0:   # 27 C: the saturation bench below measures it directly
+                figs.append(Figure("full_scale", (p.q_nominal_c + p.q_extra_c) * p.fclk_hz,
+                                   "A", corner, temp,
+                                   note="packet fitted to this corner's transistor-level "
+                                        "conversions (behavioural model)"))
             rec = dict(params=asdict(p), **{k: _cal_dict(v) for k, v in nl.items() if k != "i_a"},
                        i=nl["i_a"].tolist())
             data.setdefault("nonlinearity", {})[key] = rec
