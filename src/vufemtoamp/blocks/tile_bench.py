@@ -119,8 +119,9 @@ def ramp_job(dut: Dut, params: TileParams, corner: str = "tt", temp_c: float = 2
                 cal=vdd if cal else 0, **sel, **HOLD_V)
 
 
-def _run(jobs: list[runner.Job], root: Path, label: str) -> list[runner.SimResult]:
-    return runner.run_checked(jobs, root, label=label)
+def _run(jobs: list[runner.Job], root: Path, label: str,
+         timeout_s: float = 900.0) -> list[runner.SimResult]:
+    return runner.run_checked(jobs, root, label=label, timeout_s=timeout_s)
 
 
 # --- power ---------------------------------------------------------------------------
@@ -280,7 +281,8 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     jobs = [tran_job(dut, p, i, cycles, c, t) for c, t in conv_pts for i in currents]
     jobs += [tran_job(dut, p, 0.0, cycles, c, t, tap=CAL_TAP, cal=True,
                       name=f"tile_cal_tap{CAL_TAP}_{c}_{t:g}C") for c, t in conv_pts]
-    res = _run(jobs, root / "tran", "tile conversions")
+    # a whole-tile clock takes ~4 s of one core (tt, schematic): 256 clocks ~17 min
+    res = _run(jobs, root / "tran", "tile conversions", timeout_s=max(900.0, 20.0 * cycles))
     n = len(currents)
     conv, cal = [], []
     for k, (c, t) in enumerate(conv_pts):
