@@ -48,14 +48,13 @@ and the floor.  The tap's absolute value is IREF/10^w x the mirror gain: measure
 tap 0 on the iout pin (100 nA, a meter reading) with cal = 0, then calibrate at w = 2
 (1 nA) or 3 (100 pA).
 
-Measured (`vufemtoamp signoff tile`, tt 27 C unless said): 415 devices, 113 x 141 um =
-0.0160 mm2; floor at iin by the input-open ramp 0.55 fA (schematic) / 0.53 fA (C
-extraction), 0.22 pA with vnsh shorted to vss in the layout; power 0.83 uW (tt),
-0.73 uW (ss), 1.44 uW (ff), of which extractor 0.28, shift 0.34, modulator 0.15 uW at
-tt; 8 clocks at 1 nA count 1 packet per 3 clocks; cal = 1 at tap 2 delivers 1.1 nA.
-At 85 C the power row FAILS at fs (9.0 uW) and nearly at ff (4.9 uW): the splitter's
-LVT decoder (W/L 0.84/0.35 PMOS, off-current ~0.5 uA each at fs 85 C) draws 7.8 uW
-there; longer-L or stacked decoder devices are the fix (splitter block).
+Measured (`vufemtoamp signoff tile` and `bench tile`, tt 27 C unless said): 416 devices,
+0.0166 mm2; floor at iin by the input-open ramp 0.65 fA into the node (schematic) /
+1.9 fA (C extraction); power 0.80 uW (tt 27 C) .. 1.38 uW (fs 85 C), of which extractor
+0.28, shift 0.34, modulator 0.15 uW at tt 27 C (the splitter's decoder at L = 1 um);
+256 whole-tile clocks at 10 pA / 100 pA / 1 nA count 0 / 8 / 83 (with the residue
+9.93 pA, 98.2 pA, 979 pA), 4 nA reads over-range; cal = 1 at tap 2 with the input open
+counts 93 of 256 (1.09 nA with the residue).
 
 Pins (order of `pins`):
   vdd      supply, 1.2 V

@@ -403,15 +403,24 @@ def plot_conversions(mod: Modulator, conv: list[Conversion], path: Path) -> None
 
 
 def plot_nonlinearity(curves: dict[str, tuple], path: Path) -> None:
+    """One line per corner/temperature (the spec procedure), colour by corner, style by
+    temperature; the +/-0.5 % limit in red."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(5, 3.2))
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    colours = {}
+    styles = {"-20": ":", "27": "-", "85": "--"}
     for label, (i, e) in curves.items():
-        ax.semilogx(i, 100 * np.asarray(e), ".-", ms=3, lw=0.8, label=label)
+        corner, temp = label.split()[0], label.split()[1]
+        c = colours.setdefault(corner, f"C{len(colours)}")
+        ax.semilogx(i, 100 * np.asarray(e), styles.get(temp, "-"), color=c, lw=0.8,
+                    label=label)
     ax.axhline(0.5, color="r", lw=0.6), ax.axhline(-0.5, color="r", lw=0.6)
+    ax.set_ylim(-0.6, 0.6)
     ax.set_xlabel("input current (A)"), ax.set_ylabel("error (% of reading)")
-    ax.legend(fontsize=7), ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6, ncol=1, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    ax.grid(True, which="both", lw=0.3)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=80)
@@ -555,7 +564,6 @@ def bench_modulator(corners=None, temps=None, short=False, iin=None, cycles=None
             key = f"{corner} {temp:g} C"
             agreement[key] = agr
             curves[key] = (nl["i_a"], nl["strict"].err)
-            curves[key + " (pedestal)"] = (nl["i_a"], nl["pedestal"].err)
             figs.append(nonlinearity_figure(mod, nl, corner, temp))
             if temp != 27.0:   # 27 C: the saturation bench below measures it directly
                 figs.append(Figure("full_scale", (p.q_nominal_c + p.q_extra_c) * p.fclk_hz,
