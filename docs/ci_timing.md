@@ -56,3 +56,10 @@ The tile's own stages (test_tile*.py, 22 tests) take 336 s of the sum; their til
 drawn once per run and shared by the workers (tests/cases/tile_cache.py).  The full
 `vufemtoamp signoff tile` with its post-layout benches (about 4 min on 8 cores: R+C
 operating point and three power corners) runs only in the long form.
+
+
+## Re-measured 2026-12-16, second session (commit 6f30d60)
+
+`taskset -c 0,1 bash .ci/run` on a fresh clone (venv creation included): 233 passed,
+13 skipped (long forms), 1 xfailed; pytest 564 s, **CI wall 582 s (9.7 min)** against the
+60-minute budget.  The same clone unpinned on 8 cores: pytest 229 s, wall 253 s.
