@@ -51,7 +51,7 @@ def derived_plots(plots_folder: Path, results_folder: Path | None = None) -> Non
         ax.set_xlabel("temperature (C)"), ax.set_ylabel("|net current at iin| (A)")
         ax.set_title("op, input held at V(vrefp), switches off; into iin above -20 C", fontsize=7)
         ax.legend(fontsize=7), ax.grid(True, which="both", lw=0.3)
-        fig.tight_layout(), fig.savefig(plots_folder / "floor_vs_temp.png", dpi=80), plt.close(fig)
+        results.save_plot(fig, plots_folder / "floor_vs_temp.png")
     nl = doc["data"].get("nonlinearity", {})
     if nl:   # redrawn from the stored sweep (the bench draws the same)
         from .blocks.modulator_bench import plot_nonlinearity
@@ -66,7 +66,7 @@ def derived_plots(plots_folder: Path, results_folder: Path | None = None) -> Non
         ax.loglog(i, i, "k-", lw=0.6, label="ideal")
         ax.set_xlabel("input current (A)"), ax.set_ylabel("reading (A)")
         ax.legend(fontsize=7), ax.grid(True, which="both", lw=0.3)
-        fig.tight_layout(), fig.savefig(plots_folder / "transfer.png", dpi=80), plt.close(fig)
+        results.save_plot(fig, plots_folder / "transfer.png")
 
 
 def _per_corner(rows, results_folder: Path | None) -> list[str]:

@@ -53,6 +53,15 @@ class BenchResult:
         return path
 
 
+def save_plot(fig, path: Path) -> None:
+    """Every bench plot ends the same way: layout, folder, 80 dpi PNG (small), close."""
+    import matplotlib.pyplot as plt
+    fig.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
 def load_all(folder: Path | None = None) -> list[dict]:
     folder = Path(folder or results_dir())
     if not folder.is_dir():

@@ -375,10 +375,7 @@ def plot_noise(mod: Modulator, n: Noise, path: Path) -> None:
     ax.set_xlabel("f (Hz)"), ax.set_ylabel("V/√Hz")
     ax.set_title(f"Iin {fmt_eng(n.iin_a, 'A')}: slope {n.slope_db_dec:.1f} dB/dec", fontsize=9)
     ax.legend(fontsize=7), ax.grid(True, which="both", lw=0.3)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    results.save_plot(fig, path)
 
 
 # --- plots ---------------------------------------------------------------------------
@@ -396,10 +393,7 @@ def plot_conversions(mod: Modulator, conv: list[Conversion], path: Path) -> None
         a.set_ylabel(fmt_eng(c.iin_a, "A"), fontsize=7)
         a.set_title(f"{c.corner} {c.temp_c:g} C  {tag}", fontsize=7, loc="right", pad=1)
     ax[-1, 0].set_xlabel("clock")
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    results.save_plot(fig, path)
 
 
 def plot_nonlinearity(curves: dict[str, tuple], path: Path) -> None:
@@ -421,10 +415,7 @@ def plot_nonlinearity(curves: dict[str, tuple], path: Path) -> None:
     ax.set_xlabel("input current (A)"), ax.set_ylabel("error (% of reading)")
     ax.legend(fontsize=6, ncol=1, loc="center left", bbox_to_anchor=(1.01, 0.5))
     ax.grid(True, which="both", lw=0.3)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    results.save_plot(fig, path)
 
 
 # --- the CLI benches ----------------------------------------------------------------
@@ -508,10 +499,7 @@ def plot_power(pw: list[dict], path: Path) -> None:
     ax.set_ylabel("modulator power (nW)")
     ax.set_title(f"Modulator only, VDD 1.2 V, Iin {fmt_eng(I_POWER_A, 'A')}", fontsize=8)
     ax.tick_params(labelsize=7), ax.grid(True, axis="y", lw=0.3)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    results.save_plot(fig, path)
 
 
 def bench_modulator(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:

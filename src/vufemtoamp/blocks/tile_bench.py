@@ -96,7 +96,7 @@ def tran_job(dut: Dut, params: TileParams, iin_a: float, cycles: int, corner: st
     vdd = params.vdd_v
     supplies, meas = dut.supplies(vdd)
     meas = [m.replace("$t0", f"{t0:.6g}").replace("$tstop", f"{tstop:.6g}") for m in meas]
-    sel = {f"sel{b}": vdd if (tap >> b) & 1 else 0 for b in range(3)}
+    sel = _sel(tap, vdd)
     return _job(name or f"tile_{iin_a:.3g}A_{corner}_{temp_c:g}C", "tran", corner, temp_c,
                 TRAN_OPTS, netlist=dut.netlist, cell=dut.cell, dutpins=dut.pin_line(),
                 supplies=supplies, measures="\n".join(meas), vdd=vdd, iin=iin_a,
@@ -111,12 +111,17 @@ def ramp_job(dut: Dut, params: TileParams, corner: str = "tt", temp_c: float = 2
     treset = 20e-6
     supplies, _ = dut.supplies(params.vdd_v)
     vdd = params.vdd_v
-    sel = {f"sel{b}": vdd if (tap >> b) & 1 else 0 for b in range(3)}
+    sel = _sel(tap, vdd)
     return _job(name or f"ramp_{corner}_{temp_c:g}C", "ramp", corner, temp_c, opts,
                 netlist=dut.netlist, cell=dut.cell, dutpins=dut.pin_line(), supplies=supplies,
                 vdd=params.vdd_v, treset=treset, treset_off=treset + 1e-6,
                 t1=treset + 0.1 * tstop_s, tstop=tstop_s, tmax=tstop_s / 200,
                 cal=vdd if cal else 0, **sel, **HOLD_V)
+
+
+def _sel(tap: int, vdd: float) -> dict[str, float]:
+    """Levels of the tap-select pins sel0..2 (sel0 = LSB) for tap w."""
+    return {f"sel{b}": vdd if (tap >> b) & 1 else 0 for b in range(3)}
 
 
 def _run(jobs: list[runner.Job], root: Path, label: str,
@@ -184,10 +189,7 @@ def plot_power(pw: list[Power], path: Path) -> None:
     ax.set_ylabel("power (uW)")
     ax.set_title("Tile supply power by block, VDD 1.2 V", fontsize=8)
     ax.legend(fontsize=6), ax.grid(True, axis="y", lw=0.3)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    results.save_plot(fig, path)
 
 
 # --- floor (input-open ramp) ---------------------------------------------------------------
@@ -200,6 +202,7 @@ def floor_from_ramp(r: runner.SimResult, cint_f: float, tstop_s: float) -> float
 
 # --- calibration path leakage ------------------------------------------------------------
 
+CAL_TAP = 2               # IREF/10^2 ~ 1 nA: the one-point calibration tap
 CAL_OFF_TAP = 7           # IREF/10^7 ~ 10 fA: cal = 1 with no tap current to speak of
 CAL_RAMP_S = 60e-6        # short: at fs 85 C the path leaks ~1.5 nA (vo moves 0.2 V)
 FLOOR_RAMP_S = 2e-3
@@ -221,7 +224,7 @@ class CalPath:
         return self.delivered_a / self.tap_a
 
 
-def run_cal_path(tile: Tile, points, root: Path, tap: int = 2) -> list[CalPath]:
+def run_cal_path(tile: Tile, points, root: Path, tap: int = CAL_TAP) -> list[CalPath]:
     """The calibration path per corner: input-open ramps with it off and on (no tap),
     and at DC the tap on iout (cal = 0) against what cal = 1 puts into iin.  With
     cal = 1 the PMOS mirror's output device (Vsg ~ 0 at zero tap) and the splitter's
@@ -230,7 +233,7 @@ def run_cal_path(tile: Tile, points, root: Path, tap: int = 2) -> list[CalPath]:
     dut = Dut.schematic(tile)
     p = tile.params
     vdd = p.vdd_v
-    sel = {f"sel{b}": vdd if (tap >> b) & 1 else 0 for b in range(3)}
+    sel = _sel(tap, vdd)
     supplies, _ = dut.supplies(vdd)
     jobs = []
     for c, t in points:
@@ -260,7 +263,6 @@ def cal_path_table(rows: list[CalPath]) -> str:
 
 # --- the benches -------------------------------------------------------------------------
 
-CAL_TAP = 2               # IREF/10^2 ~ 1 nA: the one-point calibration tap
 
 
 def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
