@@ -6,7 +6,7 @@ STAMP   := $(VENV)/.installed
 OUT     ?= build/
 JOBS    ?= auto
 
-.PHONY: tile test check clean venv
+.PHONY: tile test check clean venv release open
 
 venv: $(STAMP)
 
@@ -26,6 +26,15 @@ test: $(STAMP)
 
 check: $(STAMP)
 	$(BIN)/vufemtoamp check
+
+# The one list of figures not yet met (CI prints it last).
+open: $(STAMP)
+	@$(BIN)/python -m vufemtoamp.spec.open
+
+# Version bump, datasheet/LEF snapshot in docs/release/, tag: refused (one line, exit 1)
+# while the open list holds a row or any check row FAILS.
+release: $(STAMP)
+	$(BIN)/python -m vufemtoamp.release
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from vufemtoamp.behavioural import LoopParams, calibrate, calibrated_error, simulate
+from vufemtoamp.blocks.modulator.behavioural import LoopParams, calibrate, calibrated_error, simulate
 
 P = LoopParams(shot_noise=False)
 
@@ -95,7 +95,7 @@ def test_packet_coupling_to_vo_bends_the_transfer():
 
 def test_caps_from_extraction_reads_mims_and_wiring():
     from pathlib import Path
-    from vufemtoamp.behavioural import caps_from_extraction, params_from_extraction
+    from vufemtoamp.blocks.modulator.behavioural import caps_from_extraction, params_from_extraction
     from vufemtoamp.devices import Mim
     net = Path(__file__).with_name("cases") / "modulator_extracted_caps.spice"
     c = caps_from_extraction(net)

@@ -156,8 +156,8 @@ def test_fault_ma_drawn_as_5_units_fails_lvs(tmp_path):
 
 def test_modulator_drawn_whole_with_guarded_integrator(tmp_path):
     """The modulator from its own netlist: integrator node inside an n+ ring at vnsh."""
-    mod = pytest.importorskip("vufemtoamp.blocks.modulator")
-    b = mod.Modulator()
+    from vufemtoamp.blocks.modulator import Modulator
+    b = Modulator()
     hints = blockgen.LayoutHints(guard=("iin", "vnsh"))
     lay, gds = _gds(tmp_path, b, hints)
     assert blockgen.area_um2(lay) < 8000
@@ -177,29 +177,3 @@ def test_narrow_pmos_unit_keeps_poly_contact_off_psdm(tmp_path):
     lay = unit(Mos("pfet_01v8_lvt", 0.84, 0.35), name="u")
     res = drc.run_drc(lay.gds(tmp_path / "u.gds"), "u", tmp_path / "drc", checkers=("magic",))
     assert res.clean, res.text()
-
-
-def _ladder_hint():
-    """The splitter's ladder on one common-centroid grid (what its layout_hints()
-    would return once the block gives it; no dummies in its netlist yet)."""
-    groups = (["Min"] + [f"Ma{k}" for k in range(8)] + [f"Mb{k}" for k in range(7)]
-              + [f"Mb{k}s{j}" for k in range(7) for j in range(5)] + ["Mf"])
-    return blockgen.LayoutHints(centroid=(blockgen.Centroid(tuple(groups)),))
-
-
-@pytest.mark.slow
-@pytest.mark.skipif(not __import__("os").environ.get("VUFEMTOAMP_SLOW"),
-                    reason="long form: set VUFEMTOAMP_SLOW=1")
-@pytest.mark.parametrize("which", ["extractor", "splitter", "splitter_cc"])
-def test_real_block_drc_lvs_clean(tmp_path, which):
-    if which == "extractor":
-        from vufemtoamp.blocks.extractor import Extractor
-        b, hints = Extractor(), None
-    else:
-        from vufemtoamp.blocks.splitter import Splitter
-        b, hints = Splitter(), (_ladder_hint() if which == "splitter_cc" else None)
-    lay, gds = _gds(tmp_path, b, hints)
-    res = drc.run_drc(gds, b.cell, tmp_path / "drc", devices=lay.devices, threads=2)
-    assert res.clean, res.text()
-    v = _lvs(tmp_path, b, gds)
-    assert v.passed, v.reasons()

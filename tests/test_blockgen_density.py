@@ -122,18 +122,3 @@ def test_flat_tile_drc_lvs_clean(tmp_path):
     v = lvs.run_lvs(gds, b.cell, b.spice(), b.pins, tmp_path / "lvs")
     assert v.passed, v.reasons()
 
-
-@pytest.mark.slow
-@pytest.mark.skipif(not __import__("os").environ.get("VUFEMTOAMP_SLOW"),
-                    reason="long form: set VUFEMTOAMP_SLOW=1")
-@pytest.mark.parametrize("name", ["extractor", "shift", "splitter", "mirror", "modulator"])
-def test_each_block_drc_lvs_clean(tmp_path, name):
-    from vufemtoamp import gen
-    from vufemtoamp.params import TileParams
-    b = gen.blocks_for(TileParams())[name]
-    lay = blockgen.generate(b)
-    gds = lay.gds(tmp_path / "b.gds")
-    res = drc.run_drc(gds, b.cell, tmp_path / "drc", devices=lay.devices, threads=2)
-    assert res.clean, res.text()
-    v = lvs.run_lvs(gds, b.cell, b.spice(), b.pins, tmp_path / "lvs")
-    assert v.passed, v.reasons()

@@ -6,7 +6,7 @@ import pytest
 
 from vufemtoamp import check, results
 from vufemtoamp.block import device_lines, ideal_elements
-from vufemtoamp.blocks import extractor_bench as eb
+from vufemtoamp.blocks.extractor import bench as eb
 from vufemtoamp.blocks.extractor import Extractor
 from vufemtoamp.gen import blocks_for
 from vufemtoamp.params import TileParams

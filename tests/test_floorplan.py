@@ -79,8 +79,8 @@ def test_small_hierarchical_short_fails_lvs(tmp_path):
 
 
 def test_tile_hierarchical_meets_the_area_row_and_signs_off(tmp_path):
-    tile = pytest.importorskip("vufemtoamp.tile")
-    t = tile.Tile()
+    from vufemtoamp.blocks.tile import Tile
+    t = Tile()
     hints = replace(t.layout_hints(), hierarchical=True)
     lay = blockgen.generate(t, hints)
     area_um2 = _prbndry_um2(lay)

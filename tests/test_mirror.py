@@ -5,7 +5,7 @@ import numpy as np
 
 from vufemtoamp import MirrorPair
 from vufemtoamp.block import device_lines, ideal_elements
-from vufemtoamp.blocks import mirror_bench
+from vufemtoamp.blocks.mirror import bench as mirror_bench
 
 
 def test_netlists_have_only_kit_devices():

@@ -5,9 +5,9 @@ from dataclasses import asdict
 
 import pytest
 
-from vufemtoamp.model_params import mim_from_extraction, model_params
+from vufemtoamp.blocks.tile.model import mim_from_extraction, model_params
 from vufemtoamp.params import TileParams
-from vufemtoamp.tile import Tile
+from vufemtoamp.blocks.tile.block import Tile
 
 NET = """* extracted
 .subckt vfa_tile vdd vss iin vo

@@ -5,8 +5,8 @@ import pytest
 
 from vufemtoamp import check, gen, registry, spec
 from vufemtoamp.block import device_lines, ideal_elements
-from vufemtoamp.blocks import modulator_bench as mb
-from vufemtoamp.blocks import tile_bench as tb
+from vufemtoamp.blocks.modulator import bench as mb
+from vufemtoamp.blocks.tile import bench as tb
 from vufemtoamp.blocks.modulator import Modulator, from_params
 from vufemtoamp.params import TileParams
 from vufemtoamp.results import Figure
@@ -30,10 +30,10 @@ def test_factory_and_registry():
     p = TileParams(cint_f=300e-15, cref_f=50e-15)
     m = from_params(p)
     assert (m.cint_f, m.cref_f) == (300e-15, 50e-15)
-    assert gen.FACTORIES["modulator"].endswith(":from_params")
-    assert registry.resolve(registry.BENCH, "modulator") is mb.bench_modulator
-    assert registry.resolve(registry.BENCH, "tile") is tb.bench
-    assert registry.SIGNOFF["modulator"] == "vufemtoamp.signoff.flow:signoff_modulator"
+    assert registry.get("modulator").factory is from_params
+    assert registry.get("modulator").bench is mb.bench
+    assert registry.get("tile").bench is tb.bench
+    assert registry.get("modulator").post_layout is mb.post_layout
     # the layout draws the integrator node inside a ring on vnsh, Cint/Cref as one pair
     h = MOD.layout_hints()
     assert h.guard == ("iin", "vnsh") and ("CINT", "CREF") in h.mim_pairs

@@ -7,7 +7,7 @@ import json
 import pytest
 
 from vufemtoamp.block import device_lines, ideal_elements
-from vufemtoamp.blocks import shift_bench as sb
+from vufemtoamp.blocks.shift import bench as sb
 from vufemtoamp.blocks.shift import ShiftGen, from_params
 from vufemtoamp.gen import blocks_for
 from vufemtoamp.params import ParamError, TileParams

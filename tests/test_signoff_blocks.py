@@ -1,10 +1,8 @@
 """Per-block sign-off (issue 6) of the extractor, shift generators, splitter and mirror:
 `vufemtoamp signoff BLOCK` end to end (DRC on every checker, LVS, C and R+C extraction,
 the block's post-layout hook on schematic and extraction).  CI: the mirror and the
-splitter whole, the splitter's Ma-drawn-as-5 fault, the block-limit rows; long form
-(VUFEMTOAMP_SLOW=1): the extractor, the shift block and the common-centroid splitter."""
-import os
-
+splitter whole, the splitter's Ma-drawn-as-5 fault, the block-limit rows, the extractor,
+the shift block and the common-centroid splitter (plain and with dummies)."""
 import pytest
 
 from vufemtoamp import registry
@@ -12,9 +10,6 @@ from vufemtoamp.blocks.splitter import Splitter
 from vufemtoamp.layout import blockgen
 from vufemtoamp.results import BenchResult, Figure
 from vufemtoamp.signoff import flow, lvs
-
-slow = pytest.mark.skipif(not os.environ.get("VUFEMTOAMP_SLOW"),
-                          reason="long form: set VUFEMTOAMP_SLOW=1")
 
 BLOCKS = ("extractor", "shift", "splitter", "mirror")
 
@@ -48,7 +43,7 @@ def _pre_post(row):
 
 def test_registry_names_a_signoff_and_a_hook_for_each_block():
     for b in BLOCKS:
-        assert registry.SIGNOFF[b] == f"vufemtoamp.signoff.flow:signoff_{b}"
+        assert b in registry.with_verb("signoff") and registry.get(b).signoff is None
         assert callable(flow.find_hook(b)), b
 
 
@@ -110,8 +105,6 @@ def test_splitter_ma_drawn_as_5_units_fails_lvs_on_properties(tmp_path):
 
 # --- long form ----------------------------------------------------------------------
 
-@slow
-@pytest.mark.slow
 def test_extractor_signoff_end_to_end(tmp_path, monkeypatch):
     rep, rows = _signoff(tmp_path, monkeypatch, "extractor")
     (r,) = _common(rep, rows)
@@ -119,8 +112,6 @@ def test_extractor_signoff_end_to_end(tmp_path, monkeypatch):
     assert pst <= 2.0 and pst == pytest.approx(pre, rel=0.01)
 
 
-@slow
-@pytest.mark.slow
 def test_shift_signoff_end_to_end(tmp_path, monkeypatch):
     rep, rows = _signoff(tmp_path, monkeypatch, "shift")
     post = _common(rep, rows)
@@ -131,8 +122,6 @@ def test_shift_signoff_end_to_end(tmp_path, monkeypatch):
             assert pst == pytest.approx(pre, abs=2e-3), r
 
 
-@slow
-@pytest.mark.slow
 @pytest.mark.parametrize("dummies", [False, True])
 def test_common_centroid_splitter_signs_off(tmp_path, monkeypatch, dummies):
     s = Splitter(centroid=True, dummies=dummies)

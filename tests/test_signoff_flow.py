@@ -58,7 +58,8 @@ def test_missing_hook_is_a_failure(tmp_path, monkeypatch):
     assert not rep.passed
 
 
-def test_generic_entry_resolves_per_block_names():
-    assert callable(flow.signoff_mirror)
-    with pytest.raises(AttributeError):
-        flow.not_an_entry
+def test_generic_entry_resolves_blocks_by_registry_name():
+    assert flow.block_by_name("mirror").cell == "vfa_mirror_gs"
+    assert flow.find_hook("mirror") is not None and flow.find_hook("nothere") is None
+    with pytest.raises(KeyError):
+        flow.block_by_name("nothere")

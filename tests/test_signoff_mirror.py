@@ -56,10 +56,13 @@ def test_extracted_mirror_simulates_like_schematic(tmp_path, mode):
 def test_cli_signoff_clean_mirror_passes_everything(cli, tmp_path, monkeypatch, capsys):
     """`vufemtoamp signoff mirror` with the test mirror standing in for the block:
     every check runs (DRC on all checkers) and passes, exit status 0."""
-    from vufemtoamp import gen, registry
-    monkeypatch.setitem(gen.FACTORIES, "mirror", "mirror_cell:from_params")
-    monkeypatch.setitem(registry.BENCH, "mirror", "mirror_cell:post_layout")
-    monkeypatch.setitem(registry.SIGNOFF, "mirror", "vufemtoamp.signoff.flow:signoff_mirror")
+    from dataclasses import replace
+    from vufemtoamp import registry
+    import mirror_cell
+    stand_in = replace(registry.get("mirror"), factory=mirror_cell.from_params,
+                       post_layout=mirror_cell.post_layout, extraction="rc")
+    entries = tuple(stand_in if e.name == "mirror" else e for e in registry.entries())
+    monkeypatch.setattr(registry, "entries", lambda: entries)
     rc = cli("signoff", "mirror")
     out = capsys.readouterr().out
     assert rc == 0, out

@@ -5,7 +5,7 @@ import pytest
 
 from vufemtoamp import Mos, Splitter, check
 from vufemtoamp.block import device_lines, ideal_elements
-from vufemtoamp.blocks import splitter_bench
+from vufemtoamp.blocks.splitter import bench as splitter_bench
 
 
 def test_constructs_as_the_brief_writes_it():

@@ -5,13 +5,14 @@ import re
 
 import pytest
 
-from vufemtoamp import gen, spec, tile as tile_mod
+from vufemtoamp import gen, spec
+from vufemtoamp.blocks.tile import block as tile_mod
 from vufemtoamp.block import device_lines, ideal_elements
-from vufemtoamp.blocks import modulator_bench as mb
-from vufemtoamp.blocks import tile_bench as tb
+from vufemtoamp.blocks.modulator import bench as mb
+from vufemtoamp.blocks.tile import bench as tb
 from vufemtoamp.params import TileParams
 from vufemtoamp.sim import runner
-from vufemtoamp.tile import Tile
+from vufemtoamp.blocks.tile.block import Tile
 
 TILE = Tile()
 

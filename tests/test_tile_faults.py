@@ -15,11 +15,11 @@ from pathlib import Path
 import pytest
 
 from vufemtoamp import check, spec, tech
-from vufemtoamp.blocks import tile_bench as tb
+from vufemtoamp.blocks.tile import bench as tb
 from vufemtoamp.layout import blockgen
 from vufemtoamp.results import Figure
 from vufemtoamp.signoff import drc, extract, lvs
-from vufemtoamp.tile import Tile
+from vufemtoamp.blocks.tile.block import Tile
 
 sys.path.insert(0, str(Path(__file__).with_name("cases")))
 import tile_cache  # noqa: E402

@@ -20,7 +20,7 @@ def _gen(tmp_path, monkeypatch, name, **kw):
     monkeypatch.setenv("VUFEMTOAMP_BUILD", str(tmp_path / "build"))
     out = tmp_path / name
     out.mkdir()
-    gen.gen_tile(TileParams(**kw), out)
+    gen.gen_block("tile", TileParams(**kw), out)
     return out
 
 

@@ -1,17 +1,17 @@
 """`vufemtoamp signoff tile` (issue 7).  CI short form: the finished tile (own fill)
 through area, guard ring, density (own check and the kit's deck), the four DRC
 checkers, LVS and both extractions, every row PASS.  The post-layout benches of the
-flow run in test_tile_faults.py (floor on the C extraction, clean and shorted); the
-whole flow with benches is the long form (VUFEMTOAMP_SLOW=1)."""
+flow run in test_tile_faults.py (floor on the C extraction, clean and shorted), and the
+whole flow with its benches runs once here."""
 import json
-import os
 import sys
 from pathlib import Path
 
 import pytest
 
 from vufemtoamp import registry
-from vufemtoamp.signoff import fill, tile_flow
+from vufemtoamp.signoff import fill
+from vufemtoamp.blocks.tile import signoff as tile_flow
 
 sys.path.insert(0, str(Path(__file__).with_name("cases")))
 import tile_cache  # noqa: E402
@@ -23,7 +23,7 @@ def shared(tmp_path_factory):
 
 
 def test_registered_for_the_cli():
-    assert registry.resolve(registry.SIGNOFF, "tile") is tile_flow.signoff_tile
+    assert registry.get("tile").signoff is tile_flow.signoff_tile
 
 
 def test_finished_tile_signs_off_without_benches(tmp_path, shared):
@@ -39,14 +39,12 @@ def test_finished_tile_signs_off_without_benches(tmp_path, shared):
 
 
 def test_density_check_fails_without_fill(tmp_path, shared):
-    from vufemtoamp.tile import Tile
+    from vufemtoamp.blocks.tile.block import Tile
     t = Tile()
     low = [d for d in fill.density(t.gds(tmp_path / "t.gds"), t.cell) if not d.ok]
     assert {d.level for d in low} >= {"li1", "met2", "met5"}, low
 
 
-@pytest.mark.slow
-@pytest.mark.skipif(not os.environ.get("VUFEMTOAMP_SLOW"), reason="long form: VUFEMTOAMP_SLOW=1")
 def test_full_signoff_with_benches(tmp_path, monkeypatch):
     monkeypatch.setenv("VUFEMTOAMP_BUILD", str(tmp_path / "build"))
     assert tile_flow.signoff_tile(tmp_path / "so") == 0

@@ -7,11 +7,11 @@ __version__ = "0.1.0"
 
 
 def __getattr__(name: str):
-    # Blocks are imported on use so that the package loads without them.
+    # Blocks are imported on use: each discovered block's class by its own name.
+    if not name[:1].isupper():
+        raise AttributeError(name)
     from importlib import import_module
-    where = {"Splitter": "blocks.splitter", "Extractor": "blocks.extractor",
-             "ShiftGen": "blocks.shift", "MirrorPair": "blocks.mirror",
-             "Modulator": "blocks.modulator", "Tile": "tile"}
-    if name in where:
-        return getattr(import_module(f".{where[name]}", __name__), name)
+    for e in import_module(".registry", __name__).entries():
+        if e.cls.__name__ == name:
+            return e.cls
     raise AttributeError(name)

@@ -80,13 +80,20 @@ def _posint(name: str, hi: int):
     return conv
 
 
-def _block(verb: str, table: dict[str, str]):
+def _block(verb: str):
     def conv(text: str) -> str:
-        if text not in registry.BLOCKS:
+        if text not in registry.names():
             raise UsageError(f"{verb}: unknown block '{text}' (expected one of "
-                             f"{', '.join(registry.BLOCKS)})")
+                             f"{', '.join(registry.names())})")
         return text
     return conv
+
+
+def _assignment(text: str) -> tuple[str, str]:
+    name, sep, value = text.partition("=")
+    if not sep or not name:
+        raise UsageError(f"-p: '{text}' is not NAME=VALUE")
+    return name.strip(), value.strip()
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -94,7 +101,7 @@ def build_parser() -> argparse.ArgumentParser:
     sub = p.add_subparsers(dest="verb", required=True, parser_class=_Parser)
 
     g = sub.add_parser("gen", help="generate a block or the tile (SPICE, GDS, LEF, datasheet)")
-    g.add_argument("block", type=_block("gen", registry.GEN))
+    g.add_argument("block", type=_block("gen"))
     g.add_argument("--vdd", type=_eng("vdd"), default=1.2, help="supply, V (default 1.2)")
     g.add_argument("--shift", type=_eng("shift"), default=0.4, help="source shift, V (0.4)")
     g.add_argument("--taps", type=_posint("taps", 8), default=8, help="splitter taps (8)")
@@ -102,10 +109,13 @@ def build_parser() -> argparse.ArgumentParser:
     g.add_argument("--cref", type=_eng("cref"), default=100e-15, help="reference C (100f)")
     g.add_argument("--vref", type=_eng("vref"), default=0.3, help="reference swing, V (0.3)")
     g.add_argument("--fclk", type=_eng("fclk"), default=100e3, help="clock, Hz (100k)")
+    g.add_argument("-p", "--param", type=_assignment, action="append", default=[],
+                   metavar="NAME=VALUE", help="a block parameter (blocks other than the tile; "
+                   "`vufemtoamp gen BLOCK --help` lists them)")
     g.add_argument("-o", "--out", default="build/", help="output folder (build/)")
 
     b = sub.add_parser("bench", help="run a block's ngspice bench over corners x temperatures")
-    b.add_argument("block", type=_block("bench", registry.BENCH))
+    b.add_argument("block", type=_block("bench"))
     b.add_argument("--corners", type=_corners, default=None, help="e.g. tt,ss,ff")
     b.add_argument("--temps", type=_temps, default=None, help="deg C, e.g. -20,27,85")
     b.add_argument("--iin", type=_currents, default=None, help="input currents, e.g. 10p,1n")
@@ -113,13 +123,13 @@ def build_parser() -> argparse.ArgumentParser:
     b.add_argument("--short", action="store_true", help="the short (CI) form")
 
     m = sub.add_parser("mc", help="Monte Carlo with the kit's mismatch models")
-    m.add_argument("block", type=_block("mc", registry.MC))
+    m.add_argument("block", type=_block("mc"))
     m.add_argument("--runs", type=_posint("runs", 10000), default=40)
     m.add_argument("--seed", type=_posint("seed", 2**31 - 1), default=11)
     m.add_argument("--short", action="store_true")
 
     s = sub.add_parser("signoff", help="DRC, LVS, extraction and post-layout benches")
-    s.add_argument("block", type=_block("signoff", registry.SIGNOFF))
+    s.add_argument("block", type=_block("signoff"))
 
     c = sub.add_parser("check", help="hold every measured figure against the spec table")
     c.add_argument("--json", action="store_true", help="print JSON instead of the table")
@@ -176,8 +186,88 @@ def _join_negative_values(argv: list[str]) -> list[str]:
     return out
 
 
+def _block_help(name: str) -> str:
+    """`vufemtoamp gen BLOCK --help`: the block's parameters from its dataclass."""
+    from .params import describe
+    e = registry.get(name)
+    cls = TileParams if e.gen is not None else e.cls
+    rows = [(p.name, p.type, _show(p.default), p.unit, p.range_text(), p.desc)
+            for p in describe(cls)]
+    hdr = ("parameter", "type", "default", "unit", "range", "description")
+    w = [max(len(str(r[i])) for r in [hdr, *rows]) for i in range(5)]
+    how = ("set with the gen options below" if e.gen is not None
+           else "set with -p NAME=VALUE (numbers, true/false, none)")
+    lines = [f"vufemtoamp gen {name}: {e.summary}", f"parameters ({how}):", ""]
+    lines += ["  " + "  ".join(str(c).ljust(w[i]) if i < 5 else str(c)
+                               for i, c in enumerate(r)) for r in [hdr, *rows]]
+    return "\n".join(lines) + "\n\n" + build_parser()._subparsers._group_actions[0] \
+        .choices["gen"].format_help()
+
+
+def _show(v) -> str:
+    from .devices import Mos
+    if isinstance(v, Mos):
+        return f"{v.model} {v.w:g}/{v.l:g}" + (f" x{v.m}" if v.m != 1 else "")
+    if isinstance(v, float):
+        return f"{v:g}"
+    return str(v)
+
+
+def _block_with(name: str, params: TileParams, assignments: list[tuple[str, str]]):
+    """The block from the tile parameters, with -p NAME=VALUE overrides of its own fields."""
+    from dataclasses import fields, replace
+    e = registry.get(name)
+    if not assignments:
+        return None
+    if e.gen is not None:
+        raise UsageError(f"gen {name}: -p is for single blocks; use the gen options")
+    b = e.factory(params)
+    known = {f.name: f for f in fields(b)}
+    kw = {}
+    for k, text in assignments:
+        if k not in known:
+            raise UsageError(f"-p: {name} has no parameter '{k}' (see gen {name} --help)")
+        cur = getattr(b, k)
+        ftype = str(known[k].type)
+        if cur is None:   # an optional field: its declared type says what it takes
+            cur = 0 if "int" in ftype else 0.0 if "float" in ftype else cur
+        low = text.lower()
+        if low == "none":
+            kw[k] = None
+        elif isinstance(cur, bool):
+            if low not in ("true", "false", "1", "0"):
+                raise UsageError(f"-p {k}: expected true or false, got '{text}'")
+            kw[k] = low in ("true", "1")
+        elif isinstance(cur, int):
+            try:
+                kw[k] = int(text)
+            except ValueError:
+                raise UsageError(f"-p {k}: '{text}' is not an integer") from None
+        elif isinstance(cur, float):
+            kw[k] = _eng(k)(text)
+        elif isinstance(cur, str):
+            kw[k] = text
+        else:
+            raise UsageError(f"-p {k}: a {type(cur).__name__} is set in Python, not on the "
+                             "command line")
+        md = known[k].metadata
+        v = kw[k]
+        if isinstance(v, (int, float)) and not isinstance(v, bool) and (
+                (md.get("lo") is not None and v < md["lo"]) or
+                (md.get("hi") is not None and v > md["hi"])):
+            raise UsageError(f"-p {k}: {text} outside {md['lo']}..{md['hi']}")
+    try:
+        return replace(b, **kw)
+    except ValueError as err:
+        raise UsageError(f"gen {name}: {err}") from None
+
+
 def _main(argv: list[str] | None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
+    if len(argv) >= 2 and argv[0] == "gen" and argv[1] in registry.names() \
+            and any(a in ("-h", "--help") for a in argv[2:]):
+        print(_block_help(argv[1]), end="")
+        return 0
     args = build_parser().parse_args(_join_negative_values(argv))
     if args.verb == "check":
         from . import check
@@ -191,16 +281,15 @@ def _main(argv: list[str] | None) -> int:
     if args.verb == "gen":
         params = TileParams(args.vdd, args.shift, args.taps, args.cint, args.cref, args.vref,
                             args.fclk)
+        block = _block_with(args.block, params, args.param)
         out = _writable_out(args.out)
-        fn = registry.resolve(registry.GEN, args.block)
-        if fn is None:
-            return _not_built("gen", args.block)
         # Build into a temporary folder beside -o, then move: nothing half-written.
         base = out
         while not base.exists():
             base = base.parent
         with tempfile.TemporaryDirectory(prefix=".vfa-gen-", dir=base) as tmp:
-            fn(params, Path(tmp))
+            from .gen import gen_block
+            gen_block(args.block, params, Path(tmp), block)
             out.mkdir(parents=True, exist_ok=True)
             for f in sorted(Path(tmp).rglob("*")):
                 dest = out / f.relative_to(tmp)
@@ -211,23 +300,23 @@ def _main(argv: list[str] | None) -> int:
                     os.replace(f, dest)
         return 0
     tech.check_environment(("ngspice",))
+    entry = registry.get(args.block)
     if args.verb == "bench":
-        fn = registry.resolve(registry.BENCH, args.block)
-        if fn is None:
+        if entry.bench is None:
             return _not_built("bench", args.block)
-        extra = {k: v for k, v in (("iin", args.iin), ("cycles", args.cycles)) if v is not None}
-        return fn(corners=args.corners, temps=args.temps, short=args.short, **extra)
+        extra = {k: getattr(args, k) for k in ("iin", "cycles") if getattr(args, k) is not None}
+        for k in extra:
+            if k not in entry.bench_options:
+                raise UsageError(f"bench {args.block}: --{k} does not apply to this block")
+        return entry.bench(corners=args.corners, temps=args.temps, short=args.short, **extra)
     if args.verb == "mc":
-        fn = registry.resolve(registry.MC, args.block)
-        if fn is None:
+        if entry.mc is None:
             return _not_built("mc", args.block)
-        return fn(runs=args.runs, seed=args.seed, short=args.short)
+        return entry.mc(runs=args.runs, seed=args.seed, short=args.short)
     if args.verb == "signoff":
         tech.check_environment()
-        fn = registry.resolve(registry.SIGNOFF, args.block)
-        if fn is None:
-            return _not_built("signoff", args.block)
-        return fn()
+        from .signoff.flow import signoff_block
+        return signoff_block(args.block)
     raise AssertionError(args.verb)
 
 

@@ -8,65 +8,19 @@ from __future__ import annotations
 import shutil
 from pathlib import Path
 
-from . import check, results, spec
+from . import check, registry, results, spec
 from .units import fmt_eng
 
-# Plots a designer expects, in order: (file stem, caption).
-PLOTS = (
-    ("extractor_iref_vs_temp", "Extractor output current versus temperature, one line per corner"),
-    ("shift_vs_load", "Vnsh and Vpsh versus load current"),
-    ("splitter_taps", "Splitter: Iout versus tap, one line per corner/temperature, floor drawn"),
-    ("splitter_mc", "Splitter step ratios, Monte Carlo"),
-    ("mirror", "Gate-shifted versus conventional mirror"),
-    ("mirror_mc", "Mirror gain, Monte Carlo"),
-    ("tile_bitstreams", "Whole-tile transients: bitstreams"),
-    ("modulator_bitstreams", "Modulator transients: bitstreams"),
-    ("transfer", "Transfer curve: calibrated reading versus input (behavioural loop, tt 27 C)"),
-    ("modulator_nonlinearity", "Error in % of reading after one-point calibration"),
-    ("modulator_noise", "Integrator-ramp noise spectrum with the 2qI theory line"),
-    ("floor_vs_temp", "Leakage floor at the integrator node versus temperature"),
-    ("power_by_block", "Supply power by block"),
-    ("layout", "Layout"),
-    ("lef_footprint", "LEF footprint and pinout"),
-)
+def plots() -> tuple[tuple[str, str], ...]:
+    """(file stem, caption) of every block's plots, in the blocks' order."""
+    return tuple(p for e in registry.entries() for p in e.plots)
 
 
 def derived_plots(plots_folder: Path, results_folder: Path | None = None) -> None:
-    """Plots drawn from stored results (no bench of their own): the floor versus
-    temperature and the transfer curve, from the modulator bench."""
-    doc = next((d for d in results.load_all(results_folder) if d["bench"] == "modulator"), None)
-    if doc is None:
-        return
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    plots_folder.mkdir(parents=True, exist_ok=True)
-    fl = doc["data"].get("floor", [])
-    if fl:
-        fig, ax = plt.subplots(figsize=(5, 3.2))
-        for c in sorted({f["corner"] for f in fl}):
-            pts = sorted((f["temp_c"], f["i_net_a"]) for f in fl if f["corner"] == c)
-            ax.semilogy([t for t, _ in pts], [max(abs(i), 1e-19) for _, i in pts], ".-", label=c)
-        ax.axhline(100e-15, color="r", lw=0.6)
-        ax.set_xlabel("temperature (C)"), ax.set_ylabel("|net current at iin| (A)")
-        ax.set_title("op, input held at V(vrefp), switches off; into iin above -20 C", fontsize=7)
-        ax.legend(fontsize=7), ax.grid(True, which="both", lw=0.3)
-        results.save_plot(fig, plots_folder / "floor_vs_temp.png")
-    nl = doc["data"].get("nonlinearity", {})
-    if nl:   # redrawn from the stored sweep (the bench draws the same)
-        from .blocks.modulator_bench import plot_nonlinearity
-        plot_nonlinearity({k: (v["i"], v["strict"]["err"]) for k, v in nl.items()},
-                          plots_folder / "modulator_nonlinearity.png")
-    m = doc["data"].get("model", {}).get("tt")
-    if m:
-        import numpy as np
-        i, e = np.asarray(m["i"]), np.asarray(m["err"])
-        fig, ax = plt.subplots(figsize=(5, 3.2))
-        ax.loglog(i, i * (1 + e), ".", ms=4, label="calibrated reading")
-        ax.loglog(i, i, "k-", lw=0.6, label="ideal")
-        ax.set_xlabel("input current (A)"), ax.set_ylabel("reading (A)")
-        ax.legend(fontsize=7), ax.grid(True, which="both", lw=0.3)
-        results.save_plot(fig, plots_folder / "transfer.png")
+    """Plots drawn from stored results, each block's own (registry Entry.derived_plots)."""
+    for e in registry.entries():
+        if e.derived_plots:
+            e.derived_plots(plots_folder, results_folder)
 
 
 def _per_corner(rows, results_folder: Path | None) -> list[str]:
@@ -99,28 +53,14 @@ def _per_corner(rows, results_folder: Path | None) -> list[str]:
 
 
 def _monte_carlo(results_folder: Path | None) -> list[str]:
-    """Mean and sigma where matching matters (fixed-seed runs of `vufemtoamp mc`)."""
+    """Mean and sigma where matching matters (fixed-seed runs of `vufemtoamp mc`): each
+    block's `<name>_mc` result, summarised by its Entry.mc_summary."""
     docs = {d["bench"]: d for d in results.load_all(results_folder)}
     out = ["## Monte Carlo (mismatch, `vufemtoamp mc`)", ""]
-    e = docs.get("extractor_mc")
-    if e:
-        c = e["conditions"]
-        out += [f"- Extractor IREF, {c['runs']} runs seed {c['seed']} ({c['section']}, "
-                f"{c['temp_c']:g} C): mean {fmt_eng(e['data']['mean_a'], 'A')}, sigma "
-                f"{100 * e['data']['sigma_rel']:.1f} %"]
-    s = docs.get("splitter_mc")
-    if s:
-        c = s["conditions"]
-        out += [f"- Splitter step ratios, {c['runs']} runs seed {c['seed']} ({c['section']}): "
-                + "; ".join(f"{x['step']} {x['mean']:.2f} +/- {x['sigma']:.2f} (yield "
-                            f"{100 * x['yield']:.0f} %)" for x in s["data"]["steps"])
-                + f"; all steps in limits: {100 * s['data']['yield_all_steps']:.0f} %"]
-    m = docs.get("mirror_mc")
-    if m:
-        c = m["conditions"]
-        out += [f"- Mirror gain, {c['runs']} runs seed {c['seed']} ({c['section']}): "
-                + "; ".join(f"{x['mirror'].upper()} at {fmt_eng(x['iin_a'], 'A')} "
-                            f"{x['mean']:.3f} +/- {x['sigma']:.3f}" for x in m["data"]["stats"])]
+    for e in registry.entries():
+        doc = docs.get(f"{e.name}_mc")
+        if doc and e.mc_summary:
+            out.append("- " + e.mc_summary(doc))
     return out + [""] if len(out) > 2 else []
 
 
@@ -161,7 +101,7 @@ def render(results_folder: Path | None = None, plots_folder: Path | None = None,
         lines += ["", "Simulator options of the measurements: " + "; ".join(opts)]
     lines += _per_corner(rows, results_folder) + _monte_carlo(results_folder)
     lines += ["", "## Plots", ""]
-    for stem, caption in PLOTS:
+    for stem, caption in plots():
         p = plots_folder / f"{stem}.png"
         if p.exists():
             if out is not None:

@@ -1,7 +1,8 @@
-"""`vufemtoamp gen tile`: writes every view of every block that exists.
+"""`vufemtoamp gen BLOCK`: a block's views (SPICE, GDS, LEF) from one parameter set.
 
-It says clearly what is missing (a block or a view not built yet) instead of
-writing a placeholder.
+A block whose Entry has its own `gen` (the tile: every block's views, the model JSON, the
+datasheet) uses it; any other block writes its three views.  What cannot be drawn is said
+clearly (a MISSING line), never replaced by a placeholder.
 """
 from __future__ import annotations
 
@@ -14,67 +15,46 @@ from . import registry
 from .block import Block, LayoutNotReady
 from .params import TileParams
 
-# block name -> 'module:function' taking TileParams and returning the Block.
-FACTORIES: dict[str, str] = {}
-FACTORIES["extractor"] = "vufemtoamp.blocks.extractor:from_params"  # issue 3
-FACTORIES["shift"] = "vufemtoamp.blocks.shift:from_params"  # issue 3
-FACTORIES["splitter"] = "vufemtoamp.blocks.splitter:from_params"  # issue 4
-FACTORIES["mirror"] = "vufemtoamp.blocks.mirror:from_params"  # issue 4
-FACTORIES["modulator"] = "vufemtoamp.blocks.modulator:from_params"  # issue 5
-FACTORIES["tile"] = "vufemtoamp.tile:from_params"  # issue 7
-
 
 def blocks_for(params: TileParams) -> dict[str, Block]:
-    out = {}
-    for name, ref in FACTORIES.items():
-        out[name] = registry.resolve(FACTORIES, name)(params)
-    return out
+    """Every discovered block built from the tile's parameters (each validates them)."""
+    return {e.name: e.factory(params) for e in registry.entries()}
 
 
-def gen_tile(params: TileParams, out: Path) -> list[str]:
+def write_views(b: Block, out: Path, header: str = "") -> tuple[list[str], list[str], Path | None]:
+    """SPICE, GDS and LEF of one block into `out`: (written, missing, gds path)."""
     written, missing = [], []
-    # every block's factory validates its parameters: refused before anything is written
-    blocks = blocks_for(params)
-    (out / "params.json").write_text(json.dumps(asdict(params), indent=1) + "\n")
-    written.append("params.json")
-    areas: dict[str, float] = {}
-    gds: dict[str, Path] = {}
-    for name in registry.BLOCKS:
-        if name not in blocks:
-            missing.append(f"{name}: block not built yet")
-            continue
-        b = blocks[name]
-        text = b.spice()
-        if name == "tile":
-            text = (f"* {b.cell}: vufemtoamp gen tile, {json.dumps(asdict(params))}\n") + text
-        (out / f"{b.cell}.spice").write_text(text)
-        written.append(f"{b.cell}.spice")
-        try:
-            gds[name] = b.gds(out / f"{b.cell}.gds")
-            written.append(f"{b.cell}.gds")
-            (out / f"{b.cell}.lef").write_text(b.lef())
-            written.append(f"{b.cell}.lef")
-            from .layout.blockgen import area_um2
-            areas[name] = area_um2(b.layout())
-        except LayoutNotReady as e:
-            missing.append(f"{name}: layout ({e})")
-    extra = ""
-    if "tile" in gds:
-        from . import tile_sheet
-        files, extra = tile_sheet.write_views(params, blocks["tile"], gds["tile"], areas, out)
-        written += files
-    from . import datasheet
-    datasheet.render(out=out)
-    if extra:
-        with open(out / "datasheet.md", "a") as f:
-            f.write(extra)
-    written.append("datasheet.md")
-    report = ["# vufemtoamp gen tile", "", "written:", *[f"  {w}" for w in written]]
+    (out / f"{b.cell}.spice").write_text(header + b.spice())
+    written.append(f"{b.cell}.spice")
+    try:
+        gds = b.gds(out / f"{b.cell}.gds")
+        written.append(f"{b.cell}.gds")
+        (out / f"{b.cell}.lef").write_text(b.lef())
+        written.append(f"{b.cell}.lef")
+    except LayoutNotReady as e:
+        missing.append(f"{b.name}: layout ({e})")
+        gds = None
+    return written, missing, gds
+
+
+def report(name: str, written: list[str], missing: list[str], out: Path) -> None:
+    lines = [f"# vufemtoamp gen {name}", "", "written:", *[f"  {w}" for w in written]]
     if missing:
-        report += ["", "MISSING (not built yet):", *[f"  {m}" for m in missing]]
-    (out / "GEN_REPORT.txt").write_text("\n".join(report) + "\n")
-    print("\n".join(report))
+        lines += ["", "MISSING (not built yet):", *[f"  {m}" for m in missing]]
+    (out / "GEN_REPORT.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
     if missing:
-        print(f"\nvufemtoamp gen tile: {len(missing)} item(s) missing, see GEN_REPORT.txt",
+        print(f"\nvufemtoamp gen {name}: {len(missing)} item(s) missing, see GEN_REPORT.txt",
               file=sys.stderr)
+
+
+def gen_block(name: str, params: TileParams, out: Path, block: Block | None = None) -> list[str]:
+    """The views of block `name` (the tile's own flow when its Entry has one)."""
+    e = registry.get(name)
+    if e.gen is not None:
+        return e.gen(params, out)
+    b = block or e.factory(params)
+    (out / "params.json").write_text(json.dumps(asdict(b), indent=1, default=str) + "\n")
+    written, missing, _ = write_views(b, out)
+    report(name, ["params.json", *written], missing, out)
     return written

@@ -1,7 +1,53 @@
 """The tile's top-level parameter set (the options of `vufemtoamp gen tile`)."""
 from __future__ import annotations
 
-from dataclasses import dataclass, fields
+from dataclasses import MISSING, dataclass, field, fields
+from typing import Any
+
+from . import tech
+
+
+def param(default: Any = MISSING, desc: str = "", unit: str = "", lo: float | None = None,
+          hi: float | None = None, *, factory=None, why: str = ""):
+    """A dataclass field with its description, unit and range (Hdl21's Param(desc=)):
+    `vufemtoamp gen BLOCK --help` and the datasheet list them from the class itself."""
+    md = {"desc": desc, "unit": unit, "lo": lo, "hi": hi, "why": why}
+    if factory is not None:
+        return field(default_factory=factory, metadata=md)
+    return field(default=default, metadata=md)
+
+
+@dataclass(frozen=True)
+class ParamInfo:
+    name: str
+    type: str
+    default: Any
+    unit: str
+    lo: float | None
+    hi: float | None
+    desc: str
+
+    def range_text(self) -> str:
+        if self.lo is None and self.hi is None:
+            return ""
+        return f"{'' if self.lo is None else f'{self.lo:g}'}..{'' if self.hi is None else f'{self.hi:g}'}"
+
+
+def describe(cls) -> list[ParamInfo]:
+    """Every parameter of a block's dataclass: name, type, default, unit, range, text."""
+    out = []
+    for f in fields(cls):
+        md = f.metadata
+        if f.default is not MISSING:
+            d = f.default
+        elif f.default_factory is not MISSING:
+            d = f.default_factory()
+        else:
+            d = None
+        t = f.type if isinstance(f.type, str) else getattr(f.type, "__name__", str(f.type))
+        out.append(ParamInfo(f.name, t, d, md.get("unit", ""), md.get("lo"), md.get("hi"),
+                             md.get("desc", "")))
+    return out
 
 
 class ParamError(ValueError):
@@ -14,23 +60,19 @@ class ParamError(ValueError):
 
 @dataclass(frozen=True)
 class TileParams:
-    vdd_v: float = 1.2
-    shift_v: float = 0.4
-    taps: int = 8
-    cint_f: float = 200e-15
-    cref_f: float = 100e-15
-    vref_v: float = 0.3
-    fclk_hz: float = 100e3
-
-    # Allowed ranges, with why.
-    RANGES = {
-        "vdd_v": (1.0, 1.8, "V", "the 01v8 devices' rating, and enough headroom for two shifts"),
-        "shift_v": (0.1, 0.6, "V", "enough to cut off an LVT switch, below VDD/2"),
-        "cint_f": (20e-15, 5e-12, "F", "MIM area within the 0.02 mm2 tile"),
-        "cref_f": (10e-15, 2e-12, "F", "MIM area within the tile"),
-        "vref_v": (0.05, 0.8, "V", "the reference packet swing"),
-        "fclk_hz": (1e3, 10e6, "Hz", "the comparator and clocking at sub-uW"),
-    }
+    vdd_v: float = param(tech.VDD_V, "supply (--vdd)", "V", 1.0, 1.8,
+                         why="the 01v8 devices' rating, and enough headroom for two shifts")
+    shift_v: float = param(0.4, "source shift Vnsh above vss and below vdd (--shift)", "V", 0.1,
+                           0.6, why="enough to cut off an LVT switch, below VDD/2")
+    taps: int = param(8, "splitter taps, 3-bit select (--taps)", "", 2, 8)
+    cint_f: float = param(200e-15, "integrator capacitor, MIM (--cint)", "F", 20e-15, 5e-12,
+                          why="MIM area within the 0.02 mm2 tile")
+    cref_f: float = param(100e-15, "reference packet capacitor, MIM (--cref)", "F", 10e-15,
+                          2e-12, why="MIM area within the tile")
+    vref_v: float = param(0.3, "reference packet swing Vref (--vref)", "V", 0.05, 0.8,
+                          why="the reference packet swing")
+    fclk_hz: float = param(100e3, "modulator clock (--fclk)", "Hz", 1e3, 10e6,
+                           why="the comparator and clocking at sub-uW")
 
     def __post_init__(self) -> None:
         names = {"vdd_v": "vdd", "shift_v": "shift", "cint_f": "cint", "cref_f": "cref",
@@ -41,7 +83,8 @@ class TileParams:
                 if not isinstance(v, int) or isinstance(v, bool) or not 2 <= v <= 8:
                     raise ParamError("taps", f"{v!r}: expected an integer 2..8 (3-bit tap select)")
                 continue
-            lo, hi, unit, why = self.RANGES[f.name]
+            md = f.metadata
+            lo, hi, unit, why = md["lo"], md["hi"], md["unit"], md["why"]
             if not isinstance(v, (int, float)) or v != v or not lo <= v <= hi:
                 raise ParamError(names[f.name], f"{v!r} {unit}: expected {lo:g}..{hi:g} {unit} ({why})")
         # Combinations.

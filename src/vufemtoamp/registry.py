@@ -1,45 +1,107 @@
-"""Which block answers which verb: 'module:function' strings, imported on use.
+"""Blocks found by discovery: every package under `vufemtoamp.blocks` registers itself once.
 
-Blocks of the tile (brief): extractor, shift, splitter, mirror, modulator, and the
-tile itself.  A verb/block pair absent here is reported as not built yet.
+A block package (`blocks/<name>/`) holds its dataclass, benches, decks, plots and spec
+rows, and its `__init__.py` defines one `ENTRY = registry.Entry(...)`.  Nothing outside
+`blocks/` names a block: the CLI, the sign-off flow, the datasheet, `gen` and the tests
+read `entries()`.
+
+Entry points have one fixed signature each:
+  factory(params: TileParams) -> Block          the block as the tile builds it
+  bench(args: BenchArgs) -> int                 exit status (0: every held figure passes)
+  mc(args: McArgs) -> int
+  post_layout(netlist: Path, view: str, out: Path) -> results.BenchResult
+  signoff(out: Path | None) -> int              only for a block with its own flow (tile)
+  gen(params: TileParams, out: Path) -> list[str] only for a block with its own views (tile)
+  derived_plots(plots: Path, results: Path | None) -> None   plots drawn from stored results
 """
 from __future__ import annotations
 
 import importlib
-from typing import Callable
+import pkgutil
+from dataclasses import dataclass, field
+from functools import cache
+from pathlib import Path
+from typing import TYPE_CHECKING, Callable
 
-BLOCKS = ("extractor", "shift", "splitter", "mirror", "modulator", "tile")
-
-# bench(corners: list[str], temps: list[float], short: bool, **extra) -> int
-BENCH: dict[str, str] = {}
-# mc(runs: int, seed: int, short: bool) -> int
-MC: dict[str, str] = {}
-# signoff(out: Path) -> int
-SIGNOFF: dict[str, str] = {}
-# gen(params: TileParams, out: Path) -> list[str] (files written)
-GEN: dict[str, str] = {"tile": "vufemtoamp.gen:gen_tile"}
+if TYPE_CHECKING:
+    from .block import Block
+    from .params import TileParams
 
 
-def resolve(table: dict[str, str], block: str) -> Callable | None:
-    ref = table.get(block)
-    if ref is None:
-        return None
-    mod, fn = ref.split(":")
-    return getattr(importlib.import_module(mod), fn)
+@dataclass(frozen=True)
+class BenchArgs:
+    """The one bench signature (CLI `vufemtoamp bench BLOCK ...`)."""
+    corners: list[str] | None = None      # None: the bench's own default set
+    temps: list[float] | None = None
+    short: bool = False                   # the CI short form
+    iin: list[float] | None = None        # input currents, A (benches that convert)
+    cycles: int | None = None             # clocks per conversion (benches that convert)
 
-# Bias blocks (issue 3).
-BENCH["extractor"] = "vufemtoamp.blocks.extractor_bench:bench"
-MC["extractor"] = "vufemtoamp.blocks.extractor_bench:mc"
-BENCH["splitter"] = "vufemtoamp.blocks.splitter_bench:bench"  # issue 4
-MC["splitter"] = "vufemtoamp.blocks.splitter_bench:mc"  # issue 4
-BENCH["mirror"] = "vufemtoamp.blocks.mirror_bench:bench"  # issue 4
-MC["mirror"] = "vufemtoamp.blocks.mirror_bench:mc"  # issue 4
-BENCH["shift"] = "vufemtoamp.blocks.shift_bench:bench"
-BENCH["modulator"] = "vufemtoamp.blocks.modulator_bench:bench_modulator"  # issue 5
-BENCH["tile"] = "vufemtoamp.blocks.tile_bench:bench"  # issue 5/7: whole-tile conversions, calibration tap, power, cal-path leakage
-SIGNOFF["tile"] = "vufemtoamp.signoff.tile_flow:signoff_tile"  # issue 7
-SIGNOFF["extractor"] = "vufemtoamp.signoff.flow:signoff_extractor"  # issue 6
-SIGNOFF["shift"] = "vufemtoamp.signoff.flow:signoff_shift"  # issue 6
-SIGNOFF["splitter"] = "vufemtoamp.signoff.flow:signoff_splitter"  # issue 6
-SIGNOFF["mirror"] = "vufemtoamp.signoff.flow:signoff_mirror"  # issue 6
-SIGNOFF["modulator"] = "vufemtoamp.signoff.flow:signoff_modulator"  # issue 6 (modulator_bench.post_layout)
+
+@dataclass(frozen=True)
+class McArgs:
+    runs: int = 40
+    seed: int = 11
+    short: bool = False
+
+
+@dataclass(frozen=True)
+class Entry:
+    """What the package of one block hands the rest of the tool (registered once)."""
+    name: str
+    order: int                                        # datasheet / spec order (brief's)
+    factory: Callable[["TileParams"], "Block"]
+    cls: type
+    summary: str = ""
+    bench: Callable[[BenchArgs], int] | None = None
+    bench_options: tuple[str, ...] = ()               # BenchArgs fields beyond corners/temps/short
+    mc: Callable[[McArgs], int] | None = None
+    mc_summary: Callable[[dict], str] | None = None   # datasheet line from its <name>_mc result
+    post_layout: Callable | None = None
+    extraction: str = "rc"                            # netlist the post hook wants: "c" or "rc"
+    signoff: Callable | None = None                   # own sign-off flow; else the generic one
+    gen: Callable | None = None                       # own gen views; else SPICE/GDS/LEF
+    plots: tuple[tuple[str, str], ...] = ()           # (png stem, caption), datasheet order
+    derived_plots: Callable | None = None
+    spec: Path | None = None                          # the block's spec rows (TOML)
+    derive: dict[str, Callable] = field(default_factory=dict)   # row id -> hand analysis
+
+
+@cache
+def _discover() -> tuple[Entry, ...]:
+    from . import blocks
+    found = []
+    for m in pkgutil.iter_modules(blocks.__path__):
+        if not m.ispkg:
+            continue
+        mod = importlib.import_module(f"{blocks.__name__}.{m.name}")
+        entry = getattr(mod, "ENTRY", None)
+        if not isinstance(entry, Entry):
+            raise RuntimeError(f"blocks/{m.name}/__init__.py defines no registry.Entry ENTRY")
+        if entry.name != m.name:
+            raise RuntimeError(f"blocks/{m.name}: ENTRY.name is '{entry.name}'")
+        found.append(entry)
+    return tuple(sorted(found, key=lambda e: (e.order, e.name)))
+
+
+def entries() -> tuple[Entry, ...]:
+    """Every block, in the brief's order."""
+    return _discover()
+
+
+def names() -> tuple[str, ...]:
+    return tuple(e.name for e in entries())
+
+
+def get(name: str) -> Entry:
+    for e in entries():
+        if e.name == name:
+            return e
+    raise KeyError(f"no block '{name}' (known: {', '.join(names())})")
+
+
+def with_verb(verb: str) -> tuple[str, ...]:
+    """Blocks that answer a CLI verb (gen and signoff: every block that can be drawn)."""
+    if verb in ("gen", "signoff"):
+        return names()
+    return tuple(e.name for e in entries() if getattr(e, verb) is not None)

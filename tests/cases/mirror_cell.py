@@ -152,5 +152,5 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
 
 
 def from_params(params) -> MirrorBlock:
-    """A gen.FACTORIES-style factory (the tile parameters do not size this test cell)."""
+    """A registry Entry.factory stand-in (the tile parameters do not size this test cell)."""
     return MirrorBlock()

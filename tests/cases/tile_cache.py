@@ -13,7 +13,7 @@ import pickle
 from pathlib import Path
 
 from vufemtoamp.layout import blockgen
-from vufemtoamp.tile import Tile
+from vufemtoamp.blocks.tile.block import Tile
 
 
 def shared_dir(tmp_path_factory) -> Path:

@@ -28,6 +28,10 @@ drawn tied off.
 
 Hints a block may give by defining `layout_hints()` -> LayoutHints; faults are for
 tests only (they change the drawing, never the netlist).
+
+Why one file over 400 lines: placement, routing hand-off, guard ring, MIM pairs, fill
+hooks and the LEF/GDS writers share one Layout state and one sequence of passes; split,
+each part would reach into the others' intermediate data.
 """
 from __future__ import annotations
 

@@ -21,6 +21,9 @@ Correct by construction:
     spines never cross a MIM array or a MIM's met4 stub;
   * stubs and spines only meet metal of their own net at vias they draw.
 A port's spine runs to the top edge, where its pin is (met4, drawing + pin + text).
+
+Why one file over 400 lines: the track assignment, the stub constraints and the
+spine drawing are one algorithm over the same channel data.
 """
 from __future__ import annotations
 

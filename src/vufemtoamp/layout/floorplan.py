@@ -32,6 +32,9 @@ routed for real and the smallest bounding box is kept.
 
 The result is flattened into one cell: LVS compares plain kit devices (no black
 box of own cells), with the block's ports as the only labels.
+
+Why one file over 400 lines: part drawing, row placement and the inter-part
+channel route are one algorithm over the same part list.
 """
 from __future__ import annotations
 

@@ -12,8 +12,8 @@ For any Block with .gds(), in order, each step timed:
 and one table at the end: check, figure, limit, PASS/FAIL.  Any FAIL, or a step
 that could not run, makes the exit status non-zero.
 
-Post-layout hook contract (also in docs/INTERFACES.md): the module named for the
-block in registry.BENCH may define
+Post-layout hook contract (also in docs/INTERFACES.md): the block's registry Entry
+names it (Entry.post_layout, with Entry.extraction the netlist it wants, "c" or "rc")
 
     post_layout(netlist: Path, view: str, out: Path) -> results.BenchResult
 
@@ -26,7 +26,6 @@ Figure.view == view and a bench name that ends in "_<view>".  The flow writes th
 """
 from __future__ import annotations
 
-import importlib
 import json
 import sys
 import time
@@ -132,10 +131,17 @@ def lvs_rows(v: lvs.LvsVerdict) -> list[Row]:
 
 
 def find_hook(block_name: str) -> Hook | None:
-    ref = registry.BENCH.get(block_name)
-    if ref is None:
+    try:
+        return registry.get(block_name).post_layout
+    except KeyError:
         return None
-    return getattr(importlib.import_module(ref.split(":")[0]), "post_layout", None)
+
+
+def _extraction(block_name: str) -> str:
+    try:
+        return registry.get(block_name).extraction
+    except KeyError:
+        return "rc"
 
 
 def block_limits(res: results.BenchResult | None) -> dict[str, spec.Row]:
@@ -180,7 +186,7 @@ def post_rows(pre: results.BenchResult | None, post: results.BenchResult) -> lis
 
 def signoff(block: Block, out: str | Path | None = None, *, hook: Hook | None = None,
             run_drc: bool = True, write_results: bool = True,
-            name: str | None = None) -> SignoffReport:
+            name: str | None = None, extraction: str | None = None) -> SignoffReport:
     """Sign one block off; nothing is skipped silently (a step that cannot run FAILs).
 
     name: the block's registry name (default block.name), which finds the hook and
@@ -250,9 +256,9 @@ def signoff(block: Block, out: str | Path | None = None, *, hook: Hook | None = 
     elif post_net is None:
         rep.rows.append(_row("post-layout", False, "not run", "spec rows", "no extracted netlist"))
     else:
-        # A hook may ask for the C-only extraction (hook.extraction = "c"): a DC
+        # A block may ask for the C-only extraction (Entry.extraction = "c"): a DC
         # femtoampere bench cannot resolve its currents through R+C's milliohm network.
-        want = getattr(hook, "extraction", "rc")
+        want = extraction or _extraction(name)
         post_net = Path(rep.files.get(f"netlist_{want}", post_net))
         rep.files["post_netlist"] = str(post_net)
         pre_net = extract.schematic_netlist(block.spice(), folder / "pre" / f"{block.cell}.spice")
@@ -267,27 +273,20 @@ def signoff(block: Block, out: str | Path | None = None, *, hook: Hook | None = 
 
 
 def block_by_name(name: str) -> Block:
-    """The block built from the default tile parameters (gen.FACTORIES)."""
-    from .. import gen
+    """The block built from the default tile parameters (its registry factory)."""
     from ..params import TileParams
-    if name not in gen.FACTORIES:
-        raise KeyError(f"no block '{name}' (known: {', '.join(sorted(gen.FACTORIES)) or 'none'})")
-    return registry.resolve(gen.FACTORIES, name)(TileParams())
+    return registry.get(name).factory(TileParams())
 
 
 def signoff_block(name: str, out: str | Path | None = None) -> int:
-    """The generic entry: sign a block off by name, print the table, 0 only on PASS."""
+    """Sign a block off by name (its own flow when its Entry has one), print the table,
+    0 only on PASS."""
+    own = registry.get(name).signoff
+    if own is not None:
+        return own(out)
     rep = signoff(block_by_name(name), out, name=name)
     print(rep.table())
     return 0 if rep.passed else 1
-
-
-def __getattr__(attr: str):
-    # registry.SIGNOFF entries name 'vufemtoamp.signoff.flow:signoff_<block>'.
-    if attr.startswith("signoff_") and attr != "signoff_block":
-        name = attr[len("signoff_"):]
-        return lambda out=None: signoff_block(name, out)
-    raise AttributeError(attr)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
-"""The specification table (table.toml) and its loader."""
+"""The specification table: every block's spec.toml, in the brief's order, and its loader."""
 from __future__ import annotations
 
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-TABLE = Path(__file__).with_name("table.toml")
 
 
 @dataclass(frozen=True)
@@ -48,10 +47,27 @@ class Row:
         return min(ms)
 
 
-def load(path: Path = TABLE) -> list[Row]:
-    doc = tomllib.loads(path.read_text())
+def tables() -> list[Path]:
+    """The spec files of every discovered block (registry order)."""
+    from .. import registry
+    return [e.spec for e in registry.entries() if e.spec is not None]
+
+
+def load(path: Path | None = None) -> list[Row]:
+    """Every row (one file when `path` is given)."""
     rows = []
-    for r in doc["row"]:
+    for p in ([path] if path else tables()):
+        rows += _rows(tomllib.loads(p.read_text()))
+    ids = [r.id for r in rows]
+    dup = {i for i in ids if ids.count(i) > 1}
+    if dup:
+        raise ValueError(f"spec row ids defined twice: {sorted(dup)}")
+    return rows
+
+
+def _rows(doc: dict) -> list[Row]:
+    rows = []
+    for r in doc.get("row", []):
         hold = r.get("hold", {})
         rows.append(Row(r["id"], r["figure"], r["brief"], r.get("unit", ""), r.get("min"),
                         r.get("max"), r.get("conditions", ""),

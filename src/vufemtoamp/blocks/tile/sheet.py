@@ -6,18 +6,19 @@ datasheet renderer finds them); the JSON goes to the output folder.
 from __future__ import annotations
 
 import json
+from dataclasses import asdict
 import re
 import shutil
 from pathlib import Path
 
-from . import results
-from .params import TileParams
-from .units import fmt_eng
+from ... import results
+from ...params import TileParams
+from ...units import fmt_eng
 
 
 def pin_table(tile) -> list[tuple[str, str, str]]:
     """(pin, LEF direction, what it is) from the tile docstring's pin list."""
-    from . import tile as tile_mod
+    from . import block as tile_mod
     doc = tile_mod.__doc__.split("Pins (order of `pins`):", 1)[1]
     text: dict[str, str] = {}
     key = None
@@ -83,8 +84,8 @@ def write_views(params: TileParams, tile, gds: Path, areas_um2: dict[str, float]
                 out: Path) -> tuple[list[str], str]:
     """Model JSON into `out`, pictures into build/plots; returns (files written,
     datasheet markdown of the tile's own sections)."""
-    from .model_params import model_params
-    from .signoff import picture
+    from .model import model_params
+    from ...signoff import picture
     plots = results.build_dir() / "plots"
     model = model_params(params, tile)
     (out / "tile_model.json").write_text(json.dumps(model, indent=1) + "\n")
@@ -126,7 +127,7 @@ def write_views(params: TileParams, tile, gds: Path, areas_um2: dict[str, float]
 def _cal_path_section() -> list[str]:
     """The measured calibration path (`bench tile`): what a one-point calibration that
     trusts the iout reading gets wrong, per corner and temperature."""
-    from . import results
+    from ... import results
     doc = next((d for d in results.load_all() if d["bench"] == "tile_cal_path"), None)
     if doc is None:
         return ["Calibration path: not measured (run `vufemtoamp bench tile`).", ""]
@@ -141,3 +142,35 @@ def _cal_path_section() -> list[str]:
            f"{fmt_eng(r['leak_a'], 'A')} | {fmt_eng(r['tap_a'], 'A')} | "
            f"{fmt_eng(r['delivered_a'], 'A')} | {r['gain']:.3f} |" for r in doc["data"]["rows"]]
     return md + [""]
+
+
+def gen_tile(params: TileParams, out: Path) -> list[str]:
+    """`vufemtoamp gen tile`: every block's views, the tile's model JSON, pictures and
+    datasheet.  Every block's factory validates the parameters before anything is written."""
+    from ... import datasheet, gen
+    from ...layout.blockgen import area_um2
+    blocks = gen.blocks_for(params)
+    (out / "params.json").write_text(json.dumps(asdict(params), indent=1) + "\n")
+    written, missing = ["params.json"], []
+    areas: dict[str, float] = {}
+    gds: dict[str, Path] = {}
+    for name, b in blocks.items():
+        header = f"* {b.cell}: vufemtoamp gen tile, {json.dumps(asdict(params))}\n" \
+            if name == "tile" else ""
+        w, m, g = gen.write_views(b, out, header)
+        written += w
+        missing += m
+        if g is not None:
+            gds[name] = g
+            areas[name] = area_um2(b.layout())
+    extra = ""
+    if "tile" in gds:
+        files, extra = write_views(params, blocks["tile"], gds["tile"], areas, out)
+        written += files
+    datasheet.render(out=out)
+    if extra:
+        with open(out / "datasheet.md", "a") as f:
+            f.write(extra)
+    written.append("datasheet.md")
+    gen.report("tile", written, missing, out)
+    return written

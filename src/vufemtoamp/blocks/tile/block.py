@@ -39,7 +39,7 @@ Glue drawn here (all kit LVT devices, no ideal element):
     ~0.7 V) has Vgs = -0.5 V on its iin side: source shifting, as every switch on the
     integrator node.  What SX leaves on iin is its p+ drain junction in an nwell at vdd
     (reverse-biased ~0.5 V, into iin).  MC2's picoamps with no input go to vnsh.
-    CAL1/CAL2 (inverter) make calb from cal.
+    CAL (an inverter, cells/logic.py) makes calb from cal.
 
 Calibration (the brief's one-point calibration with the splitter): with the input
 as it is, count N0 over a conversion with cal = 0 and N1 with cal = 1 and tap w; the
@@ -80,13 +80,13 @@ Pins (order of `pins`):
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from typing import ClassVar
 
-from . import gen
-from .block import Block
-from .devices import Mos
-from .params import ParamError, TileParams
+from ...block import Block
+from ...cells import logic
+from ...devices import Mos
+from ...params import ParamError, TileParams, param
 
 # Calibration path: switches as the splitter's (W/L 1/0.35 PMOS, 0.42/0.35 NMOS park),
 # mirror units the splitter's unit in PMOS (W/L 1/4, weak inversion at 1 nA).
@@ -131,13 +131,13 @@ WIRING: dict[str, tuple[str, dict[str, str]]] = {
 @dataclass(frozen=True)
 class Tile(Block):
     """The whole tile from one TileParams (the options of `vufemtoamp gen tile`)."""
-    params: TileParams = field(default_factory=TileParams)
+    params: TileParams = param(None, "the tile's parameter set (the options of gen tile)", "", factory=TileParams)
 
     name: ClassVar[str] = "tile"
 
     def blocks(self) -> dict[str, Block]:
-        from . import registry
-        return {k: registry.resolve(gen.FACTORIES, k)(self.params) for k in WIRING}
+        from ... import registry
+        return {k: registry.get(k).factory(self.params) for k in WIRING}
 
     @property
     def shift_has_vrefp(self) -> bool:
@@ -170,8 +170,7 @@ class Tile(Block):
         l = ["* ibias: OTA bias copied from the extractor's PMOS mirror"]
         l += ext.pmos_unit.scaled(IBIAS_UNITS).instance("MPIB", "ibias", "pbias", vdd, vdd)
         l += ["* calibration path: cal inverter, steering switches, PMOS 1:1 mirror, T-switch"]
-        l += INV_N.instance("CAL1", "calb", "cal", "vss", "vss")
-        l += INV_P.instance("CAL2", "calb", "cal", vdd, vdd)
+        l += logic.inv("CAL", "cal", "calb", INV_N, INV_P, vdd=vdd)
         l += SWITCH_P.instance("SIO", "iout", "cal", "sout", vdd)
         l += CASC_N.instance("SCL", "cm", "cal", "sout", "vss")
         l += CAL_MIRROR.instance("MC1", "cm", "cm", vdd, vdd)
@@ -191,11 +190,11 @@ class Tile(Block):
         return lines + self.glue("vdd_glue" if split_supply else "vdd")
 
     def lef(self) -> str:
-        from .layout.lef import lef
+        from ...layout.lef import lef
         return lef(self.layout(), directions=DIRECTIONS, uses=USES)
 
     def layout_hints(self):
-        from .layout.blockgen import LayoutHints
+        from ...layout.blockgen import LayoutHints
         # Drawn by parts (layout/floorplan.py): each block with its own hints (the
         # modulator's Cint/Cref common-centroid pair among them), the glue beside the
         # guarded part; the integrator node, with the calibration switch SX on it, in

@@ -13,14 +13,14 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import results, tech
-from ..results import BenchResult, Figure
-from ..sim import runner
-from ..units import fmt_eng
-from .extractor import Extractor
+from ... import results, tech
+from ...results import BenchResult, Figure
+from ...sim import runner
+from ...units import fmt_eng
+from .block import Extractor
 
-OP_DECK = files(__package__) / "extractor_op.sp"
-STARTUP_DECK = files(__package__) / "extractor_startup.sp"
+OP_DECK = files(__package__) / "op.sp"
+STARTUP_DECK = files(__package__) / "startup.sp"
 
 VIREF_V = 0.5          # splitter input level the IREF output drives (diode-like input)
 SHORT_CORNERS = ["tt", "ss", "ff"]
@@ -200,13 +200,13 @@ def mc(runs: int = 40, seed: int = 11, short: bool = False) -> int:
 
 # --- sign-off hook --------------------------------------------------------------
 
-POST_DECK = files(__package__) / "extractor_post.sp"
+POST_DECK = files(__package__) / "post.sp"
 
 
 def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
     """Sign-off hook (docs/INTERFACES.md): the spread of IREF over the short grid
     (tt ss ff x -20 27 85 C) on the schematic ("pre") or the extracted layout ("post")."""
-    from ..signoff.extract import View
+    from ...signoff.extract import View
     v = View(view, netlist)
     options = runner.SimOptions()
     jobs = runner.grid_jobs(f"ext_{view}", POST_DECK.read_text(), SHORT_CORNERS, SHORT_TEMPS,
@@ -226,3 +226,11 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
                        dict(view=view, netlist=str(netlist), corners=SHORT_CORNERS,
                             temps_c=SHORT_TEMPS, vdd_v=tech.VDD_V, viref_v=VIREF_V),
                        dict(points=pts))
+
+
+def mc_summary(doc: dict) -> str:
+    """The datasheet's Monte Carlo line."""
+    c = doc["conditions"]
+    return (f"Extractor IREF, {c['runs']} runs seed {c['seed']} ({c['section']}, "
+            f"{c['temp_c']:g} C): mean {fmt_eng(doc['data']['mean_a'], 'A')}, sigma "
+            f"{100 * doc['data']['sigma_rel']:.1f} %")

@@ -66,9 +66,9 @@ from __future__ import annotations
 from dataclasses import dataclass
 from typing import ClassVar
 
-from ..block import Block
-from ..devices import Mos
-from ..params import TileParams
+from ...block import Block
+from ...devices import Mos
+from ...params import TileParams, param
 
 
 @dataclass(frozen=True)
@@ -78,23 +78,20 @@ class Extractor(Block):
     # PMOS mirror unit: one unit carries I2 (~11 nA).  Long and narrow (W/L = 1/32)
     # so it runs in moderate inversion: lower gm/ID, less current error per mV of
     # mismatch than a wide unit in weak inversion (MC sigma 16 % -> 11 %).
-    pmos_unit: Mos = Mos("pfet_01v8_lvt", 0.5, 16.0)
-    # NMOS unit of the weak-inversion pair (M1 = m1_units, M2 = k_units): i_f < 0.1.
-    nmos_unit: Mos = Mos("nfet_01v8_lvt", 2.0, 4.0)
-    # Reference device M3 and its triode partner M4 (alpha units): same L so that one
+    pmos_unit: Mos = param(Mos("pfet_01v8_lvt", 0.5, 16.0), 'PMOS mirror unit (one carries I2 ~11 nA); W/L 1/32, moderate inversion', 'device')
+    nmos_unit: Mos = param(Mos("nfet_01v8_lvt", 2.0, 4.0), 'NMOS unit of the weak-inversion pair (i_f < 0.1)', 'device')
     # channel density at x holds for both.  W/L = 1/20: I3 ~ 110 nA at i_f = 16.
-    ref_unit: Mos = Mos("nfet_01v8_lvt", 1.0, 20.0)
-    m1_units: int = 2
-    k_units: int = 16         # M2 / M1 = 8 (sets V(x) = phi_t ln K)
-    alpha_units: int = 1      # M4 / M3
-    a3_units: int = 10        # I3 / I2 (MP3 / MP2)
-    iref_units: int = 9       # IREF / I2 (MPO / MP2): ~100 nA
-    startup: bool = True
-    # Start-up pull-up: three long PMOS in series, gates on ng3; the sense NMOS (copies of
+    ref_unit: Mos = param(Mos("nfet_01v8_lvt", 1.0, 20.0), 'reference device M3 and its triode partner M4 (same L)', 'device')
+    m1_units: int = param(2, 'units of M1 in the weak-inversion pair', '', 1, 64)
+    k_units: int = param(16, 'units of M2 (M2/M1 = K sets V(x) = phi_t ln K)', '', 2, 64)
+    alpha_units: int = param(1, 'M4 / M3 units (triode partner)', '', 1, 64)
+    a3_units: int = param(10, 'I3 / I2 (MP3 / MP2)', '', 1, 64)
+    iref_units: int = param(9, 'IREF / I2 (MPO / MP2): ~100 nA', '', 1, 64)
+    startup: bool = param(True, 'draw the start-up circuit', '')
     # M1, gate nbias) must out-sink them once the loop runs.
-    su_pull: Mos = Mos("pfet_01v8_lvt", 0.42, 20.0)
-    su_sense_units: int = 4
-    su_kick: Mos = Mos("nfet_01v8_lvt", 0.42, 1.0)
+    su_pull: Mos = param(Mos("pfet_01v8_lvt", 0.42, 20.0), 'start-up pull-up PMOS (three in series)', 'device')
+    su_sense_units: int = param(4, 'start-up sense NMOS units (copies of M1)', '', 1, 64)
+    su_kick: Mos = param(Mos("nfet_01v8_lvt", 0.42, 1.0), 'start-up kicker NMOS on pbias', 'device')
 
     def __post_init__(self) -> None:
         for n in ("m1_units", "k_units", "alpha_units", "a3_units", "iref_units"):

@@ -191,8 +191,8 @@ def caps_from_extraction(netlist: Path) -> dict[str, float]:
     share of vo's step into the packet), c_p_other_f (p to switching internal nets),
     c_iin_f (everything else on iin: loads the virtual ground, not the packet).
     """
-    from .devices import Mim
-    from .signoff.extract import parse_device, parse_subckts, spice_number
+    from ...devices import Mim
+    from ...signoff.extract import parse_device, parse_subckts, spice_number
 
     def base(n: str) -> str:          # R+C netlists split a net into n.t1, n.t2, ...
         return re.sub(r"\.[tn]\d+$", "", n).rstrip("#")

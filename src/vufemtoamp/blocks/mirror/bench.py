@@ -17,13 +17,14 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import results
-from ..results import BenchResult, Figure
-from ..sim import runner
-from .mirror import MirrorPair
+from ... import results, tech
+from ...results import BenchResult, Figure
+from ...sim import runner
+from ...units import fmt_eng
+from .block import MirrorPair
 
-DECK = Path(__file__).with_name("mirror_sweep.sp")
-VDD_V, VNSH_V, VPSH_V, VOUT_V = 1.2, 0.4, 0.8, 0.6
+DECK = Path(__file__).with_name("sweep.sp")
+VDD_V, VNSH_V, VPSH_V, VOUT_V = tech.VDD_V, 0.4, 0.8, 0.6
 IMAX_A = 10e-9
 GAIN_TOL = 0.2               # stated error for the lowest operating current
 FLOOR_LIMIT_A = 10e-15       # floor check, 27 C
@@ -239,7 +240,7 @@ BLOCK_LIMITS = {
 def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
     """Sign-off hook (docs/INTERFACES.md): the short sweep (1 point/decade, tt ss ff,
     27 C) of both mirrors on the schematic ("pre") or the extracted layout ("post")."""
-    from ..signoff.extract import View
+    from ...signoff.extract import View
     v = View(view, netlist)
     m = MirrorPair()
     ppd = 1.0
@@ -261,3 +262,11 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
                         "vnsh_v": VNSH_V, "vpsh_v": VPSH_V, "vout_v": VOUT_V,
                         "points_per_decade": ppd},
                        {"curves": curves, "block_limits": BLOCK_LIMITS})
+
+
+def mc_summary(doc: dict) -> str:
+    """The datasheet's Monte Carlo line."""
+    c = doc["conditions"]
+    return (f"Mirror gain, {c['runs']} runs seed {c['seed']} ({c['section']}): "
+            + "; ".join(f"{x['mirror'].upper()} at {fmt_eng(x['iin_a'], 'A')} "
+                        f"{x['mean']:.3f} +/- {x['sigma']:.3f}" for x in doc["data"]["stats"]))

@@ -78,11 +78,11 @@ import math
 from dataclasses import dataclass
 from typing import ClassVar
 
-from .. import tech
-from ..block import Block
-from ..devices import Mos
-from ..params import ParamError, TileParams
-from .extractor import Extractor
+from ... import tech
+from ...block import Block
+from ...devices import Mos
+from ...params import ParamError, TileParams, param
+from ..extractor.block import Extractor
 
 _EXT = Extractor()
 
@@ -128,17 +128,15 @@ def _diode_for(shift_v: float, ref_v: float, model: str,
 class ShiftGen(Block):
     name: ClassVar[str] = "shift"
 
-    shift_v: float = 0.4
-    # Bias mirrors: must be the extractor's units (same geometry mirrors its current).
-    pmos_unit: Mos = _EXT.pmos_unit
-    nmos_unit: Mos = _EXT.nmos_unit
-    bias_units: int = 2              # PMOS units per branch (~22 nA)
+    shift_v: float = param(0.4, 'Vnsh above vss (Vpsh is P_EXTRA_V further below vdd)', 'V', 0.3, 0.47)
+    pmos_unit: Mos = param(_EXT.pmos_unit, "bias mirror PMOS unit (the extractor's)", 'device')
+    nmos_unit: Mos = param(_EXT.nmos_unit, "bias mirror NMOS unit (the extractor's)", 'device')
+    bias_units: int = param(2, 'PMOS units per branch (~22 nA)', '', 1, 16)
     # Followers and their replicas: nvt, shortest bin-legal L (model L 0.5..0.9 um).
-    nvt: Mos = Mos("nfet_03v3_nvt", 1.0, 0.9)
-    # FVF shunt: long LVT so its Vgs (the loop's node d) sits above vnsh + Vds,sat of
+    nvt: Mos = param(Mos("nfet_03v3_nvt", 1.0, 0.9), 'followers and their replicas (nfet_03v3_nvt)', 'device')
     # MFN, wide enough to sink 500 nA with d < VDD - 0.2 V.
-    shunt: Mos = Mos("nfet_01v8_lvt", 1.0, 10.0)
-    fault_vnsh_short: bool = False
+    shunt: Mos = param(Mos("nfet_01v8_lvt", 1.0, 10.0), 'FVF shunt on vnsh (long LVT)', 'device')
+    fault_vnsh_short: bool = param(False, 'planted fault: vnsh merged into vss', '')
 
     def __post_init__(self) -> None:
         lo, hi = SHIFT_RANGE_V

@@ -31,24 +31,20 @@ Pins (in order):
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from typing import ClassVar
 
-from ..block import Block
-from ..devices import Mos
-
-FOLLOWER_N = Mos("nfet_01v8_lvt", w=0.42, l=1.0)
-FOLLOWER_P = Mos("pfet_01v8_lvt", w=0.42, l=1.0)
-SINK_N = Mos("nfet_01v8_lvt", w=0.42, l=8.0)
-SINK_P = Mos("pfet_01v8_lvt", w=0.42, l=8.0)
-
+from ...block import Block
+from ...cells import gsmirror
+from ...params import param
+from ...devices import Mos
 
 @dataclass(frozen=True)
 class MirrorPair(Block):
-    unit_n: Mos = field(default_factory=lambda: Mos("nfet_01v8_lvt", w=1.0, l=4.0))
-    unit_p: Mos = field(default_factory=lambda: Mos("pfet_01v8_lvt", w=1.0, l=4.0))
-    topology: str = "shifted"       # "shifted" (Fig. 14) or "conventional" (Fig. 13)
-    shifter_open: bool = False      # planted fault
+    unit_n: Mos = param(None, 'NMOS mirror unit', 'device', factory=lambda: Mos("nfet_01v8_lvt", w=1.0, l=4.0))
+    unit_p: Mos = param(None, 'PMOS mirror unit', 'device', factory=lambda: Mos("pfet_01v8_lvt", w=1.0, l=4.0))
+    topology: str = param("shifted", "'shifted' (paper Fig. 14) or 'conventional' (Fig. 13)", '')
+    shifter_open: bool = param(False, 'planted fault: the voltage shifter opened', '')
 
     name: ClassVar[str] = "mirror"
 
@@ -77,20 +73,11 @@ class MirrorPair(Block):
                     + n.instance("M2n", "nout", "nin", "vss", "vss")
                     + p.instance("M1p", "pin", "pin", "vdd", "vdd")
                     + p.instance("M2p", "pout", "pin", "vdd", "vdd"))
-        ng_sink = "nopen" if self.shifter_open else "ng"
-        pg_src = "popen" if self.shifter_open else "pg"
         return (["* Fig. 14: gate-shifted NMOS mirror, sources on vnsh"]
-                + n.instance("M1n", "nin", "ng", "vnsh", "vss")
-                + n.instance("M2n", "nout", "ng", "vnsh", "vss")
-                + FOLLOWER_N.instance("M3n", "vdd", "nin", "ng", "vss")
-                + SINK_N.instance("M4n", ng_sink, "vnsh", "vss", "vss")
+                + gsmirror.nmos("n", "nin", "nout", "ng", "vnsh", n, sink_open=self.shifter_open)
                 + ["* gate-shifted PMOS mirror, sources on vpsh"]
-                + p.instance("M1p", "pin", "pg", "vpsh", "vdd")
-                + p.instance("M2p", "pout", "pg", "vpsh", "vdd")
-                + FOLLOWER_P.instance("M3p", "vss", "pin", "pg", "vdd")
-                + SINK_P.instance("M4p", pg_src, "vpsh", "vdd", "vdd"))
-
+                + gsmirror.pmos("p", "pin", "pout", "pg", "vpsh", p, sink_open=self.shifter_open))
 
 def from_params(params) -> MirrorPair:
-    """gen.FACTORIES entry: the tile's gate-shifted pair."""
+    """registry Entry.factory: the tile's gate-shifted pair."""
     return MirrorPair()

@@ -26,14 +26,14 @@ import time
 from dataclasses import asdict
 from pathlib import Path
 
-from .. import results, spec, tech
-from ..blocks import tile_bench as tb
-from ..params import TileParams
-from ..results import BenchResult, Figure
-from ..sim import runner
-from ..tile import Tile
-from . import extract, fill, flow, lvs, picture
-from .flow import Row, SignoffReport, _row
+from ... import results, spec, tech
+from . import bench as tb
+from ...params import TileParams
+from ...results import BenchResult, Figure
+from ...sim import runner
+from .block import Tile
+from ...signoff import extract, fill, flow, lvs, picture
+from ...signoff.flow import Row, SignoffReport, _row
 
 DENSITY_DECK = "met_min_ca_density.lydrc"
 # R+C operating point against the schematic: the metal resistance carries nA, so the
@@ -56,14 +56,14 @@ def kit_density(gds: Path, cell: str, wd: Path) -> tuple[int, str]:
     (wd / "density.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not rep.is_file():
         raise RuntimeError(f"kit density deck failed (exit {p.returncode}); see {wd}/density.log")
-    from .drc import parse_lyrdb
+    from ...signoff.drc import parse_lyrdb
     n = sum(parse_lyrdb(rep).values())
     lines = [l.strip() for l in p.stdout.splitlines() if "ca_density is" in l]
     return n, "; ".join(l.split()[0] + "=" + f"{float(l.split()[-1]):.2f}" for l in lines)
 
 
 def area_figure(tile: Tile) -> Figure:
-    from ..layout.blockgen import area_um2
+    from ...layout.blockgen import area_um2
     return Figure("area", area_um2(tile.layout()) / 1e6, "mm2", corner="-", temp_c=None,
                   view="post", note="bounding box of the tile GDS (prBoundary), pads excluded")
 
@@ -119,7 +119,7 @@ def run(out: str | Path | None = None, params: TileParams | None = None,
     done("layout")
 
     step("guard ring")
-    from ..layout.guard import guard_ring_check
+    from ...layout.guard import guard_ring_check
     g = guard_ring_check(gds0, tile.cell, "iin", "vnsh")
     rep.rows.append(_row("guard ring iin/vnsh", g.ok, "closed ring on vnsh" if g.ok else "no",
                          "integrator node enclosed", "" if g.ok else str(g.why)[:200]))

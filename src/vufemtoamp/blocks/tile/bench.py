@@ -14,16 +14,16 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import results, tech
-from ..params import TileParams
-from ..results import BenchResult, Figure
-from ..sim import runner
-from ..tile import WIRING, Tile
-from ..units import fmt_eng
-from . import modulator_bench as mb
+from ... import results, tech
+from ...params import TileParams
+from ...results import BenchResult, Figure
+from ...sim import runner
+from .block import WIRING, Tile
+from ...units import fmt_eng
+from ..modulator import bench as mb
 
 HERE = Path(__file__).parent
-DECK = {k: HERE / f"tile_{k}.sp" for k in ("tran", "ramp", "op", "cal")}
+DECK = {k: HERE / f"{k}.sp" for k in ("tran", "ramp", "op", "cal")}
 SPLIT_CELL = "vfa_tile_split"
 SUPPLIES = tuple(WIRING) + ("glue",)
 
@@ -336,7 +336,7 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
 def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
     """Sign-off hook: the floor (input-open ramp, tt 27 C), the tile power and a short
     conversion at 1 nA (tt), on the schematic ("pre") or the extracted tile ("post")."""
-    from ..signoff.extract import View
+    from ...signoff.extract import View
     tile = Tile()
     v = View(view, netlist)
     dut = Dut.from_file(netlist, tile)

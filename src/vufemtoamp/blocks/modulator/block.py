@@ -58,43 +58,32 @@ from __future__ import annotations
 from dataclasses import dataclass
 from typing import ClassVar
 
-from ..block import Block
-from ..devices import Mim, Mos
-from ..params import TileParams
-
-# Logic: LVT inverters; the clock is 100 kHz so speed is not a concern.  The PMOS is
-# L = 1 um: at L = 0.35 um an off pfet_01v8_lvt (W 0.84) leaks 2.2 nA at tt and 121 nA at
-# fs (measured), which made the modulator draw 1.2 uA at fs; at L = 1 um 17 pA / 1.1 nA.
-_NL = Mos("nfet_01v8_lvt", 0.42, 0.35)
-_PL = Mos("pfet_01v8_lvt", 0.84, 1.0)
-# Delay-chain inverters: long L sets the phase non-overlap (a few ns to tens of ns).
-_ND = Mos("nfet_01v8_lvt", 0.42, 2.0)
-_PD = Mos("pfet_01v8_lvt", 0.84, 2.0)
-
+from ...block import Block
+from ...cells import clockgen, comparator, logic, ota
+from ...devices import Mim, Mos
+from ...params import TileParams, param
 
 @dataclass(frozen=True)
 class Modulator(Block):
-    cint_f: float = 200e-15
-    cref_f: float = 100e-15
-    vref_v: float = 0.3
-    fclk_hz: float = 100e3
-    shift_v: float = 0.4
-    ibias_a: float = 25e-9          # OTA bias into the ibias pin (tail = 2x)
-    cc_f: float = 100e-15           # OTA Miller compensation
+    cint_f: float = param(200e-15, 'integrator capacitor (MIM)', 'F', 2e-14, 5e-12)
+    cref_f: float = param(100e-15, 'reference packet capacitor (MIM)', 'F', 1e-14, 2e-12)
+    vref_v: float = param(0.3, 'reference swing V(vrefp) - V(vnsh)', 'V', 0.05, 0.8)
+    fclk_hz: float = param(100e3, 'clock', 'Hz', 1000.0, 10000000.0)
+    shift_v: float = param(0.4, 'Vnsh the switches are shifted by', 'V', 0.1, 0.6)
+    ibias_a: float = param(25e-9, 'OTA bias into the ibias pin (tail 2x)', 'A')
+    cc_f: float = param(100e-15, 'OTA Miller compensation (MIM)', 'F')
     # Switches on the packet path: minimum width keeps the junction on iin small.
-    switch: Mos = Mos("nfet_01v8_lvt", 0.42, 0.35)
-    # OTA: long devices for gain (weak inversion, gm/Id ~ 25/V).
-    ota_in: Mos = Mos("nfet_01v8_lvt", 2.0, 1.0)
-    ota_load: Mos = Mos("pfet_01v8_lvt", 1.0, 2.0)
-    ota_tail: Mos = Mos("nfet_01v8_lvt", 1.0, 2.0)
-    cmp_in: Mos = Mos("nfet_01v8_lvt", 0.42, 0.35)
-    # Floor-sign junction: a PMOS with drain and source both on iin (no channel current,
+    switch: Mos = param(Mos("nfet_01v8_lvt", 0.42, 0.35), 'packet switches S1, S2 (minimum width: small junction on iin)', 'device')
+    ota_in: Mos = param(Mos("nfet_01v8_lvt", 2.0, 1.0), 'OTA input pair', 'device')
+    ota_load: Mos = param(Mos("pfet_01v8_lvt", 1.0, 2.0), 'OTA PMOS mirror load', 'device')
+    ota_tail: Mos = param(Mos("nfet_01v8_lvt", 1.0, 2.0), 'OTA tail / bias / second-stage sink unit', 'device')
+    cmp_in: Mos = param(Mos("nfet_01v8_lvt", 0.42, 0.35), 'comparator input pair', 'device')
     # Vds = 0), gate and nwell at vdd: its two p+ junctions leak INTO iin.  S2's n+ drain
     # leaks OUT of iin, and a floor leaving the node reads as count 0 at zero input, so
     # the offset could not be removed (85 C: 294 fA out, nonlinearity 2.9 % at 10 pA).
     # W = 5 um outweighs S2 at every corner and temperature: net 0.48 fA INTO iin at
     # 27 C, 268 fA at 85 C (measured, modulator floor bench); the zero-input count carries it.
-    sign_junction: Mos | None = Mos("pfet_01v8_lvt", 5.0, 0.35)
+    sign_junction: Mos | None = param(Mos("pfet_01v8_lvt", 5.0, 0.35), 'floor-sign junction on iin (None: not drawn)', 'device')
 
     name: ClassVar[str] = "modulator"
 
@@ -126,7 +115,7 @@ class Modulator(Block):
                 **{n.split()[0]: "capm plate" for n in self.cint.instance("CINT", "iin", "vo")}}
 
     def layout_hints(self):
-        from ..layout.blockgen import LayoutHints
+        from ...layout.blockgen import LayoutHints
         # The integrator node (iin: S2's drain, the OTA's gate, Cint's capm plate) inside
         # an n+ ring held at vnsh (brief); Cint and Cref as one common-centroid MIM pair
         # so their ratio (the packet's gain) tracks.  S1 joins S2 in the ring: every
@@ -135,80 +124,29 @@ class Modulator(Block):
         return LayoutHints(guard=("iin", "vnsh"), mim_pairs=(("CINT", "CREF"),),
                            zone_nets=("p",))
 
-    # --- gates ---------------------------------------------------------------
-    @staticmethod
-    def _inv(name: str, a: str, y: str, n: Mos = _NL, p: Mos = _PL) -> list[str]:
-        return [*n.instance(f"{name}_N", y, a, "vss", "vss"),
-                *p.instance(f"{name}_P", y, a, "vdd", "vdd")]
-
-    @staticmethod
-    def _nand2(name: str, a: str, b: str, y: str) -> list[str]:
-        return [*_NL.instance(f"{name}_NA", y, a, f"{name}_m", "vss"),
-                *_NL.instance(f"{name}_NB", f"{name}_m", b, "vss", "vss"),
-                *_PL.instance(f"{name}_PA", y, a, "vdd", "vdd"),
-                *_PL.instance(f"{name}_PB", y, b, "vdd", "vdd")]
-
-    @staticmethod
-    def _nor2(name: str, a: str, b: str, y: str) -> list[str]:
-        return [*_NL.instance(f"{name}_NA", y, a, "vss", "vss"),
-                *_NL.instance(f"{name}_NB", y, b, "vss", "vss"),
-                *_PL.instance(f"{name}_PA", f"{name}_m", a, "vdd", "vdd"),
-                *_PL.instance(f"{name}_PB", y, b, f"{name}_m", "vdd")]
-
-    # --- sections ------------------------------------------------------------
+    # --- sections (shared cells: cells/) -------------------------------------
     def _clockgen(self) -> list[str]:
         """Two non-overlapping phases: phi1 while clk is low, phi2 while clk is high."""
-        l = self._inv("CKI", "clk", "clkb")
-        l += self._nor2("NR1", "clk", "ph2d", "ph1a")
-        l += self._nor2("NR2", "clkb", "ph1d", "ph2a")
-        for ph in ("ph1", "ph2"):
-            # delay of the fed-back phase = the non-overlap gap
-            l += self._inv(f"D{ph}0", f"{ph}a", f"{ph}_d0", _ND, _PD)
-            l += self._inv(f"D{ph}1", f"{ph}_d0", f"{ph}_d1", _ND, _PD)
-            l += self._inv(f"D{ph}2", f"{ph}_d1", f"{ph}_d2", _ND, _PD)
-            l += self._inv(f"D{ph}3", f"{ph}_d2", f"{ph}d", _ND, _PD)
-            l += self._inv(f"B{ph}0", f"{ph}a", f"{ph}b")
-            l += self._inv(f"B{ph}1", f"{ph}b", ph)
-        return l
+        return clockgen.nonoverlap("clk")
 
     def _ota(self) -> list[str]:
-        """Two-stage Miller OTA: NMOS pair with PMOS mirror (n1), PMOS common source
-        (vo) with an NMOS current-source load; Cc from vo to n1.  iin drives the pair's
-        non-inverting side so that, through the inverting second stage, vo = -A*(iin-vrefp).
-        Two stages because the packet is Cref*(V(iin) - Vnsh): a one-stage gain of ~40
-        lets V(iin) follow vo by ~4 mV and bends the count by >1% over the range."""
-        return [*self.ota_tail.instance("OTA_MB", "ibias", "ibias", "vss", "vss"),
-                *self.ota_tail.scaled(2).instance("OTA_MT", "ota_t", "ibias", "vss", "vss"),
-                *self.ota_in.instance("OTA_M1", "ota_a", "iin", "ota_t", "vss"),
-                *self.ota_in.instance("OTA_M2", "ota_n1", "vrefp", "ota_t", "vss"),
-                *self.ota_load.instance("OTA_M3", "ota_a", "ota_a", "vdd", "vdd"),
-                *self.ota_load.instance("OTA_M4", "ota_n1", "ota_a", "vdd", "vdd"),
-                *self.ota_load.scaled(2).instance("OTA_M5", "vo", "ota_n1", "vdd", "vdd"),
-                *self.ota_tail.scaled(2).instance("OTA_M6", "vo", "ibias", "vss", "vss"),
-                *self.ccomp.instance("CC", "ota_n1", "vo")]
+        """Two-stage Miller OTA (cells/ota.py).  iin drives the pair's non-inverting side
+        so that, through the inverting second stage, vo = -A*(iin-vrefp).  Two stages
+        because the packet is Cref*(V(iin) - Vnsh): a one-stage gain of ~40 lets V(iin)
+        follow vo by ~4 mV and bends the count by >1% over the range."""
+        return ota.miller("iin", "vrefp", "vo", "ibias", self.ota_in, self.ota_load,
+                          self.ota_tail, self.ccomp)
 
     def _comparator(self) -> list[str]:
-        """StrongARM latch (evaluates while phi1 is high) and NAND SR latch -> q."""
-        c = self.cmp_in
-        l = [*_NL.scaled(2).instance("CMP_MT", "cmp_t", "ph1", "vss", "vss"),
-             *c.instance("CMP_M1", "cmp_x1", "vrefp", "cmp_t", "vss"),
-             *c.instance("CMP_M2", "cmp_x2", "vo", "cmp_t", "vss"),
-             *_NL.instance("CMP_M3", "cmp_on", "cmp_op", "cmp_x1", "vss"),
-             *_NL.instance("CMP_M4", "cmp_op", "cmp_on", "cmp_x2", "vss"),
-             *_PL.instance("CMP_M5", "cmp_on", "cmp_op", "vdd", "vdd"),
-             *_PL.instance("CMP_M6", "cmp_op", "cmp_on", "vdd", "vdd")]
-        for i, n in enumerate(("cmp_on", "cmp_op", "cmp_x1", "cmp_x2")):
-            l += _PL.instance(f"CMP_R{i}", n, "ph1", "vdd", "vdd")
-        # cmp_on falls when vrefp > vo: that sets q (bit = 1)
-        l += self._nand2("SR1", "cmp_on", "qb", "q")
-        l += self._nand2("SR2", "cmp_op", "q", "qb")
-        return l
+        """StrongARM latch evaluating in phi1 and NAND SR latch (cells/comparator.py):
+        cmp_on falls when vrefp > vo, which sets q (bit = 1)."""
+        return comparator.strongarm_sr("vrefp", "vo", "ph1", pair=self.cmp_in)
 
     def _feedback(self) -> list[str]:
-        l = self._nand2("FB", "ph2", "q", "g2b")
-        l += self._inv("FBI", "g2b", "g2")
-        l += self._inv("OB0", "q", "bitb")
-        l += self._inv("OB1", "bitb", "bit")
+        l = logic.nand("FB", ("ph2", "q"), "g2b")
+        l += logic.inv("FBI", "g2b", "g2")
+        l += logic.inv("OB0", "q", "bitb")
+        l += logic.inv("OB1", "bitb", "bit")
         l += self.switch.instance("S1", "p", "ph1", "vnsh", "vss")
         l += self.switch.instance("S2", "iin", "g2", "p", "vss")
         if self.sign_junction:

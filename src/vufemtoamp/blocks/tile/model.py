@@ -12,8 +12,8 @@ import re
 from dataclasses import asdict
 from pathlib import Path
 
-from . import results
-from .params import TileParams
+from ... import results
+from ...params import TileParams
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -25,8 +25,8 @@ def _base(net: str) -> str:
 def mim_from_extraction(netlist: Path) -> dict[str, float]:
     """Cint (MIMs between iin and vo) and Cref (MIMs with a plate on vss) in an
     extracted tile netlist, from each device's drawn w/l and the kit's C per area."""
-    from .devices import Mim
-    from .signoff.extract import parse_device, parse_subckts
+    from ...devices import Mim
+    from ...signoff.extract import parse_device, parse_subckts
     subs = parse_subckts(netlist.read_text())
     out = {"cint_f": 0.0, "cref_f": 0.0}
     for s in subs.values():
@@ -41,7 +41,7 @@ def mim_from_extraction(netlist: Path) -> dict[str, float]:
             elif "vss" in nets:
                 out["cref_f"] += c
     # parasitic capacitance on the integrator node (adds to the input node, not to Cint)
-    from .signoff.extract import spice_number
+    from ...signoff.extract import spice_number
     cpar = 0.0
     for line in netlist.read_text().splitlines():
         tok = line.split()

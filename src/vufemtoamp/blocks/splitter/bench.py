@@ -13,16 +13,17 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import results
-from ..results import BenchResult, Figure
-from ..sim import runner
-from .splitter import Splitter
+from ... import results, tech
+from ...results import BenchResult, Figure
+from ...sim import runner
+from ...units import fmt_eng
+from .block import Splitter
 
-DECK = Path(__file__).with_name("splitter_taps.sp")
+DECK = Path(__file__).with_name("taps.sp")
 IREF_A = 10e-9
 VOUT_V = 0.6
 VDUMP_V = 0.6
-VDD_V = 1.2
+VDD_V = tech.VDD_V
 RATIO_LO, RATIO_HI = 7.5, 12.5     # the spec row splitter_ratio, for the MC yield only
 FLOOR_FACTOR = 10.0                # a step is held when both taps are above 10x their floor
 SHORT_CODES = 4                    # short form: taps 0..3 (all far above the floor at 27 C)
@@ -230,7 +231,7 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
     """Sign-off hook (docs/INTERFACES.md): the short form (taps 0..3, tt ss ff, 27 C) run
     on the schematic ("pre") or the extracted layout ("post"); every held step is a
     splitter_ratio figure."""
-    from ..signoff.extract import View
+    from ...signoff.extract import View
     v = View(view, netlist)
     s = Splitter()
     # the top cell of the netlist (the last .subckt): any variant (centroid, dummies)
@@ -257,5 +258,13 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
 # 1e-14 alike, while the same netlist with every R x 1000 gives the C-only floor
 # (1.756 vs 1.7558 pA, tt tap 0).  The metal R cannot move a DC current here (10 nA
 # through < 700 Ohm is < 7 uV), and the on-currents agree R+C vs schematic to 2e-4:
-# so the sign-off re-simulates the C extraction (flow.signoff honours this).
-post_layout.extraction = "c"
+# so the sign-off re-simulates the C extraction (ENTRY.extraction = "c" in __init__.py).
+
+
+def mc_summary(doc: dict) -> str:
+    """The datasheet's Monte Carlo line."""
+    c = doc["conditions"]
+    return (f"Splitter step ratios, {c['runs']} runs seed {c['seed']} ({c['section']}): "
+            + "; ".join(f"{x['step']} {x['mean']:.2f} +/- {x['sigma']:.2f} (yield "
+                        f"{100 * x['yield']:.0f} %)" for x in doc["data"]["steps"])
+            + f"; all steps in limits: {100 * doc['data']['yield_all_steps']:.0f} %")

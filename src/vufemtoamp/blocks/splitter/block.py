@@ -55,17 +55,18 @@ Pins (in order):
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from typing import ClassVar
 
-from ..block import Block
-from ..devices import Mos
+from ...block import Block
+from ...cells import logic
+from ...params import param
+from ...devices import Mos
 
 # Decoder: static select logic, so speed is irrelevant and L = 1 um buys off-leakage: at
 # L = 0.35 um its LVT devices drew 6.5 uA from vdd at fs 85 C (the tile's power row failed
 # at 9 uW); at L = 1 um the splitter draws 155 nA above IREF there (measured op, fs 85 C).
-LOGIC_N = Mos("nfet_01v8_lvt", w=0.42, l=1.0)
-LOGIC_P = Mos("pfet_01v8_lvt", w=0.84, l=1.0)
+LOGIC_N, LOGIC_P = logic.N_STATIC, logic.P_STATIC
 # Tap switches: the tile's minimum L (brief: L >= 0.35 um), gate driven to a rail.
 SWITCH_P = Mos("pfet_01v8_lvt", w=1.0, l=0.35)
 CENTROID_COLS = 12      # least block area of the common-centroid ladder (6..40 tried)
@@ -73,13 +74,13 @@ CENTROID_COLS = 12      # least block area of the common-centroid ladder (6..40 
 
 @dataclass(frozen=True)
 class Splitter(Block):
-    ratio: int = 10
-    taps: int = 8
-    unit: Mos = field(default_factory=lambda: Mos("nfet_01v8_lvt", w=1.0, l=4.0))
-    mb_series: int | None = 5       # Mb = 1 unit || mb_series units in series; None: 1 unit
-    ma_units: int | None = None     # None: ratio - 1 (the design); set to plant a fault
-    centroid: bool = False          # ladder on one common-centroid grid (layout only)
-    dummies: bool = False           # with centroid: tied-off dummy units (in the netlist)
+    ratio: int = param(10, 'current ratio per tap (Ma = ratio - 1 units)', '', 2, None)
+    taps: int = param(8, 'number of taps (3-bit select)', '', 2, 8)
+    unit: Mos = param(None, 'ladder unit NMOS', 'device', factory=lambda: Mos("nfet_01v8_lvt", w=1.0, l=4.0))
+    mb_series: int | None = param(5, 'Mb = 1 unit || mb_series units in series (None: 1 unit)', '', 1, None)
+    ma_units: int | None = param(None, 'Ma units (None: ratio - 1); a number plants a fault', '', 1, None)
+    centroid: bool = param(False, 'ladder drawn on one common-centroid grid (layout only)', '')
+    dummies: bool = param(False, 'with centroid: tied-off dummy units (in the netlist)', '')
 
     name: ClassVar[str] = "splitter"
 
@@ -134,21 +135,16 @@ class Splitter(Block):
         return lines
 
     def decoder(self) -> list[str]:
+        """Input inverters, then a NAND4 (en and the three select bits) and an inverter
+        per tap: y<k> low / ys<k> high when tap k is selected (one-hot); cells/logic.py."""
         n, p = LOGIC_N, LOGIC_P
         lines = ["* select decoder: input inverters, NAND4 + inverter per tap (one-hot)"]
         for b in range(3):
-            lines += p.instance(f"Pi{b}", f"selb{b}", f"sel{b}", "vdd", "vdd")
-            lines += n.instance(f"Ni{b}", f"selb{b}", f"sel{b}", "vss", "vss")
+            lines += logic.inv(f"Si{b}", f"sel{b}", f"selb{b}", n, p)
         for k in range(self.taps):
             ins = ["en"] + [f"sel{b}" if (k >> b) & 1 else f"selb{b}" for b in range(3)]
-            y = f"y{k}"  # low when tap k is selected
-            for j, a in enumerate(ins):
-                lines += p.instance(f"Pn{k}_{j}", y, a, "vdd", "vdd")
-            stack = [y] + [f"y{k}_{j}" for j in range(1, 4)] + ["vss"]
-            for j, a in enumerate(ins):
-                lines += n.instance(f"Nn{k}_{j}", stack[j], a, stack[j + 1], "vss")
-            lines += p.instance(f"Pv{k}", f"ys{k}", y, "vdd", "vdd")
-            lines += n.instance(f"Nv{k}", f"ys{k}", y, "vss", "vss")
+            lines += logic.nand(f"Dn{k}", ins, f"y{k}", n, p)
+            lines += logic.inv(f"Dv{k}", f"y{k}", f"ys{k}", n, p)
         return lines
 
     def switches(self) -> list[str]:
@@ -168,7 +164,7 @@ class Splitter(Block):
         """Dummy units the centroid grid needs: its empty cells and both ends of each row."""
         if not self.dummies:
             return 0
-        from ..layout.array import DUMMY, common_centroid
+        from ...layout.array import DUMMY, common_centroid
         n = self.n_ma
         counts = {"Min": self.ratio - 1, "Mf": 1,
                   **{f"Ma{k}": n for k in range(self.taps)},
@@ -177,7 +173,7 @@ class Splitter(Block):
         return sum(row.count(DUMMY) for row in grid) + 2 * len(grid)
 
     def layout_hints(self):
-        from ..layout.blockgen import Centroid, LayoutHints
+        from ...layout.blockgen import Centroid, LayoutHints
         if not self.centroid:
             return LayoutHints()
         return LayoutHints(centroid=(Centroid(self.ladder_groups(),
@@ -191,5 +187,5 @@ class Splitter(Block):
 
 
 def from_params(params) -> Splitter:
-    """gen.FACTORIES entry: the tile's splitter."""
+    """registry Entry.factory: the tile's splitter."""
     return Splitter(ratio=10, taps=params.taps, unit=Mos("nfet_01v8_lvt", w=1.0, l=4.0))

@@ -12,16 +12,16 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import results, tech
-from ..results import BenchResult, Figure
-from ..sim import runner
-from ..devices import Mos
-from ..units import fmt_eng
-from .extractor import Extractor
-from .shift import ShiftGen
+from ... import results, tech
+from ...results import BenchResult, Figure
+from ...sim import runner
+from ...devices import Mos
+from ...units import fmt_eng
+from ..extractor.block import Extractor
+from .block import ShiftGen
 
-LOAD_DECK = files(__package__) / "shift_load.sp"
-SETTLE_DECK = files(__package__) / "shift_settle.sp"
+LOAD_DECK = files(__package__) / "load.sp"
+SETTLE_DECK = files(__package__) / "settle.sp"
 
 # Design load range (shift.py): positive = into vnsh / out of vpsh.
 I_STRONG_A = 500e-9     # vnsh sinks, vpsh sources
@@ -287,7 +287,7 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
     """Sign-off hook (docs/INTERFACES.md): load sweep and settling (tt ss ff, 27 C) with
     the schematic ("pre") or the extracted layout ("post") as the shift block; the
     extractor biasing it stays the schematic."""
-    from ..signoff.extract import View
+    from ...signoff.extract import View
     v = View(view, netlist)
     shift = ShiftGen()
     options = runner.SimOptions()

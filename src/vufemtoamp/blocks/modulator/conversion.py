@@ -1,0 +1,188 @@
+"""Transistor-level conversions: transient jobs, the count and residue of each, the
+behavioural model's parameters fitted to them and its count agreement, full scale by
+saturation, and the bitstream plot."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ... import results
+from ...sim import runner
+from ...units import fmt_eng
+from . import behavioural
+from .behavioural import LoopParams
+from .block import Modulator
+from .common import SKIP_CYCLES, T_RESET_CYCLES, TRAN_OPTS, Bias, _common, _job, _run
+
+
+@dataclass(frozen=True)
+class Conversion:
+    """One transistor-level conversion of a constant input current over `cycles` clocks."""
+    iin_a: float
+    cycles: int
+    corner: str
+    temp_c: float
+    bits: str                 # '0'/'1' per clock
+    count: int
+    i_count_a: float          # count/N * Cref*Vref*fclk (nominal packet)
+    i_residue_a: float        # count plus the integrator residue: (count*Q - Cint*dvo)/(N*T)
+    over_range: bool
+    vo_start_v: float
+    vo_end_v: float
+    viin_min_v: float
+    viin_max_v: float
+    ivdd_a: float
+    vo_dec_v: tuple = field(default=(), repr=False)   # vo at each decision (start of phi1)
+    viin_dec_v: tuple = field(default=(), repr=False) # iin at the same instants
+
+    @property
+    def err_count(self) -> float:
+        return self.i_count_a / self.iin_a - 1
+
+    @property
+    def err_residue(self) -> float:
+        return self.i_residue_a / self.iin_a - 1
+
+
+def tran_job(mod: Modulator, iin_a: float, cycles: int, corner: str = "tt",
+             temp_c: float = 27.0, bias: Bias = Bias(), name: str | None = None,
+             deck: str = "tran", netlist: str | None = None) -> runner.Job:
+    T = 1 / mod.fclk_hz
+    treset = T_RESET_CYCLES * T
+    # clk low in the first half of each period (phi1: compare), high in the second (phi2)
+    return _job(name or f"tran_{iin_a:.3g}A_{corner}_{temp_c:g}C", deck, corner, temp_c,
+                TRAN_OPTS, **_common(mod, bias, netlist), iin=iin_a, cycles=cycles,
+                tstart_hi=T / 2, thigh=T / 2 - 5e-9, tper=T, treset=treset,
+                treset_off=treset + 1e-9, tstep=T / 100, tmax=T / 50,
+                t0=treset + (SKIP_CYCLES + 0.02) * T, tstop=treset + (SKIP_CYCLES + cycles) * T + 0.1 * T)
+
+
+def conversion(mod: Modulator, r: runner.SimResult, iin_a: float, cycles: int) -> Conversion:
+    T = 1 / mod.fclk_hz
+    d = r.wrdata("tran.dat")
+    t, vbit, vo, vx = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+    k0 = T_RESET_CYCLES + SKIP_CYCLES
+    ks = np.arange(k0, k0 + cycles)
+    # the bit is decided at the start of phi1 and read in the middle of phi2
+    bits = np.interp(ks * T + 0.75 * T, t, vbit) > 0.6
+    # vo just before the next phi1, after the packet (if any) has settled
+    vo0, vo1 = np.interp([k0 * T - 0.05 * T, (k0 + cycles) * T - 0.05 * T], t, vo)
+    q = mod.cref.c_f * mod.vref_v
+    n1 = int(bits.sum())
+    i_count = n1 / cycles * q * mod.fclk_hz
+    i_res = (n1 * q - mod.cint.c_f * (vo1 - vo0)) / (cycles * T)
+    # over-range: a packet every clock (the first may fall on the reset level) and the
+    # integrator still falling
+    over = n1 >= cycles - 1 and vo1 < vo0
+    tdec = ks * T - 0.02 * T
+    return Conversion(iin_a, cycles, r.job.corner, r.job.temp_c,
+                      "".join("1" if b else "0" for b in bits), n1, i_count, i_res, over,
+                      float(vo0), float(vo1), r.measures.get("viin_min", np.nan),
+                      r.measures.get("viin_max", np.nan), -r.measures.get("ivdd", np.nan),
+                      tuple(np.interp(tdec, t, vo)), tuple(np.interp(tdec, t, vx)))
+
+
+def run_transients(mod: Modulator, currents: list[float], cycles: int,
+                   corners: list[str], temps: list[float], root: Path,
+                   bias: Bias = Bias()) -> list[Conversion]:
+    pts = [(c, t, i) for c in corners for t in temps for i in currents]
+    res = _run([tran_job(mod, i, cycles, c, t, bias) for c, t, i in pts], root, "tran")
+    return [conversion(mod, r, i, cycles) for r, (_, _, i) in zip(res, pts)]
+
+
+def conversion_table(conv: list[Conversion]) -> str:
+    hdr = (f"{'corner':6} {'T/C':>5} {'Iin':>9} {'N':>5} {'count':>6} {'I(count)':>10} "
+           f"{'err':>8} {'I(count+res)':>12} {'err':>8}  iin swing          note")
+    out = [hdr, "-" * len(hdr)]
+    for c in conv:
+        note = "OVER-RANGE (> full scale)" if c.over_range else ""
+        ec = "-" if c.over_range else f"{100 * c.err_count:+.2f}%"
+        er = "-" if c.over_range else f"{100 * c.err_residue:+.2f}%"
+        ir = "-" if c.over_range else fmt_eng(c.i_residue_a, "A")
+        out.append(f"{c.corner:6} {c.temp_c:5g} {fmt_eng(c.iin_a, 'A'):>9} {c.cycles:5d} "
+                   f"{c.count:6d} {fmt_eng(c.i_count_a, 'A'):>10} {ec:>8} {ir:>12} {er:>8}  "
+                   f"{c.viin_min_v:.3f}..{c.viin_max_v:.3f} V  {note}")
+    return "\n".join(out)
+
+
+# --- behavioural model from the transistor level ------------------------------------
+
+def loop_params(mod: Modulator, conv: list[Conversion], i_floor_a: float = 0.0,
+                a_ota: float = np.inf, cmp_noise_v: float = 1e-3) -> LoopParams:
+    """The model's parameters measured on transistor-level conversions at one corner.
+
+    Packet: (input charge - floor + residue)/count, weighted over the runs.  Threshold:
+    midpoint of the vo bracket between decisions of 1 and of 0 (comparator offset and
+    kickback included).  OTA gain and floor: from the floor bench's op/dc at that corner
+    (the transient's relaxed reltol cannot resolve a sub-mV virtual-ground error).
+    Comparator noise: not simulated; 1 mV rms, a kT/C estimate for its ~2 fF nodes.
+    """
+    T = 1 / mod.fclk_hz
+    ok = [c for c in conv if not c.over_range and c.count >= 3]
+    if not ok:
+        raise ValueError("no conversion with >= 3 packets to measure the packet on")
+    q_in = sum((c.iin_a - i_floor_a) * c.cycles * T + mod.cint.c_f * (c.vo_end_v - c.vo_start_v)
+               for c in ok)
+    q_eff = q_in / sum(c.count for c in ok)
+    vo1 = [v for c in conv if not c.over_range for v, b in zip(c.vo_dec_v, c.bits) if b == "1"]
+    vo0 = [v for c in conv if not c.over_range for v, b in zip(c.vo_dec_v, c.bits) if b == "0"]
+    thr = 0.5 * (max(vo1) + min(vo0)) if vo1 and vo0 else mod.shift_v + mod.vref_v
+    return LoopParams(cint_f=mod.cint.c_f, cref_f=mod.cref.c_f, vref_v=mod.vref_v,
+                      fclk_hz=mod.fclk_hz, q_extra_c=q_eff - mod.cref.c_f * mod.vref_v,
+                      i_floor_a=i_floor_a, a_ota=a_ota, threshold_v=thr, cmp_noise_v=cmp_noise_v)
+
+
+def model_agreement(p: LoopParams, conv: list[Conversion]) -> list[dict]:
+    """The model run from each transient's start state: counts side by side."""
+    out = []
+    for c in conv:
+        run = behavioural.simulate(p, [c.iin_a], c.cycles, vo0_v=c.vo_start_v, seed=7)
+        out.append(dict(iin_a=c.iin_a, cycles=c.cycles, count_tran=c.count,
+                        count_model=int(run.counts[0]), over_tran=c.over_range,
+                        over_model=bool(run.over_range[0])))
+    return out
+
+
+# --- full scale ---------------------------------------------------------------------
+
+def run_full_scale(mod: Modulator, corners: list[str], cycles: int, root: Path,
+                   temp_c: float = 27.0) -> list[dict]:
+    """Effective packet from a conversion at 90% of nominal full scale (count + residue),
+    then the saturation confirmed on both sides: 0.97*FS does not saturate, 1.03*FS does."""
+    fs_nom = mod.full_scale_a
+    est = run_transients(mod, [0.9 * fs_nom], cycles, corners, [temp_c], root / "est")
+    T = 1 / mod.fclk_hz
+    out = []
+    jobs = []
+    for c in est:
+        q_eff = (c.iin_a * cycles * T + mod.cint.c_f * (c.vo_end_v - c.vo_start_v)) / c.count
+        fs = q_eff * mod.fclk_hz
+        out.append(dict(corner=c.corner, temp_c=temp_c, fs_a=fs, q_eff_c=q_eff))
+        for k in (0.97, 1.03):
+            jobs.append(tran_job(mod, k * fs, cycles, c.corner, temp_c,
+                                 name=f"fs{k:g}_{c.corner}"))
+    conf = {r.job.name: conversion(mod, r, 0.0, cycles) for r in _run(jobs, root / "conf", "fs")}
+    for o in out:
+        lo, hi = conf[f"fs0.97_{o['corner']}"], conf[f"fs1.03_{o['corner']}"]
+        o["count_below"], o["count_above"] = lo.count, hi.count
+        # over-range as in conversion(): the first decision may fall on the reset level
+        o["confirmed"] = lo.count < cycles - 1 and hi.count >= cycles - 1 and hi.vo_end_v < hi.vo_start_v
+    return out
+
+
+def plot_conversions(mod: Modulator, conv: list[Conversion], path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(len(conv), 1, figsize=(6, 1.1 * len(conv) + 0.6), sharex=True,
+                           squeeze=False)
+    for a, c in zip(ax[:, 0], conv):
+        a.step(np.arange(c.cycles), [int(b) for b in c.bits], where="post", lw=0.8)
+        a.set_ylim(-0.2, 1.2), a.set_yticks([0, 1])
+        tag = "over-range" if c.over_range else f"count {c.count}"
+        a.set_ylabel(fmt_eng(c.iin_a, "A"), fontsize=7)
+        a.set_title(f"{c.corner} {c.temp_c:g} C  {tag}", fontsize=7, loc="right", pad=1)
+    ax[-1, 0].set_xlabel("clock")
+    results.save_plot(fig, path)

@@ -1,0 +1,18 @@
+"""The tile: the five blocks on the tile's nets and the tile's own glue (brief release 1)."""
+from pathlib import Path
+
+from ... import registry
+from . import bench, derive, sheet, signoff
+from .block import Tile, from_params
+
+ENTRY = registry.Entry(
+    name="tile", order=90, factory=from_params, cls=Tile,
+    summary="the five-block tile beside the input pads",
+    bench=bench.bench, bench_options=("iin", "cycles"), post_layout=bench.post_layout,
+    signoff=signoff.signoff_tile, gen=sheet.gen_tile,
+    plots=(("tile_bitstreams", "Whole-tile transients: bitstreams"),
+           ("power_by_block", "Supply power by block"),
+           ("layout", "Layout"),
+           ("lef_footprint", "LEF footprint and pinout")),
+    spec=Path(__file__).with_name("spec.toml"),
+    derive={"power": derive.power, "area": derive.area})

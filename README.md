@@ -27,6 +27,8 @@ what was looked for.
 .venv/bin/vufemtoamp signoff tile
 .venv/bin/vufemtoamp check            # every spec row: brief, limit, measured, margin, PASS/FAIL
 .venv/bin/vufemtoamp spec --derive    # the first-milestone hand analysis of every row
+.venv/bin/vufemtoamp gen splitter --help   # a block's parameters (default, unit, range)
+.venv/bin/vufemtoamp gen splitter -p ratio=8 -o build/spl   # one block's SPICE/GDS/LEF
 ```
 
 ```python
@@ -37,13 +39,21 @@ s.spice(); s.gds(); s.lef()
 
 ## Layout of the repository
 
+One package per block: `src/vufemtoamp/blocks/<name>/` holds the block's dataclass
+(`block.py`), its benches and ngspice decks, its spec rows (`spec.toml`) and their hand
+analysis (`derive.py`), its plots, and registers itself once (`__init__.py`: `ENTRY`).
+Circuits shared by blocks (gates, OTA, comparator, clock generator, gate-shifted mirror)
+are in `src/vufemtoamp/cells/`.  `docs/ARCHITECTURE.md` has the folder map, how data flows
+and how to add a block.
+
 - `src/vufemtoamp/tech.py` — every kit fact: paths, corners, devices, layers, rules.
 - `src/vufemtoamp/devices.py` — `Mos` and `Mim`; each MOS instance carries ad/as/pd/ps.
-- `src/vufemtoamp/block.py` — the block base (`.spice()`, `.gds()`, `.lef()`, `.pins`).
+- `src/vufemtoamp/registry.py` — block discovery; the CLI, sign-off, datasheet and tests read it.
 - `src/vufemtoamp/sim/` — the ngspice runner (parallel corners x temperatures, Monte Carlo
-  with a seed); deck templates are real ngspice files beside the block they test.
-- `src/vufemtoamp/spec/table.toml` — the specification table as data; `spec/derive.py` the
-  hand analysis; `check.py` the one checker.
+  with a seed).
+- `src/vufemtoamp/check.py` — the one checker; `spec/open.toml` — the one list of figures
+  not yet met (`make open` prints it; CI prints it last; `make release` refuses while it
+  holds a row).
 - `build/` — everything generated (GDS, extraction, waveforms, results): never committed.
 
 ## Simulator options

@@ -6,7 +6,7 @@
   vdd), driven by the ShiftGen block. Benches drive them from ideal sources until the block is
   in the netlist; the block netlists never contain a source.
 - Reference current: the Extractor sources IREF into the splitter's `iin` pin.
-- Bench decks live beside their block (`src/vufemtoamp/blocks/<block>_*.sp`), use the runner's
+- Bench decks live beside their block (`src/vufemtoamp/blocks/<block>/*.sp`), use the runner's
   placeholders `${lib} ${section} ${temp} ${options}` and report scalars as `@@ name value`.
 - Every bench writes `build/results/<bench>.json` through `vufemtoamp.results.BenchResult`,
   with `Figure(row=<spec row id>, ...)` for the rows it measures and the runner's
@@ -22,7 +22,8 @@
 - The schematic for LVS is `block.spice()` as it is: dummies drawn in the layout must be in it
   (all terminals on the body net), and every kit device keeps ad/as/pd/ps from
   `devices.Mos` (LVS compares their totals per net with the drawn ones).
-- **Post-layout hook.** The module that `registry.BENCH[block]` names may define
+- **Post-layout hook.** The block's registry entry (`ENTRY.post_layout` in
+  `blocks/<block>/__init__.py`) names
 
   ```python
   def post_layout(netlist: Path, view: str, out: Path) -> results.BenchResult: ...
@@ -41,12 +42,13 @@
   FAIL. Reports, GDS, PNG and netlists go to `build/signoff/<block>/`.
 - **Blocks without a spec row** (shift, mirror): the hook's figures carry their own row ids
   and the result's `data["block_limits"] = {id: {figure, unit, min, max, reason}}` states the
-  limits the block's module documents (e.g. `mirror_bench.FLOOR_LIMIT_A`); `flow.post_rows`
+  limits the block's module documents (e.g. `blocks/mirror/bench.py` FLOOR_LIMIT_A); `flow.post_rows`
   holds those figures against them (limit shown with "(block)"). A spec row of the same id
   always wins, so a hook cannot loosen the table; a figure with neither FAILs.
-- **Which extraction.** The hook gets the R+C netlist unless it sets
-  `post_layout.extraction = "c"`: the splitter does, because fA DC currents through R+C's
-  milliohm network are below double precision (floors of +/-45 pA; see splitter_bench.py).
+- **Which extraction.** The hook gets the R+C netlist unless the entry sets
+  `extraction="c"`: the splitter does, because fA DC currents through R+C's
+  milliohm network are below double precision (floors of +/-45 pA; see blocks/splitter/bench.py).
   The report records the netlist used as `files["post_netlist"]`.
-- `registry.SIGNOFF[block] = "vufemtoamp.signoff.flow:signoff_<block>"` once the block has a
-  layout; `python -m vufemtoamp.signoff.flow BLOCK` is the generic entry.
+- Every discovered block can be signed off (`vufemtoamp signoff BLOCK`); a block with a flow
+  of its own (the tile) names it in `ENTRY.signoff`; `python -m vufemtoamp.signoff.flow BLOCK`
+  is the generic entry.
