@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from vufemtoamp import gen, registry, spec
+from vufemtoamp import registry, spec, views
 from vufemtoamp.block import device_lines, ideal_elements
 from vufemtoamp.layout import blockgen
 from vufemtoamp.params import TileParams, describe
@@ -54,9 +54,12 @@ def test_gds_is_byte_identical_when_drawn_twice_and_lef_pins_equal_spice_pins(na
     a = blockgen.generate(b).gds(tmp_path / "a.gds").read_bytes()
     c = blockgen.generate(b).gds(tmp_path / "b.gds").read_bytes()
     assert a == c
-    lef = b.lef()
-    pins = set(re.findall(r"^\s*PIN (\S+)", lef, re.M))
-    assert pins == set(b.pins)
+    dirs = b.pin_directions()
+    assert list(dirs) == list(b.pins)
+    lef = views.pins_of_lef(b.lef())
+    assert lef == dirs                                    # same pins, same directions
+    assert views.pins_of_verilog(views.verilog(b.cell, list(b.pins), dirs)) == dirs
+    assert views.pins_of_sym(views.symbol(b.cell, list(b.pins), dirs)) == dirs
 
 
 def test_spec_rows_come_from_the_blocks_and_each_has_its_hand_analysis():

@@ -4,6 +4,7 @@ calibration path carries a splitter tap into the integrator, power within its ro
 import re
 
 import pytest
+from dataclasses import replace
 
 from vufemtoamp import gen, spec
 from vufemtoamp.blocks.tile import block as tile_mod
@@ -91,11 +92,30 @@ def test_tile_counts_calibrates_and_stays_within_power(tmp_path):
     assert tot == pytest.approx(-TILE.params.vdd_v * res[0].measures["ivdd"], rel=1e-4)
 
 
-def test_calibration_path_at_tt(tmp_path):
-    """tt 27 C: the floor flows into iin (the floor-sign junction), the path with no tap
-    adds a few pA (SCL holds sout ~0.4 V under vdd; a PMOS SCL on the mirror diode let
-    the splitter's off switches add 69 pA), and the tap reaches iin within 10 %."""
-    (r,) = tb.run_cal_path(TILE, [("tt", 27.0)], tmp_path, tap=2)
-    assert -5e-15 < r.floor_a < 0, r
-    assert 0 < r.leak_a < 10e-12, r
-    assert 0.8e-9 < r.tap_a < 1.3e-9 and 1.0 < r.gain < 1.1, r
+def test_calibration_path_gain_held_at_tt_and_the_worst_points(tmp_path):
+    """The calibration path (clamped, drain-swapped mirror): into iin over the iout reading
+    within the cal_path_gain row at tt 27 C and at the old worst points (fs 85 C: 1.20
+    before; sf -20 C); at tt 27 C the floor flows into iin and the path with no tap adds
+    only picoamps."""
+    row = next(r for r in spec.load() if r.id == "cal_path_gain")
+    rows = tb.run_cal_path(TILE, [("tt", 27.0), ("fs", 85.0), ("sf", -20.0)], tmp_path, tap=2)
+    for r in rows:
+        assert 0.8e-9 < r.tap_a < 1.4e-9, r
+        assert row.passes(r.gain), r
+        # each swap state alone is within the mirror's mismatch of the mean (nominal: equal)
+        assert abs(r.delivered_swap_a[0] / r.delivered_swap_a[1] - 1) < 0.02, r
+    tt = rows[0]
+    assert -5e-15 < tt.floor_a < 0, tt
+    assert 0 < tt.leak_a < 10e-12, tt
+
+
+def test_below_zero_shunt_does_not_move_the_gain(tmp_path):
+    """The 1e15 ohm rshunt that lets the -20 C op converge moves the gain by < 1e-4 (tt 27 C
+    with and without it)."""
+    dut = tb.Dut.schematic(TILE)
+    plain, = tb.cal_jobs(dut, TILE.params, [("tt", 27.0)])
+    shunted = replace(plain, name="shunted", deck=plain.deck.replace(
+        "\n.temp", f"\n.option rshunt={tb.CAL_RSHUNT_OHM:g}\n.temp", 1))
+    assert "rshunt" in shunted.deck and "rshunt" not in plain.deck
+    a, b = (tb.cal_gain_of(r) for r in tb._run([plain, shunted], tmp_path, "shunt"))
+    assert abs((a[1] + a[2]) / a[0] - (b[1] + b[2]) / b[0]) / 2 < 1e-4

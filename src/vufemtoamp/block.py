@@ -21,6 +21,12 @@ class Block:
     """Base of every block: subclasses are frozen dataclasses of their parameters."""
 
     name: ClassVar[str] = "block"
+    # LEF/Verilog/xschem direction of each pin (INPUT, OUTPUT, INOUT); unnamed: INOUT
+    directions: ClassVar[dict[str, str]] = {}
+
+    def pin_directions(self) -> dict[str, str]:
+        """Every pin, in SPICE order, with its direction (supplies and unnamed: INOUT)."""
+        return {p: self.directions.get(p, "INOUT") for p in self.pins}
 
     @property
     def pins(self) -> tuple[str, ...]:

@@ -115,7 +115,8 @@ def table(verdicts: list[RowVerdict]) -> str:
     rows = []
     for v in verdicts:
         ext = _fmt(v.extreme, v.unit) + (f" ({v.extreme_corner})" if v.extreme is not None else "")
-        rows.append([v.id, v.brief, v.limit + (" *" if v.spec_status == "revised" else ""),
+        mark = {"revised": " *", "added": " +"}.get(v.spec_status, "")
+        rows.append([v.id, v.brief, v.limit + mark,
                      _fmt(v.typ, v.unit), ext,
                      "-" if v.margin is None else f"{100 * v.margin:+.0f}%",
                      "/".join(v.views) or "-",
@@ -123,7 +124,8 @@ def table(verdicts: list[RowVerdict]) -> str:
     widths = [max(len(str(r[i])) for r in rows + [hdr]) for i in range(len(hdr))]
     line = lambda r: "  ".join(str(c).ljust(w) for c, w in zip(r, widths)).rstrip()
     out = [line(hdr), line(["-" * w for w in widths])] + [line(r) for r in rows]
-    out.append("* limit revised at the first milestone (vufemtoamp spec shows the reason)")
+    out.append("* limit revised at the first milestone; + row added beyond the brief "
+               "(vufemtoamp spec shows the reason)")
     opts = {json.dumps(o, sort_keys=True) for v in verdicts for o in v.sim_options}
     for o in sorted(opts):
         out.append(f"simulator options: {o}")

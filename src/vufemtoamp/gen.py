@@ -22,10 +22,16 @@ def blocks_for(params: TileParams) -> dict[str, Block]:
 
 
 def write_views(b: Block, out: Path, header: str = "") -> tuple[list[str], list[str], Path | None]:
-    """SPICE, GDS and LEF of one block into `out`: (written, missing, gds path)."""
+    """SPICE, xschem symbol, Verilog blackbox, GDS and LEF of one block into `out`:
+    (written, missing, gds path).  The symbol and the Verilog take the SPICE pin order
+    and the block's pin directions (tests/test_views.py holds the four views equal)."""
+    from . import views
     written, missing = [], []
     (out / f"{b.cell}.spice").write_text(header + b.spice())
-    written.append(f"{b.cell}.spice")
+    dirs = b.pin_directions()
+    (out / f"{b.cell}.sym").write_text(views.symbol(b.cell, list(b.pins), dirs))
+    (out / f"{b.cell}.v").write_text(views.verilog(b.cell, list(b.pins), dirs))
+    written += [f"{b.cell}.spice", f"{b.cell}.sym", f"{b.cell}.v"]
     try:
         gds = b.gds(out / f"{b.cell}.gds")
         written.append(f"{b.cell}.gds")

@@ -646,4 +646,4 @@ def block_gds(block, path=None) -> Path:
 
 def block_lef(block) -> str:
     from .lef import lef
-    return lef(layout_of(block))
+    return lef(layout_of(block), directions=block.pin_directions())

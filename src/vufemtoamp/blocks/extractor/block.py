@@ -74,6 +74,7 @@ from ...params import TileParams, param
 @dataclass(frozen=True)
 class Extractor(Block):
     name: ClassVar[str] = "extractor"
+    directions: ClassVar[dict[str, str]] = {"iref": "OUTPUT", "pbias": "OUTPUT", "nbias": "OUTPUT"}
 
     # PMOS mirror unit: one unit carries I2 (~11 nA).  Long and narrow (W/L = 1/32)
     # so it runs in moderate inversion: lower gm/ID, less current error per mV of

@@ -47,6 +47,7 @@ class MirrorPair(Block):
     shifter_open: bool = param(False, 'planted fault: the voltage shifter opened', '')
 
     name: ClassVar[str] = "mirror"
+    directions: ClassVar[dict[str, str]] = {"nin": "INPUT", "nout": "OUTPUT", "pin": "INPUT", "pout": "OUTPUT", "vnsh": "INPUT", "vpsh": "INPUT"}
 
     def __post_init__(self) -> None:
         if self.topology not in ("shifted", "conventional"):

@@ -116,7 +116,7 @@ class Calibrated:
 
 def calibrate(p: LoopParams, iin_a, cycles: int, i_cal_a: float, n_zero: int | None = None,
               n_cal: int | None = None, i_pedestal_a: float = 0.0, seed: int = 1) -> Calibrated:
-    """The spec row's procedure (spec/table.toml, nonlinearity): each reading is a count.
+    """The spec row's procedure (blocks/modulator/spec.toml, nonlinearity): each reading is a count.
 
     1. zero-input conversion (n_zero clocks): its reading r0 is the offset (the floor);
     2. one-point gain: a conversion of the known i_cal_a (a splitter tap) over n_cal

@@ -86,6 +86,7 @@ class Modulator(Block):
     sign_junction: Mos | None = param(Mos("pfet_01v8_lvt", 5.0, 0.35), 'floor-sign junction on iin (None: not drawn)', 'device')
 
     name: ClassVar[str] = "modulator"
+    directions: ClassVar[dict[str, str]] = {"vnsh": "INPUT", "vrefp": "INPUT", "ibias": "INPUT", "clk": "INPUT", "iin": "INPUT", "vo": "OUTPUT", "bit": "OUTPUT"}
 
     @property
     def pins(self) -> tuple[str, ...]:

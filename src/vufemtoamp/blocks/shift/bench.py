@@ -51,7 +51,7 @@ CUTOFF_JUNCTION_FRACTION = 0.10
 CUTOFF_FLOOR_A = 1e-15
 # vrefp - vnsh is the modulator's Vref (0.3 V): full scale = Cref Vref fclk must hold
 # 3 nA +/- 10 % (spec row full_scale) with the MIM (2.7 % sigma) and injection (~1 %)
-# errors beside it, so Vref is allowed +/- 5 % (the budget spec/derive.py gives it).
+# errors beside it, so Vref is allowed +/- 5 % (the budget the full_scale row gives it).
 VREF_V = 0.3
 VREF_TOL = 0.05
 

@@ -127,6 +127,7 @@ def _diode_for(shift_v: float, ref_v: float, model: str,
 @dataclass(frozen=True)
 class ShiftGen(Block):
     name: ClassVar[str] = "shift"
+    directions: ClassVar[dict[str, str]] = {"pbias": "INPUT", "nbias": "INPUT", "vnsh": "OUTPUT", "vpsh": "OUTPUT", "vrefp": "OUTPUT"}
 
     shift_v: float = param(0.4, 'Vnsh above vss (Vpsh is P_EXTRA_V further below vdd)', 'V', 0.3, 0.47)
     pmos_unit: Mos = param(_EXT.pmos_unit, "bias mirror PMOS unit (the extractor's)", 'device')

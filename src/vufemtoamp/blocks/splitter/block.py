@@ -83,6 +83,7 @@ class Splitter(Block):
     dummies: bool = param(False, 'with centroid: tied-off dummy units (in the netlist)', '')
 
     name: ClassVar[str] = "splitter"
+    directions: ClassVar[dict[str, str]] = {"iin": "INPUT", "iout": "OUTPUT", "dump": "INOUT", "sel0": "INPUT", "sel1": "INPUT", "sel2": "INPUT", "en": "INPUT"}
 
     def __post_init__(self) -> None:
         if not isinstance(self.ratio, int) or self.ratio < 2:

@@ -15,4 +15,4 @@ ENTRY = registry.Entry(
            ("layout", "Layout"),
            ("lef_footprint", "LEF footprint and pinout")),
     spec=Path(__file__).with_name("spec.toml"),
-    derive={"power": derive.power, "area": derive.area})
+    derive={"power": derive.power, "area": derive.area, "cal_path_gain": derive.cal_path_gain})

@@ -9,7 +9,7 @@ the tile's own blocks; the bench drives only the tile's pins.
 from __future__ import annotations
 
 import sys
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -79,9 +79,10 @@ class Dut:
 
 
 def _job(name: str, deck: str, corner: str, temp_c: float, opts: runner.SimOptions,
-         **values) -> runner.Job:
-    vals = runner.common_values(corner, temp_c, opts) | {k: str(v) for k, v in values.items()}
-    return runner.Job(name, runner.render(DECK[deck], **vals), corner, temp_c)
+         mismatch: bool = False, **values) -> runner.Job:
+    vals = runner.common_values(corner, temp_c, opts, mismatch) | \
+        {k: str(v) for k, v in values.items()}
+    return runner.Job(name, runner.render(DECK[deck], **vals), corner, temp_c, opts.seed)
 
 
 def tran_job(dut: Dut, params: TileParams, iin_a: float, cycles: int, corner: str = "tt",
@@ -204,6 +205,13 @@ def floor_from_ramp(r: runner.SimResult, cint_f: float, tstop_s: float) -> float
 
 CAL_TAP = 2               # IREF/10^2 ~ 1 nA: the one-point calibration tap
 CAL_OFF_TAP = 7           # IREF/10^7 ~ 10 fA: cal = 1 with no tap current to speak of
+# Below 0 C the whole tile's op does not converge from gmin or source stepping (its
+# sub-fA ladder and switch nodes) and the transient op can land on a wrong state (sf -20 C:
+# 5.7 nA on iout at tap 2).  A 1e15 ohm shunt on every node (<= 1.2 fA per node, 1e-6 of
+# the 1 nA tap) lets it converge; the gain is a 1 nA figure, not a floor.
+CAL_RSHUNT_OHM = 1e15
+CAL_RSHUNT_NOTE = ("Below 0 C: .option rshunt=1e15 (<= 1.2 fA per node against a 1 nA "
+                   "tap) so the op converges; 27 and 85 C run without it.")
 CAL_RAMP_S = 60e-6        # short: at fs 85 C the path leaks ~1.5 nA (vo moves 0.2 V)
 FLOOR_RAMP_S = 2e-3
 
@@ -216,48 +224,74 @@ class CalPath:
     leak_a: float         # input open, cal = 1 at tap 7: what the path adds INTO iin (ramp)
     tap: int
     tap_a: float          # DC, cal = 0: the tap read on the iout pin (at V(vpsh))
-    delivered_a: float    # DC, cal = 1: what the path puts into iin (held at 0.7 V)
+    delivered_a: float    # DC, cal = 1: into iin (held at the virtual ground), swap 0/1 mean
+    delivered_swap_a: tuple[float, float] = (float("nan"), float("nan"))
 
     @property
     def gain(self) -> float:
-        """Error factor of a one-point calibration that takes the iout reading as true."""
+        """Into iin over the iout reading: the calibration's error factor (1 = exact)."""
         return self.delivered_a / self.tap_a
 
 
-def run_cal_path(tile: Tile, points, root: Path, tap: int = CAL_TAP) -> list[CalPath]:
-    """The calibration path per corner: input-open ramps with it off and on (no tap),
-    and at DC the tap on iout (cal = 0) against what cal = 1 puts into iin.  With
-    cal = 1 the PMOS mirror's output device (Vsg ~ 0 at zero tap) and the splitter's
-    off leg switches on sout add their leakage to the calibration current: a gain
-    error of the one-point calibration that grows with temperature (recorded)."""
-    dut = Dut.schematic(tile)
-    p = tile.params
-    vdd = p.vdd_v
-    sel = _sel(tap, vdd)
-    supplies, _ = dut.supplies(vdd)
+def cal_jobs(dut: Dut, p: TileParams, points, tap: int = CAL_TAP, seed: int | None = None,
+             tag: str = "") -> list[runner.Job]:
+    """DC path gain jobs (cal.sp): cal = 0 on iout, then cal = 1 at swap 0 and 1.  With a
+    seed: the corner's mismatch section (tt_mm ...), one draw per job."""
+    supplies, _ = dut.supplies(p.vdd_v)
+    opts = STATIC_OPTS if seed is None else replace(STATIC_OPTS, seed=seed)
     jobs = []
     for c, t in points:
+        shunt = dict(shunt="", shunt_note="")
+        if t < 0:
+            shunt = dict(shunt=f".option rshunt={CAL_RSHUNT_OHM:g}",
+                         shunt_note=CAL_RSHUNT_NOTE)
+        jobs.append(_job(f"calgain{tag}_{c}_{t:g}C", "cal", c, t, opts,
+                         mismatch=seed is not None, netlist=dut.netlist, cell=dut.cell,
+                         dutpins=dut.pin_line(), supplies=supplies, vdd=p.vdd_v,
+                         viin=p.shift_v + p.vref_v, **shunt, **_sel(tap, p.vdd_v), **HOLD_V))
+    return jobs
+
+
+def cal_gain_of(r: runner.SimResult) -> tuple[float, float, float]:
+    """(tap on iout, into iin swap 0, into iin swap 1) from one cal.sp run."""
+    m = r.measures
+    return -m["i_iout"], m["i_iin0"], m["i_iin1"]
+
+
+def run_cal_path(tile: Tile, points, root: Path, tap: int = CAL_TAP) -> list[CalPath]:
+    """The calibration path per corner: input-open ramps with it off and on (no tap; above
+    0 C, where the floor is a measurable current), and at DC the tap on iout (cal = 0)
+    against what cal = 1 puts into iin at both swap states (the calibration averages
+    them: the mirror's mismatch cancels)."""
+    dut = Dut.schematic(tile)
+    p = tile.params
+    hot = [(c, t) for c, t in points if t > 0]
+    jobs = []
+    for c, t in hot:
         jobs += [ramp_job(dut, p, c, t, FLOOR_RAMP_S, name=f"floor_{c}_{t:g}C"),
                  ramp_job(dut, p, c, t, CAL_RAMP_S, name=f"cal_{c}_{t:g}C", tap=CAL_OFF_TAP,
                           cal=True, opts=TRAN_OPTS)]
-        jobs += [_job(f"calgain_{c}_{t:g}C_cal{k}", "cal", c, t, STATIC_OPTS,
-                      netlist=dut.netlist, cell=dut.cell, dutpins=dut.pin_line(),
-                      supplies=supplies, vdd=vdd, cal=vdd if k else 0,
-                      viin=p.shift_v + p.vref_v, **sel, **HOLD_V) for k in (0, 1)]
-    res = _run(jobs, root, "tile calibration path")
+    jobs += cal_jobs(dut, p, points, tap)
+    res = {r.job.name: r for r in _run(jobs, root, "tile calibration path")}
     cint = _mod(tile).cint.c_f
-    return [CalPath(c, t, floor_from_ramp(res[4 * k], cint, FLOOR_RAMP_S),
-                    -floor_from_ramp(res[4 * k + 1], cint, CAL_RAMP_S), tap,
-                    -res[4 * k + 2].measures["i_iout"], res[4 * k + 3].measures["i_iin"])
-            for k, (c, t) in enumerate(points)]
+    out = []
+    for c, t in points:
+        tap_a, d0, d1 = cal_gain_of(res[f"calgain_{c}_{t:g}C"])
+        fl = lk = float("nan")
+        if t > 0:
+            fl = floor_from_ramp(res[f"floor_{c}_{t:g}C"], cint, FLOOR_RAMP_S)
+            lk = -floor_from_ramp(res[f"cal_{c}_{t:g}C"], cint, CAL_RAMP_S)
+        out.append(CalPath(c, t, fl, lk, tap, tap_a, 0.5 * (d0 + d1), (d0, d1)))
+    return out
 
 
 def cal_path_table(rows: list[CalPath]) -> str:
     out = [f"{'corner':6} {'T/C':>5} {'floor (out)':>12} {'path, no tap':>13} "
-           f"{'tap on iout':>12} {'into iin':>10} {'path gain':>10}"]
+           f"{'tap on iout':>12} {'swap 0':>10} {'swap 1':>10} {'path gain':>10}"]
     out += [f"{r.corner:6} {r.temp_c:5g} {fmt_eng(r.floor_a, 'A'):>12} "
             f"{fmt_eng(r.leak_a, 'A'):>13} {fmt_eng(r.tap_a, 'A'):>12} "
-            f"{fmt_eng(r.delivered_a, 'A'):>10} {r.gain:10.4f}" for r in rows]
+            f"{fmt_eng(r.delivered_swap_a[0], 'A'):>10} {fmt_eng(r.delivered_swap_a[1], 'A'):>10} "
+            f"{r.gain:10.4f}" for r in rows]
     return "\n".join(out)
 
 
@@ -319,16 +353,21 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     BenchResult("tile_power", figs, TRAN_OPTS.record(),
                 dict(corners=pcorners, temps=ptemps, cycles=8, iin_a=POWER_IIN_A),
                 dict(power=[asdict(pp) for pp in pw])).write()
-    cp = run_cal_path(tile, [(c, t) for c in pcorners for t in ptemps if t > 0],
-                      root / "cal_path",
-                      tap=CAL_TAP)
+    cpts = [(c, t) for c in (corners or list(tech.CORNERS))
+            for t in (temps or [-20.0, 27.0, 85.0])]
+    cp = run_cal_path(tile, cpts, root / "cal_path", tap=CAL_TAP)
     print(f"calibration path: floor and path leakage by input-open ramps (cal = 0; cal = 1 "
-          f"at tap {CAL_OFF_TAP}); gain at tap {CAL_TAP} (DC) = into iin (cal = 1) / iout "
-          f"reading (cal = 0)")
+          f"at tap {CAL_OFF_TAP}); gain at tap {CAL_TAP} (DC) = into iin (cal = 1, mean of "
+          f"swap 0/1) / iout reading (cal = 0)")
     print(cal_path_table(cp))
-    BenchResult("tile_cal_path", [], TRAN_OPTS.record(),
+    figs = [Figure("cal_path_gain", r.gain, "", r.corner, r.temp_c,
+                   note=f"whole tile, tap {CAL_TAP} ({fmt_eng(r.tap_a, 'A')} on iout); swap 0 "
+                        f"{r.delivered_swap_a[0] / r.tap_a:.4f}, swap 1 "
+                        f"{r.delivered_swap_a[1] / r.tap_a:.4f}") for r in cp]
+    BenchResult("tile_cal_path", figs, STATIC_OPTS.record(),
                 dict(tap=CAL_TAP, no_tap=CAL_OFF_TAP, ramp_s=CAL_RAMP_S,
-                     floor_ramp_s=FLOOR_RAMP_S, static_sim_options=STATIC_OPTS.record()),
+                     floor_ramp_s=FLOOR_RAMP_S, below_0c=CAL_RSHUNT_NOTE,
+                     tran_sim_options=TRAN_OPTS.record()),
                 dict(rows=[asdict(r) | {"gain": r.gain} for r in cp])).write()
     return 0
 

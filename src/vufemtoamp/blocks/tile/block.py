@@ -15,38 +15,55 @@ Glue drawn here (all kit LVT devices, no ideal element):
     (the extractor's I2 ~ 11 nA tracks I_S like IREF does: 19..27 nA over corners).
   * dump -> vpsh: the splitter's unselected legs go to a voltage source (the paper's
     dump).  Vpsh (0.66 V at tt 27 C, measured in the tile) sources up to 500 nA from
-    its nvt follower; IREF (~100 nA) is well inside that.  In calibration sout sits
-    one NMOS Vgs below vdd (~0.8 V, SCL), so the unselected legs' off switches on sout
-    have Vsg ~ -0.4 V.  With sout on the PMOS mirror diode itself (~1.03 V at pA, a
-    PMOS SCL) they had -0.17 V and added 69 pA at tt 27 C; now 3.8 pA (measured).
-  * calibration path leakage (measured, `bench tile`, input open, cal = 1, no tap):
-    2.7 pA at tt 27 C, 109 pA at tt 85 C, 0.60 nA ff 85 C, 0.64 nA fs 85 C.  At zero
-    tap the 1:1 PMOS mirror (sources on vdd) sits at Vsg ~ 0 and its output device
-    carries its own off-current: a conventional mirror cannot go below it (the
-    paper's Fig. 13 point).  With a 1 nA tap the path delivers 0.998..1.027 x the iout
-    reading at 27 C and 1.005..1.20 x at 85 C (fs worst): the gain error of a one-point
-    calibration that trusts the iout reading above ~50 C.  The fix is a gate-shifted
-    mirror on a shifted source rail (~0.9 V), not drawn yet.
-  * calibration path.  The splitter SINKS its tap current; the modulator wants current
-    INTO iin.  A 1:1 PMOS mirror (MC1 diode on node cm, MC2 out on node co; splitter
-    unit size W/L 1/4 in PMOS) turns the sink into a source.  Switches:
-        SIO  PMOS sout -> iout pin        on when cal = 0 (gate cal)
-        SCL  NMOS cm -> sout              on when cal = 1 (gate cal): switch and
-                                          cascode, holds sout at vdd - Vgs ~ 0.8 V
-        SX   PMOS co   -> iin             on when cal = 1 (gate calb)
-        SH   NMOS co   -> vnsh            on when cal = 0 (gate calb)
-    With cal = 0, SH parks co at Vnsh, so SX (gate at vdd, terminals at 0.4 and
-    ~0.7 V) has Vgs = -0.5 V on its iin side: source shifting, as every switch on the
-    integrator node.  What SX leaves on iin is its p+ drain junction in an nwell at vdd
-    (reverse-biased ~0.5 V, into iin).  MC2's picoamps with no input go to vnsh.
-    CAL (an inverter, cells/logic.py) makes calb from cal.
+    its nvt follower; IREF (~100 nA) is well inside that.
+  * calibration path (issue 11).  The splitter SINKS its tap current; the modulator wants
+    it INTO iin.  The old 1:1 PMOS mirror delivered 1.005..1.20 x the iout reading at
+    85 C (fs worst) for two measured reasons: SCL held sout at vdd - Vgs = 0.80..0.84 V
+    instead of the V(vpsh) ~0.65 V the tap is read at, so the off leg switches on sout
+    leaked into the legs (+127 pA at tap 2, fs 85 C), and its diode and output devices
+    saw Vsd 0.10 V and 0.53 V (x1.098 by weak-inversion DIBL).  A diode input cannot fit
+    between V(vpsh) and vdd (a 1 nA LVT PMOS needs Vsg 0.10 V at fs 85 C .. 0.60 V at
+    sf -20 C).  So the input is clamped and the mirror gate driven (the paper's Fig. 17
+    idea), and the two mirror devices trade places (a drain swap)::
+
+        vdd ── MD (diode, 0.42/5) ── g ── MK (gate vdd) ── y ── MA (gate vpsh) ─┐
+        vdd ── MI (2 pbias units) ── MIE (calb) ── y                              at ── AE (cal) ── AT (8 nbias units) ── vss
+        vdd ── MB (gate sout) ────────────────────────────────────────────────┘
+        vdd ── MC1 (0.42/20, gate g) ── d1 ─┬─ SWI1 (swapb) ── cm ── SCL (cal) ── sout ── CX (400 fF)
+                                            └─ SWO1 (swapb) ── co ── SX (calb) ── iin
+        vdd ── MC2 (0.42/20, gate g) ── d2 ─┬─ SWI2 (swap) ── cm        co ── SH (calb) ── vnsh
+                                            └─ SWO2 (swap) ── co
+        sout ── SIO (cal) ── iout pin
+
+    The pair MA/MB compares sout with vpsh: when sout rises MB takes more of the tail,
+    MA less, the current in MD (and so in the input device, same gate g) falls, until
+    I(MA) = I(MD) + Ics.  Ics (2 units) against a tail of 8 keeps I(MA) near half the
+    tail at any tap, so sout sits 24..34 mV under V(vpsh) at tap 2 (3..14 mV at tap 3):
+    the splitter's tap moves < 0.2 % for that (measured +/-20 mV: 0.1..1.1 %).  Both
+    mirror drains sit 0.6..0.78 V below vdd (cm ~ sout, co ~ iin), so both devices are
+    saturated at about the same Vsd; L = 20 um keeps DIBL small and the zero-tap
+    off-current low (W/L 1/8 leaked 0.48 nA at fs 85 C).  MK lets Ics enter at y, not
+    g: without it g rose to 1.16 V at fs/ff 85 C and the gain was 1.05..1.11.  sout is
+    the loop's one integrating node (g is a diode node), so the loop is first order;
+    CX = 400 fF sets its crossover: settling 50..146 us after cal or swap changes (with
+    4 units overshoot reached 198 %).  swap = 0: MC1 is the input, MC2 the output;
+    swap = 1: the reverse.  The calibration averages the two, which cancels the pair's
+    mismatch to first order (tt_mm, 40 runs: 9.6 % sigma at one state, 0.56 % for the
+    mean; measured on the glue with the tile's biases).  With cal = 0 the tail and Ics
+    are off, MD pulls g to vdd (both mirror devices off) and SH parks co at Vnsh, so SX
+    (gate at vdd, terminals at 0.4 and ~0.7 V) has Vgs = -0.5 V on its iin side:
+    source shifting, as every switch on the integrator node.  What SX leaves on iin is
+    its p+ drain junction in an nwell at vdd (reverse-biased ~0.5 V, into iin).
+    CAL and SWV (inverters, cells/logic.py) make calb and swapb.  Measured path gain
+    (`bench tile`, row cal_path_gain): see the datasheet.
 
 Calibration (the brief's one-point calibration with the splitter): with the input
-as it is, count N0 over a conversion with cal = 0 and N1 with cal = 1 and tap w; the
-tap current through the mirror is (N1 - N0)/N * Cref*Vref*fclk, which removes the input
-and the floor.  The tap's absolute value is IREF/10^w x the mirror gain: measure IREF at
-tap 0 on the iout pin (100 nA, a meter reading) with cal = 0, then calibrate at w = 2
-(1 nA) or 3 (100 pA).
+as it is, count N0 over a conversion with cal = 0, then N1a with cal = 1, swap = 0 and
+N1b with cal = 1, swap = 1 at tap w (skip 15 clocks after each change of cal or swap:
+the path settles in <= 146 us); the tap current through the path is
+((N1a + N1b)/2 - N0)/N * Cref*Vref*fclk, which removes the input and the floor.  The
+tap's absolute value is IREF/10^w: read it on the iout pin (held at V(vpsh)) with
+cal = 0, at w = 2 (~1 nA) directly, or IREF at w = 0 divided by 100.
 
 Measured (`vufemtoamp signoff tile` and `bench tile`, tt 27 C unless said): 416 devices,
 0.0166 mm2; floor at iin by the input-open ramp 0.65 fA into the node (schematic) /
@@ -67,6 +84,7 @@ Pins (order of `pins`):
   sel0..2  splitter tap select w (sel0 = LSB), 0/vdd: tap current IREF/10^w
   en       splitter enable, 0/vdd: 0 sends every leg to the dump
   cal      calibration, 0/vdd: 1 sends the selected tap (mirrored) into iin, 0 to iout
+  swap     calibration mirror swap, 0/vdd: the calibration averages a reading at each
   iout     the selected tap's current when cal = 0, flowing INTO the pin (the splitter
            sinks it); hold it at V(vpsh) (read on the vpsh pin) so off legs see Vds ~ 0
   mn_in    gate-shifted NMOS mirror input, current into the pin (MirrorPair nin)
@@ -85,24 +103,22 @@ from typing import ClassVar
 
 from ...block import Block
 from ...cells import logic
-from ...devices import Mos
+from ...devices import Mim, Mos
 from ...params import ParamError, TileParams, param
 
-# Calibration path: switches as the splitter's (W/L 1/0.35 PMOS, 0.42/0.35 NMOS park),
-# mirror units the splitter's unit in PMOS (W/L 1/4, weak inversion at 1 nA).
-SWITCH_P = Mos("pfet_01v8_lvt", w=1.0, l=0.35)
-PARK_N = Mos("nfet_01v8_lvt", w=0.42, l=0.35)
-# SCL: NMOS switch + cascode, gate at vdd in calibration: it holds sout at vdd - Vgs
-# (~0.8 V) below the mirror diode (~1.0 V at pA), so the splitter's off leg switches
-# (PMOS, gate at vdd) on sout see Vsg <= -0.4 V instead of -0.17 V: with a PMOS SCL
-# they leaked ~60 pA into the tap at tt 27 C and > 70 pA at 85 C (measured, tile ramp)
-CASC_N = Mos("nfet_01v8_lvt", w=1.0, l=0.35)
-# Mirror W/L 0.42/8: at zero tap it sits at Vsg ~ 0 and its output carries its own
-# off-current into iin; 4.8x less than the first W/L 1/4 (fs 85 C: 1.5 nA -> 0.64 nA
-# no-tap leakage, tap-2 path gain 1.74 -> 1.20; measured, `bench tile`)
-CAL_MIRROR = Mos("pfet_01v8_lvt", w=0.42, l=8.0)
-# SX, the switch on iin: L = 1 um, its off channel (Vsg -0.5 V) leaves iin at cal = 0
-SWITCH_X = Mos("pfet_01v8_lvt", w=1.0, l=1.0)
+# Calibration path (issue 11): a current-feedback mirror with a clamped input (the idea
+# of the paper's Fig. 17) and a drain swap.  Sizes and their measured reasons are in the
+# module docstring ("calibration path").
+SWITCH_P = Mos("pfet_01v8_lvt", w=1.0, l=0.35)        # SIO, MIE: switches to a rail
+SWITCH_N = Mos("nfet_01v8_lvt", w=1.0, l=0.35)        # SCL, AE, SWI*, MK
+SWITCH_PL = Mos("pfet_01v8_lvt", w=1.0, l=1.0)        # SX, SWO*: on co / iin, L = 1 um
+PARK_N = Mos("nfet_01v8_lvt", w=0.42, l=0.35)         # SH: parks co at vnsh
+CAL_MIRROR = Mos("pfet_01v8_lvt", w=0.42, l=20.0)     # MC1, MC2
+CAL_DIODE = Mos("pfet_01v8_lvt", w=0.42, l=5.0)       # MD: W/L 4x MC1's
+CAL_PAIR = Mos("nfet_01v8_lvt", w=1.0, l=2.0)         # MA (gate vpsh), MB (gate sout)
+CAL_TAIL_UNITS = 8        # extractor NMOS units (nbias) in the pair's tail
+CAL_ICS_UNITS = 2         # extractor PMOS units (pbias) into y
+CAL_CX_F = 400e-15        # MIM on sout: the loop's one integrating node
 INV_N = Mos("nfet_01v8_lvt", w=0.42, l=0.35)
 INV_P = Mos("pfet_01v8_lvt", w=0.84, l=0.35)
 ONCHIP_VREF_V = 0.30     # ShiftGen's Vref = V(vrefp) - V(vnsh), nominal (its docstring)
@@ -111,7 +127,7 @@ IBIAS_UNITS = 2          # extractor PMOS units copying I2 (~11 nA each) into ib
 # LEF pin directions (the docstring's pin list says what each pin is)
 DIRECTIONS = {"clk": "INPUT", "iin": "INPUT", "bit": "OUTPUT", "vo": "OUTPUT",
               "sel0": "INPUT", "sel1": "INPUT", "sel2": "INPUT", "en": "INPUT",
-              "cal": "INPUT", "iout": "OUTPUT", "mn_in": "INPUT", "mn_out": "OUTPUT",
+              "cal": "INPUT", "swap": "INPUT", "iout": "OUTPUT", "mn_in": "INPUT", "mn_out": "OUTPUT",
               "mp_in": "INPUT", "mp_out": "OUTPUT", "vnsh": "OUTPUT", "vpsh": "OUTPUT",
               "vrefp": "INPUT", "vdd": "INOUT", "vss": "INOUT"}
 USES = {"vdd": "POWER", "vss": "GROUND", "iin": "ANALOG", "vo": "ANALOG", "iout": "ANALOG",
@@ -134,6 +150,7 @@ class Tile(Block):
     params: TileParams = param(None, "the tile's parameter set (the options of gen tile)", "", factory=TileParams)
 
     name: ClassVar[str] = "tile"
+    directions: ClassVar[dict[str, str]] = DIRECTIONS
 
     def blocks(self) -> dict[str, Block]:
         from ... import registry
@@ -150,7 +167,7 @@ class Tile(Block):
     @property
     def pins(self) -> tuple[str, ...]:
         p = ("vdd", "vss", "clk", "iin", "bit", "vo", "sel0", "sel1", "sel2", "en", "cal",
-             "iout", "mn_in", "mn_out", "mp_in", "mp_out", "vnsh", "vpsh")
+             "swap", "iout", "mn_in", "mn_out", "mp_in", "mp_out", "vnsh", "vpsh")
         return p if self.shift_has_vrefp else p + ("vrefp",)
 
     def children(self) -> tuple[Block, ...]:
@@ -169,14 +186,32 @@ class Tile(Block):
         ext = self.blocks()["extractor"]
         l = ["* ibias: OTA bias copied from the extractor's PMOS mirror"]
         l += ext.pmos_unit.scaled(IBIAS_UNITS).instance("MPIB", "ibias", "pbias", vdd, vdd)
-        l += ["* calibration path: cal inverter, steering switches, PMOS 1:1 mirror, T-switch"]
+        l += ["* calibration path: cal and swap inverters"]
         l += logic.inv("CAL", "cal", "calb", INV_N, INV_P, vdd=vdd)
+        l += logic.inv("SWV", "swap", "swapb", INV_N, INV_P, vdd=vdd)
+        l += ["* steering: tap to iout (cal = 0) or into the mirror's input side cm (cal = 1)"]
         l += SWITCH_P.instance("SIO", "iout", "cal", "sout", vdd)
-        l += CASC_N.instance("SCL", "cm", "cal", "sout", "vss")
-        l += CAL_MIRROR.instance("MC1", "cm", "cm", vdd, vdd)
-        l += CAL_MIRROR.instance("MC2", "co", "cm", vdd, vdd)
-        l += SWITCH_X.instance("SX", "iin", "calb", "co", vdd)
+        l += SWITCH_N.instance("SCL", "cm", "cal", "sout", "vss")
+        l += ["* sout clamp: pair MA (vpsh) / MB (sout), tail AT on nbias, switched by AE"]
+        l += ext.nmos_unit.scaled(CAL_TAIL_UNITS).instance("AT", "as", "nbias", "vss", "vss")
+        l += SWITCH_N.instance("AE", "at", "cal", "as", "vss")
+        l += CAL_PAIR.instance("MA", "y", "vpsh", "at", "vss")
+        l += CAL_PAIR.instance("MB", vdd, "sout", "at", "vss")
+        l += SWITCH_N.instance("MK", "g", vdd, "y", "vss")
+        l += CAL_DIODE.instance("MD", "g", "g", vdd, vdd)
+        l += ext.pmos_unit.scaled(CAL_ICS_UNITS).instance("MI", "ics", "pbias", vdd, vdd)
+        l += SWITCH_P.instance("MIE", "y", "calb", "ics", vdd)
+        l += ["* mirror pair on g, drains swapped between cm and co by swap"]
+        l += CAL_MIRROR.instance("MC1", "d1", "g", vdd, vdd)
+        l += CAL_MIRROR.instance("MC2", "d2", "g", vdd, vdd)
+        l += SWITCH_N.instance("SWI1", "d1", "swapb", "cm", "vss")
+        l += SWITCH_PL.instance("SWO1", "d1", "swapb", "co", vdd)
+        l += SWITCH_N.instance("SWI2", "d2", "swap", "cm", "vss")
+        l += SWITCH_PL.instance("SWO2", "d2", "swap", "co", vdd)
+        l += ["* T-switch into iin (source-shifted: co parked at vnsh when cal = 0)"]
+        l += SWITCH_PL.instance("SX", "iin", "calb", "co", vdd)
         l += PARK_N.instance("SH", "co", "calb", "vnsh", "vss")
+        l += Mim.for_capacitance(CAL_CX_F).instance("CX", "sout", "vss")
         return l
 
     def body(self, split_supply: bool = False) -> list[str]:
@@ -191,7 +226,7 @@ class Tile(Block):
 
     def lef(self) -> str:
         from ...layout.lef import lef
-        return lef(self.layout(), directions=DIRECTIONS, uses=USES)
+        return lef(self.layout(), directions=self.directions, uses=USES)
 
     def layout_hints(self):
         from ...layout.blockgen import LayoutHints

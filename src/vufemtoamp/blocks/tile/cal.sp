@@ -1,10 +1,13 @@
-* Calibration path gain at DC: the selected splitter tap read two ways.  cal = 0: the
-* tap leaves through the iout pin, held at V(vpsh) (a meter on iout, as the tile's
-* calibration procedure reads IREF/10^w); cal = 1: the tap, mirrored, flows into iin,
-* held at the virtual-ground level ${viin} V by a bench source (the OTA holds it there
-* in operation).  The clock is held low.  Bench-only: supplies, pin levels.
+* Calibration path gain at DC: the selected splitter tap read three ways in one run (one
+* Monte Carlo draw for all).  cal = 0: the tap leaves through the iout pin, held at
+* V(vpsh) (a meter on iout, as the datasheet's calibration reads IREF/10^w); cal = 1,
+* swap = 0 and swap = 1: the tap, mirrored, flows into iin, held at the virtual-ground
+* level ${viin} V by a bench source (the OTA holds it there in operation).  The
+* calibration averages the two swap states.  The clock is held low.  Bench-only:
+* supplies, pin levels.  ${shunt_note}
 .lib ${lib} ${section}
 ${options}
+${shunt}
 .temp ${temp}
 
 ${netlist}
@@ -15,7 +18,8 @@ Vsel0 sel0 0 ${sel0}
 Vsel1 sel1 0 ${sel1}
 Vsel2 sel2 0 ${sel2}
 Ven en 0 ${vdd}
-Vcal cal 0 ${cal}
+Vcal cal 0 0
+Vswap swap 0 0
 Viout iout vpsh 0
 Viin iin 0 ${viin}
 Vmno mn_out 0 ${vmn_out}
@@ -26,8 +30,14 @@ Xdut ${dutpins} ${cell}
 set num_threads=1
 op
 let i_iout = i(Viout)
-let i_iin = i(Viin)
 echo "@@ i_iout $$&i_iout"
-echo "@@ i_iin $$&i_iin"
+alter Vcal dc = ${vdd}
+op
+let i_iin0 = i(Viin)
+echo "@@ i_iin0 $$&i_iin0"
+alter Vswap dc = ${vdd}
+op
+let i_iin1 = i(Viin)
+echo "@@ i_iin1 $$&i_iin1"
 .endc
 .end

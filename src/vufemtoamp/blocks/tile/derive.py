@@ -37,3 +37,18 @@ def area() -> tuple[float, list[str]]:
         f"~150 devices at ~20 um^2 with taps: {devices_um2} um^2",
         f"routing and guard rings x3: {total_mm2:.4f} mm^2 against 0.02 mm^2",
     ]
+
+
+def cal_path_gain() -> tuple[float, list[str]]:
+    """Systematic gain of the clamped, drain-swapped calibration mirror."""
+    vsd_diff = 0.15            # V: MC1 drain at ~V(vpsh), MC2 at ~V(vrefp): 0.6..0.78 V from vdd
+    dibl_per_v = 0.01          # relative current per V of Vds, L = 20 um LVT PMOS in saturation
+    leak_a, tap_a = 2e-12, 1e-9    # off legs and switches on sout/co at 85 C vs the 1 nA tap
+    sigma_mm = 0.10            # 0.42/20 um PMOS pair in weak inversion, kit mismatch
+    err = vsd_diff * dibl_per_v + leak_a / tap_a
+    return 1 + err, [
+        f"Vsd difference {vsd_diff} V x DIBL {dibl_per_v}/V (L = 20 um): {100 * vsd_diff * dibl_per_v:.2f} %",
+        f"leakage on sout/co at 85 C ~{leak_a * 1e12:.0f} pA over a {tap_a * 1e9:.0f} nA tap: {100 * leak_a / tap_a:.2f} %",
+        f"mirror mismatch ~{100 * sigma_mm:.0f} % sigma: the swap average leaves ~eps^2/2 = {100 * sigma_mm ** 2 / 2:.2f} %",
+        f"systematic estimate {1 + err:.4f} against 1.000 +/- 1 %",
+    ]

@@ -15,6 +15,7 @@ Vsel1 sel1 0 ${vdd}
 Vsel2 sel2 0 0
 Ven en 0 ${vdd}
 Vcal cal 0 0
+Vswap swap 0 0
 Viout iout 0 ${viout}
 Vmno mn_out 0 ${vmn_out}
 Vmpo mp_out 0 ${vmp_out}

@@ -113,13 +113,14 @@ def write_views(params: TileParams, tile, gds: Path, areas_um2: dict[str, float]
         md.append(f"| {k} | {v if v is not None else 'not measured'} | "
                   f"{model['sources'].get(k, 'tile parameters')} |")
     md += ["", "### Calibration with the splitter", "",
-           "1. `cal` = 0, `en` = 1, tap w = 0: the iout pin carries IREF (~100 nA); measure it "
-           "with a meter, pin held near V(vpsh).",
-           "2. Convert N clocks with `cal` = 0 (count N0), then with `cal` = 1 and tap w = 2 "
-           "(IREF/100, ~1 nA; count N1), input unchanged.",
-           "3. The tap current through the calibration mirror is (N1 - N0)/N x "
-           "Cref*Vref*fclk: the gain is (IREF/100) / that; N0 cancels the input and the "
-           "floor.  The mirror's gain error (1:1 PMOS, mismatch) enters the calibration.", ""]
+           "1. `cal` = 0, `en` = 1, tap w = 2: the iout pin carries IREF/100 (~1 nA); read it "
+           "with a meter, the pin held at V(vpsh) (read on the vpsh pin).",
+           "2. Convert N clocks with `cal` = 0 (count N0), then with `cal` = 1, `swap` = 0 "
+           "(N1a) and `cal` = 1, `swap` = 1 (N1b), input unchanged; skip 15 clocks after "
+           "each change of `cal` or `swap` (the path settles in <= 146 us).",
+           "3. The tap current the modulator saw is ((N1a + N1b)/2 - N0)/N x "
+           "Cref*Vref*fclk; the gain is the meter reading over that.  N0 cancels the input "
+           "and the floor; the swap average cancels the calibration mirror's mismatch.", ""]
     md += _cal_path_section()
     return ["tile_model.json"], "\n".join(md)
 
@@ -132,15 +133,15 @@ def _cal_path_section() -> list[str]:
     if doc is None:
         return ["Calibration path: not measured (run `vufemtoamp bench tile`).", ""]
     md = ["Measured (`vufemtoamp bench tile`, schematic): the floor and the path's own "
-          "leakage by input-open ramps (cal = 0; cal = 1 with no tap), and at DC the tap-2 "
-          "current into iin (cal = 1) over the iout reading (cal = 0).  The path gain is the "
-          "error factor of the calibration above; at 85 C the PMOS mirror's off-current "
-          "(Vsg ~ 0 at zero tap) adds to the tap.", "",
+          "leakage by input-open ramps (cal = 0; cal = 1 with no tap; above 0 C), and at DC "
+          "the tap-2 current into iin (cal = 1, mean of both swap states) over the iout "
+          "reading (cal = 0): the path gain, the error factor of the calibration above "
+          "(row cal_path_gain).", "",
           "| corner | T (C) | floor (+ = out of iin) | path leakage, no tap | tap on iout | "
           "into iin | path gain |", "|---|---|---|---|---|---|---|"]
     md += [f"| {r['corner']} | {r['temp_c']:g} | {fmt_eng(r['floor_a'], 'A')} | "
            f"{fmt_eng(r['leak_a'], 'A')} | {fmt_eng(r['tap_a'], 'A')} | "
-           f"{fmt_eng(r['delivered_a'], 'A')} | {r['gain']:.3f} |" for r in doc["data"]["rows"]]
+           f"{fmt_eng(r['delivered_a'], 'A')} | {r['gain']:.4f} |" for r in doc["data"]["rows"]]
     return md + [""]
 
 
@@ -163,6 +164,8 @@ def gen_tile(params: TileParams, out: Path) -> list[str]:
         if g is not None:
             gds[name] = g
             areas[name] = area_um2(b.layout())
+    from . import testbench
+    written += testbench.write(blocks["tile"], out)
     extra = ""
     if "tile" in gds:
         files, extra = write_views(params, blocks["tile"], gds["tile"], areas, out)

@@ -19,6 +19,7 @@ Vsel1 sel1 0 ${sel1}
 Vsel2 sel2 0 ${sel2}
 Ven en 0 ${en}
 Vcal cal 0 ${cal}
+Vswap swap 0 0
 Viout iout 0 ${viout}
 Vmno mn_out 0 ${vmn_out}
 Vmpo mp_out 0 ${vmp_out}
