@@ -19,6 +19,8 @@ BAD = [
     (["gen", "tile", "--vdd", "3.3"], "--vdd"),
     (["gen", "tile", "--taps", "9"], "--taps"),
     (["gen", "tile", "--fclk", "1g"], "--fclk"),
+    (["gen", "tile", "--fclk", "1M"], "write '1meg' for mega"),     # the SPICE-suffix trap
+    (["gen", "splitter", "-p", "ratio=ten"], "-p ratio"),
     (["gen", "tile", "--shift", "0.55"], "--shift"),
     (["gen", "tile", "--cref", "300f"], "--cref"),
     (["gen", "tile", "--vref", "0.5"], "--vref"),
@@ -54,6 +56,32 @@ def test_unwritable_out(tmp_path, capsys):
         ro.chmod(0o700)
     err = capsys.readouterr().err.strip()
     assert rc == 2 and "-o:" in err and len(err.splitlines()) == 1
+
+
+def test_missing_out_parent_is_created_and_a_file_in_the_way_refused(tmp_path, capsys):
+    blocker = tmp_path / "afile"
+    blocker.write_text("x")
+    rc = main(["gen", "mirror", "-o", str(blocker / "sub")])
+    err = capsys.readouterr().err.strip()
+    assert rc == 2 and "-o:" in err and len(err.splitlines()) == 1
+    assert main(["gen", "mirror", "-o", str(tmp_path / "new" / "deeper")]) == 0
+    assert (tmp_path / "new" / "deeper" / "vfa_mirror_gs.spice").is_file()
+
+
+def test_interrupted_result_write_leaves_nothing_check_reads(tmp_path, monkeypatch):
+    """Ctrl-C while a bench writes its result: no JSON that `check` would read as measured
+    (the result is written to a temporary name and renamed in one step)."""
+    from vufemtoamp import check, results
+    res = results.BenchResult("tile_power", [results.Figure("power", 1e-6, "W")])
+
+    def interrupted(*a, **k):
+        raise KeyboardInterrupt
+    monkeypatch.setattr(results.json, "dumps", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        res.write(tmp_path)
+    assert not list(tmp_path.glob("*.json"))
+    row = next(v for v in check.run_check(tmp_path) if v.id == "power")
+    assert row.status == "FAIL" and row.why == "not measured"
 
 
 def test_no_traceback_from_subprocess(tmp_path):

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -23,6 +24,10 @@ class _Parser(argparse.ArgumentParser):
 
 def _eng(name: str, lo: float | None = None, hi: float | None = None):
     def conv(text: str) -> float:
+        if re.fullmatch(r"\s*[+-]?[\d.]+(?:[eE][+-]?\d+)?M[a-zA-Z]*\s*", text) \
+                and not text.strip().lower().endswith(("meg", "meghz")):
+            raise UsageError(f"--{name}: '{text}' means milli (1e-3) in SPICE units; "
+                             f"write '{text.strip()[:text.strip().index('M')]}meg' for mega")
         try:
             v = parse_eng(text)
         except ValueError as e:
@@ -147,6 +152,8 @@ def _writable_out(path: str) -> Path:
     parent = out if out.exists() else out.parent
     while not parent.exists() and parent != parent.parent:
         parent = parent.parent
+    if not parent.is_dir():
+        raise UsageError(f"-o: '{path}' lies under '{parent}', which is a file")
     if not os.access(parent, os.W_OK) or (out.exists() and not os.access(out, os.W_OK)):
         raise UsageError(f"-o: '{path}' is not writable")
     return out

@@ -17,5 +17,4 @@ ENTRY = registry.Entry(
            ("floor_vs_temp", "Leakage floor at the integrator node versus temperature")),
     derived_plots=plots.derived_plots,
     spec=Path(__file__).with_name("spec.toml"),
-    derive={"leakage_floor": derive.leakage_floor, "full_scale": derive.full_scale,
-            "nonlinearity": derive.nonlinearity})
+    derive={"leakage_floor": derive.leakage_floor, "nonlinearity": derive.nonlinearity})

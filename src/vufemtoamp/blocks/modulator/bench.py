@@ -96,7 +96,7 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
             curves[key] = (nl["i_a"], nl["strict"].err)
             figs.append(nonlinearity_figure(mod, nl, corner, temp))
             if temp != 27.0:   # 27 C: the saturation bench below measures it directly
-                figs.append(Figure("full_scale", (p.q_nominal_c + p.q_extra_c) * p.fclk_hz,
+                figs.append(Figure("modulator_full_scale", (p.q_nominal_c + p.q_extra_c) * p.fclk_hz,
                                    "A", corner, temp,
                                    note="packet fitted to this corner's transistor-level "
                                         "conversions (behavioural model)"))
@@ -122,7 +122,7 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
         print(f"full scale {o['corner']}: {fmt_eng(o['fs_a'], 'A')}  (0.97 FS count "
               f"{o['count_below']}, 1.03 FS count {o['count_above']}: "
               f"{'saturates between' if o['confirmed'] else 'NOT confirmed'})")
-        figs.append(Figure("full_scale", o["fs_a"], "A", o["corner"], o["temp_c"],
+        figs.append(Figure("modulator_full_scale", o["fs_a"], "A", o["corner"], o["temp_c"],
                            note="packet from a 0.9*FS conversion (count + residue); "
                                 + ("saturation confirmed between 0.97 and 1.03 FS"
                                    if o["confirmed"] else "saturation NOT confirmed")))

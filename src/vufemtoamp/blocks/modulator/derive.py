@@ -30,14 +30,6 @@ def leakage_floor() -> tuple[float, list[str]]:
     ]
 
 
-def full_scale() -> tuple[float, list[str]]:
-    cref, vref, fclk = 100e-15, 0.3, 100e3
-    fs = cref * vref * fclk
-    return fs, [
-        f"Cref*Vref*fclk = {fmt_eng(cref, 'F')} * {vref} V * {fmt_eng(fclk, 'Hz')} = {fmt_eng(fs, 'A')}",
-        "the brief gives a nominal; errors: MIM ca (process sigma 2.7 %), injection ~1 %, Vref ~5 %",
-        "-> revised to 3 nA +/-10 % so the row can be held (the calibration removes gain error)",
-    ]
 
 
 def nonlinearity() -> tuple[float, list[str]]:

@@ -16,6 +16,13 @@ from .nonlinearity import _cal_dict, nonlinearity, nonlinearity_figure
 
 
 POST_CORNERS = ("tt", "ss", "ff")
+# The modulator alone, fed by ideal bench references (Vref = 0.3 V): its packet is a block
+# figure (the full_scale row is the whole tile's, blocks/tile/spec.toml).  Same band.
+BLOCK_LIMITS = {
+    "modulator_full_scale": dict(figure="Modulator packet x fclk with ideal Vref 0.3 V",
+                                 unit="A", min=2.7e-9, max=3.3e-9,
+                                 reason="the full_scale row's band, for the block alone"),
+}
 POST_CYCLES = 32          # short conversions: the count at 1 nA and the packet near FS
 
 
@@ -49,7 +56,7 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
                            note="op at iin = V(vrefp), clk low (all switches on iin off)"))
     conv = {k: conversion(mod, res[f"tran_{view}_{k}"], i, POST_CYCLES)
             for k, i in currents.items()}
-    data = dict(view=view, netlist=str(netlist), floors=floors,
+    data = dict(view=view, netlist=str(netlist), floors=floors, block_limits=BLOCK_LIMITS,
                 conversions={k: asdict(c) for k, c in conv.items()})
     caps = behavioural.caps_from_extraction(Path(netlist)) if view == "post" else None
     data["extracted_caps"] = caps
@@ -58,7 +65,7 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
         fs = conv["fs"]
         q_eff = (fs.iin_a * POST_CYCLES * T + mod.cint.c_f * (fs.vo_end_v - fs.vo_start_v)) / fs.count
         data["q_eff_c"] = q_eff
-        figs.append(Figure("full_scale", q_eff * mod.fclk_hz, "A", "tt", 27.0,
+        figs.append(Figure("modulator_full_scale", q_eff * mod.fclk_hz, "A", "tt", 27.0,
                            note=f"packet from a {POST_CYCLES}-clock 0.9*FS conversion "
                                 f"(count + residue, schematic Cint); saturation not re-confirmed"))
         p = loop_params(mod, list(conv.values()), floors["tt"]["i_net_a"], floors["tt"]["a_ota"])

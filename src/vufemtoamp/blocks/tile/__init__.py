@@ -2,17 +2,21 @@
 from pathlib import Path
 
 from ... import registry
-from . import bench, derive, sheet, signoff
+from . import bench, derive, plots, sheet, signoff
 from .block import Tile, from_params
 
 ENTRY = registry.Entry(
     name="tile", order=90, factory=from_params, cls=Tile,
     summary="the five-block tile beside the input pads",
     bench=bench.bench, bench_options=("iin", "cycles"), post_layout=bench.post_layout,
-    signoff=signoff.signoff_tile, gen=sheet.gen_tile,
+    signoff=signoff.signoff_tile, gen=sheet.gen_tile, derived_plots=plots.derived_plots,
     plots=(("tile_bitstreams", "Whole-tile transients: bitstreams"),
+           ("vref_vs_temp", "The tile's own Vref versus temperature, one line per corner"),
+           ("full_scale_vs_temp", "Full scale of the whole tile versus temperature per corner "
+                                  "(pre-layout lines, post-layout points)"),
            ("power_by_block", "Supply power by block"),
            ("layout", "Layout"),
            ("lef_footprint", "LEF footprint and pinout")),
     spec=Path(__file__).with_name("spec.toml"),
-    derive={"power": derive.power, "area": derive.area, "cal_path_gain": derive.cal_path_gain})
+    derive={"power": derive.power, "area": derive.area, "cal_path_gain": derive.cal_path_gain,
+            "full_scale": derive.full_scale})

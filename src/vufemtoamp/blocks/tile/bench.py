@@ -353,8 +353,18 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     BenchResult("tile_power", figs, TRAN_OPTS.record(),
                 dict(corners=pcorners, temps=ptemps, cycles=8, iin_a=POWER_IIN_A),
                 dict(power=[asdict(pp) for pp in pw])).write()
-    cpts = [(c, t) for c in (corners or list(tech.CORNERS))
-            for t in (temps or [-20.0, 27.0, 85.0])]
+    allpts = [(c, t) for c in (corners or list(tech.CORNERS))
+              for t in (temps or [-20.0, 27.0, 85.0])]
+    from . import fullscale
+    fpts = list(fullscale.SHORT_POINTS) if short and not (corners or temps) else allpts
+    fs = fullscale.run(tile, fpts, root / "full_scale", dut, confirm=not short)
+    print("full scale on the whole tile (its own Vnsh, vrefp, ibias):")
+    print(fullscale.table(fs))
+    BenchResult("tile_full_scale", fullscale.figures(fs), TRAN_OPTS.record(),
+                dict(points=fpts, est_cycles=fullscale.EST_CYCLES,
+                     confirm_cycles=fullscale.CONFIRM_CYCLES if not short else None),
+                dict(rows=fullscale.as_data(fs))).write()
+    cpts = allpts
     cp = run_cal_path(tile, cpts, root / "cal_path", tap=CAL_TAP)
     print(f"calibration path: floor and path leakage by input-open ramps (cal = 0; cal = 1 "
           f"at tap {CAL_OFF_TAP}); gain at tap {CAL_TAP} (DC) = into iin (cal = 1, mean of "
@@ -385,6 +395,8 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
     jobs = [ramp_job(dut, p, "tt", 27.0, ramp_s, name=f"ramp_{view}"),
             tran_job(dut, p, POWER_IIN_A, cyc, "tt", 27.0, name=f"tran_{view}")]
     rr, rt = _run(jobs, Path(out), f"tile {view}")
+    from . import fullscale
+    fs = fullscale.run(tile, list(fullscale.SHORT_POINTS), Path(out) / "fs", dut, view=view)
     cint = _mod(tile).cint.c_f
     i_floor = floor_from_ramp(rr, cint, ramp_s)
     tot, _ = power_of(rt, p.vdd_v, False)
@@ -393,11 +405,12 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
                    note="whole tile, input open, clock held low: Cint dvo/dt"),
             Figure("power", tot, "W", "tt", 27.0,
                    note=f"whole tile, average over {cyc} clocks at 1 nA")]
+    figs += fullscale.figures(fs, view)
     return BenchResult(f"tile_{view}", v.label(figs), STATIC_OPTS.record(),
                        dict(view=view, netlist=str(netlist), tran_sim_options=TRAN_OPTS.record()),
                        dict(floor_a=i_floor, vo_ramp=dict(rr.measures), power_w=tot,
                             count=conv.count, cycles=cyc, bits=conv.bits,
-                            i_count_a=conv.i_count_a))
+                            i_count_a=conv.i_count_a, full_scale=fullscale.as_data(fs)))
 
 
 if __name__ == "__main__":

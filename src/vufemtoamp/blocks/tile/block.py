@@ -93,8 +93,8 @@ Pins (order of `pins`):
   mp_out   PMOS mirror output, current out of the pin; hold <= Vpsh - 0.1 V (pout)
   vnsh     source-shift level ~0.4 V (observation / decoupling only; ShiftGen drives it)
   vpsh     source-shift level, 0.66 V at tt 27 C (observation only; ShiftGen drives it)
-  vrefp    only when ShiftGen has no vrefp output: the modulator's reference level
-           Vnsh + Vref, to be driven from outside (gate load only)
+  vrefp    the modulator's reference level Vnsh + Vref (observation only; ShiftGen
+           drives it): V(vrefp) - V(vnsh) is the tile's own Vref
 """
 from __future__ import annotations
 
@@ -129,7 +129,7 @@ DIRECTIONS = {"clk": "INPUT", "iin": "INPUT", "bit": "OUTPUT", "vo": "OUTPUT",
               "sel0": "INPUT", "sel1": "INPUT", "sel2": "INPUT", "en": "INPUT",
               "cal": "INPUT", "swap": "INPUT", "iout": "OUTPUT", "mn_in": "INPUT", "mn_out": "OUTPUT",
               "mp_in": "INPUT", "mp_out": "OUTPUT", "vnsh": "OUTPUT", "vpsh": "OUTPUT",
-              "vrefp": "INPUT", "vdd": "INOUT", "vss": "INOUT"}
+              "vrefp": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"}
 USES = {"vdd": "POWER", "vss": "GROUND", "iin": "ANALOG", "vo": "ANALOG", "iout": "ANALOG",
         "mn_in": "ANALOG", "mn_out": "ANALOG", "mp_in": "ANALOG", "mp_out": "ANALOG",
         "vnsh": "ANALOG", "vpsh": "ANALOG", "vrefp": "ANALOG"}
@@ -157,18 +157,13 @@ class Tile(Block):
         return {k: registry.get(k).factory(self.params) for k in WIRING}
 
     @property
-    def shift_has_vrefp(self) -> bool:
-        return "vrefp" in self.blocks()["shift"].pins
-
-    @property
     def cell(self) -> str:
         return "vfa_tile"
 
     @property
     def pins(self) -> tuple[str, ...]:
-        p = ("vdd", "vss", "clk", "iin", "bit", "vo", "sel0", "sel1", "sel2", "en", "cal",
-             "swap", "iout", "mn_in", "mn_out", "mp_in", "mp_out", "vnsh", "vpsh")
-        return p if self.shift_has_vrefp else p + ("vrefp",)
+        return ("vdd", "vss", "clk", "iin", "bit", "vo", "sel0", "sel1", "sel2", "en", "cal",
+                "swap", "iout", "mn_in", "mn_out", "mp_in", "mp_out", "vnsh", "vpsh", "vrefp")
 
     def children(self) -> tuple[Block, ...]:
         bs = self.blocks()

@@ -1,0 +1,93 @@
+"""The full_scale row on the whole tile: its own Vnsh, vrefp and ibias, the input a bench
+current into iin.  The packet is measured from one conversion at 0.9 x the nominal full
+scale (count plus the integrator residue: (Iin N T + Cint dvo)/count), so FS = packet x
+fclk; the long form also confirms the saturation on both sides (0.97 FS does not
+saturate, 1.03 FS does), as the row's conditions say."""
+from __future__ import annotations
+
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from ...results import Figure
+from ..modulator import bench as mb
+from .bench import Dut, _mod, _run, tran_job
+
+EST_CYCLES = 16           # the packet: count + residue is exact per packet; 16 clocks ~1 min
+CONFIRM_CYCLES = 32       # 0.97 / 1.03 FS: N - 1 of 32 separates them (31.0 vs >= 31)
+# CI's short form: the typical point and the two extremes of the old reference (sf -20 C
+# read 3.44 nA, fs 85 C 2.69 nA on the whole tile before issue 11)
+SHORT_POINTS = (("tt", 27.0), ("sf", -20.0), ("fs", 85.0))
+
+
+@dataclass(frozen=True)
+class FullScale:
+    corner: str
+    temp_c: float
+    fs_a: float               # packet x fclk
+    vref_v: float             # the tile's own V(vrefp) - V(vnsh), averaged over the clocks
+    count_est: int
+    count_below: int | None = None   # 0.97 FS, CONFIRM_CYCLES clocks
+    count_above: int | None = None   # 1.03 FS
+
+    @property
+    def confirmed(self) -> bool | None:
+        if self.count_below is None:
+            return None
+        n = CONFIRM_CYCLES
+        return self.count_below < n - 1 and self.count_above >= n - 1
+
+
+def run(tile, points, root: Path, dut: Dut | None = None, confirm: bool = False,
+        view: str = "pre") -> list[FullScale]:
+    dut = dut or Dut.schematic(tile)
+    p, mod = tile.params, _mod(tile)
+    T = 1 / p.fclk_hz
+    fs_nom = p.full_scale_a
+    jobs = [tran_job(dut, p, 0.9 * fs_nom, EST_CYCLES, c, t, name=f"fs_{view}_{c}_{t:g}C")
+            for c, t in points]
+    res = _run(jobs, root / "est", f"tile full scale ({view})")
+    out = []
+    for (c, t), r in zip(points, res):
+        cv = mb.conversion(mod, r, 0.9 * fs_nom, EST_CYCLES)
+        q = (cv.iin_a * EST_CYCLES * T + mod.cint.c_f * (cv.vo_end_v - cv.vo_start_v)) / cv.count
+        vref = r.measures["vrefp"] - r.measures["vnsh"]
+        out.append(FullScale(c, t, q * p.fclk_hz, vref, cv.count))
+    if confirm:
+        jobs = [tran_job(dut, p, k * f.fs_a, CONFIRM_CYCLES, f.corner, f.temp_c,
+                         name=f"fsc{k:g}_{view}_{f.corner}_{f.temp_c:g}C")
+                for f in out for k in (0.97, 1.03)]
+        res = {r.job.name: r for r in _run(jobs, root / "confirm", f"tile FS confirm ({view})")}
+        out = [FullScale(f.corner, f.temp_c, f.fs_a, f.vref_v, f.count_est,
+                         mb.conversion(mod, res[f"fsc0.97_{view}_{f.corner}_{f.temp_c:g}C"],
+                                       0.0, CONFIRM_CYCLES).count,
+                         mb.conversion(mod, res[f"fsc1.03_{view}_{f.corner}_{f.temp_c:g}C"],
+                                       0.0, CONFIRM_CYCLES).count) for f in out]
+    return out
+
+
+def figures(rows: list[FullScale], view: str = "pre") -> list[Figure]:
+    out = []
+    for f in rows:
+        conf = {None: "saturation not re-confirmed (short form)",
+                True: f"saturation confirmed: 0.97 FS {f.count_below}/{CONFIRM_CYCLES}, "
+                      f"1.03 FS {f.count_above}/{CONFIRM_CYCLES}",
+                False: f"saturation NOT confirmed: 0.97 FS {f.count_below}/{CONFIRM_CYCLES}, "
+                       f"1.03 FS {f.count_above}/{CONFIRM_CYCLES}"}[f.confirmed]
+        out.append(Figure("full_scale", f.fs_a, "A", f.corner, f.temp_c, view=view,
+                          note=f"whole tile, own references (Vref {f.vref_v:.4f} V); packet "
+                               f"from a {EST_CYCLES}-clock 0.9 FS conversion; {conf}"))
+    return out
+
+
+def table(rows: list[FullScale]) -> str:
+    out = [f"{'corner':6} {'T/C':>5} {'Vref (V)':>9} {'full scale':>11} {'0.97 FS':>8} "
+           f"{'1.03 FS':>8}"]
+    for f in rows:
+        out.append(f"{f.corner:6} {f.temp_c:5g} {f.vref_v:9.4f} {f.fs_a * 1e9:9.3f} nA "
+                   f"{'-' if f.count_below is None else f.count_below:>8} "
+                   f"{'-' if f.count_above is None else f.count_above:>8}")
+    return "\n".join(out)
+
+
+def as_data(rows: list[FullScale]) -> list[dict]:
+    return [asdict(f) | {"confirmed": f.confirmed} for f in rows]
