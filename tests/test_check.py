@@ -5,8 +5,9 @@ from vufemtoamp import check, spec
 from vufemtoamp.cli import main
 from vufemtoamp.results import BenchResult, Figure
 
-ROWS = ["extractor_spread", "splitter_ratio", "leakage_floor", "full_scale", "nonlinearity",
-        "power", "area"]
+# the brief's seven rows, in the blocks' order, then the rows added beyond the brief
+ROWS = ["extractor_spread", "splitter_ratio", "leakage_floor", "nonlinearity", "full_scale",
+        "power", "area", "cal_path_gain", "end_to_end_error"]
 
 
 def test_all_rows_not_measured(tmp_path, capsys):
@@ -15,7 +16,7 @@ def test_all_rows_not_measured(tmp_path, capsys):
     assert rc == 1
     for r in ROWS:
         assert r in out
-    assert out.count("not measured") == 7
+    assert out.count("not measured") == len(ROWS)
     assert "10 ± 25%" in out and "≤ 5 µW" in out   # the brief's figures beside the limits
 
 
@@ -60,5 +61,7 @@ def test_table_rows_and_revisions_have_reasons():
     rows = spec.load()
     assert [r.id for r in rows] == ROWS
     for r in rows:
-        assert r.brief and r.status in ("confirmed", "revised") and len(r.reason) > 30
+        assert r.brief and r.status in ("confirmed", "revised", "added") and len(r.reason) > 30
+        # a row added beyond the brief says so in its figure and beside its limit
+        assert (r.status == "added") == ("added beyond the brief" in r.figure)
         assert r.min is not None or r.max is not None

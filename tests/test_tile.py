@@ -38,8 +38,7 @@ def test_wiring_of_the_five_blocks():
     assert (ext["pbias"], ext["nbias"]) == (sh["pbias"], sh["nbias"])
     assert sh["vnsh"] == mir["vnsh"] == mod["vnsh"] == "vnsh"
     assert sh["vpsh"] == mir["vpsh"] == spl["dump"] == "vpsh"
-    if "vrefp" in sh:
-        assert sh["vrefp"] == mod["vrefp"] and "vrefp" not in TILE.pins
+    assert sh["vrefp"] == mod["vrefp"] == "vrefp" and "vrefp" in TILE.pins   # observation
     assert mod["iin"] == "iin" and mod["ibias"] == "ibias"
     # the splitter tap goes through the calibration switches, never straight to a pin
     assert spl["iout"] == "sout"
@@ -119,3 +118,18 @@ def test_below_zero_shunt_does_not_move_the_gain(tmp_path):
     assert "rshunt" in shunted.deck and "rshunt" not in plain.deck
     a, b = (tb.cal_gain_of(r) for r in tb._run([plain, shunted], tmp_path, "shunt"))
     assert abs((a[1] + a[2]) / a[0] - (b[1] + b[2]) / b[0]) / 2 < 1e-4
+
+
+def test_end_to_end_accuracy_at_27C_and_a_path_fault_is_caught(tmp_path):
+    """The datasheet's calibration followed through the whole tile (packet, floor and
+    calibration path at transistor level, 2^17-clock conversions in the loop): <= 1 % of
+    reading at 10 pA..2.5 nA at tt and two extremes, 27 C.  The same check with the path
+    delivering 3 % more than the meter reads (the old mirror reached 1.027 at 27 C) fails."""
+    from vufemtoamp.blocks.tile import accuracy
+    row = next(r for r in spec.load() if r.id == "end_to_end_error")
+    pts = accuracy.measure(TILE, [("tt", 27.0), ("sf", 27.0), ("fs", 27.0)], tmp_path)
+    for tp in pts:
+        err = accuracy.user_error(TILE, tp)
+        assert row.passes(100 * max(abs(err))), (tp, err)
+    bad = replace(pts[0], tap_delivered_a=1.03 * pts[0].tap_meter_a)
+    assert not row.passes(100 * max(abs(accuracy.user_error(TILE, bad))))

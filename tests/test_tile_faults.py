@@ -4,7 +4,9 @@ each beside the clean tile passing the same check:
   * Vnsh shorted to ground in the layout: LVS fails (vnsh merged into vss), and the
     floor measured on the extracted layout (the short tied in) fails its spec row;
   * Ma drawn as 5 units instead of 9 (one splitter leg): LVS fails;
-  * a spacing cut in the tile's own MIM array: DRC fails on capm spacing.
+  * a spacing cut in the tile's own MIM array: DRC fails on capm spacing;
+  * the guard ring opened (a 1 um gap in the drawn ring): the guard-ring check fails;
+  * every via cut of the vrefp net on one via layer removed: LVS fails.
 (The schematic-level faults -- Ma = 5 failing the splitter ratio, the mirror's
 shifter opened failing the floor -- are in test_splitter.py and test_mirror.py.)
 """
@@ -92,3 +94,80 @@ def test_spacing_cut_in_tile_mim_array_fails_drc(tmp_path, shared, cut):
         assert res.count("klayout_mr", "capm.2a") >= 1, res.text()
     else:
         assert res.clean, res.text()
+
+
+# --- faults drawn into the finished tile's GDS (klayout.db) --------------------------------
+
+def _edit_gds(src: Path, dst: Path, edit) -> Path:
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(src))
+    edit(ly, ly.cell(TILE.cell))
+    ly.write(str(dst))
+    return dst
+
+
+def _guard_ring(ly, top, gds):
+    """The ring: the smallest merged diff/tap polygon with a hole whose box holds iin."""
+    import klayout.db as kdb
+    from vufemtoamp.layout.guard import extract_nets
+    l2n, L = extract_nets(gds, TILE.cell)
+    circ = next(l2n.netlist().each_circuit_top_down())
+    iin = next(n for n in circ.each_net() if "iin" in (n.name or "").split(","))
+    box = l2n.shapes_of_net(iin, L["met1"], True).bbox()
+    found = []
+    for name in ("tap", "diff"):
+        li = ly.layer(*tech.LAYERS[name])
+        for poly in kdb.Region(top.begin_shapes_rec(li)).merged().each():
+            if poly.holes() and poly.bbox().contains(box):
+                found.append((poly.bbox().area(), li, poly))
+    assert found, "no ring around iin"
+    _, li, poly = min(found, key=lambda f: f[0])
+    return li, poly
+
+
+@pytest.mark.parametrize("opened", [False, True], ids=["clean", "ring_opened"])
+def test_guard_ring_opened_fails_the_guard_check(tmp_path, shared, opened):
+    import klayout.db as kdb
+    from vufemtoamp.layout.guard import guard_ring_check
+    gds = TILE.gds(tmp_path / "t.gds")
+
+    def cut(ly, top):
+        li, ring = _guard_ring(ly, top, gds)
+        b = ring.bbox()
+        # a 1 um gap across the ring's left side, at its middle
+        gap = kdb.Box(b.left - 1000, b.center().y - 500, b.left + 3000, b.center().y + 500)
+        reg = (kdb.Region(top.shapes(li)) - kdb.Region(gap))
+        top.shapes(li).clear()
+        top.shapes(li).insert(reg)
+    if opened:
+        gds = _edit_gds(gds, tmp_path / "opened.gds", cut)
+    g = guard_ring_check(gds, TILE.cell, "iin", "vnsh")
+    assert g.ok is (not opened), g.why
+
+
+@pytest.mark.parametrize("removed", [False, True], ids=["clean", "via_removed"])
+def test_one_via_removed_on_vrefp_fails_lvs(tmp_path, shared, removed):
+    """Every via cut of the vrefp net on one via layer (the connection of the reference
+    level between the shift generator and the modulator) removed: LVS fails."""
+    import klayout.db as kdb
+    from vufemtoamp.layout.guard import extract_nets
+    gds = TILE.gds(tmp_path / "t.gds")
+
+    def drop(ly, top):
+        l2n, L = extract_nets(gds, TILE.cell)
+        circ = next(l2n.netlist().each_circuit_top_down())
+        net = next(n for n in circ.each_net() if "vrefp" in (n.name or "").split(","))
+        for vl in ("via", "via2", "via3"):
+            cuts = l2n.shapes_of_net(net, L[vl], True)
+            if not cuts.is_empty():
+                li = ly.layer(*tech.LAYERS[vl])
+                keep = kdb.Region(top.shapes(li)) - cuts
+                top.shapes(li).clear()
+                top.shapes(li).insert(keep)
+                return
+        raise AssertionError("vrefp has no via")
+    if removed:
+        gds = _edit_gds(gds, tmp_path / "novia.gds", drop)
+    v = lvs.run_lvs(gds, TILE.cell, TILE.spice(), TILE.pins, tmp_path / "lvs")
+    assert v.passed is (not removed), v.reasons()

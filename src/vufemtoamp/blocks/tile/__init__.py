@@ -19,4 +19,4 @@ ENTRY = registry.Entry(
            ("lef_footprint", "LEF footprint and pinout")),
     spec=Path(__file__).with_name("spec.toml"),
     derive={"power": derive.power, "area": derive.area, "cal_path_gain": derive.cal_path_gain,
-            "full_scale": derive.full_scale})
+            "full_scale": derive.full_scale, "end_to_end_error": derive.end_to_end_error})

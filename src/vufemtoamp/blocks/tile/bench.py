@@ -356,7 +356,7 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     allpts = [(c, t) for c in (corners or list(tech.CORNERS))
               for t in (temps or [-20.0, 27.0, 85.0])]
     from . import fullscale
-    fpts = list(fullscale.SHORT_POINTS) if short and not (corners or temps) else allpts
+    fpts = list(fullscale.BENCH_SHORT_POINTS) if short and not (corners or temps) else allpts
     fs = fullscale.run(tile, fpts, root / "full_scale", dut, confirm=not short)
     print("full scale on the whole tile (its own Vnsh, vrefp, ibias):")
     print(fullscale.table(fs))
@@ -379,6 +379,14 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
                      floor_ramp_s=FLOOR_RAMP_S, below_0c=CAL_RSHUNT_NOTE,
                      tran_sim_options=TRAN_OPTS.record()),
                 dict(rows=[asdict(r) | {"gain": r.gain} for r in cp])).write()
+    from . import accuracy
+    figs, rows = accuracy.figures(tile, accuracy.points_from(fs, cp))
+    print("the user's accuracy, end to end (error in % of reading after the datasheet's "
+          "calibration):")
+    print(accuracy.table(rows))
+    BenchResult("tile_accuracy", figs, STATIC_OPTS.record(),
+                dict(cycles=accuracy.N_CONV, currents_a=list(accuracy.CURRENTS_A),
+                     cal_tap=CAL_TAP), dict(rows=rows)).write()
     return 0
 
 

@@ -62,3 +62,13 @@ def full_scale() -> tuple[float, list[str]]:
         "the brief gives a nominal; errors: MIM ca (process sigma 2.7 %), injection ~1 %, Vref ~5 %",
         "-> revised to 3 nA +/-10 % so the row can be held (the calibration removes gain error)",
     ]
+
+
+def end_to_end_error() -> tuple[float, list[str]]:
+    """The user's error: quantisation/offset of the loop plus the path's gain error."""
+    nl = 0.3          # % at 10 pA with 2^17 clocks (the nonlinearity row's analysis)
+    path = 0.3        # % systematic path gain error (cal_path_gain's analysis, 85 C)
+    est = nl + path
+    return est, [f"loop: {nl} % of reading at 10 pA (2^17 clocks, zero-input offset removed)",
+                 f"calibration path: the meter reads the tap, iin receives it x gain: {path} %",
+                 f"sum {est} % against 1 %"]

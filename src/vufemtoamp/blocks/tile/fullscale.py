@@ -17,6 +17,8 @@ CONFIRM_CYCLES = 32       # 0.97 / 1.03 FS: N - 1 of 32 separates them (31.0 vs 
 # CI's short form: the typical point and the two extremes of the old reference (sf -20 C
 # read 3.44 nA, fs 85 C 2.69 nA on the whole tile before issue 11)
 SHORT_POINTS = (("tt", 27.0), ("sf", -20.0), ("fs", 85.0))
+# `bench tile --short` adds the extremes at 27 C (the end-to-end accuracy row is held there)
+BENCH_SHORT_POINTS = SHORT_POINTS + (("sf", 27.0), ("fs", 27.0))
 
 
 @dataclass(frozen=True)

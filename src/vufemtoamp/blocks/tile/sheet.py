@@ -121,7 +121,7 @@ def write_views(params: TileParams, tile, gds: Path, areas_um2: dict[str, float]
            "3. The tap current the modulator saw is ((N1a + N1b)/2 - N0)/N x "
            "Cref*Vref*fclk; the gain is the meter reading over that.  N0 cancels the input "
            "and the floor; the swap average cancels the calibration mirror's mismatch.", ""]
-    md += _cal_path_section()
+    md += _cal_path_section() + _accuracy_section()
     return ["tile_model.json"], "\n".join(md)
 
 
@@ -177,3 +177,21 @@ def gen_tile(params: TileParams, out: Path) -> list[str]:
     written.append("datasheet.md")
     gen.report("tile", written, missing, out)
     return written
+
+
+def _accuracy_section() -> list[str]:
+    """The user's accuracy end to end (`bench tile`, tile_accuracy)."""
+    doc = next((d for d in results.load_all() if d["bench"] == "tile_accuracy"), None)
+    if doc is None:
+        return ["End-to-end accuracy: not measured (run `vufemtoamp bench tile`).", ""]
+    cur = doc["conditions"]["currents_a"]
+    md = ["### Accuracy end to end", "",
+          "The calibration above followed exactly, through the whole tile (packet, floor and "
+          "calibration path measured at transistor level per corner; 2^17-clock conversions "
+          "in the behavioural loop with them): error in % of reading.", "",
+          "| corner | T (C) | " + " | ".join(f"{fmt_eng(i, 'A')}" for i in cur) + " |",
+          "|---|---|" + "---|" * len(cur)]
+    md += [f"| {r['corner']} | {r['temp_c']:g} | " + " | ".join(f"{100 * e:+.3f} %" for e in r["err"])
+           + " |" for r in doc["data"]["rows"]]
+    return md + [""]
+
