@@ -8,7 +8,8 @@ from typing import ClassVar
 
 # Element letters that are not transistors/subcircuits: an ideal element in a
 # signed-off block (V, I, E, F, G, H, B sources; S, W switches; plain R/C/L too,
-# since every capacitor in the tile is a kit MIM and there are no resistors).
+# since every capacitor in the tile is a kit MIM and every resistor a kit
+# poly resistor, both X instances).
 IDEAL_PREFIXES = tuple("VIEFGHBSWRCLA")
 
 

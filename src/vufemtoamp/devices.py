@@ -1,4 +1,5 @@
-"""Device primitives: a MOS transistor and a MIM capacitor as frozen dataclasses.
+"""Device primitives: a MOS transistor, a MIM capacitor and a p+ poly resistor as
+frozen dataclasses.
 
 Each emits its SPICE instance lines.  A MOS instance always carries its junction
 geometry (ad/as/pd/ps), computed from the same diffusion extents the layout draws
@@ -38,6 +39,8 @@ class Mos:
         kind = tech.device(self.model)  # raises on an unknown model
         if kind.polarity == "cap":
             raise ValueError(f"'{self.model}' is a capacitor: use Mim")
+        if kind.polarity == "res":
+            raise ValueError(f"'{self.model}' is a resistor: use Res")
         for name, val in (("w", self.w), ("l", self.l)):
             if not isinstance(val, (int, float)) or val <= 0:
                 raise ValueError(f"Mos {name}={val!r}: expected a positive size in um")
@@ -137,3 +140,48 @@ class Mim:
         if self.m == 1:
             return [f"X{name} {top} {bot} {sub} {geo}"]
         return [f"X{name}_{i} {top} {bot} {sub} {geo}" for i in range(self.m)]
+
+
+@dataclass(frozen=True)
+class Res:
+    """A p+ poly resistor (sky130_fd_pr__res_xhigh_po_0p35, 2 kOhm/sq) of length l (um).
+
+    m equal units in parallel, each its own instance (X<name>_<i>), as Mos/Mim do; a
+    divider string is written unit by unit with m = 1.  Width is the model's fixed
+    0.35 um.  Terminals: a (r0), b (r1), sub (the substrate under the body)."""
+    l: float
+    m: int = 1
+    model: str = "res_xhigh_po_0p35"
+
+    def __post_init__(self) -> None:
+        kind = tech.device(self.model)
+        if kind.polarity != "res":
+            raise ValueError(f"'{self.model}' is not a resistor")
+        if not isinstance(self.l, (int, float)) or not kind.l_min_um <= self.l <= kind.l_max_um:
+            raise ValueError(f"Res l={self.l!r} um outside {kind.l_min_um}..{kind.l_max_um} um")
+        if not tech.on_grid(self.l):
+            raise ValueError(f"Res l={self.l} um is off the {tech.GRID_UM} um grid")
+        if not isinstance(self.m, int) or isinstance(self.m, bool) or self.m < 1:
+            raise ValueError(f"Res m={self.m!r}: expected an integer >= 1")
+
+    @property
+    def w(self) -> float:
+        return tech.device(self.model).w_min_um
+
+    @property
+    def r_ohm(self) -> float:
+        """Nominal resistance of one unit at low bias (tt, 25 C): body + two heads, the
+        kit model's equations (tech.XHRPO_*); the voltage coefficient is left out."""
+        w = self.w
+        wc = w - tech.XHRPO_DW_UM - tech.XHRPO_CROWD * max(0.69 - w, 0.0)
+        body = tech.XHRPO_RS_OHM_SQ * (self.l - tech.XHRPO_DL_UM) / wc
+        head = tech.XHRPO_HEAD_OHM_UM / (wc + 1.41)
+        return (body + 2 * head) / self.m
+
+    def instance(self, name: str, a: str, b: str, sub: str) -> list[str]:
+        """SPICE lines (r0 = a, r1 = b, sub = the substrate under the body)."""
+        sub_ckt = tech.device(self.model).model
+        geo = f"l={_fmt(self.l)}"
+        if self.m == 1:
+            return [f"X{name} {a} {b} {sub} {sub_ckt} {geo}"]
+        return [f"X{name}_{i} {a} {b} {sub} {sub_ckt} {geo}" for i in range(self.m)]

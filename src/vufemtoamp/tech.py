@@ -107,7 +107,7 @@ def lib_section(corner: str, mismatch: bool = False) -> str:
 @dataclass(frozen=True)
 class DeviceKind:
     model: str          # subcircuit name in the kit
-    polarity: str       # "n", "p" or "cap"
+    polarity: str       # "n", "p", "cap" or "res"
     l_min_um: float     # kit minimum (or the tile's own rule where stricter)
     w_min_um: float
     l_max_um: float = 100.0
@@ -144,7 +144,22 @@ DEVICES: dict[str, DeviceKind] = {
                             sd_ext_um=SD_EXT_UM, sd_int_um=SD_INT_UM),
     # MIM capacitor between met3 and capm; capm.1 minimum width 1 um, model limits 30 um.
     "cap_mim_m3_1": DeviceKind("sky130_fd_pr__cap_mim_m3_1", "cap", 1.0, 1.0, 30.0, 30.0),
+    # p+ poly resistor, 2 kOhm/sq (URPM), fixed width 0.35 um (Magic extracts the _0p35
+    # subcircuit only for 0.34 < w < 0.36).  l_min: the model's leff = l - 0.0592 and
+    # its voltage-coefficient term log(leff/w) are fitted for l >= 0.5 um.
+    "res_xhigh_po_0p35": DeviceKind("sky130_fd_pr__res_xhigh_po_0p35", "res", 0.5, 0.35,
+                                    l_max_um=500.0, w_max_um=0.35),
 }
+
+# sky130_fd_pr__res_xhigh_po (combined/continuous/models_resistors.spice) at nominal
+# (parameters_res_nom.spice: rs 2000 ohm/sq, sw_poly_head_res 1, sw_polycd 0):
+#   leff = l - 0.0592, weff = w - 0.056,  wc = weff - 0.0672 * max(0.69 - w, 0)
+#   rbody = rs * leff / wc,  rhead = 188.2 / (wc + 1.41) at each end
+XHRPO_RS_OHM_SQ = 2000.0
+XHRPO_DL_UM = 0.0592
+XHRPO_DW_UM = 0.056
+XHRPO_CROWD = 0.0672
+XHRPO_HEAD_OHM_UM = 188.2
 
 # MIM capacitance (combined/continuous model: c = ca * (w+dw)*(l+dw)), nominal values
 # as read from parameters_cap_nom.spice; the layout sizes from these.
@@ -175,6 +190,8 @@ LAYERS: dict[str, tuple[int, int]] = {
     "met3": (70, 20), "met3_pin": (70, 16), "met3_label": (70, 5), "via3": (70, 44),
     "met4": (71, 20), "met4_pin": (71, 16), "met4_label": (71, 5), "via4": (71, 44),
     "capm": (89, 44),
+    "urpm": (79, 20),        # 2 kOhm/sq poly resistor implant
+    "poly_res": (66, 13),    # POLYRES: poly resistor body marker
     "prbndry": (235, 4),
 }
 # Fill datatypes (kit: magic sky130A.tech `calma` FOMFILL .. MET5FILL; the KLayout
@@ -296,6 +313,22 @@ RULES: dict[str, Rule] = {r.rule_id: r for r in (
     Rule("hvpoly.13", 0.5, "hvi gate length"),
     # Added for the block generator (blockgen): Magic's pc-to-p-diffusion rule.
     Rule("licon.9", 0.11, "poly licon to psdm spacing (Magic: to p-diff >= licon.9 + psdm.5a)"),
+    # Added for the p+ poly resistor (layout/res.py), sky130 periphery rules.
+    Rule("licon.1b", 0.19, "poly resistor licon width"),
+    Rule("licon.1c", 2.0, "poly resistor licon length"),
+    Rule("licon.2b", 0.35, "poly resistor licon spacing (0.19 um edges)"),
+    Rule("poly.3", 0.33, "poly resistor width"),
+    Rule("poly.9", 0.48, "poly resistor to poly or diff/tap spacing"),
+    Rule("rpm.3", 0.2, "(u)rpm enclosure of the poly resistor"),
+    Rule("rpm.4", 0.11, "psdm enclosure of the poly resistor"),
+    Rule("rpm.5", 0.095, "npc enclosure of the poly resistor"),
+    Rule("rpm.6", 0.2, "(u)rpm spacing to nsdm"),
+    Rule("rpm.7", 0.2, "(u)rpm spacing to poly"),
+    Rule("urpm.1a", 1.27, "urpm width"),
+    Rule("urpm.2", 0.84, "urpm spacing"),
+    Rule("xpc.ext", 2.16, "Magic: poly resistor contact head beyond the body "
+                          "(licon.1c + 2 li.5)"),
+    Rule("res.ndiff", 0.525, "Magic: poly resistor to n+ diff (rpm.3 + rpm.6 + nsd.5a)"),
 )}
 
 

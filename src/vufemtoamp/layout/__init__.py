@@ -37,6 +37,13 @@ mim
                                           common-centroid cap_mim_m3_1 array of equal units,
                                           crossing-free routing; pins <a>_top/<a>_bot
                                           (met4/met2) on the left, <b>_* on the right
+res
+    unit(Res)                            one p+ poly resistor (res_xhigh_po_0p35): body
+                                          POLYRES = netlist l, 0.19 x 2.0 um licon heads,
+                                          terms "a" (bottom) / "b" (top) on met1
+    row(Res, n)                          n units side by side (poly.9), implants merged
+    string_item(devs, external, name)    a row as a blockgen item: serpentine joins on
+                                          met1, stubs for the nets that leave the row
 guard
     guard_ring(inner_box, net, kind="ndiff"|"ptap")   closed contacted ring, met1 pin `net`
     guard_ring_check(gds, cell, node_net, ring_net)    klayout.db proof of enclosure
@@ -50,9 +57,10 @@ checks
 
 blockgen (netlist.py, channels.py)
     generate(block, hints=LayoutHints(centroid=(Centroid(groups, dummy, cols),),
-             guard=(node, ring_net), mim_pairs=...), faults=Faults(short=, drawn=))
+             guard=(node, ring_net), mim_pairs=..., res_rows=...),
+             faults=Faults(short=, drawn=, res_l=))
                                           a whole block from block.spice(): rows of units,
-                                          MIM pairs, guard zone, met2/met3/met4 channel
+                                          MIM pairs, resistor rows, guard zone, met2/met3/met4 channel
                                           router, pins on the top edge; Block.gds()/lef()
 floorplan (hints.hierarchical=True)
     generate(block, hints, faults)       each sub-block (with the top devices on the

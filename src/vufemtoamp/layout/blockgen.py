@@ -11,6 +11,9 @@ Placement (bottom to top):
                ring_net; the node's wiring never leaves the ring (proved by
                layout.guard.guard_ring_check)
   MIM pairs    layout.mim.mim_pair (common-centroid unit-cap arrays)
+  resistors    layout.res.string_item: p+ poly resistor units side by side, one row
+               per hints.res_rows group list (the others one row per length and
+               substrate net), a string in string order as a met1 serpentine
   centroid     hints.centroid groups: units of several devices dealt on a
                common-centroid grid (layout.array.common_centroid), one device row per
                grid row, tied-off dummies from the netlist at both row ends
@@ -51,6 +54,8 @@ from .guard import guard_ring, ring_width_nm
 from .mim import mim_pair
 from .mos import style, unit
 from .netlist import FlatDevice, NetlistError, flat_devices
+from .res import pitch_nm as res_pitch_nm
+from .res import string_item
 
 UNIT_GAP = 800          # diff to diff between units of a row (lvtn, implants, body stub)
 UNIT_GAP_THICK = 1200   # thick oxide: hvntm.2 0.7 um between the units' hvntm
@@ -78,6 +83,9 @@ class LayoutHints:
     # (the packet node p of the modulator: its parasitics are part of the packet)
     zone_nets: tuple[str, ...] = ()
     mim_pairs: tuple[tuple[str, str], ...] = ()     # MIM group pairs; others paired in order
+    # poly resistor groups drawn as one row each (a divider string with its dummies);
+    # resistors not named here: one row per (length, substrate net)
+    res_rows: tuple[tuple[str, ...], ...] = ()
     row_width_um: float | None = None
     # sub-blocks drawn each by itself and placed as parts (layout/floorplan.py)
     hierarchical: bool = False
@@ -86,9 +94,11 @@ class LayoutHints:
 @dataclass(frozen=True)
 class Faults:
     """Planted layout faults (tests): a strap joining two port nets at the top edge;
-    a device group drawn with fewer units than the netlist has."""
+    a device group drawn with fewer units than the netlist has; a resistor group
+    (instance or group) drawn with another length (name, l um)."""
     short: tuple[str, str] | None = None
     drawn: tuple[tuple[str, int], ...] = ()
+    res_l: tuple[tuple[str, float], ...] = ()
 
 
 class LayoutError(ValueError):
@@ -448,6 +458,44 @@ def _mim_pairs(mims: list[FlatDevice], hints: LayoutHints) -> list[tuple[list, l
     return pairs
 
 
+# --- poly resistors ---------------------------------------------------------------
+
+def _res_items(ress: list[FlatDevice], devs: list[FlatDevice], ports: tuple[str, ...],
+               sub_net: str | None, hints: LayoutHints, faults: Faults) -> list[Item]:
+    """One item per hints.res_rows entry, then one per (length, substrate net)."""
+    if not ress:
+        return []
+    bad = sorted({d.net["sub"] for d in ress} - {sub_net})
+    if bad:
+        raise LayoutError(f"poly resistors with the substrate terminal on {bad}: the "
+                          f"generator draws them over the p substrate ({sub_net})")
+    by_group: OrderedDict[str, list[FlatDevice]] = OrderedDict()
+    for d in ress:
+        by_group.setdefault(d.group, []).append(d)
+    rows: list[list[FlatDevice]] = []
+    for names in hints.res_rows:
+        missing = [g for g in names if g not in by_group]
+        if missing:
+            raise LayoutError(f"resistor row {names}: groups {missing} not in the netlist")
+        rows.append([d for g in names for d in by_group.pop(g)])
+    rest: OrderedDict[tuple, list[FlatDevice]] = OrderedDict()
+    for ds in by_group.values():
+        for d in ds:
+            rest.setdefault((d.res.l, d.net["sub"]), []).append(d)
+    rows += list(rest.values())
+    items = []
+    flt = dict(faults.res_l)
+    for k, row in enumerate(rows):
+        names = {d.name for d in row}
+        external = set(ports) | {n for d in devs if d.name not in names
+                                 for t, n in d.nets}
+        try:
+            items.append(string_item(row, external, f"res{k}", flt))
+        except ValueError as e:
+            raise LayoutError(str(e)) from e
+    return items
+
+
 # --- the block --------------------------------------------------------------------
 
 RING_GAP = 800          # n+ guard ring to the p+ substrate ring around it
@@ -504,6 +552,7 @@ def _generate(block, hints: LayoutHints, faults: Faults, width_factor: float | N
 
     mos = [d for d in devs if d.mos]
     mims = [d for d in devs if d.mim]
+    ress = [d for d in devs if d.res]
     nbody = {d.net["b"] for d in mos if d.mos.kind.polarity == "n"}
     if len(nbody) > 1:
         raise LayoutError(f"{block.cell}: NMOS bodies on {sorted(nbody)}: one p substrate "
@@ -519,9 +568,11 @@ def _generate(block, hints: LayoutHints, faults: Faults, width_factor: float | N
         return _unit(d.mos).shapes["diff"][0].w + g
     est = sum(upitch(d) * (_unit(d.mos).bbox().h + 4000) for d in mos)
     est += sum(d.mim.w * d.mim.l * 2.2e6 for d in mims)
+    est += sum(res_pitch_nm() * (d.res.l + 6) * 1000 for d in ress)
     width = round(hints.row_width_um * 1000) if hints.row_width_um else \
         int(np.sqrt(est) * width_factor)
     width = max(width, max(upitch(d) for d in mos) if mos else 0)
+    width = max(width, (len(ress) + 1) * res_pitch_nm() if ress else 0)
 
     used: set[str] = set()
     items: list[Item] = []
@@ -553,6 +604,7 @@ def _generate(block, hints: LayoutHints, faults: Faults, width_factor: float | N
             it.zone = True
     for k, (a, b) in enumerate(pairs):
         items.append(mim_item(a, b, f"mim{k}"))
+    items += _res_items(ress, devs, ports, sub_net, hints, faults)
     for c in hints.centroid:
         items += _centroid_rows(c, by_group, used, width)
     rest = [d for d in mos if d.name not in used]

@@ -3,7 +3,8 @@
 Sub-block instances are flattened (signoff.extract.flat_devices), so internal nets
 are named '<instance>/<net>' and the top cell's ports keep their names.  Each kit
 instance becomes one FlatDevice: a MOS unit (devices.Mos with the netlist's w/nf, l
-and nf) or a MIM unit (devices.Mim).  Instances written by Mos/Mim.instance with
+and nf), a MIM unit (devices.Mim) or a poly resistor unit (devices.Res, terminals
+a b sub).  Instances written by Mos/Mim.instance with
 m > 1 are named X<base>_<i>; `group` is that base, the name layout hints use.
 """
 from __future__ import annotations
@@ -12,7 +13,7 @@ import re
 from dataclasses import dataclass
 
 from .. import tech
-from ..devices import Mim, Mos
+from ..devices import Mim, Mos, Res
 
 _MODEL = {k.model: key for key, k in tech.DEVICES.items()}
 _IDX = re.compile(r"_\d+$")
@@ -26,9 +27,10 @@ class NetlistError(ValueError):
 class FlatDevice:
     name: str                          # instance name, hierarchy joined by '/'
     model: str                         # tech.DEVICES key
-    nets: tuple[tuple[str, str], ...]  # terminal -> net: d g s b (MOS) or top bot (MIM)
+    nets: tuple[tuple[str, str], ...]  # terminal -> net: d g s b (MOS), top bot (MIM), a b sub (Res)
     mos: Mos | None = None
     mim: Mim | None = None
+    res: Res | None = None
 
     @property
     def net(self) -> dict[str, str]:
@@ -44,8 +46,8 @@ class FlatDevice:
 
     @property
     def dummy(self) -> bool:
-        """A MOS with every terminal on one net: drawn tied off, routed by its body only."""
-        return self.mos is not None and len(set(self.net.values())) == 1
+        """A MOS or resistor with every terminal on one net: drawn tied off."""
+        return (self.mos is not None or self.res is not None) and len(set(self.net.values())) == 1
 
 
 def _mos(d, model: str) -> Mos:
@@ -74,7 +76,14 @@ def flat_devices(spice: str, cell: str) -> list[FlatDevice]:
             raise NetlistError(f"{d.name}: '{d.model}' is not a kit device the tile draws "
                                f"({', '.join(sorted(_MODEL))})")
         kind = tech.device(model)
-        if kind.polarity == "cap":
+        if kind.polarity == "res":
+            if len(d.nodes) != 3:
+                raise NetlistError(f"{d.name}: a poly resistor has three terminals (a b sub)")
+            if "l" not in d.p:
+                raise NetlistError(f"{d.name}: no l parameter")
+            out.append(FlatDevice(d.name, model, tuple(zip(("a", "b", "sub"), d.nodes)),
+                                  res=Res(tech.snap(d.p["l"]), 1, model)))
+        elif kind.polarity == "cap":
             if len(d.nodes) != 2:
                 raise NetlistError(f"{d.name}: a MIM has two terminals")
             mim = Mim(tech.snap(d.p["w"]), tech.snap(d.p["l"]), 1, model)

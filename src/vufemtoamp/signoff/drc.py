@@ -4,7 +4,8 @@ Checkers (issue 6):
   klayout_mr  the kit's sky130A_mr.drc with feol, beol and offgrid on
   klayout_fe  the kit's older sky130A.lydrc with its FEOL group switched on (it is
               hard-wired off in the kit file): it catches poly end-cap/extension,
-              implant and lvtn enclosure rules the mr deck misses.  The modified copy
+              implant and lvtn enclosure rules the mr deck misses.  Its licon.1 and
+              licon.7 are taught the urpm poly resistor (_FE_RES_FIXES).  The modified copy
               lives in a temporary folder under build/ and is never committed.
   magic       Magic's drc(full) style, in its own Magic process with the kit magicrc.
   own         layout/checks.py: implants, NPC and marker layers per device, which
@@ -114,6 +115,20 @@ def run_klayout_mr(gds: Path, cell: str, out: Path, threads: int, timeout_s: flo
     return parse_lyrdb(rep)
 
 
+# The older deck predates the 2 kOhm/sq resistor (URPM, 79/20): it exempts only
+# RPM poly-resistor licons from licon.1 (0.17 um) and checks every licon against
+# licon.7's tap enclosure (0.17 um opposite edges).  The rule manual exempts resistor
+# licons under rpm or urpm alike (licon.1b/1c: 0.19 x 2.0 um, which the deck then
+# checks for urpm too, with licon.2b/2c/2d), and licon.7 is about licons on tap.
+# Both are fixed in the temporary copy; every other rule is the kit's.
+_FE_RES_FIXES = (
+    (r"poly\.interacting\(poly_rs\)\.and\(rpm\)", "poly.interacting(poly_rs).and(rpm.or(urpm))",
+     "licon.1b/1c urpm"),
+    (r"^licon\.not_interacting\(opposite1\)", "licon.and(tap).not_interacting(opposite1)",
+     "licon.7 tap-only"),
+)
+
+
 def fe_deck(threads: int) -> Path:
     """The kit's sky130A.lydrc with FEOL on, in a temporary folder under build/."""
     src = tech.kit_file("klayout", "drc", "sky130A.lydrc")
@@ -124,6 +139,10 @@ def fe_deck(threads: int) -> Path:
     new, n = re.subn(r"^threads\(\d+\)", f"threads({threads})", new, flags=re.M)
     if n != 1:
         raise DrcError(f"{src}: expected one threads() line, found {n}")
+    for pat, rep, why in _FE_RES_FIXES:
+        new, n = re.subn(pat, rep, new, flags=re.M)
+        if n < 1:
+            raise DrcError(f"{src}: the {why} fix found nothing to change")
     tmp = build_dir() / "tmp"
     tmp.mkdir(parents=True, exist_ok=True)
     d = Path(tempfile.mkdtemp(prefix="lydrc_", dir=tmp))

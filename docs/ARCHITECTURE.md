@@ -4,8 +4,8 @@
 
 ```
 src/vufemtoamp/
-  tech.py, devices.py, units.py     kit facts (paths, corners, layers, rules); Mos/Mim with
-                                    ad/as/pd/ps; engineering units
+  tech.py, devices.py, units.py     kit facts (paths, corners, layers, rules); Mos/Mim/Res
+                                    (Mos with ad/as/pd/ps); engineering units
   params.py                         TileParams (the `gen tile` options) and `param()`: every
                                     dataclass field carries its description, unit and range
   block.py                          the Block base: .spice() .gds() .lef() .pins
