@@ -154,3 +154,16 @@ def test_fault_one_unit_drawn_shorter_fails_lvs(tmp_path):
     v = lvs.run_lvs(gds, b.cell, b.spice(), b.pins, tmp_path / "lvs")
     assert not v.passed
     assert v.property_errors, v.reasons()
+
+
+def test_string_alone_draws_its_substrate_tap(tmp_path):
+    """Without an NMOS nothing else ties the substrate: Magic would name the third
+    terminal VSUBS; the row's own p+ tap puts it on vss."""
+    b = rs.ResString(nmos=False)
+    lay = blockgen.generate(b)
+    assert lay.shapes.get("tap")
+    gds = lay.gds(tmp_path / "s.gds")
+    res_ = drc.run_drc(gds, b.cell, tmp_path / "drc", devices=lay.devices, threads=2)
+    assert res_.clean, res_.text()
+    v = lvs.run_lvs(gds, b.cell, b.spice(), b.pins, tmp_path / "lvs")
+    assert v.passed, v.reasons()

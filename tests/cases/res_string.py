@@ -37,10 +37,11 @@ class ResString(Block):
     name: ClassVar[str] = "tst_res_string"
     l_um: float = 60.0
     dummies: bool = True
+    nmos: bool = True       # False: the string alone (its row then draws its own p+ tap)
 
     @property
     def pins(self) -> tuple[str, ...]:
-        return ("vdd", "vss", "t4", "t7", "d4", "d7")
+        return ("vdd", "vss", "t4", "t7") + (("d4", "d7") if self.nmos else ())
 
     def body(self) -> list[str]:
         r = Res(self.l_um)
@@ -49,8 +50,9 @@ class ResString(Block):
             lines += r.instance(f"Rs_{k}", node(k), node(k + 1), "vss")
         if self.dummies:
             lines += Res(self.l_um, m=2).instance("Rdum", "vss", "vss", "vss")
-        lines += NMOS.instance("M4", "d4", "t4", "vss", "vss")
-        lines += NMOS.instance("M7", "d7", "t7", "vss", "vss")
+        if self.nmos:
+            lines += NMOS.instance("M4", "d4", "t4", "vss", "vss")
+            lines += NMOS.instance("M7", "d7", "t7", "vss", "vss")
         return lines
 
     def layout_hints(self) -> LayoutHints:

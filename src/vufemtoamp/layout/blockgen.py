@@ -485,12 +485,14 @@ def _res_items(ress: list[FlatDevice], devs: list[FlatDevice], ports: tuple[str,
     rows += list(rest.values())
     items = []
     flt = dict(faults.res_l)
+    # no NMOS: nothing else ties the substrate, each row draws its own p+ tap
+    tap = not any(d.mos and d.mos.kind.polarity == "n" for d in devs)
     for k, row in enumerate(rows):
         names = {d.name for d in row}
         external = set(ports) | {n for d in devs if d.name not in names
                                  for t, n in d.nets}
         try:
-            items.append(string_item(row, external, f"res{k}", flt))
+            items.append(string_item(row, external, f"res{k}", flt, tap=tap))
         except ValueError as e:
             raise LayoutError(str(e)) from e
     return items

@@ -135,13 +135,39 @@ def chain_order(devs: list) -> list:
     return out
 
 
-def string_item(devs: list, external: set[str], name: str, faults: dict | None = None):
+def sub_tap(lay: Layout, poly: Box, pitch: int) -> tuple[Box, int, int]:
+    """A contacted p+ tap strip below the row (when the block has no other tie to the
+    substrate, Magic would name the resistors' third terminal VSUBS).  Its top edge
+    stands poly.9 0.48 um below the poly (Magic: resistor to diff 0.48 um); it runs one
+    pitch past the last unit, where its via1 takes the stub.  Returns (met1 bar, via x,
+    via y)."""
+    from .route import cut_array
+    lic = r("licon.1")
+    t_h = lic + 2 * r("licon.7")
+    y1 = poly.y0 - r("poly.9")
+    tp = lay.rect("tap", Box(poly.x0, y1 - t_h, poly.x1 + pitch, y1))
+    cuts = cut_array(lay, "licon1", tp.grow(-r("licon.7")), lic, r("licon.2"))
+    cb = Box(cuts[0].x0, cuts[0].y0, cuts[-1].x1, cuts[-1].y1)
+    lay.rect("li1", cb.grow(r("li.5"), 0))
+    m = cut_array(lay, "mcon", cb, r("ct.1"), r("ct.2"))
+    mb = Box(m[0].x0, m[0].y0, m[-1].x1, m[-1].y1)
+    bar = lay.rect("met1", mb.grow(r("m1.5"), r("m1.4")))
+    # its psdm (nsd.5a) reaches up into the row's: apart they would stand closer than
+    # nsd.2 0.38 um (0.48 - 0.125 - 0.11)
+    e = tp.grow(r("nsd.5a"))
+    lay.rect("psdm", Box(e.x0, e.y0, e.x1, poly.y0))
+    x = poly.x1 + pitch // 2
+    return bar, x - x % 5, bar.cy - bar.cy % 5
+
+
+def string_item(devs: list, external: set[str], name: str, faults: dict | None = None,
+                tap: bool = False):
     """A row of resistor units as a channels.Item: heads of neighbours on one net are
     joined on met1 (a string becomes a serpentine), each joined group or lone head
     offers a met2 stub (top heads up, bottom heads down) unless its net is wholly
     inside the group; dummies (all terminals on one net) at the row ends as the
     netlist gives them.  faults: instance or group name -> drawn l (planted fault,
-    tests only)."""
+    tests only).  tap: draw sub_tap() on the units' substrate net."""
     from dataclasses import replace
     from . import channels
     from .channels import Item, Stub, via1
@@ -185,6 +211,11 @@ def string_item(devs: list, external: set[str], name: str, faults: dict | None =
     for b in lay.shapes["poly"][1:]:
         bb = bb.union(b)
     _markers(lay, bb)
+    tap_stub = None
+    if tap:
+        _, tx, ty = sub_tap(lay, bb, p)
+        via1(lay, tx, ty)
+        tap_stub = Stub(slots[0].net["sub"], tx, ty, up=False)
     # join neighbours' equal-net heads on one side (equal head heights: equal l)
     groups: list[list[int]] = []
     for k, (net, box, top) in enumerate(heads):
@@ -215,6 +246,8 @@ def string_item(devs: list, external: set[str], name: str, faults: dict | None =
             if len(g) == 1:
                 via1(lay, x, y)
             stubs.append(Stub(net, x, y, up=top, alt=alt if len(g) > 1 else 0, pad=len(g) > 1))
+    if tap_stub is not None:
+        stubs.append(tap_stub)
     box = lay.bbox()
     need = max(max(s.y + pad for s in stubs) - box.y1, box.y0 - min(s.y - pad for s in stubs))
     margin = max(50, need + r("m2.2") + channels.VIA2_PAD // 2 - channels.HALF)
