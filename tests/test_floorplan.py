@@ -86,7 +86,10 @@ def test_tile_hierarchical_meets_the_area_row_and_signs_off(tmp_path):
     area_um2 = _prbndry_um2(lay)
     row = next(r for r in spec.load() if r.id == "area")
     assert area_um2 * 1e-6 <= row.max
-    assert area_um2 <= 18000          # the floorplan's own target: 10 % under the row
+    # the floorplan's own target was 10 % under the row (18 k um2) until issue 11 added the
+    # calibration loop (its MIM and 22 devices) and the divider string: 19.5 k um2 measured;
+    # the target is now 2 % under the row
+    assert area_um2 <= 19600
     g, v, d = _signoff(tmp_path, t, lay, "iin", "vnsh")
     assert g.ok, g.why
     assert v.passed, v.reasons()

@@ -1,5 +1,6 @@
 """The runner against the real kit: options that can mask femtoamps are set and recorded."""
 from importlib.resources import files
+from pathlib import Path
 
 import pytest
 
@@ -76,3 +77,17 @@ echo "@@ id $$&id"
     assert va == [r.measures["id"] for r in b]
     assert len(set(va)) == 3                        # mismatch differs run to run
     assert va[1:] == [r.measures["id"] for r in c][:2]  # run k uses seed + k
+
+
+def test_singular_matrix_during_the_op_search_is_an_error_only_when_nothing_recovers():
+    from vufemtoamp.sim.runner import SimResult, Job
+    recovered = ("Note: Starting source stepping\nWarning: singular matrix:  check node x.r31\n"
+                 "Warning: source stepping failed\nNote: Transient op started\n"
+                 "Note: Transient op finished successfully\n")
+    failed = "Warning: singular matrix:  check node x.r31\nNote: Transient op failed\n"
+
+    def res(log):
+        return SimResult(Job("j", ""), Path("."), 0, 1.0, {}, log)
+    assert res(recovered).ok
+    assert not res(failed).ok and "singular matrix" in res(failed).error
+    assert not res("Warning: singular matrix:  check node a\n").ok

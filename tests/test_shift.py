@@ -1,7 +1,7 @@
 """The Vnsh/Vpsh/vrefp shift generators: netlist hygiene, short bench within the stated
 limits (levels, switch cut-off against the junction floor, settling, power), the
-modulator's Vref (a known shortfall, strict xfail) and the planted "Vnsh shorted to
-ground" fault."""
+modulator's Vref (a ratio of VDD from the poly divider, +/- 2 %) and the planted "Vnsh
+shorted to ground" fault."""
 import json
 
 import pytest
@@ -19,15 +19,20 @@ def test_netlist_is_kit_devices_only(fault):
     net = ShiftGen(fault_vnsh_short=fault).spice()
     assert ideal_elements(net) == []
     devs = device_lines(net)
-    assert sum("nfet_03v3_nvt" in d for d in devs) == 5     # three followers, two replicas
+    assert sum("nfet_03v3_nvt" in d for d in devs) == 2     # the Vpsh follower and replica
+    n, k1, k2 = ShiftGen().plan
+    assert sum("res_xhigh_po_0p35" in d for d in devs) == n * ShiftGen().segments == 24
+    assert (n, k1, k2) == (12, 4, 7)
     for d in devs:
-        assert all(k in d for k in (" ad=", " as=", " pd=", " ps=")), d
+        if "fet_" in d:    # every MOS carries its junctions
+            assert all(k in d for k in (" ad=", " as=", " pd=", " ps=")), d
 
 
 def test_factory_follows_shift_option():
     a, b = from_params(TileParams(shift_v=0.35)), blocks_for(TileParams())["shift"]
     assert a.shift_v == 0.35 and b.shift_v == 0.4
-    assert a.n_diode != b.n_diode and a.cell != b.cell   # the option changes the replica
+    assert a.p_diode != b.p_diode and a.cell != b.cell   # the option changes the replica
+    assert a.plan == (24, 7, 13) and b.plan == (12, 4, 7)  # ... and the divider's taps
     with pytest.raises(ParamError, match="--shift"):
         from_params(TileParams(shift_v=0.15))
 
@@ -61,7 +66,7 @@ def test_fault_shorts_vnsh_and_uncuts_the_switch(tmp_path):
 def test_short_bench_within_limits(cli, tmp_path):
     """Short bench (tt, ff x -20, 85 C): levels, settling, power, and both unit switches
     within 10 % of their drain junction at 85 C (where the old PMOS-Vsg Vpsh leaked 4 pA);
-    vrefp within 15 % of Vnsh + 0.3 V (what the design reaches; see the xfail below)."""
+    Vref within 0.3 V +/- 2 % unloaded and over the held load range."""
     cli("bench", "shift", "--short", "--corners", "tt,ff", "--temps=-20,85")
     doc = json.loads((tmp_path / "build" / "results" / "shift.json").read_text())
     assert doc["data"]["fails"] == []
@@ -69,7 +74,7 @@ def test_short_bench_within_limits(cli, tmp_path):
     assert s["vnsh_min_v"] >= sb.V_MIN_V and s["vpsh_shift_min_v"] >= sb.V_MIN_VP
     assert s["vnsh_max_v"] <= sb.V_MAX_V and s["vpsh_shift_max_v"] <= sb.V_MAX_V
     assert s["settle_max_s"] <= sb.T_SETTLE_MAX_S
-    assert s["power_max_w"] < 0.5e-6
+    assert s["power_max_w"] < 1e-6     # 0.72 uW worst: the divider string takes 0.54 uW
     assert doc["sim_options"]["gmin"] == 1e-18
     assert (tmp_path / "build" / "plots" / "shift_vs_load.png").is_file()
     hot = [p for p in doc["data"]["points"] if p["temp_c"] == 85.0]
@@ -80,11 +85,10 @@ def test_short_bench_within_limits(cli, tmp_path):
         assert p["ijp_a"] > 1e-14 and p["ijn_a"] > 1e-13    # the junction floor is real
     for p in doc["data"]["points"]:
         assert sb.cutoff_ok(p), p
-        assert abs(p["vref0_v"] / sb.VREF_V - 1) < 0.15, p
+        assert sb.vref_ok(p), p
+    assert doc["data"]["vref_fails"] == []
 
 
-@pytest.mark.xfail(strict=True, reason="Vref = Vgs(LVT) - Vgs(nvt) drifts -0.5 mV/K: "
-                   "0.26..0.34 V over corners x temperatures, outside the +/-5 % budget")
 def test_vref_within_budget(tmp_path):
     res = runner.run(sb.load_jobs(ShiftGen(), ["tt"], [-20.0, 85.0]), tmp_path, progress=False)
     assert all(r.ok for r in res)

@@ -115,7 +115,7 @@ def test_extractor_signoff_end_to_end(tmp_path, monkeypatch):
 def test_shift_signoff_end_to_end(tmp_path, monkeypatch):
     rep, rows = _signoff(tmp_path, monkeypatch, "shift")
     post = _common(rep, rows)
-    assert len(post) == 7 * 3                               # 7 block limits x tt ss ff
+    assert len(post) == 9 * 3      # 7 block limits (Vref unloaded, min and max over load) x tt ss ff
     for r in post:
         if "shift_vnsh" in r.check or "shift_vpsh" in r.check or "shift_vref" in r.check:
             pre, pst = _pre_post(r)

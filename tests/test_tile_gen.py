@@ -61,7 +61,9 @@ def test_default_writes_every_view(default):
 
 # option -> (TileParams field, value, files that must change)
 OPTIONS = {
-    "vdd": ("vdd_v", 1.1, {"vfa_tile.spice", "tile_model.json", "params.json"}),
+    "vdd": ("vdd_v", 1.1, {"vfa_tile.spice", "vfa_shift_400mv.spice", "tile_model.json",
+                           "params.json"}),
+    "vref": ("vref_v", 0.25, {"vfa_shift_400mv.spice", "vfa_tile.gds", "tile_model.json"}),
     "shift": ("shift_v", 0.35, {"vfa_shift_350mv.spice", "vfa_shift_350mv.gds",
                                 "vfa_tile.spice", "vfa_tile.gds"}),
     "taps": ("taps", 6, {"vfa_splitter_r10t6.spice", "vfa_tile.gds", "vfa_tile.lef"}),
@@ -81,9 +83,13 @@ def test_each_option_changes_the_output(default, tmp_path, monkeypatch, opt):
 
 
 def test_vref_the_silicon_cannot_make_is_refused(tmp_path, capsys):
+    """--vref sets the divider's taps (0.25 V: 8 and 13 of 24 units); a level no divider of
+    8..48 equal units puts within 1 mV (0.31 V at 1.2 V) is refused, nothing written."""
+    shift = gen.blocks_for(TileParams(vref_v=0.25))["shift"]
+    assert shift.plan == (24, 8, 13)
     out = tmp_path / "o"
-    assert main(["gen", "tile", "--vref", "0.25", "-o", str(out)]) == 2
+    assert main(["gen", "tile", "--vref", "0.31", "-o", str(out)]) == 2
     assert "--vref" in capsys.readouterr().err
     assert not out.exists()
     with pytest.raises(ParamError):
-        gen.blocks_for(TileParams(vref_v=0.25))
+        gen.blocks_for(TileParams(vref_v=0.31))

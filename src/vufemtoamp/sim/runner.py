@@ -84,10 +84,15 @@ class SimResult:
     def error(self) -> str:
         if self.returncode != 0:
             return f"ngspice exit {self.returncode}"
+        lines = self.log.splitlines()
         for pat in ("Error", "error:", "singular matrix", "Timestep too small",
                     "no such vector", "Could not find"):
-            for line in self.log.splitlines():
+            for i, line in enumerate(lines):
                 if pat in line and "@@" not in line:
+                    # a singular matrix met while gmin/source stepping searched for the
+                    # op is not a failure when the transient op then converged
+                    if pat == "singular matrix" and _op_recovered(lines[i + 1:]):
+                        continue
                     return line.strip()
         return ""
 
@@ -95,6 +100,18 @@ class SimResult:
         """Load a wrdata file the deck wrote: columns x0 y0 x1 y1 ... -> numpy array."""
         import numpy as np
         return np.loadtxt(self.workdir / filename, ndmin=2)
+
+
+def _op_recovered(after: list[str]) -> bool:
+    """The op search went on after a singular matrix and the transient op succeeded
+    before the analysis continued."""
+    for line in after:
+        if "Transient op finished successfully" in line:
+            return True
+        if "Simulation interrupted" in line or "iteration limit reached" in line \
+                or "Transient op failed" in line:
+            return False
+    return False
 
 
 _MEAS_RE = re.compile(r"^@@\s+(\S+)\s+=?\s*(\S+)")

@@ -49,11 +49,14 @@ PROBE_P = Mos("pfet_01v8_lvt", 1.0, 4.0)
 # 100 fA floor row).  Held for the NMOS switch on vnsh and the PMOS one on vpsh alike.
 CUTOFF_JUNCTION_FRACTION = 0.10
 CUTOFF_FLOOR_A = 1e-15
-# vrefp - vnsh is the modulator's Vref (0.3 V): full scale = Cref Vref fclk must hold
-# 3 nA +/- 10 % (spec row full_scale) with the MIM (2.7 % sigma) and injection (~1 %)
-# errors beside it, so Vref is allowed +/- 5 % (the budget the full_scale row gives it).
+# vrefp - vnsh is the modulator's Vref (0.3 V): issue 11 holds it to +/- 2 % at every
+# corner and temperature over the tile's real load on vnsh: it SINKS the splitter's IREF
+# (<= 130 nA) and the packets (<= 3 nA), margin to 500 nA, and sources only junction
+# leakage (pA): held from VREF_SOURCE_A (1 nA out) to I_STRONG_A in.  The sweep's
+# further 10 nA of sourcing is reported (the FVF sources at most its 22 nA bias).
 VREF_V = 0.3
-VREF_TOL = 0.05
+VREF_TOL = 0.02
+VREF_SOURCE_A = 1e-9
 
 
 def _values(shift: ShiftGen) -> dict:
@@ -88,9 +91,11 @@ def load_figures(r: runner.SimResult) -> dict:
     vdd = tech.VDD_V
     m = r.measures
     vref = n[:, 3] - n[:, 1]
+    held = n[:, 0] >= -VREF_SOURCE_A
     return dict(corner=r.job.corner, temp_c=r.job.temp_c, vnsh0_v=m["vnsh0"],
                 vpsh0_v=m["vpsh0"], vrefp0_v=m["vrefp0"], vref0_v=m["vrefp0"] - m["vnsh0"],
-                vref_min_v=float(vref.min()), vref_max_v=float(vref.max()),
+                vref_min_v=float(vref[held].min()), vref_max_v=float(vref[held].max()),
+                vref_all_min_v=float(vref.min()), vref_all_max_v=float(vref.max()),
                 ijn_a=abs(m["ijn_shift"]), ijp_a=abs(m["ijp_shift"]), ishift_a=m["ishift"],
                 ioff_n_shift_a=abs(m["ioff_n_shift"]), ioff_n_rail_a=abs(m["ioff_n_rail"]),
                 ioff_p_shift_a=abs(m["ioff_p_shift"]), ioff_p_rail_a=abs(m["ioff_p_rail"]),
@@ -130,10 +135,9 @@ def cutoff_ok(p: dict) -> bool:
 
 
 def vref_ok(p: dict) -> bool:
-    """Held at the unloaded operating point: in the tile vnsh carries a fixed load (the
-    splitter's IREF and the packets' average); the spread over the whole design load
-    range (vnsh's load regulation) is reported beside it."""
-    return abs(p["vref0_v"] / VREF_V - 1) <= VREF_TOL
+    """Vref within VREF_V +/- VREF_TOL unloaded and over the held load range."""
+    return all(abs(p[k] / VREF_V - 1) <= VREF_TOL
+               for k in ("vref0_v", "vref_min_v", "vref_max_v"))
 
 
 def settle_s(p: dict) -> float:
@@ -256,8 +260,7 @@ def bench(corners=None, temps=None, short=False, **extra) -> int:
 POST_CORNERS = ["tt", "ss", "ff"]
 POST_TEMPS = [27.0]
 # The shift block has no spec row: its sign-off holds the limits this module states
-# (flow.block_limits).  Vref is held at 27 C only: at 85 C it leaves its +/-5 % band
-# (0.26..0.28 V, a known weakness, tests/test_shift.py) and that is not a layout question.
+# (flow.block_limits), Vref included (+/- 2 %, over the held load range).
 BLOCK_LIMITS = {
     "shift_vnsh_min": dict(figure="V(vnsh), lowest over the load range", unit="V",
                            min=V_MIN_V, reason="V_MIN_V"),
@@ -267,7 +270,7 @@ BLOCK_LIMITS = {
                            min=V_MIN_VP, reason="V_MIN_VP"),
     "shift_vpsh_max": dict(figure="VDD - V(vpsh), highest over the load range", unit="V",
                            max=V_MAX_V, reason="V_MAX_V"),
-    "shift_vref": dict(figure="V(vrefp) - V(vnsh), unloaded", unit="V",
+    "shift_vref": dict(figure="V(vrefp) - V(vnsh), unloaded and over the held load", unit="V",
                        min=VREF_V * (1 - VREF_TOL), max=VREF_V * (1 + VREF_TOL),
                        reason="VREF_V +/- VREF_TOL"),
     "shift_cutoff": dict(figure="switch channel current / its allowed bound, worst of N, P",
@@ -314,6 +317,8 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
                                ("shift_vpsh_min", p["vpsh_shift_min_v"], "V"),
                                ("shift_vpsh_max", p["vpsh_shift_max_v"], "V"),
                                ("shift_vref", p["vref0_v"], "V"),
+                               ("shift_vref", p["vref_min_v"], "V"),
+                               ("shift_vref", p["vref_max_v"], "V"),
                                ("shift_cutoff", cutoff_ratio(p), ""),
                                ("shift_settle", settle_s(p), "s")):
             figs.append(Figure(rid, val, unit, c, t))

@@ -1,19 +1,46 @@
-"""Vnsh / Vpsh source-shift generators (brief block 2; paper Sec. 1, Fig. 2).
+"""Vnsh / Vpsh source-shift generators and the modulator's reference top vrefp (brief block 2;
+paper Sec. 1, Fig. 2).
 
-Three nfet_03v3_nvt followers, each copying a replica voltage built from LVT NMOS
-diodes, so the shifts track the LVT threshold.  Biased from the extractor
-(pbias / nbias: currents proportional to I_S, so the followers' Vgs is the same
-inversion level at every corner).
+Issue 11: the full scale is Cref x Vref x fclk with Vref = V(vrefp) - V(vnsh).  The first
+version made vrefp a third nvt follower on an LVT-diode replica: Vref 0.263..0.337 V over
+corners x -20..85 C (a weak-inversion Vgs difference drifting -0.5 mV/K), so the tile's own
+full scale spanned 2.63..3.37 nA.  Without a bandgap no Vgs difference holds +/-2 % over
+process, so Vref is now RATIOMETRIC to the supply: both levels are taps of one string of
+equal kit p+ poly resistors (sky130_fd_pr__res_xhigh_po_0p35) from vdd to vss::
 
-Vnsh (about shift_v above vss) -- a flipped voltage follower, since its load *sinks*
-into it (sources of NMOS ladders, switches and the modulator's packets land there)::
+    vdd ─ R ─ R ─ ... ─ R ─┬─ vrefp   (k2 of N units above vss; gate load + MIM CR)
+                           R ... R
+                           ├─ ta      (k1 of N units above vss)
+                           R ... R
+    vss ───────────────────┘          N equal units, substrate terminal on vss
 
-    vdd ─ MPA(2u) ─ vgn ─ MRN (nvt diode) ─ vr ─ MRL (LVT diode) ─ vss     replica
-    vdd ─ MPB(2u) ─ d ─ MFN (nvt, gate vgn) ─ vnsh ─ MSH (LVT, gate d) ─ vss
+  so V(vrefp) = VDD k2/N and V(ta) = VDD k1/N at every corner and temperature (the
+  resistor model's corners and tc1 move the string current, not the ratio).  N, k1 and k2
+  are chosen from the tile's --vdd/--shift/--vref (tap_plan(): within 1 mV of both); at
+  1.2 V, 0.4 V and 0.3 V: N = 12, k1 = 4, k2 = 7, 30 um units drawn as two 15 um
+  segments (the string 2.65 MOhm, ~450 nA, 0.54 uW).  The price is a supply sensitivity of one: a 1 %
+  error of the user's VDD is a 1 % error of the full scale (measured: 0.2874 / 0.3027 /
+  0.3180 V at VDD 1.14 / 1.20 / 1.26 V); the one-point calibration removes it as gain.
 
-  MFN carries the fixed MPB current at the replica's density, so V(vnsh) = V(vr) =
-  Vgs(MRL); any current pushed into vnsh is taken by the shunt MSH, whose gate the loop
-  raises: sinks hundreds of nA with mV of change.  It sources at most the MPB current.
+Vnsh -- an offset-cancelled flipped voltage follower on the ta tap (its load SINKS into
+it: NMOS sources, the splitter's legs, the packets)::
+
+    vdd ─ MPA (2 pbias units) ─ vgn ─ MRN (LVT 4/4 diode) ─ ta ─ MNA (4 nbias units) ─ vss
+    vdd ─ MPB (2 pbias units) ─ d ─ MFN (LVT 4/4, gate vgn) ─ vnsh ─ MSH (LVT 0.42/20, gate d) ─ vss
+
+  MRN and MFN carry the same current at the same source voltage (Vsb equal), so their Vgs
+  cancel and V(vnsh) = V(ta); MNA takes MRN's current back out of the tap (residue 0.5 nA
+  at tt 27 C: -0.6 mV on a 1.18 MOhm Thevenin resistance).  LVT, not nvt, for the pair:
+  the kit's nvt mismatch gives a 1/0.9 pair sigma of 15 mV, an LVT 4/4 pair 1.9 mV.  The
+  shunt MSH is 0.42/20 (the 1/10 one let d fall to 0.38 V at sf 85 C, MFN went triode and
+  vnsh sagged to 0.36 V): with it d = 0.47..0.54 V.  Any current pushed into vnsh is taken
+  by MSH, whose gate the loop raises.
+
+Measured by the designer before integration (whole tile converting at 1 nA, mean over 8
+clocks, the string drawn as 12 x 60 um): Vref 0.3004..0.3033 V at tt ss ff sf fs x -20/27/
+85 C, 0.2970..0.3040 V at 0 and 2.9 nA; Vnsh 0.3961..0.3995 V; tt_mm Monte Carlo 40 runs
+3 sigma 7.6 mV (2.5 %; hand analysis 7.4: the ratio 4.6 mV, the follower pair 5.8 mV);
+the block adds 0.20..0.23 uW.  `bench shift` and `bench tile` measure it in the package.
 
 Vpsh (about shift_v + 0.12 V below vdd) -- a plain nvt follower: its load *draws* from
 it (PMOS sources), which a follower does at low impedance.  Its replica hangs an LVT
@@ -29,24 +56,11 @@ Vpsh leaking 4 pA at fs 85 C)::
   the NMOS and its drain junction 7x smaller, so it needs >= 0.43 V at fs 85 C.  There
   the NMOS is slow, so the NMOS-Vgs replica is high exactly where it is needed.
 
-vrefp (Vnsh + Vref, the modulator's reference top; brief --vref 0.3 V) -- a third nvt
-follower, matched to the others, on a replica of Vnsh (MRR, copy of MRL) plus a wide
-LVT diode (MXR)::
-
-    vdd ─ MPE(2u) ─ vgr ─ MXR (LVT 4x 10/0.35) ─ vra ─ MRR (copy of MRL) ─ vss
-    vdd ─ MFR (nvt, gate vgr) ─ vrefp ─ MNE (2x nbias) ─ vss
-
-  Vref = V(vrefp) - V(vnsh) = Vgs(MXR) - Vgs(MFR): the LVT and nvt thresholds move
-  together over process, so it holds 0.29..0.32 V over the corners at 27 C, but it falls
-  -0.5 mV/K (MXR is in weak inversion): 0.263..0.337 V over corners x -20..85 C
-  unloaded, outside the +/-5 % the full-scale row leaves it (shift_bench VREF_TOL;
-  a known shortfall, test_shift xfail).  Over vnsh's whole design load it moves more
-  (0.18..0.36 V), since vnsh's load regulation is not copied to vrefp.
-
 Design load (the tile's use): vnsh sinks up to 500 nA (the splitter ladder returns
 IREF <= 130 nA, the modulator's packets average <= 3 nA full scale, the mirror pair's
 signal, margin x3) and sources up to 10 nA (reverse junction leakage at 85 C is pA);
-vpsh sources up to 500 nA and sinks up to 10 nA; vrefp drives gates only.  Stated
+vpsh sources up to 500 nA and sinks up to 10 nA; vrefp drives gates only (CR, a MIM
+to vss, holds it against the comparator's kickback).  Stated
 limits, held by shift_bench over corners, -20..85 C and that load range: V(vnsh) and
 VDD - V(vpsh) >= 0.30 V and <= 0.75 V (measured 0.35..0.49 V and 0.34..0.65 V);
 settling to 10 mV within 100 us of power-up and of a 100 nA load step with 1 pF on
@@ -69,8 +83,8 @@ Pins (order of `pins`):
   vnsh   output, ~0.4 V; sinks up to 500 nA, sources up to 10 nA
   vpsh   output, ~VDD - 0.49 V (tt 27 C; 0.36..0.55 V below VDD over corners and
          temperatures); sources up to 500 nA, sinks up to 10 nA
-  vrefp  output, V(vnsh) + ~0.30 V (0.26..0.34 V over corners x temperatures, see
-         above); gate load only (modulator OTA and comparator inputs)
+  vrefp  output, VDD x k2/N (0.700 V at 1.2 V): V(vrefp) - V(vnsh) = Vref; gate load
+         only (modulator OTA and comparator inputs)
 """
 from __future__ import annotations
 
@@ -80,7 +94,7 @@ from typing import ClassVar
 
 from ... import tech
 from ...block import Block
-from ...devices import Mos
+from ...devices import Mim, Mos, Res
 from ...params import ParamError, TileParams, param
 from ..extractor.block import Extractor
 
@@ -101,12 +115,31 @@ _MV_PER_DEC = 0.075
 _REF_SHIFT_VDD_V = 0.528
 _MV_PER_DEC_VDD = 0.065
 P_EXTRA_V = 0.12
-# vrefp: Vref = Vgs(wide LVT diode, source at ~0.4 V) - Vgs(nvt follower): the two
-# thresholds move together over process (the nvt and LVT implants share the corner
-# shifts) and both fall ~0.1 mV/K faster or slower than each other only, so the
-# difference holds 0.26..0.34 V where either alone moves 0.34..0.47 V.
-_VREF_TOP = Mos("nfet_01v8_lvt", 10.0, 0.35, m=4)
 SHIFT_RANGE_V = (0.30, 0.47)
+# The divider: N equal units of one total length, taps within TAP_TOL_V of Vnsh and vrefp.
+# 360 um of 0.35 um xhigh poly: 2.65 MOhm, ~450 nA at 1.2 V (0.54 uW); the designer's
+# 720 um string (5.3 MOhm) measured Vref 0.3004..0.3033 V, and the tile with it drew
+# 21.1 k um2 against the 20 k um2 area row: half the length halves the tap impedance too.
+STRING_UM = 360.0
+N_RANGE = (8, 48)
+TAP_TOL_V = 1e-3
+# Each unit is drawn as equal segments in series of at most SEGMENT_MAX_UM, so the row is
+# wide rather than tall: 12 units of 60 um as one row stood 64.6 um high in the shift
+# part and the tile's floorplan grew to 0.0239 mm2 (measured); 24 x 15 um stands 19.6 um.
+SEGMENT_MAX_UM = 15.0
+
+
+def tap_plan(vdd_v: float, shift_v: float, vref_v: float) -> tuple[int, int, int]:
+    """(N, k1, k2): N units, ta k1 and vrefp k2 units above vss, both taps within
+    TAP_TOL_V of shift_v and shift_v + vref_v; the fewest units that do it."""
+    for n in range(N_RANGE[0], N_RANGE[1] + 1):
+        k1 = round(n * shift_v / vdd_v)
+        k2 = round(n * (shift_v + vref_v) / vdd_v)
+        if abs(k1 * vdd_v / n - shift_v) <= TAP_TOL_V and \
+                abs(k2 * vdd_v / n - shift_v - vref_v) <= TAP_TOL_V and 0 < k1 < k2 < n:
+            return n, k1, k2
+    raise ValueError(f"no divider of {N_RANGE[0]}..{N_RANGE[1]} equal units puts taps within "
+                     f"{TAP_TOL_V * 1e3:g} mV of {shift_v} V and {shift_v + vref_v} V at VDD {vdd_v} V")
 
 
 def _diode_for(shift_v: float, ref_v: float, model: str,
@@ -129,14 +162,23 @@ class ShiftGen(Block):
     name: ClassVar[str] = "shift"
     directions: ClassVar[dict[str, str]] = {"pbias": "INPUT", "nbias": "INPUT", "vnsh": "OUTPUT", "vpsh": "OUTPUT", "vrefp": "OUTPUT"}
 
-    shift_v: float = param(0.4, 'Vnsh above vss (Vpsh is P_EXTRA_V further below vdd)', 'V', 0.3, 0.47)
+    shift_v: float = param(0.4, "Vnsh above vss (Vpsh is P_EXTRA_V further below vdd)", "V",
+                           0.3, 0.47)
+    vref_v: float = param(0.3, "Vref = V(vrefp) - V(vnsh), a ratio of VDD", "V", 0.05, 0.8)
+    vdd_v: float = param(tech.VDD_V, "the supply the divider's ratios are set for", "V", 1.0,
+                         1.8)
     pmos_unit: Mos = param(_EXT.pmos_unit, "bias mirror PMOS unit (the extractor's)", 'device')
     nmos_unit: Mos = param(_EXT.nmos_unit, "bias mirror NMOS unit (the extractor's)", 'device')
     bias_units: int = param(2, 'PMOS units per branch (~22 nA)', '', 1, 16)
-    # Followers and their replicas: nvt, shortest bin-legal L (model L 0.5..0.9 um).
-    nvt: Mos = param(Mos("nfet_03v3_nvt", 1.0, 0.9), 'followers and their replicas (nfet_03v3_nvt)', 'device')
-    # MFN, wide enough to sink 500 nA with d < VDD - 0.2 V.
-    shunt: Mos = param(Mos("nfet_01v8_lvt", 1.0, 10.0), 'FVF shunt on vnsh (long LVT)', 'device')
+    # Vpsh follower and its replica: nvt, shortest bin-legal L (model L 0.5..0.9 um).
+    nvt: Mos = param(Mos("nfet_03v3_nvt", 1.0, 0.9), "Vpsh follower and replica (nvt)",
+                     "device")
+    # Vnsh follower pair: LVT 4/4 (pair sigma 1.9 mV; an nvt 1/0.9 pair 15 mV)
+    pair: Mos = param(Mos("nfet_01v8_lvt", 4.0, 4.0), "Vnsh follower MFN and replica MRN",
+                      "device")
+    shunt: Mos = param(Mos("nfet_01v8_lvt", 0.42, 20.0), "FVF shunt on vnsh (long LVT)",
+                       "device")
+    cr_f: float = param(0.0, "MIM on vrefp against the comparator's kickback (0: none)", "F")
     fault_vnsh_short: bool = param(False, 'planted fault: vnsh merged into vss', '')
 
     def __post_init__(self) -> None:
@@ -144,6 +186,11 @@ class ShiftGen(Block):
         if not lo <= self.shift_v <= hi:
             raise ValueError(f"ShiftGen shift_v={self.shift_v} V outside the {lo}..{hi} V "
                              "a single LVT replica diode can set at 1.2 V")
+        self.plan   # raises when no divider fits
+
+    def layout_hints(self):
+        from ...layout.blockgen import LayoutHints
+        return LayoutHints(res_rows=(("RD",),))
 
     @property
     def cell(self) -> str:
@@ -154,8 +201,18 @@ class ShiftGen(Block):
         return ("vdd", "vss", "pbias", "nbias", "vnsh", "vpsh", "vrefp")
 
     @property
-    def n_diode(self) -> Mos:
-        return _diode_for(self.shift_v, _REF_SHIFT_N_V, "nfet_01v8_lvt")
+    def plan(self) -> tuple[int, int, int]:
+        """(N units, ta tap k1, vrefp tap k2), counted from vss."""
+        return tap_plan(self.vdd_v, self.shift_v, self.vref_v)
+
+    @property
+    def segments(self) -> int:
+        """Series segments per unit."""
+        return max(1, math.ceil(STRING_UM / self.plan[0] / SEGMENT_MAX_UM - 1e-9))
+
+    @property
+    def segment(self) -> Res:
+        return Res(tech.snap(STRING_UM / self.plan[0] / self.segments))
 
     @property
     def p_diode(self) -> Mos:
@@ -163,9 +220,6 @@ class ShiftGen(Block):
         return _diode_for(self.shift_v + P_EXTRA_V, _REF_SHIFT_VDD_V, "nfet_01v8_lvt",
                           _MV_PER_DEC_VDD)
 
-    @property
-    def vref_top(self) -> Mos:
-        return _VREF_TOP
 
     def body(self) -> list[str]:
         pb = self.pmos_unit.scaled(self.bias_units)
@@ -173,12 +227,22 @@ class ShiftGen(Block):
         # units at I2): 2 x bias_units of them match one follower's bias.
         nb = self.nmos_unit.scaled(2 * self.bias_units)
         nb2 = self.nmos_unit.scaled(4 * self.bias_units)
-        l = ["* Vnsh: replica (nvt diode over LVT diode) and flipped voltage follower"]
+        n, k1, k2 = self.plan
+        s = self.segments
+        taps = {k1 * s: "ta", k2 * s: "vrefp"}
+        node = lambda k: "vss" if k == 0 else "vdd" if k == n * s else taps.get(k, f"r{k}")
+        l = [f"* divider: {n} equal poly units ({s} segments each), ta = {k1}/{n} VDD, "
+             f"vrefp = {k2}/{n} VDD"]
+        for k in range(n * s):
+            l += self.segment.instance(f"RD_{k}", node(k), node(k + 1), "vss")
+        if self.cr_f:
+            l += Mim.for_capacitance(self.cr_f).instance("CR", "vrefp", "vss")
+        l += ["* Vnsh: offset-cancelled flipped voltage follower on ta"]
         l += pb.instance("MPA", "vgn", "pbias", "vdd", "vdd")
-        l += self.nvt.instance("MRN", "vgn", "vgn", "vr", "vss")
-        l += self.n_diode.instance("MRL", "vr", "vr", "vss", "vss")
+        l += self.pair.instance("MRN", "vgn", "vgn", "ta", "vss")
+        l += nb.instance("MNA", "ta", "nbias", "vss", "vss")
         l += pb.instance("MPB", "d", "pbias", "vdd", "vdd")
-        l += self.nvt.instance("MFN", "d", "vgn", "vnsh", "vss")
+        l += self.pair.instance("MFN", "d", "vgn", "vnsh", "vss")
         l += self.shunt.instance("MSH", "vnsh", "d", "vss", "vss")
         l += ["* Vpsh: replica (nvt diode over VDD - Vgs of an LVT NMOS diode hung from vdd),",
               "* nvt follower"]
@@ -188,12 +252,6 @@ class ShiftGen(Block):
         l += nb2.instance("MNC", "vrp", "nbias", "vss", "vss")
         l += self.nvt.instance("MFP", "vdd", "vgp", "vpsh", "vss")
         l += nb.instance("MND", "vpsh", "nbias", "vss", "vss")
-        l += ["* vrefp: LVT diode (copy of MRL) + wide LVT diode, nvt follower down"]
-        l += pb.instance("MPE", "vgr", "pbias", "vdd", "vdd")
-        l += self.vref_top.instance("MXR", "vgr", "vgr", "vra", "vss")
-        l += self.n_diode.instance("MRR", "vra", "vra", "vss", "vss")
-        l += self.nvt.instance("MFR", "vdd", "vgr", "vrefp", "vss")
-        l += nb.instance("MNE", "vrefp", "nbias", "vss", "vss")
         return l
 
     def vnsh_net(self, vnsh: str = "vnsh", vss: str = "vss") -> str:
@@ -213,4 +271,8 @@ def from_params(p: TileParams) -> ShiftGen:
     if not lo <= p.shift_v <= hi:
         raise ParamError("shift", f"{p.shift_v} V: the shift generator sets {lo}..{hi} V "
                          "(one LVT replica diode at 1.2 V)")
-    return ShiftGen(shift_v=p.shift_v)
+    try:
+        tap_plan(p.vdd_v, p.shift_v, p.vref_v)
+    except ValueError as e:
+        raise ParamError("vref", str(e)) from None
+    return ShiftGen(shift_v=p.shift_v, vref_v=p.vref_v, vdd_v=p.vdd_v)
