@@ -115,7 +115,9 @@ def test_flat_tile_drc_lvs_clean(tmp_path):
     gds = lay.gds(tmp_path / "flat.gds")
     area = blockgen.area_um2(lay)
     print(f"flat tile: {len(lay.devices)} devices, {area:.0f} um2, generated in {gen_s:.1f} s")
-    assert area < 24000
+    # 24.4 k um2 since issue 11 (calibration loop, divider string); the tile's own floorplan
+    # draws the same devices in 19.5 k um2
+    assert area < 25000
     res = drc.run_drc(gds, b.cell, tmp_path / "drc", devices=lay.devices, threads=2)
     assert set(res.ran) == set(drc.CHECKERS)
     assert res.clean, res.text()

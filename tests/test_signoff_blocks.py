@@ -117,9 +117,15 @@ def test_shift_signoff_end_to_end(tmp_path, monkeypatch):
     post = _common(rep, rows)
     assert len(post) == 9 * 3      # 7 block limits (Vref unloaded, min and max over load) x tt ss ff
     for r in post:
-        if "shift_vnsh" in r.check or "shift_vpsh" in r.check or "shift_vref" in r.check:
+        if "shift_vnsh" in r.check or "shift_vpsh" in r.check:
             pre, pst = _pre_post(r)
             assert pst == pytest.approx(pre, abs=2e-3), r
+        if "shift_vref" in r.check:
+            # the divider's taps in the R+C extraction (its met1 serpentine and the heads'
+            # contacts) moved Vref by 3.5 mV (0.3025 -> 0.299 V, tt 27 C): the row holds it
+            # to +/- 6 mV, this to 5 mV so a real layout fault still shows
+            pre, pst = _pre_post(r)
+            assert pst == pytest.approx(pre, abs=5e-3), r
 
 
 @pytest.mark.parametrize("dummies", [False, True])

@@ -133,3 +133,19 @@ def test_end_to_end_accuracy_at_27C_and_a_path_fault_is_caught(tmp_path):
         assert row.passes(100 * max(abs(err))), (tp, err)
     bad = replace(pts[0], tap_delivered_a=1.03 * pts[0].tap_meter_a)
     assert not row.passes(100 * max(abs(accuracy.user_error(TILE, bad))))
+
+
+def test_over_range_saturates_and_reads_right_after_the_recovery_clocks(tmp_path):
+    """Whole tile, own references, at the worst points: 1.03 and 3 x the corner's own full
+    scale count >= N - 1 of N; after 32 clocks at 3 x FS the next conversion, with the
+    datasheet's RECOVER_CLOCKS discarded, reads within one count of the same input from
+    reset (right after the burst it reads high: the charge left on Cint)."""
+    from vufemtoamp.blocks.tile import fullscale, overrange
+    pts = list(overrange.WORST_POINTS)
+    fs = {(f.corner, f.temp_c): f.fs_a for f in fullscale.run(TILE, pts, tmp_path / "fs")}
+    for r in overrange.counts(TILE, pts, fs, tmp_path / "over"):
+        assert r.saturated, r
+    rec = overrange.recovery(TILE, "sf", -20.0, fs[("sf", -20.0)], 1e-9, tmp_path / "rec")
+    assert rec["burst_count"] >= rec["burst"] - 1, rec
+    assert abs(rec["after_discard"] - rec["from_reset"]) <= 1, rec
+    assert rec["right_after"] >= rec["after_discard"], rec      # never low

@@ -119,7 +119,7 @@ def _guard_ring(ly, top, gds):
     for name in ("tap", "diff"):
         li = ly.layer(*tech.LAYERS[name])
         for poly in kdb.Region(top.begin_shapes_rec(li)).merged().each():
-            if poly.holes() and poly.bbox().contains(box):
+            if poly.holes() and poly.bbox().contains(box.p1) and poly.bbox().contains(box.p2):
                 found.append((poly.bbox().area(), li, poly))
     assert found, "no ring around iin"
     _, li, poly = min(found, key=lambda f: f[0])

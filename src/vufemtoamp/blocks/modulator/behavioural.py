@@ -96,8 +96,9 @@ def simulate(p: LoopParams, iin_a, cycles: int, vo0_v: float | None = None,
             counts += b
             if bits:
                 trace[k0 + j] = b
-    # over-range: a packet every clock (bar the first decision) and still falling
-    over = (counts >= cycles - 1) & (vo < (vo_q if vo0_v is None else vo0_v))
+    # over-range, the datasheet's rule: a packet every clock bar at most one (the count
+    # saturates above full scale; blocks/tile/overrange.py)
+    over = counts >= cycles - 1
     run = Run(iin, cycles, counts, vo, over)
     return (run, trace) if bits else run
 

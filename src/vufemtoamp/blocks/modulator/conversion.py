@@ -73,9 +73,9 @@ def conversion(mod: Modulator, r: runner.SimResult, iin_a: float, cycles: int) -
     n1 = int(bits.sum())
     i_count = n1 / cycles * q * mod.fclk_hz
     i_res = (n1 * q - mod.cint.c_f * (vo1 - vo0)) / (cycles * T)
-    # over-range: a packet every clock (the first may fall on the reset level) and the
-    # integrator still falling
-    over = n1 >= cycles - 1 and vo1 < vo0
+    # over-range, the datasheet's rule (and the behavioural model's): a packet every clock
+    # bar at most one -- the first may fall on the reset level
+    over = n1 >= cycles - 1
     tdec = ks * T - 0.02 * T
     return Conversion(iin_a, cycles, r.job.corner, r.job.temp_c,
                       "".join("1" if b else "0" for b in bits), n1, i_count, i_res, over,

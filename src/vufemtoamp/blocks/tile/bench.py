@@ -379,6 +379,20 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
                      floor_ramp_s=FLOOR_RAMP_S, below_0c=CAL_RSHUNT_NOTE,
                      tran_sim_options=TRAN_OPTS.record()),
                 dict(rows=[asdict(r) | {"gain": r.gain} for r in cp])).write()
+    from . import overrange
+    fs_of = {(f.corner, f.temp_c): f.fs_a for f in fs}
+    opts = [pt for pt in overrange.WORST_POINTS if pt in fs_of] or list(fs_of)[:1]
+    ov = overrange.counts(tile, opts, fs_of, root / "over")
+    rec = overrange.recovery(tile, *opts[0], fs_of[opts[0]], 1e-9, root / "recovery")
+    print("over range (whole tile, from reset): " + "; ".join(
+        f"{o.corner} {o.temp_c:g} C {o.multiple:g} FS {o.count}/{o.cycles}" for o in ov))
+    print(f"recovery after {rec['burst']} clocks at 3 FS ({rec['corner']} {rec['temp_c']:g} C): "
+          f"1 nA reads {rec['right_after']}/{rec['cycles']} right after, "
+          f"{rec['after_discard']}/{rec['cycles']} after {rec['recover_clocks']} clocks "
+          f"discarded, {rec['from_reset']}/{rec['cycles']} from reset")
+    BenchResult("tile_over_range", [], TRAN_OPTS.record(),
+                dict(points=opts, recover_clocks=overrange.RECOVER_CLOCKS),
+                dict(rows=overrange.as_data(ov), recovery=rec)).write()
     from . import accuracy
     figs, rows = accuracy.figures(tile, accuracy.points_from(fs, cp))
     print("the user's accuracy, end to end (error in % of reading after the datasheet's "
@@ -390,7 +404,7 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     return 0
 
 
-def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
+def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchResult:
     """Sign-off hook: the floor (input-open ramp, tt 27 C), the tile power and a short
     conversion at 1 nA (tt), on the schematic ("pre") or the extracted tile ("post")."""
     from ...signoff.extract import View
@@ -404,7 +418,8 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
             tran_job(dut, p, POWER_IIN_A, cyc, "tt", 27.0, name=f"tran_{view}")]
     rr, rt = _run(jobs, Path(out), f"tile {view}")
     from . import fullscale
-    fs = fullscale.run(tile, list(fullscale.SHORT_POINTS), Path(out) / "fs", dut, view=view)
+    fs = fullscale.run(tile, list(fs_points or fullscale.SHORT_POINTS), Path(out) / "fs", dut,
+                       view=view)
     cint = _mod(tile).cint.c_f
     i_floor = floor_from_ramp(rr, cint, ramp_s)
     tot, _ = power_of(rt, p.vdd_v, False)

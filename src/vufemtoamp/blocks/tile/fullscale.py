@@ -76,8 +76,8 @@ def figures(rows: list[FullScale], view: str = "pre") -> list[Figure]:
                 False: f"saturation NOT confirmed: 0.97 FS {f.count_below}/{CONFIRM_CYCLES}, "
                        f"1.03 FS {f.count_above}/{CONFIRM_CYCLES}"}[f.confirmed]
         out.append(Figure("full_scale", f.fs_a, "A", f.corner, f.temp_c, view=view,
-                          note=f"whole tile, own references (Vref {f.vref_v:.4f} V); packet "
-                               f"from a {EST_CYCLES}-clock 0.9 FS conversion; {conf}"))
+                          note=f"whole tile, own references; packet from a {EST_CYCLES}-clock "
+                               f"0.9 FS conversion; {conf}"))
     return out
 
 

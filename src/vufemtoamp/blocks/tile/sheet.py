@@ -121,7 +121,7 @@ def write_views(params: TileParams, tile, gds: Path, areas_um2: dict[str, float]
            "3. The tap current the modulator saw is ((N1a + N1b)/2 - N0)/N x "
            "Cref*Vref*fclk; the gain is the meter reading over that.  N0 cancels the input "
            "and the floor; the swap average cancels the calibration mirror's mismatch.", ""]
-    md += _cal_path_section() + _accuracy_section()
+    md += _cal_path_section() + _accuracy_section() + _over_range_section()
     return ["tile_model.json"], "\n".join(md)
 
 
@@ -194,4 +194,25 @@ def _accuracy_section() -> list[str]:
     md += [f"| {r['corner']} | {r['temp_c']:g} | " + " | ".join(f"{100 * e:+.3f} %" for e in r["err"])
            + " |" for r in doc["data"]["rows"]]
     return md + [""]
+
+
+def _over_range_section() -> list[str]:
+    """Over range and recovery (`bench tile`, tile_over_range)."""
+    doc = next((d for d in results.load_all() if d["bench"] == "tile_over_range"), None)
+    md = ["### Over range", "",
+          "A conversion that counts N - 1 or more of N clocks is OVER RANGE (the input is at "
+          "or above full scale: the count saturates, it never falls).  After it, discard "
+          "the next 16 clocks before counting again: the charge the excess input left on "
+          "Cint makes the following clocks read high.", ""]
+    if doc is None:
+        return md + ["Not measured (run `vufemtoamp bench tile`).", ""]
+    md += ["| corner | T (C) | input / own FS | count |", "|---|---|---|---|"]
+    md += [f"| {r['corner']} | {r['temp_c']:g} | {r['multiple']:g} | {r['count']}/{r['cycles']} |"
+           for r in doc["data"]["rows"]]
+    r = doc["data"]["recovery"]
+    md += ["", f"Recovery ({r['corner']} {r['temp_c']:g} C): after {r['burst']} clocks at 3 x FS, "
+           f"1 nA counts {r['right_after']}/{r['cycles']} right after, {r['after_discard']}/"
+           f"{r['cycles']} after {r['recover_clocks']} clocks discarded, {r['from_reset']}/"
+           f"{r['cycles']} from reset.", ""]
+    return md
 

@@ -89,9 +89,16 @@ def signoff_tile(out: str | Path | None = None, params: TileParams | None = None
     return 0 if rep.passed else 1
 
 
+# CI's short form of the benches: the post-layout full scale at tt 27 C only (each point on
+# the C extraction costs 5..10 min of one core), the power at tt 27 and the two extremes
+SHORT_FS_POINTS = (("tt", 27.0),)
+SHORT_POWER_POINTS = (("tt", 27.0), ("ss", 27.0), ("fs", 85.0))
+
+
 def run(out: str | Path | None = None, params: TileParams | None = None,
-        write_results: bool = True, benches: bool = True) -> SignoffReport:
-    """The sign-off; benches=False (CI short form) stops after extraction."""
+        write_results: bool = True, benches: bool = True, short: bool = False) -> SignoffReport:
+    """The sign-off; benches=False stops after extraction; short=True runs the benches'
+    short form (SHORT_FS_POINTS, SHORT_POWER_POINTS)."""
     params = params or TileParams()
     tile = Tile(params)
     folder = Path(out or results.build_dir() / "signoff" / "tile").resolve()
@@ -182,8 +189,9 @@ def run(out: str | Path | None = None, params: TileParams | None = None,
     step("post-layout benches (pre: schematic, post: C extraction; R+C op)")
     pre_net = extract.schematic_netlist(tile.spice(), folder / "pre" / f"{tile.cell}.spice")
     if "c" in nets:
-        pre = tb.post_layout(pre_net, "pre", folder / "pre")
-        post = tb.post_layout(nets["c"], "post", folder / "post")
+        fs_pts = SHORT_FS_POINTS if short else None
+        pre = tb.post_layout(pre_net, "pre", folder / "pre", fs_points=fs_pts)
+        post = tb.post_layout(nets["c"], "post", folder / "post", fs_points=fs_pts)
         post.figures.append(area)
         post.data["fill_squares"] = counts
         rep.rows += [r for r in flow.post_rows(pre, post)]
@@ -199,7 +207,12 @@ def run(out: str | Path | None = None, params: TileParams | None = None,
     done("post")
 
     step("power at every corner, 27 and 85 C (schematic, split by block)")
-    pw = tb.run_power(tile, list(tb.POWER_CORNERS), list(tb.POWER_TEMPS), 8, folder / "power")
+    if short:
+        pw = [x for c, tc in SHORT_POWER_POINTS
+              for x in tb.run_power(tile, [c], [tc], 8, folder / "power" / f"{c}_{tc:g}")]
+    else:
+        pw = tb.run_power(tile, list(tb.POWER_CORNERS), list(tb.POWER_TEMPS), 8,
+                          folder / "power")
     # the plot: typical and the two process extremes at 27 C, and the worst point
     shown = [p for p in pw if p.temp_c == 27.0 and p.corner in ("tt", "ss", "ff")]
     shown += [max(pw, key=lambda p: p.total_w)]
