@@ -6,7 +6,7 @@ STAMP   := $(VENV)/.installed
 OUT     ?= build/
 JOBS    ?= auto
 
-.PHONY: tile test check clean venv release open
+.PHONY: tile test check clean venv release open characterize
 
 venv: $(STAMP)
 
@@ -26,6 +26,14 @@ test: $(STAMP)
 
 check: $(STAMP)
 	$(BIN)/vufemtoamp check
+
+# Long forms outside the test suite: every bench at 5 corners x 3 temperatures, 200-run
+# Monte Carlo, the tile's whole sign-off; then the datasheet (gen tile reads the results).
+characterize: $(STAMP)
+	for b in extractor shift splitter mirror modulator tile; do $(BIN)/vufemtoamp bench $$b || exit 1; done
+	for b in extractor splitter mirror; do $(BIN)/vufemtoamp mc $$b --runs 200 || exit 1; done
+	$(BIN)/vufemtoamp signoff tile
+	$(BIN)/vufemtoamp gen tile -o $(OUT)
 
 # The one list of figures not yet met (CI prints it last).
 open: $(STAMP)

@@ -17,6 +17,11 @@ Both need Python 3.11, `ngspice`, `magic`, `netgen`, `klayout` on PATH and the k
 `$PDK_ROOT/$PDK` (sky130A). A missing kit or tool is reported in one line naming
 what was looked for.
 
+`make characterize` runs the long forms (every bench at 5 corners x 3 temperatures,
+200-run Monte Carlo, the tile's whole sign-off) and regenerates the datasheet; `make open`
+prints the list of figures not yet met; `make release` cuts a release only when that list
+is empty and every `check` row passes.
+
 ## Use
 
 ```sh
@@ -30,6 +35,16 @@ what was looked for.
 .venv/bin/vufemtoamp gen splitter --help   # a block's parameters (default, unit, range)
 .venv/bin/vufemtoamp gen splitter -p ratio=8 -o build/spl   # one block's SPICE/GDS/LEF
 ```
+
+`gen` writes, per block, the SPICE subcircuit, an xschem symbol (`.sym`), a Verilog
+blackbox (`.v`), GDS and LEF (their pins and directions agree; a test holds it), and for the
+tile an xschem testbench `tb_vfa_tile.sch` with its `xschemrc`:
+`xschem -n -s -q -x -r -o build --rcfile build/xschemrc build/tb_vfa_tile.sch` netlists it
+and `ngspice -b build/tb_vfa_tile.spice` runs a 16-clock conversion at 1 nA.
+
+The tile's reference is ratiometric: Vref = V(vrefp) - V(vnsh) is a fixed fraction of VDD
+(taps of one poly-resistor string), so the full scale Cref x Vref x fclk follows the
+supply 1:1; the one-point calibration removes it as gain.
 
 ```python
 from vufemtoamp import Mos, Splitter
