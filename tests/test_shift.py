@@ -95,3 +95,13 @@ def test_vref_within_budget(tmp_path):
     for r in res:
         vref = r.measures["vrefp0"] - r.measures["vnsh0"]
         assert abs(vref / sb.VREF_V - 1) <= sb.VREF_TOL, (r.job.name, vref)
+
+
+def test_vref_monte_carlo_within_5_percent_3_sigma(cli, tmp_path):
+    """40 runs, fixed seed (tt_mm, 27 C): 3 sigma of Vref inside +/- 5 %, and repeatable."""
+    assert cli("mc", "shift", "--runs", "40", "--seed", "11") == 0
+    doc = json.loads((tmp_path / "build" / "results" / "shift_mc.json").read_text())
+    d = doc["data"]
+    assert len(d["vref_v"]) == 40 and d["passed"]
+    assert 3 * d["sigma_v"] <= 0.05 * sb.VREF_V
+    assert abs(d["mean_v"] / sb.VREF_V - 1) <= sb.VREF_TOL

@@ -10,6 +10,8 @@ from __future__ import annotations
 from importlib.resources import files
 from pathlib import Path
 
+import sys
+
 import numpy as np
 
 from ... import results, tech
@@ -21,6 +23,7 @@ from ..extractor.block import Extractor
 from .block import ShiftGen
 
 LOAD_DECK = files(__package__) / "load.sp"
+VREF_OP_DECK = files(__package__) / "vref_op.sp"
 SETTLE_DECK = files(__package__) / "settle.sp"
 
 # Design load range (shift.py): positive = into vnsh / out of vpsh.
@@ -327,3 +330,49 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
                             temps_c=POST_TEMPS, vdd_v=tech.VDD_V, block=repr(shift)),
                        dict(points=[{k: x for k, x in p.items() if not k.startswith("curve")}
                                     for p in pts], block_limits=BLOCK_LIMITS))
+
+
+# --- Monte Carlo of Vref ---------------------------------------------------------
+
+MC_LOAD_A = 100e-9        # vnsh sinks the splitter's IREF in the tile
+MC_VREF_3SIGMA = 0.05     # issue 11: the mismatch 3 sigma of Vref inside +/- 5 %
+
+
+def mc(runs: int = 40, seed: int = 11, short: bool = False) -> int:
+    """Vref = V(vrefp) - V(vnsh) over the kit's per-instance mismatch (tt_mm, 27 C): the
+    divider's resistor ratio, the Vnsh follower pair, the take-back mirror.  The short
+    form is the same 40 runs (an op each)."""
+    shift = ShiftGen()
+    options = runner.SimOptions()
+    vals = _values(shift)
+    jobs = runner.mc_jobs("shift_mc", VREF_OP_DECK.read_text(), runs, seed, "tt", 27.0,
+                          options, dut=vals["dut"], vdd=vals["vdd"],
+                          shift_inst=vals["shift_inst"], vnsh=vals["vnsh"], iload=MC_LOAD_A)
+    res = runner.run(jobs, results.build_dir() / "sim" / "shift_mc", label="mc shift")
+    bad = [r for r in res if not r.ok]
+    if bad:
+        print(f"mc shift: {len(bad)} runs failed: {bad[0].error}", file=sys.stderr)
+        return 1
+    v = np.array([r.measures["vrefp"] - r.measures["vnsh"] for r in res])
+    mean, sd = float(v.mean()), float(v.std(ddof=1))
+    ok = 3 * sd <= MC_VREF_3SIGMA * VREF_V
+    print(f"mc shift: {runs} runs, seed {seed}, tt_mm 27 C, vnsh sinking "
+          f"{fmt_eng(MC_LOAD_A, 'A')}: Vref mean {mean:.4f} V, sigma {1e3 * sd:.2f} mV, "
+          f"3 sigma {100 * 3 * sd / VREF_V:.2f} % (limit {100 * MC_VREF_3SIGMA:g} %): "
+          f"{'PASS' if ok else 'FAIL'}")
+    out = BenchResult("shift_mc", sim_options=options.record(),
+                      conditions=dict(runs=runs, seed=seed, section="tt_mm", temp_c=27.0,
+                                      load_a=MC_LOAD_A, short=short))
+    out.data = dict(vref_v=v.tolist(), mean_v=mean, sigma_v=sd,
+                    three_sigma_rel=3 * sd / VREF_V, limit_rel=MC_VREF_3SIGMA, passed=ok)
+    print(f"wrote {out.write()}")
+    return 0 if ok else 1
+
+
+def mc_summary(doc: dict) -> str:
+    """The datasheet's Monte Carlo line."""
+    c, d = doc["conditions"], doc["data"]
+    return (f"Vref = V(vrefp) - V(vnsh), {c['runs']} runs seed {c['seed']} ({c['section']}, "
+            f"{c['temp_c']:g} C): mean {d['mean_v']:.4f} V, sigma {1e3 * d['sigma_v']:.2f} mV, "
+            f"3 sigma {100 * d['three_sigma_rel']:.2f} % (limit {100 * d['limit_rel']:g} %)")
+
