@@ -63,3 +63,28 @@ operating point and three power corners) runs only in the long form.
 `taskset -c 0,1 bash .ci/run` on a fresh clone (venv creation included): 233 passed,
 13 skipped (long forms), 1 xfailed; pytest 564 s, **CI wall 582 s (9.7 min)** against the
 60-minute budget.  The same clone unpinned on 8 cores: pytest 229 s, wall 253 s.
+
+
+## Re-measured 2026-12-16, third session (commit 5b3... see git log: "make characterize")
+
+`taskset -c 0,1 bash .ci/run` on a fresh clone (venv creation included): **299 passed,
+1 xfailed (the one open figure, spec/open.toml), 0 skipped**; pytest 4216 s, **CI wall
+4269 s (71 min) -- OVER the brief's 60-minute budget on two cores** (the 120-minute hard
+limit holds; the same suite on 8 cores took 37 min).  `.ci/run` printed the open list last.
+
+What grew: nothing is skipped any more (the extractor, shift, common-centroid splitter and
+whole-tile sign-offs with their benches run in CI), and issue 11 added whole-tile
+transients (full scale by a 16-clock conversion per point, over range and recovery, the
+end-to-end accuracy).  The heaviest tests on 8 cores (pytest --durations, same day):
+
+| test | s |
+|---|---|
+| test_tile_signoff.py::test_full_signoff_with_benches (short form: post full scale at tt only) | ~900 (1582 with three post points) |
+| test_tile.py::test_end_to_end_accuracy_at_27C_and_a_path_fault_is_caught | 438 |
+| test_signoff_blocks.py::test_shift_signoff_end_to_end | 304 |
+| test_views.py::test_tile_transient_counts | 202 |
+| test_tile.py::test_tile_counts_calibrates_and_stays_within_power | 196 |
+| test_tile.py::test_over_range_saturates_and_reads_right_after_the_recovery_clocks | ~600 |
+
+Whole-tile transients cost ~4 s of one core per clock (schematic) and 20..40 s per clock on
+the C extraction; the 3x bench speed-up of issue 16 is what brings this back under 60 min.
