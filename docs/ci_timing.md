@@ -65,7 +65,7 @@ operating point and three power corners) runs only in the long form.
 60-minute budget.  The same clone unpinned on 8 cores: pytest 229 s, wall 253 s.
 
 
-## Re-measured 2026-12-16, third session (commit 5b3... see git log: "make characterize")
+## Re-measured 2026-12-16, third session (commit 4f8b2f4)
 
 `taskset -c 0,1 bash .ci/run` on a fresh clone (venv creation included): **299 passed,
 1 xfailed (the one open figure, spec/open.toml), 0 skipped**; pytest 4216 s, **CI wall
