@@ -1,8 +1,13 @@
 """The one checker: every measured figure held against the specification table.
 
-A row passes only when it has measurements covering its hold conditions (typical
-corner plus at least two extreme corners, unless the row is corner-free) and every
-held value is inside the limit.  A row without a measurement is FAIL, never skipped.
+A row passes only when it has measurements covering its hold conditions and every held
+value is inside the limit.  A row without a measurement is FAIL, never skipped.  The
+coverage rule (`hold.corners` of the row, spec.COVERAGE):
+  * "tt+2extremes": the typical corner and at least two of the kit's FET corners;
+  * "tt+2extremes+rc": those, and both R/C extremes (ll, hh: tech.rc_extremes()) -- every
+    row whose figure moves with a MIM or a poly resistor (its `rc` says how);
+  * "none": a corner-free row (area).
+The corner sets are the kit's own sections (tech.corners()), read from its file.
 """
 from __future__ import annotations
 
@@ -72,8 +77,9 @@ def judge(row: spec.Row, figs: list[tuple[str, dict, dict]]) -> RowVerdict:
         w = min(sel, key=lambda t: row.margin(t[1]["value"]) if t[1]["value"] == t[1]["value"] else -1e9)
         return w[1]["value"], w[1].get("corner", "")
 
-    typ_sel = [t for t in held if "tt" in (t[1].get("corners") or [t[1]["corner"]])]
-    ext_sel = [t for t in held if any(c in tech.EXTREME_CORNERS
+    tt = tech.typical_corner()
+    typ_sel = [t for t in held if tt in (t[1].get("corners") or [t[1]["corner"]])]
+    ext_sel = [t for t in held if any(c != tt and c in tech.corners()
                                       for c in (t[1].get("corners") or [t[1]["corner"]]))]
     v.typ, _ = worst_of(typ_sel)
     if row.hold_corners == "none":
@@ -82,10 +88,15 @@ def judge(row: spec.Row, figs: list[tuple[str, dict, dict]]) -> RowVerdict:
     v.extreme, v.extreme_corner = worst_of(ext_sel)
 
     bad = [t for t in held if not row.passes(t[1]["value"])]
-    if row.hold_corners == "tt+2extremes":
-        extremes = [c for c in covered if c in tech.EXTREME_CORNERS]
-        if "tt" not in covered or len(extremes) < 2:
-            v.why = f"coverage: measured at {','.join(covered)}; needs tt and two extreme corners"
+    if row.hold_corners in ("tt+2extremes", "tt+2extremes+rc"):
+        extremes = [c for c in covered if c in tech.extreme_corners()]
+        need = f"{tt} and two FET corners ({','.join(tech.extreme_corners())})"
+        missing = tt not in covered or len(extremes) < 2
+        if row.hold_corners.endswith("+rc"):
+            need += f" and the R/C corners {','.join(tech.rc_extremes())}"
+            missing = missing or any(c not in covered for c in tech.rc_extremes())
+        if missing:
+            v.why = f"coverage: measured at {','.join(covered)}; needs {need}"
             return v
     if bad:
         b = bad[0][1]

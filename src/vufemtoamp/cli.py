@@ -41,9 +41,9 @@ def _eng(name: str, lo: float | None = None, hi: float | None = None):
 def _corners(text: str) -> list[str]:
     out = [c.strip() for c in text.split(",") if c.strip()]
     for c in out:
-        if c not in tech.CORNERS:
+        if c not in tech.corners():
             raise UsageError(f"--corners: unknown corner '{c}' (expected any of "
-                             f"{','.join(tech.CORNERS)})")
+                             f"{','.join(tech.corners())})")
     if not out:
         raise UsageError("--corners: expected a comma-separated list such as tt,ss,ff")
     return out

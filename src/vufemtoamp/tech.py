@@ -7,7 +7,9 @@ hard-codes a kit fact.
 """
 from __future__ import annotations
 
+import functools
 import os
+import re
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
@@ -86,20 +88,190 @@ def check_environment(tools: tuple[str, ...] = TOOLS) -> None:
         raise KitError("; ".join(missing))
 
 
-# --- model library sections ---------------------------------------------
+# --- model library sections: read from the kit's file --------------------------------
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
-EXTREME_CORNERS = ("ss", "ff", "sf", "fs")
-MISMATCH_SECTION = {c: f"{c}_mm" for c in CORNERS}  # per-instance AGAUSS mismatch
-PROCESS_MC_SECTION = "mc"
+@dataclass(frozen=True)
+class Section:
+    """One `.lib` section of the kit's combined model library and what it moves.
+
+    A section loads one FET parameter set (continuous/parameters_fet_<fet>.spice), one
+    resistor set (parameters_res_<res>.spice) and one capacitor set
+    (parameters_cap_<cap>.spice), and may switch on the kit's Monte Carlo draws
+    (MC_MM_SWITCH: per-instance mismatch, MC_PR_SWITCH: process)."""
+    name: str
+    fet: str            # tt ss ff sf fs (N then P)
+    res: str            # nom low high
+    cap: str            # nom low high
+    mismatch: bool = False
+    process_mc: bool = False
+
+    @property
+    def moves(self) -> tuple[str, ...]:
+        """What the section moves away from the typical one: "FET", "R", "C"."""
+        return tuple(k for k, moved in (("FET", self.fet != "tt"), ("R", self.res != "nom"),
+                                        ("C", self.cap != "nom")) if moved)
+
+    @property
+    def monte_carlo(self) -> bool:
+        return self.mismatch or self.process_mc
+
+    @property
+    def kind(self) -> str:
+        """typical, fet (a FET corner), rc (an R/C corner: typical FETs), fet+rc, or mc."""
+        if self.monte_carlo:
+            return "mc"
+        mv = self.moves
+        if not mv:
+            return "typical"
+        if mv == ("FET",):
+            return "fet"
+        return "rc" if "FET" not in mv else "fet+rc"
+
+    def what(self) -> str:
+        """One line: the parameter sets it loads (for the datasheet and --help)."""
+        return (f"FETs {self.fet}, resistors {self.res}, capacitors {self.cap}"
+                + (", mismatch draws" if self.mismatch else "")
+                + (", process draws" if self.process_mc else ""))
+
+
+_LIB_RE = re.compile(r"^\.lib\s+(\S+)\s*$")
+_INC_RE = re.compile(r"^\.include\s+continuous/parameters_(fet|res|cap)_(\w+)\.spice\s*$")
+_SWITCH_RE = re.compile(r"^\.param\s+(MC_MM_SWITCH|MC_PR_SWITCH)\s*=\s*(\d+)")
+
+
+@functools.cache
+def _sections_of(lib: Path) -> tuple[Section, ...]:
+    out: list[Section] = []
+    name, sets, sw = None, {}, {}
+    for line in lib.read_text().splitlines():
+        m = _LIB_RE.match(line)
+        if m:
+            name, sets, sw = m.group(1), {}, {}
+            continue
+        if name is None:
+            continue
+        if line.startswith(".endl"):
+            if set(sets) != {"fet", "res", "cap"}:
+                raise KitError(f"{lib}: section '{name}' loads {sorted(sets)} of the FET, "
+                               "resistor and capacitor parameter sets (expected all three)")
+            out.append(Section(name, sets["fet"], sets["res"], sets["cap"],
+                               sw.get("MC_MM_SWITCH", 0) == 1, sw.get("MC_PR_SWITCH", 0) == 1))
+            name = None
+            continue
+        m = _INC_RE.match(line)
+        if m:
+            sets[m.group(1)] = m.group(2)
+        m = _SWITCH_RE.match(line)
+        if m:
+            sw[m.group(1)] = int(m.group(2))
+    return tuple(out)
+
+
+def kit_sections(lib: Path | None = None) -> dict[str, Section]:
+    """Every section of the kit's sky130.lib.spice, by name, as the file defines it."""
+    return {s.name: s for s in _sections_of(Path(lib or model_lib()).resolve())}
+
+
+def _order(s: Section) -> tuple:
+    # typical first, then the FET corners, then the R/C corners; within each, the two
+    # that move together (ss ff, ll hh) before the skewed ones, slow/low first
+    a, b = (s.fet[0], s.fet[1]) if s.kind == "fet" else (s.res, s.cap)
+    rank = {"typical": 0, "fet": 1, "rc": 2, "fet+rc": 3}[s.kind]
+    return (rank, a != b, a not in ("s", "low"))
+
+
+def corners(lib: Path | None = None) -> tuple[str, ...]:
+    """The corner set: every section of the kit's file that is not a Monte Carlo one."""
+    return tuple(s.name for s in sorted((s for s in kit_sections(lib).values()
+                                         if not s.monte_carlo), key=_order))
+
+
+def _of_kind(kind: str, lib: Path | None = None) -> tuple[str, ...]:
+    secs = kit_sections(lib)
+    return tuple(c for c in corners(lib) if secs[c].kind == kind)
+
+
+def typical_corner(lib: Path | None = None) -> str:
+    (tt,) = _of_kind("typical", lib)
+    return tt
+
+
+def extreme_corners(lib: Path | None = None) -> tuple[str, ...]:
+    """The FET corners (typical resistors and capacitors): ss ff sf fs."""
+    return _of_kind("fet", lib)
+
+
+def fet_corners(lib: Path | None = None) -> tuple[str, ...]:
+    """The typical corner and the FET corners: tt ss ff sf fs."""
+    return (typical_corner(lib),) + extreme_corners(lib)
+
+
+def rc_corners(lib: Path | None = None) -> tuple[str, ...]:
+    """The R/C corners (typical FETs, resistors and/or capacitors moved): ll hh hl lh."""
+    return _of_kind("rc", lib) + _of_kind("fet+rc", lib)
+
+
+def rc_extremes(lib: Path | None = None) -> tuple[str, ...]:
+    """The two R/C corners that move resistors and capacitors the same way (ll, hh): the
+    short forms' R/C points."""
+    secs = kit_sections(lib)
+    return tuple(c for c in rc_corners(lib) if secs[c].res == secs[c].cap)
+
+
+def left_out(lib: Path | None = None) -> dict[str, str]:
+    """The kit's sections that are not corners, each with why: the Monte Carlo's."""
+    out = {}
+    for s in kit_sections(lib).values():
+        if s.mismatch:
+            out[s.name] = (f"Monte Carlo: {s.what()} (vufemtoamp mc BLOCK at that corner: "
+                           "lib_section(corner, mismatch=True))")
+        elif s.process_mc:
+            out[s.name] = (f"Monte Carlo: {s.what()} (not used: the process spread is "
+                           "held at the corner sections)")
+    return out
+
+
 TEMPS_C = (-20.0, 27.0, 85.0)
 VDD_V = 1.2
 
 
 def lib_section(corner: str, mismatch: bool = False) -> str:
-    if corner not in CORNERS:
-        raise ValueError(f"unknown corner '{corner}' (expected one of {', '.join(CORNERS)})")
-    return MISMATCH_SECTION[corner] if mismatch else corner
+    """The section for a corner, or its mismatch twin (same FET/R/C sets, MC_MM_SWITCH)."""
+    secs = kit_sections()
+    if corner not in corners():
+        raise ValueError(f"unknown corner '{corner}' (expected one of {', '.join(corners())})")
+    if not mismatch:
+        return corner
+    c = secs[corner]
+    twins = [s.name for s in secs.values() if s.mismatch and not s.process_mc
+             and (s.fet, s.res, s.cap) == (c.fet, c.res, c.cap)]
+    if len(twins) != 1:
+        raise KitError(f"no single mismatch section for corner '{corner}' in the kit: {twins}")
+    return twins[0]
+
+
+_PARAM_RE = r"^\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}"
+
+
+def corner_param(corner: str, name: str) -> float:
+    """A resistor or capacitor parameter (e.g. sw_cap_mim_ca) at a corner, as the kit's
+    parameters_res_*/parameters_cap_* file of that corner's section sets it
+    (value + corner_factor x delta, corner_factor = 1; the Monte Carlo terms are off)."""
+    s = kit_sections()[lib_section(corner)]
+    files = [f"parameters_cap_{s.cap}.spice", f"parameters_res_{s.res}.spice"]
+    for f in files:
+        text = (model_lib().parent / "continuous" / f).read_text()
+        m = re.search(_PARAM_RE.format(name=re.escape(name)), text, re.M)
+        if m:
+            return float(m.group(1)) + float(m.group(2))
+    raise KitError(f"parameter '{name}' not found in {', '.join(files)}")
+
+
+def mim_c_f(w_um: float, l_um: float, corner: str = "tt") -> float:
+    """cap_mim_m3_1's model capacitance at a corner: ca (w + dw)(l + dw), dw in um."""
+    ca = corner_param(corner, "sw_cap_mim_ca")
+    dw = corner_param(corner, "sw_cap_mim_dw") * 1e6
+    return ca * (w_um + dw) * (l_um + dw)
 
 
 # --- devices -------------------------------------------------------------

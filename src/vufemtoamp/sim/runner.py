@@ -150,8 +150,6 @@ def render(template: str | Path, **values) -> str:
 # .include points at the kit's file where it lies, and `.option scale=1.0u` (set by
 # corners/all.spice) is kept.  Results are byte-identical (issue 16).
 _LEGACY_INCLUDE = re.compile(r"^\.include\s+corners/")
-# the five corners, their mismatch sections and the kit's mc section (Monte Carlo)
-_SLIM_SECTIONS = {*tech.CORNERS, *(f"{c}_mm" for c in tech.CORNERS), "mc"}
 
 
 def slim_lib(kit_lib: Path | None = None) -> Path:
@@ -163,9 +161,8 @@ def slim_lib(kit_lib: Path | None = None) -> Path:
     for line in kit_lib.read_text().splitlines():
         m = re.match(r"^\.lib\s+(\S+)\s*$", line)
         if m:
-            keep = m.group(1) in _SLIM_SECTIONS
-            if keep:
-                lines += ["", line, ".option scale=1.0u"]
+            keep = True                      # every section: corners and Monte Carlo
+            lines += ["", line, ".option scale=1.0u"]
             continue
         if not keep or _LEGACY_INCLUDE.match(line):
             continue

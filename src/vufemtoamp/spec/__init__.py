@@ -5,6 +5,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+# The coverage rules a row's hold.corners may name (check.py holds them)
+COVERAGE = {
+    "tt+2extremes": "the typical corner and two of the kit's FET corners",
+    "tt+2extremes+rc": "the typical corner, two FET corners and the R/C extremes (ll, hh): "
+                       "a figure that moves with a MIM or a poly resistor",
+    "none": "corner-free (a figure of the drawn layout)",
+}
 
 
 @dataclass(frozen=True)
@@ -16,11 +23,13 @@ class Row:
     min: float | None
     max: float | None
     conditions: str
-    hold_corners: str            # "tt+2extremes" or "none"
+    hold_corners: str            # COVERAGE: "tt+2extremes", "tt+2extremes+rc" or "none"
     hold_temps: tuple[float, ...]  # empty: every temperature
     status: str
     reason: str
     measured_by: str = ""        # the command(s) that measure it (datasheet, summary)
+    rc: str = ""                 # how the figure moves with a MIM or a poly resistor, or
+                                 # why it does not (every row of a block that holds one)
 
     def limit_text(self) -> str:
         from ..units import fmt_eng
@@ -70,10 +79,15 @@ def _rows(doc: dict, block: str = "") -> list[Row]:
     rows = []
     for r in doc.get("row", []):
         hold = r.get("hold", {})
+        cov = hold.get("corners", "tt+2extremes")
+        if cov not in COVERAGE:
+            raise ValueError(f"spec row {r['id']}: hold.corners '{cov}' is none of "
+                             f"{', '.join(COVERAGE)}")
         rows.append(Row(r["id"], r["figure"], r["brief"], r.get("unit", ""), r.get("min"),
                         r.get("max"), r.get("conditions", ""),
-                        hold.get("corners", "tt+2extremes"),
+                        cov,
                         tuple(float(t) for t in hold.get("temps", ())),
                         r["status"], r["reason"],
-                        r.get("measured_by", f"vufemtoamp bench {block}" if block else "")))
+                        r.get("measured_by", f"vufemtoamp bench {block}" if block else ""),
+                        r.get("rc", "")))
     return rows

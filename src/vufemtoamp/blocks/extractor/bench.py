@@ -136,7 +136,7 @@ def measure(dut: Extractor, corners, temps, workdir: Path, startup: bool = True,
 
 
 def bench(corners=None, temps=None, short=False, **extra) -> int:
-    corners = corners or (SHORT_CORNERS if short else list(tech.CORNERS))
+    corners = corners or (SHORT_CORNERS if short else list(tech.fet_corners()))
     temps = temps or (SHORT_TEMPS if short else list(tech.TEMPS_C))
     dut = Extractor()
     work = results.build_dir() / "sim" / "extractor"

@@ -202,7 +202,7 @@ def hdl_check(convs: list[Conversion], k_q: int, frac: int, work: Path) -> dict:
 def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     blk, bias = Incremental2(), Bias()
     vr = bias.vrefp_v(blk)
-    corners = corners or (SHORT_CORNERS if short else list(tech.CORNERS))
+    corners = corners or (SHORT_CORNERS if short else list(tech.corners()))
     temps = temps or ([27.0] if short else [-20.0, 27.0, 85.0])
     cycles = cycles or (SHORT_CYCLES if short else LONG_CYCLES)
     currents = iin or CURRENTS

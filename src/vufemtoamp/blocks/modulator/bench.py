@@ -50,7 +50,7 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     """Every modulator bench: transients, floor (op + ramp), full scale, power,
     behavioural model fit and nonlinearity, noise.  Short form: tt/ss/ff, fewer clocks."""
     mod = Modulator()
-    corners = corners or (["tt", "ss", "ff"] if short else list(tech.CORNERS))
+    corners = corners or (["tt", "ss", "ff"] if short else list(tech.corners()))
     temps = temps or ([27.0, 85.0] if short else [-20.0, 27.0, 85.0])
     cycles = cycles or (32 if short else 256)     # short: the model fit agrees within a count (test)
     root = work_dir("modulator")

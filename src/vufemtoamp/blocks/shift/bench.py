@@ -179,7 +179,7 @@ def _plot(points: list[dict], path: Path) -> None:
 
 
 def bench(corners=None, temps=None, short=False, **extra) -> int:
-    corners = corners or (SHORT_CORNERS if short else list(tech.CORNERS))
+    corners = corners or (SHORT_CORNERS if short else list(tech.corners()))
     temps = temps or (SHORT_TEMPS if short else list(tech.TEMPS_C))
     shift = ShiftGen()
     options = runner.SimOptions()

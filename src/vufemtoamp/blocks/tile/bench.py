@@ -384,7 +384,7 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     ptemps = temps or list(POWER_TEMPS)
     ppts = ([(c, [t]) for c, t in SHORT_POWER_POINTS] if short and not (corners or temps)
             else [(c, ptemps) for c in pcorners])
-    allpts = [(c, t) for c in (corners or list(tech.CORNERS))
+    allpts = [(c, t) for c in (corners or list(tech.fet_corners()))
               for t in (temps or [-20.0, 27.0, 85.0])]
     fpts = list(fullscale.BENCH_SHORT_POINTS) if short and not (corners or temps) else allpts
 
