@@ -33,7 +33,8 @@ test: $(STAMP)
 check: $(STAMP)
 	$(BIN)/vufemtoamp check
 
-# Long forms outside the test suite: every bench at 5 corners x 3 temperatures, 200-run
+# Long forms outside the test suite: every bench at the kit's corners (FET, and R/C where a
+# block holds a MIM or a poly resistor) x 3 temperatures, 200-run
 # Monte Carlo, the tile's whole sign-off; then the datasheet (gen tile reads the results).
 characterize: $(STAMP)
 	$(BIN)/python -m vufemtoamp.stages --long -o $(OUT)

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vufemtoamp import check, spec
+from vufemtoamp import check, spec, tech
 from vufemtoamp.blocks.tile import accuracy
 from vufemtoamp.blocks.tile.block import Tile
 from vufemtoamp.spec import open as open_list
@@ -30,6 +30,8 @@ import characterized  # noqa: E402
 pytestmark = pytest.mark.xdist_group("make_tile")
 TILE = Tile()
 ROWS = {r.id: r for r in spec.load()}
+# the kit's R/C corners (issue 21): where the full scale leaves its row (spec/open.toml)
+RC = set(tech.rc_corners())
 
 
 @pytest.fixture(scope="module")
@@ -74,18 +76,29 @@ def test_signoff_every_check_and_post_row(made):
         assert need in checks, need
     assert any(c.startswith("post leakage_floor") for c in checks)
     assert any(c.startswith("post power") for c in checks)
+    for c in tech.rc_extremes():           # the worst R/C points, post-layout (issue 21)
+        assert any(k.startswith(f"post full_scale {c} ") for k in checks), c
+        assert any(k.startswith(f"post power {c} ") for k in checks) or c != "ll", c
+    # every row FAILS only where the open list names its figure: the full scale at the
+    # R/C corners (test_full_scale_at_the_rc_corners); nothing else
+    open_rows = {e.row for e in open_list.load() if e.row}
     bad = [r for r in rep["rows"] if r["status"] != "PASS"]
-    assert not bad, bad
-    assert rep["passed"]
+    for r in bad:
+        kind, row, corner = (r["check"].split() + ["", "", ""])[:3]
+        assert kind == "post" and row in open_rows and corner in RC, r
+    assert rep["passed"] == (not bad)
 
 
 def test_post_layout_full_scale_on_the_tile(made):
-    """The extracted tile's own full scale (tt 27 C, C extraction) inside the row."""
+    """The extracted tile's own full scale (C extraction) inside the row at the FET
+    corners; the R/C corners' post points exist (their verdict: the open list's test)."""
     post = made.result("tile_post")
     fs = [f for f in post["figures"] if f["row"] == "full_scale"]
     assert fs and all(f["view"] == "post" for f in fs)
+    assert {f["corner"] for f in fs} >= {"tt", *tech.rc_extremes()}
     for f in fs:
-        assert ROWS["full_scale"].passes(f["value"]), f
+        if f["corner"] not in RC:
+            assert ROWS["full_scale"].passes(f["value"]), f
 
 
 def test_conversion_and_the_tap_through_the_calibration_path(made):
@@ -111,7 +124,9 @@ def test_power_split_by_block_adds_up(made):
 
 def test_calibration_path_gain_floor_and_leakage(made):
     rows = made.result("tile_cal_path")["data"]["rows"]
-    assert len(rows) == 15                          # 5 corners x -20/27/85 C
+    # the FET corners and the R/C extremes x -20/27/85 C (the string sets the clamp)
+    assert {(r["corner"], r["temp_c"]) for r in rows} == {
+        (c, t) for c in (*tech.fet_corners(), *tech.rc_extremes()) for t in tech.TEMPS_C}
     # the tap read on iout is the extractor's IREF through w = 2 splitter steps, each
     # inside the splitter row (7.5 .. 12.5): IREF/156 .. IREF/56, IREF within the range
     # the extractor bench measured (its spread row holds it); measured at tt: IREF/96
@@ -137,7 +152,8 @@ def test_full_scale_at_tt_and_the_extremes(made):
     pts = {(f["corner"], f["temp_c"]) for f in doc["figures"]}
     assert {("tt", 27.0), ("sf", -20.0), ("fs", 85.0)} <= pts
     for f in doc["figures"]:
-        assert ROWS["full_scale"].passes(f["value"]), f
+        if f["corner"] not in RC:
+            assert ROWS["full_scale"].passes(f["value"]), f
     vref = [r["vref_v"] for r in doc["data"]["rows"]]
     assert all(abs(v / 0.3 - 1) < 0.02 for v in vref), vref
 
@@ -162,7 +178,7 @@ def test_end_to_end_accuracy_and_a_path_fault_is_caught(made):
     reads (the old mirror reached 1.027 at 27 C) fails."""
     row = ROWS["end_to_end_error"]
     rows = made.result("tile_accuracy")["data"]["rows"]
-    at27 = [r for r in rows if r["temp_c"] == 27.0]
+    at27 = [r for r in rows if r["temp_c"] == 27.0 and r["corner"] not in RC]
     assert {r["corner"] for r in at27} >= {"tt", "sf", "fs"}
     for r in at27:
         assert row.passes(100 * max(abs(e) for e in r["err"])), r
@@ -211,3 +227,74 @@ def test_post_layout_full_scale_at_fs_85c(made, tmp_path):
     fs = fullscale.run(TILE, [("fs", 85.0)], tmp_path, dut=tb.Dut.from_file(net, TILE),
                        view="post")
     assert ROWS["full_scale"].passes(fs[0].fs_a), fs[0]
+
+
+# --- the kit's R/C corners (issue 21) -----------------------------------------------
+
+def _fs_points(made) -> dict[tuple[str, float, str], float]:
+    out = {}
+    for bench in ("tile_full_scale", "tile_post"):
+        for f in made.result(bench)["figures"]:
+            if f["row"] == "full_scale":
+                out[(f["corner"], f["temp_c"], f["view"])] = f["value"]
+    return out
+
+
+def test_full_scale_follows_the_kits_mim(made, tmp_path, monkeypatch):
+    """The R/C corners measured pre (ll -20/27, hh 27/85 C) and post (ll -20, hh 85 C); the
+    full scale moves as the kit's MIM does, and the hand analysis (spec --derive: the MIM
+    at the corner from ca and dw, plus the switches' channel charge) is within 2 % of the
+    whole tile at every point measured -- FET and R/C corners, pre-layout."""
+    from vufemtoamp.blocks.tile import derive
+    monkeypatch.setenv("VUFEMTOAMP_BUILD", str(tmp_path))
+    fs = _fs_points(made)
+    for c, t in (("ll", -20.0), ("ll", 27.0), ("hh", 27.0), ("hh", 85.0)):
+        assert (c, t, "pre") in fs, (c, t)
+    assert ("ll", -20.0, "post") in fs and ("hh", 85.0, "post") in fs
+    tt = fs[("tt", 27.0, "pre")]
+    mim = TILE.blocks()["modulator"].cref
+    for c in tech.rc_extremes():
+        ratio = fs[(c, 27.0, "pre")] / tt
+        kit = mim.c_at(c) / mim.c_at("tt")
+        # the MIM carries ~94 % of the packet: the ratio is the kit's, diluted 6 %
+        assert abs(ratio - 1) == pytest.approx(abs(kit - 1), rel=0.15), (c, ratio, kit)
+    for (c, t, view), v in fs.items():
+        if view == "pre":
+            assert derive.full_scale_at(c, t) == pytest.approx(v, rel=0.02), (c, t, v)
+
+
+def test_power_and_calibration_path_at_the_rc_corners(made):
+    """The reference string draws more at ll (its sheet 15 % low) than at hh; the
+    calibration path's gain holds its row at both (its levels are the string's ratios)."""
+    pw = {(p["corner"], p["temp_c"]): p for p in made.result("tile_power")["data"]["power"]}
+    assert ("ll", 85.0) in pw and ("hh", 27.0) in pw
+    for p in pw.values():
+        assert ROWS["power"].passes(p["total_w"]), p
+    cp = [r for r in made.result("tile_cal_path")["data"]["rows"] if r["corner"] in RC]
+    assert {r["corner"] for r in cp} == set(tech.rc_extremes())
+    for r in cp:
+        assert ROWS["cal_path_gain"].passes(r["gain"]), r
+    post = {(f["corner"], f["temp_c"]): f["value"] for f in made.result("tile_post")["figures"]
+            if f["row"] == "power"}
+    assert ("ll", 85.0) in post and ROWS["power"].passes(post[("ll", 85.0)])
+
+
+@pytest.mark.xfail(strict=True, reason="open list: full_scale_rc (issue 27 trims it)")
+def test_full_scale_at_the_rc_corners(made):
+    """The full scale inside 2.7 .. 3.3 nA at the R/C corners, pre and post: the MIM's
+    -14.5 % at ll puts it near 2.45 nA, its +16 % at hh 85 C past 3.3 nA."""
+    fs = _fs_points(made)
+    rc = {k: v for k, v in fs.items() if k[0] in RC}
+    assert len(rc) >= 6
+    for k, v in rc.items():
+        assert ROWS["full_scale"].passes(v), (k, v)
+
+
+@pytest.mark.xfail(strict=True, reason="open list: end_to_end_rc (the ll full scale is "
+                                       "below the 2.5 nA reading)")
+def test_end_to_end_at_the_rc_corners(made):
+    rows = [r for r in made.result("tile_accuracy")["data"]["rows"] if r["corner"] in RC
+            and r["temp_c"] == 27.0]
+    assert {r["corner"] for r in rows} == set(tech.rc_extremes())
+    for r in rows:
+        assert ROWS["end_to_end_error"].passes(100 * max(abs(e) for e in r["err"])), r

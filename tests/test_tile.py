@@ -73,3 +73,21 @@ def test_below_zero_shunt_does_not_move_the_gain(tmp_path):
     assert "rshunt" in shunted.deck and "rshunt" not in plain.deck
     a, b = (tb.cal_gain_of(r) for r in tb._run([plain, shunted], tmp_path, "shunt"))
     assert abs((a[1] + a[2]) / a[0] - (b[1] + b[2]) / b[0]) / 2 < 1e-4
+
+
+def test_a_reading_over_the_corners_full_scale_has_no_bounded_error():
+    """End to end (issue 21): at ll the full scale (2.48 nA) is below the 2.5 nA reading.
+    A saturated count (>= N - 1 of N) is OVER RANGE: its error is unbounded, so the row
+    fails, not the -0.8 % the saturated count would appear to be off by.  Just below the
+    reading it is over range, just above it is a reading."""
+    import numpy as np
+    from vufemtoamp.blocks.tile import accuracy
+    from vufemtoamp.blocks.tile.block import Tile
+    tile = Tile()
+    base = dict(corner="ll", temp_c=27.0, floor_a=0.0, tap_meter_a=1.1e-9,
+                tap_delivered_a=1.1e-9)
+    below = accuracy.user_error(tile, accuracy.TilePoint(fs_a=2.49e-9, **base))
+    above = accuracy.user_error(tile, accuracy.TilePoint(fs_a=2.55e-9, **base))
+    assert accuracy.CURRENTS_A[-1] == 2.5e-9
+    assert np.isinf(below[-1]) and np.all(np.isfinite(below[:-1])), below
+    assert np.all(np.isfinite(above)) and np.max(np.abs(above)) < 0.01, above

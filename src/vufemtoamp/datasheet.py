@@ -8,7 +8,7 @@ from __future__ import annotations
 import shutil
 from pathlib import Path
 
-from . import check, registry, results, spec
+from . import check, registry, results, spec, tech
 from .units import fmt_eng
 
 def plots() -> tuple[tuple[str, str], ...]:
@@ -28,7 +28,11 @@ def _per_corner(rows, results_folder: Path | None) -> list[str]:
     docs = results.load_all(results_folder)
     out = ["", "## Measurements per corner and temperature", "",
            "Every figure the checker holds or reports; `pre` is the schematic, `post` the "
-           "extracted layout.  Held at 27 C unless the row's conditions say otherwise.", ""]
+           "extracted layout.  A row is held at the temperatures its conditions name (all "
+           "where none).  Corners are the kit's sections (its sky130.lib.spice): the FET "
+           "corners, and the R/C corners marked (R/C) -- typical FETs, the first letter "
+           "the poly resistor's sheet (l -15 %, h +15 %), the second the MIM's "
+           "capacitance (l -14.5 %, h +16 % for the tile's 4.59 um unit).", ""]
     for r in rows:
         grp: dict[tuple, list[float]] = {}
         for d in docs:
@@ -38,16 +42,20 @@ def _per_corner(rows, results_folder: Path | None) -> list[str]:
                     grp.setdefault((f.get("view", "pre"), t, f["corner"]), []).append(f["value"])
         if not grp:
             continue
-        only_27 = "held at 27 C" in r.conditions
+        rc = set(tech.rc_corners())
+        order = {c: k for k, c in enumerate(tech.corners())}
         out += [f"**{r.figure}** (limit {r.limit_text()})", "",
                 "| view | corner | T (C) | value (min .. max of n) | pass |", "|---|---|---|---|---|"]
-        for (v, t, c), xs in sorted(grp.items()):
+        for (v, t, c), xs in sorted(grp.items(), key=lambda kv: (kv[0][0], kv[0][1],
+                                                                  order.get(kv[0][2], 99))):
             val = _v(xs[0], r.unit) if len(xs) == 1 else \
                 f"{_v(min(xs), r.unit)} .. {_v(max(xs), r.unit)} ({len(xs)})"
-            held = not (only_27 and t not in (27.0, -999))
+            held = not r.hold_temps or t in r.hold_temps or t == -999
             ok = "yes" if all(r.passes(x) for x in xs) else "NO"
-            out.append(f"| {v} | {c} | {'-' if t == -999 else f'{t:g}'} | {val} | "
-                       f"{ok if held else 'reported (held at 27 C)'} |")
+            temps = "/".join(f"{x:g}" for x in r.hold_temps)
+            out.append(f"| {v} | {c}{' (R/C)' if c in rc else ''} | "
+                       f"{'-' if t == -999 else f'{t:g}'} | {val} | "
+                       f"{ok if held else f'reported (held at {temps} C)'} |")
         out.append("")
     return out
 
@@ -76,7 +84,8 @@ def summary(rows, verdicts, path: Path) -> Path:
         v = verdicts[r.id]
         names.append(f"{r.id}\n{r.limit_text()}")
         m = 0.0 if v.margin is None else 100 * v.margin
-        vals.append(m)
+        vals.append(max(m, -200.0))      # the bar stops at -200 % (an over-range reading's
+                                         # error is unbounded); the text keeps the value
         cols.append("#9e9e9e" if v.typ is None else ("#2e7d32" if v.status == "PASS" else "#c62828"))
         where = f" ({v.worst_corner})" if v.worst_corner and v.worst_corner != "-" else ""
         notes.append("not measured" if v.typ is None else f"{_v(v.worst, r.unit)}{where}  {m:+.0f}%")

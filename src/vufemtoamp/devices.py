@@ -124,6 +124,10 @@ class Mim:
         dw = tech.MIM_DW_UM
         return self.m * tech.MIM_CA_F_PER_UM2 * (self.w + dw) * (self.l + dw)
 
+    def c_at(self, corner: str) -> float:
+        """The kit model's capacitance at a corner (the R/C corners move ca and dw)."""
+        return self.m * tech.mim_c_f(self.w, self.l, corner)
+
     @classmethod
     def for_capacitance(cls, c_f: float, unit_c_f: float = 50e-15) -> "Mim":
         """Square units of about unit_c_f each; m chosen so the total is c_f within a unit."""

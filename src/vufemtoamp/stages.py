@@ -9,7 +9,7 @@ stops at the first stage that cannot run (a FAIL row is not a stop: the datashee
 it).  The estimate comes from STAGE_S, the stage times measured on a two-core machine
 (`taskset -c 0,1 make tile`, docs/ci_timing.md); a stage without one counts as 60 s.
 The short form fills every row of the datasheet (tt and the extremes, post-layout where
-the row asks); `--long` is `make characterize` (5 corners x 3 temperatures, 200-run
+the row asks); `--long` is `make characterize` (the kit's corners x 3 temperatures, 200-run
 Monte Carlo, the long sign-off).
 """
 from __future__ import annotations

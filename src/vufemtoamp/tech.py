@@ -231,6 +231,14 @@ def left_out(lib: Path | None = None) -> dict[str, str]:
     return out
 
 
+
+def uncovered_sections(lib: Path | None = None) -> dict[str, tuple[str, ...]]:
+    """Sections that move a FET, a resistor or a capacitor but are neither in the corner
+    set nor named by left_out() -- must be empty (tests/test_corners.py)."""
+    named, cs = left_out(lib), set(corners(lib))
+    return {s.name: s.moves for s in kit_sections(lib).values()
+            if (s.moves or s.monte_carlo) and s.name not in cs and not named.get(s.name)}
+
 TEMPS_C = (-20.0, 27.0, 85.0)
 VDD_V = 1.2
 

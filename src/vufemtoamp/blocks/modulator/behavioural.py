@@ -113,6 +113,7 @@ class Calibrated:
     n_zero: int
     n_cal: int
     cycles: int
+    over_range: np.ndarray | None = None   # per input: the count saturated (no reading)
 
 
 def calibrate(p: LoopParams, iin_a, cycles: int, i_cal_a: float, n_zero: int | None = None,
@@ -148,7 +149,7 @@ def calibrate(p: LoopParams, iin_a, cycles: int, i_cal_a: float, n_zero: int | N
     for k, (i, n) in want.items():
         by_n.setdefault(n, []).append((k, i))
     by_n.setdefault(cycles, []).append(("in", iin + i_pedestal_a))
-    read, count = {}, {}
+    read, count, over = {}, {}, {}
     for n, items in by_n.items():
         cur = np.concatenate([np.atleast_1d(i) for _, i in items])
         run = simulate(p, cur, n, seed=seed + n)
@@ -157,13 +158,14 @@ def calibrate(p: LoopParams, iin_a, cycles: int, i_cal_a: float, n_zero: int | N
             m = np.atleast_1d(i).size
             read[k] = r[at:at + m]
             count[k] = int(c[at])
+            over[k] = run.over_range[at:at + m]
             at += m
     gain = i_cal_a / (read["cal"][0] - read["zero"][0])
     r0 = read["ped" if i_pedestal_a else "zero"][0]
     count0 = count["ped" if i_pedestal_a else "zero"]
     err = gain * (read["in"] - r0) / iin - 1
     return Calibrated(err, float(gain), float(gain * r0 - i_pedestal_a), count0, n_zero, n_cal,
-                      cycles)
+                      cycles, over["in"])
 
 
 def calibrated_error(p: LoopParams, iin_a, cycles: int, i_cal_a: float,

@@ -47,12 +47,13 @@ def measure(tile, points, root: Path) -> list[TilePoint]:
     jobs = [ramp_job(dut, p, c, t, FLOOR_RAMP_S, name=f"floor_{c}_{t:g}C") for c, t in points]
     jobs += cal_jobs(dut, p, points, CAL_TAP)
     res = {r.job.name: r for r in _run(jobs, root / "tile", "tile accuracy")}
-    cint = _mod(tile).cint.c_f
+    cint = _mod(tile).cint
     out = []
     for c, t in points:
         meter, d0, d1 = cal_gain_of(res[f"calgain_{c}_{t:g}C"])
         out.append(TilePoint(c, t, fs[(c, t)].fs_a,
-                             floor_from_ramp(res[f"floor_{c}_{t:g}C"], cint, FLOOR_RAMP_S),
+                             floor_from_ramp(res[f"floor_{c}_{t:g}C"], cint.c_at(c),
+                                             FLOOR_RAMP_S),
                              meter, swap_mean(d0, d1)))
     return out
 
@@ -70,13 +71,18 @@ def user_error(tile, tp: TilePoint, currents=CURRENTS_A, cycles: int = N_CONV,
                seed: int = 1) -> np.ndarray:
     """Error in fraction of reading when the user follows the datasheet's procedure."""
     mod = _mod(tile)
-    lp = behavioural.LoopParams(cint_f=mod.cint.c_f, cref_f=mod.cref.c_f,
-                                vref_v=tp.fs_a / (mod.cref.c_f * mod.fclk_hz),
+    # the corner's own MIMs (the R/C corners move them); the measured packet sets Vref
+    cint_f, cref_f = mod.cint.c_at(tp.corner), mod.cref.c_at(tp.corner)
+    lp = behavioural.LoopParams(cint_f=cint_f, cref_f=cref_f,
+                                vref_v=tp.fs_a / (cref_f * mod.fclk_hz),
                                 fclk_hz=mod.fclk_hz, i_floor_a=tp.floor_a, cmp_noise_v=1e-3)
     cal = behavioural.calibrate(lp, np.asarray(currents), cycles, tp.tap_delivered_a,
                                 n_zero=cycles, n_cal=cycles, seed=seed)
     # the user's gain uses the meter's tap, not the current that reached iin
-    return (1 + cal.err) * tp.tap_meter_a / tp.tap_delivered_a - 1
+    err = (1 + cal.err) * tp.tap_meter_a / tp.tap_delivered_a - 1
+    # a count of N - 1 or N is OVER RANGE (the datasheet's rule): no reading, so no bound on
+    # its error -- not the few % a saturated count would otherwise appear to be off by
+    return np.where(cal.over_range, np.inf, err)
 
 
 def figures(tile, pts: list[TilePoint]) -> tuple[list[Figure], list[dict]]:
@@ -88,6 +94,7 @@ def figures(tile, pts: list[TilePoint]) -> tuple[list[Figure], list[dict]]:
                            note="whole-tile packet, floor and calibration path; 2^17-clock "
                                 "conversions in the behavioural loop; readings "
                                 + ", ".join(f"{i * 1e12:g} pA {100 * e:+.3f} %"
+                                            if np.isfinite(e) else f"{i * 1e12:g} pA OVER RANGE"
                                             for i, e in zip(CURRENTS_A, err))))
         rows.append(asdict(tp) | {"err": err.tolist(), "currents_a": list(CURRENTS_A)})
     return figs, rows
@@ -99,5 +106,6 @@ def table(rows: list[dict]) -> str:
     for r in rows:
         out.append(f"{r['corner']:6} {r['temp_c']:5g} {r['fs_a'] * 1e9:7.3f} "
                    f"{r['floor_a'] * 1e15:7.2f}fA {r['tap_meter_a'] / r['tap_delivered_a']:9.4f}  "
-                   + "  ".join(f"{100 * e:+9.3f}%" for e in r["err"]))
+                   + "  ".join(f"{100 * e:+9.3f}%" if np.isfinite(e) else f"{'OVER':>10}"
+                               for e in r["err"]))
     return "\n".join(out)

@@ -30,13 +30,16 @@ SUPPLIES = tuple(WIRING) + ("glue",)
 TRAN_OPTS = mb.TRAN_OPTS          # gmin 1e-18; tolerances relaxed for clock edges
 STATIC_OPTS = runner.SimOptions()
 POWER_IIN_A = 1e-9                # mid-range input while the power is averaged
-# Power: every corner, at 27 C and hot (LVT logic leakage grows ~20x by 85 C at the
-# fast-P corners: the tile's worst case is fs 85 C)
-POWER_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+# Power: every corner of the kit (FET and R/C), at 27 C and hot (LVT logic leakage grows
+# ~20x by 85 C at the fast-P corners: the tile's worst case is fs 85 C)
+POWER_CORNERS = tech.corners()
 POWER_TEMPS = (27.0, 85.0)
-# short form (make tile, CI): the row's tt and extremes at 27 C and the hot extreme that
-# draws the most (fs 85 C: 1.86 uW against 1.29 uW at tt 27 C)
-SHORT_POWER_POINTS = (("tt", 27.0), ("ss", 27.0), ("ff", 27.0), ("fs", 85.0))
+# short form (make tile, CI): the row's tt and extremes at 27 C, the hot extreme that
+# draws the most (fs 85 C: 1.86 uW against 1.29 uW at tt 27 C), and the R/C extremes: the
+# reference string draws VDD over a poly resistance 15 % lower at ll (hot: the most) and
+# 15 % higher at hh
+SHORT_POWER_POINTS = (("tt", 27.0), ("ss", 27.0), ("ff", 27.0), ("fs", 85.0),
+                      ("ll", 85.0), ("hh", 27.0))
 # pins the bench holds: outputs of the mirrors at mid-rail, iout at V(vpsh) (tt 27 C)
 HOLD_V = {"viout": 0.65, "vmn_out": 0.6, "vmp_out": 0.6}
 
@@ -286,14 +289,15 @@ def run_cal_path(tile: Tile, points, root: Path, tap: int = CAL_TAP) -> list[Cal
                           cal=True, opts=TRAN_OPTS)]
     jobs += cal_jobs(dut, p, points, tap)
     res = {r.job.name: r for r in _run(jobs, root, "tile calibration path")}
-    cint = _mod(tile).cint.c_f
+    cint = _mod(tile).cint
     out = []
     for c, t in points:
         tap_a, d0, d1 = cal_gain_of(res[f"calgain_{c}_{t:g}C"])
         fl = lk = float("nan")
         if t > 0:
-            fl = floor_from_ramp(res[f"floor_{c}_{t:g}C"], cint, FLOOR_RAMP_S)
-            lk = -floor_from_ramp(res[f"cal_{c}_{t:g}C"], cint, CAL_RAMP_S)
+            # the ramp through the corner's own Cint (a MIM: the R/C corners move it)
+            fl = floor_from_ramp(res[f"floor_{c}_{t:g}C"], cint.c_at(c), FLOOR_RAMP_S)
+            lk = -floor_from_ramp(res[f"cal_{c}_{t:g}C"], cint.c_at(c), CAL_RAMP_S)
         out.append(CalPath(c, t, fl, lk, tap, tap_a, swap_mean(d0, d1), (d0, d1)))
     return out
 
@@ -365,7 +369,8 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     cal = 1 at tap 2 (the splitter as the calibration source); then the tile's power at
     every corner (split by block), the full scale, the calibration path, over range and
     the end-to-end accuracy.  Conversions at --corners/--temps (default tt 27 C); power
-    and the calibration path at tt..fs, 27 and 85 C unless given.  The independent parts
+    and the calibration path at the FET corners and the R/C ones (ll hh short, all four
+    long), -20/27/85 C unless given.  The independent parts
     run at the same time (the runner shares the cores between them)."""
     from concurrent.futures import ThreadPoolExecutor
 
@@ -384,7 +389,10 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     ptemps = temps or list(POWER_TEMPS)
     ppts = ([(c, [t]) for c, t in SHORT_POWER_POINTS] if short and not (corners or temps)
             else [(c, ptemps) for c in pcorners])
-    allpts = [(c, t) for c in (corners or list(tech.fet_corners()))
+    # the calibration path at every FET corner and the R/C extremes (short) or every R/C
+    # corner (long), -20/27/85 C
+    rc = tech.rc_extremes() if short else tech.rc_corners()
+    allpts = [(c, t) for c in (corners or list(tech.fet_corners()) + list(rc))
               for t in (temps or [-20.0, 27.0, 85.0])]
     fpts = list(fullscale.BENCH_SHORT_POINTS) if short and not (corners or temps) else allpts
 
@@ -455,7 +463,9 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     print(cal_path_table(cp))
     # 85 C at every corner and tt 27 C (at ss/ff 27 C the closed-loop op meets a singular
     # matrix in the shift generator's string that the runner rightly does not pass)
-    dpts = [pt for pt in allpts if pt[1] == 85.0] + [pt for pt in allpts if pt == ("tt", 27.0)]
+    # (the floor does not move with R or C: the FET corners only)
+    dpts = [pt for pt in allpts if pt[1] == 85.0 and pt[0] in tech.fet_corners()] + \
+        [pt for pt in allpts if pt == ("tt", 27.0)]
     fd = run_floor_devices(tile, dpts, root / "floor_dev")
     print("floor at iin per device (op, integrator closed at DC by a bench resistor):")
     print(floor_device_table(fd))
@@ -487,9 +497,15 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     return 0
 
 
+# the power row's worst R/C point (the string's lowest resistance, hot), post-layout too
+RC_POST_POWER_POINT = ("ll", 85.0)
+
+
 def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchResult:
     """Sign-off hook: the floor (input-open ramp, tt 27 C), the tile power and a short
-    conversion at 1 nA (tt), on the schematic ("pre") or the extracted tile ("post")."""
+    conversion at 1 nA (tt; the power also at RC_POST_POWER_POINT), the full scale at
+    `fs_points` (default: fullscale.SHORT_POINTS and its R/C points), on the schematic
+    ("pre") or the extracted tile ("post")."""
     from ...signoff.extract import View
     tile = Tile()
     v = View(view, netlist)
@@ -498,27 +514,36 @@ def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchRes
     cyc = 8
     ramp_s = 0.02
     jobs = [ramp_job(dut, p, "tt", 27.0, ramp_s, name=f"ramp_{view}"),
-            tran_job(dut, p, POWER_IIN_A, cyc, "tt", 27.0, name=f"tran_{view}")]
+            tran_job(dut, p, POWER_IIN_A, cyc, "tt", 27.0, name=f"tran_{view}"),
+            tran_job(dut, p, POWER_IIN_A, cyc, *RC_POST_POWER_POINT,
+                     name=f"tran_{view}_{RC_POST_POWER_POINT[0]}_{RC_POST_POWER_POINT[1]:g}C")]
     from concurrent.futures import ThreadPoolExecutor
 
     from . import fullscale
     with ThreadPoolExecutor(max_workers=2) as pool:     # the runner shares the cores
-        f_fs = pool.submit(fullscale.run, tile, list(fs_points or fullscale.SHORT_POINTS),
+        f_fs = pool.submit(fullscale.run, tile, list(fs_points or (fullscale.SHORT_POINTS
+                                                                   + fullscale.RC_POST_POINTS)),
                            Path(out) / "fs", dut, view=view)
-        rr, rt = pool.submit(_run, jobs, Path(out), f"tile {view}").result()
+        rr, rt, rt_rc = pool.submit(_run, jobs, Path(out), f"tile {view}").result()
         fs = f_fs.result()
     cint = _mod(tile).cint.c_f
     i_floor = floor_from_ramp(rr, cint, ramp_s)
     tot, _ = power_of(rt, p.vdd_v, False)
+    tot_rc, _ = power_of(rt_rc, p.vdd_v, False)
     conv = mb.conversion(_mod(tile), rt, POWER_IIN_A, cyc)
     figs = [Figure("leakage_floor", abs(i_floor), "A", "tt", 27.0,
                    note="whole tile, input open, clock held low: Cint dvo/dt"),
             Figure("power", tot, "W", "tt", 27.0,
-                   note=f"whole tile, average over {cyc} clocks at 1 nA")]
+                   note=f"whole tile, average over {cyc} clocks at 1 nA"),
+            Figure("power", tot_rc, "W", *RC_POST_POWER_POINT,
+                   note=f"whole tile, average over {cyc} clocks at 1 nA (the R/C corner "
+                        "where the reference string draws the most)")]
     figs += fullscale.figures(fs, view)
     return BenchResult(f"tile_{view}", v.label(figs), STATIC_OPTS.record(),
                        dict(view=view, netlist=str(netlist), tran_sim_options=TRAN_OPTS.record()),
                        dict(floor_a=i_floor, vo_ramp=dict(rr.measures), power_w=tot,
+                            power_rc=dict(corner=RC_POST_POWER_POINT[0],
+                                          temp_c=RC_POST_POWER_POINT[1], power_w=tot_rc),
                             count=conv.count, cycles=cyc, bits=conv.bits,
                             i_count_a=conv.i_count_a, full_scale=fullscale.as_data(fs)))
 

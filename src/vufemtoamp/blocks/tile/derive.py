@@ -1,7 +1,11 @@
 """Hand analysis of this block's spec rows (first milestone), written as code."""
 from __future__ import annotations
 
-from ... import tech
+from functools import cache
+from pathlib import Path
+
+from ... import results, tech
+from ...spec.derive import model_param
 from ...units import fmt_eng
 
 
@@ -54,14 +58,96 @@ def cal_path_gain() -> tuple[float, list[str]]:
     ]
 
 
+SWITCH_DECK = Path(__file__).with_name("switch_vth.sp")
+EPS_OX_F_PER_M = 3.9 * 8.8541878128e-12
+
+
+@cache
+def switch_vth() -> dict[tuple[str, float], dict[str, float]]:
+    """The kit model's threshold of S2A, S2B and S1 in their on state at every FET corner
+    and -20/27/85 C (switch_vth.sp; the R/C corners use the typical FETs)."""
+    from ...sim import runner
+    from .block import Tile
+    mod = Tile().blocks()["modulator"]
+    p = mod.shift_v + mod.vref_v
+    vals = dict(vrefp=p, vnsh=mod.shift_v, vdd=tech.VDD_V)
+    for k, m in (("s2a", mod.s2_iin), ("s2b", mod.s2_p), ("s1", mod.switch)):
+        vals |= {f"{k}_model": m.subckt, f"{k}_w": m.w, f"{k}_l": m.l}
+    jobs = runner.grid_jobs("switch_vth", SWITCH_DECK, list(tech.fet_corners()),
+                            list(tech.TEMPS_C), **vals)
+    res = runner.run_checked(jobs, results.build_dir() / "sim" / "tile_derive", parallel=2,
+                             progress=False, label="tile derive")
+    return {(r.job.corner, r.job.temp_c): r.measures for r in res}
+
+
+def packet_parts(corner: str, temp_c: float) -> dict[str, float]:
+    """The packet Q = Cref(corner)*Vref + Q_sw by hand, in coulombs.
+
+    Cref: the drawn MIM at the corner from the kit's ca and dw (tech.mim_c_f).  Vref: the
+    tap ratio of the poly string times VDD (a ratio: the string's sheet cancels).  Q_sw:
+    the switches' channel charge that leaves with the packet instead of returning to iin:
+    while S2 is on its holes came from iin (the OTA supplies the node); when it opens,
+    S2A's splits between iin and m2 (half lost: SP parks m2 at vrefp), S2B's between m2
+    and p (all lost: S1 resets p), and S1's electrons left on p as it opens (half) are
+    made good from iin at the next packet.  Channel charge Cox*W*L*(|Vgs| - |Vth|), Cox
+    from the kit's toxe, Vth from the kit model at the switch's own levels
+    (switch_vth.sp) at the corner's FETs."""
+    from .block import Tile
+    mod = Tile().blocks()["modulator"]
+    fet = corner if corner in tech.fet_corners() else tech.typical_corner()
+    vth = switch_vth()[(fet, temp_c)]
+    vgs = {"s2a": mod.shift_v + mod.vref_v, "s2b": mod.shift_v + mod.vref_v,
+           "s1": tech.VDD_V - mod.shift_v}
+    cox = {"s2a": EPS_OX_F_PER_M / model_param("plowvt_model", "toxe") * 1e-12,
+           "s2b": EPS_OX_F_PER_M / model_param("plowvt_model", "toxe") * 1e-12,
+           "s1": EPS_OX_F_PER_M / model_param("nlowvt_model", "toxe") * 1e-12}
+    dev = {"s2a": mod.s2_iin, "s2b": mod.s2_p, "s1": mod.switch}
+    q = {k: cox[k] * dev[k].w * dev[k].l * (vgs[k] - abs(vth[f"vth_{k}"])) for k in dev}
+    lost = {"s2a": 0.5, "s2b": 1.0, "s1": 0.5}
+    return {"cref_f": mod.cref.c_at(corner), "vref_v": mod.vref_v,
+            "q_sw_c": sum(lost[k] * q[k] for k in dev), "fclk_hz": mod.fclk_hz,
+            **{f"q_{k}_c": q[k] for k in dev}, **{f"vth_{k}": vth[f"vth_{k}"] for k in dev}}
+
+
+def full_scale_at(corner: str, temp_c: float) -> float:
+    """The schematic's full scale by hand, (Cref(corner)*Vref + Q_sw)*fclk."""
+    p = packet_parts(corner, temp_c)
+    return (p["cref_f"] * p["vref_v"] + p["q_sw_c"]) * p["fclk_hz"]
+
+
 def full_scale() -> tuple[float, list[str]]:
-    cref, vref, fclk = 100e-15, 0.3, 100e3
-    fs = cref * vref * fclk
-    return fs, [
-        f"Cref*Vref*fclk = {fmt_eng(cref, 'F')} * {vref} V * {fmt_eng(fclk, 'Hz')} = {fmt_eng(fs, 'A')}",
-        "the brief gives a nominal; errors: MIM ca (process sigma 2.7 %), injection ~1 %, Vref ~5 %",
-        "-> revised to 3 nA +/-10 % so the row can be held (the calibration removes gain error)",
+    """At every corner of the kit and -20/27/85 C; the estimate returned is the point
+    furthest outside (or nearest to) the band: the R/C corners move the MIM."""
+    from .block import Tile
+    mod = Tile().blocks()["modulator"]
+    lo, hi = 2.7e-9, 3.3e-9
+    pts = {(c, t): full_scale_at(c, t) for c in tech.corners() for t in tech.TEMPS_C}
+    worst = min(pts, key=lambda k: min(pts[k] - lo, hi - pts[k]))
+    p27 = packet_parts("tt", 27.0)
+    lines = [
+        f"design: Cref*Vref*fclk = {fmt_eng(mod.cref_f, 'F')} * {mod.vref_v} V * "
+        f"{fmt_eng(mod.fclk_hz, 'Hz')} = {fmt_eng(mod.full_scale_a, 'A')}; the MIM is drawn "
+        f"{fmt_eng(mod.cref_wiring_f, 'F')} under it for p's wiring, so the schematic's "
+        "packet is the drawn MIM plus the switches' charge",
+        f"drawn Cref {mod.cref.m} x {mod.cref.w} um: " + ", ".join(
+            f"{c} {mod.cref.c_at(c) * 1e15:.2f} fF" for c in (tech.typical_corner(),
+                                                              *tech.rc_corners())) +
+        " (kit parameters_cap_{nom,low,high}: ca x (w + dw)(l + dw))",
+        f"switches' charge at tt 27 C: S2A {p27['q_s2a_c'] * 1e15:.2f} fC (half lost), S2B "
+        f"{p27['q_s2b_c'] * 1e15:.2f} fC, S1 {p27['q_s1_c'] * 1e15:.2f} fC (half): Q_sw "
+        f"{p27['q_sw_c'] * 1e15:.2f} fC = {100 * p27['q_sw_c'] / (p27['cref_f'] * p27['vref_v']):.1f} % "
+        f"of the MIM's packet (Vth S2A {p27['vth_s2a']:.3f} V falls with temperature: more charge hot)",
+        "schematic full scale (Cref(corner)*Vref + Q_sw)*fclk, -20 / 27 / 85 C:",
     ]
+    for c in tech.corners():
+        lines.append(f"  {c}: " + " / ".join(f"{pts[(c, t)] * 1e9:.3f}" for t in tech.TEMPS_C)
+                     + " nA")
+    lines += [
+        f"the extreme: {worst[0]} {worst[1]:g} C at {fmt_eng(pts[worst], 'A')}: no single "
+        "nominal Cref holds 3 nA +/- 10 % against the MIM's -14.5 %/+16 % -- a trim does "
+        "(issue 27); post-layout p's wiring (~10 fF) adds ~+7 %",
+    ]
+    return pts[worst], lines
 
 
 def end_to_end_error() -> tuple[float, list[str]]:

@@ -17,8 +17,16 @@ CONFIRM_CYCLES = 32       # 0.97 / 1.03 FS: N - 1 of 32 separates them (31.0 vs 
 # CI's short form: the typical point and the two extremes of the old reference (sf -20 C
 # read 3.44 nA, fs 85 C 2.69 nA on the whole tile before issue 11)
 SHORT_POINTS = (("tt", 27.0), ("sf", -20.0), ("fs", 85.0))
+# The kit's R/C extremes (issue 21): Cref is a MIM, -14.5 % at ll and +16 % at hh (kit
+# parameters_cap_low/high: ca -11 %/+11.5 %, dw -/+0.095 um), and the full scale follows it;
+# it is lowest cold at ll and highest hot at hh (first whole-tile measurement: ll 2.41..2.45
+# nA at -20 C, hh 3.34..3.37 nA at 85 C), and 27 C is where end-to-end error is held
+RC_SHORT_POINTS = (("ll", -20.0), ("ll", 27.0), ("hh", 27.0), ("hh", 85.0))
+# post-layout (C extraction): the worst R/C point on each side of the band
+RC_POST_POINTS = (("ll", -20.0), ("hh", 85.0))
 # `bench tile --short` adds the extremes at 27 C (the end-to-end accuracy row is held there)
-BENCH_SHORT_POINTS = SHORT_POINTS + (("sf", 27.0), ("fs", 27.0))
+# and the R/C points
+BENCH_SHORT_POINTS = SHORT_POINTS + (("sf", 27.0), ("fs", 27.0)) + RC_SHORT_POINTS
 
 
 @dataclass(frozen=True)
@@ -40,25 +48,34 @@ class FullScale:
         return self.count_below < n - 1 and self.count_above >= n - 1
 
 
+def drawn_full_scale(mod, corner: str) -> float:
+    """The drawn Cref MIM's share of the full scale at a corner, Cref(corner)*Vref*fclk:
+    the kit's MIM value there (tech.mim_c_f), the packet's other charge left out."""
+    return mod.cref.c_at(corner) * mod.vref_v * mod.fclk_hz
+
+
 def run(tile, points, root: Path, dut: Dut | None = None, confirm: bool = False,
         view: str = "pre", cycles: int = EST_CYCLES) -> list[FullScale]:
-    """The packet from a `cycles`-clock conversion at 0.9 x the drawn MIM's full scale.
-    A conversion that saturates (count >= N - 1) cannot give the packet: the full scale is
-    then below the test current, and that current is reported as its upper bound."""
+    """The packet from a `cycles`-clock conversion at 0.9 x the drawn MIM's full scale at
+    the point's corner (at ll the typical MIM's 0.9 is above the full scale).  A conversion
+    that saturates (count >= N - 1) cannot give the packet: the full scale is then below
+    the test current, and that current is reported as its upper bound."""
     dut = dut or Dut.schematic(tile)
     p, mod = tile.params, _mod(tile)
     T = 1 / p.fclk_hz
-    fs_nom = mod.full_scale_drawn_a     # 0.9 of it is below the packet pre and post
-    jobs = [tran_job(dut, p, 0.9 * fs_nom, cycles, c, t, name=f"fs_{view}_{c}_{t:g}C")
+    # 0.9 of the drawn MIM's share is below the packet pre and post, at every corner
+    test_a = {c: 0.9 * drawn_full_scale(mod, c) for c in {c for c, _ in points}}
+    jobs = [tran_job(dut, p, test_a[c], cycles, c, t, name=f"fs_{view}_{c}_{t:g}C")
             for c, t in points]
     res = _run(jobs, root / "est", f"tile full scale ({view})")
     out = []
     for (c, t), r in zip(points, res):
-        cv = mb.conversion(mod, r, 0.9 * fs_nom, cycles)
+        cv = mb.conversion(mod, r, test_a[c], cycles)
         if cv.count >= cycles - 1:
             fs = cv.iin_a                 # saturated: an upper bound
         else:
-            fs = (cv.iin_a * cycles * T + mod.cint.c_f * (cv.vo_end_v - cv.vo_start_v)) \
+            # the residue on the corner's own Cint (a MIM: it moves with the R/C corner)
+            fs = (cv.iin_a * cycles * T + mod.cint.c_at(c) * (cv.vo_end_v - cv.vo_start_v)) \
                 / cv.count * p.fclk_hz
         vref = r.measures["vrefp"] - r.measures["vnsh"]
         out.append(FullScale(c, t, fs, vref, cv.count, saturated=cv.count >= cycles - 1))

@@ -5,6 +5,8 @@ datasheet renderer finds them); the JSON goes to the output folder.
 """
 from __future__ import annotations
 
+import math
+
 import json
 from dataclasses import asdict
 import re
@@ -193,8 +195,9 @@ def _accuracy_section() -> list[str]:
           "in the behavioural loop with them): error in % of reading.", "",
           "| corner | T (C) | " + " | ".join(f"{fmt_eng(i, 'A')}" for i in cur) + " |",
           "|---|---|" + "---|" * len(cur)]
-    md += [f"| {r['corner']} | {r['temp_c']:g} | " + " | ".join(f"{100 * e:+.3f} %" for e in r["err"])
-           + " |" for r in doc["data"]["rows"]]
+    md += [f"| {r['corner']} | {r['temp_c']:g} | "
+           + " | ".join(f"{100 * e:+.3f} %" if math.isfinite(e) else "OVER RANGE"
+                        for e in r["err"]) + " |" for r in doc["data"]["rows"]]
     return md + [""]
 
 

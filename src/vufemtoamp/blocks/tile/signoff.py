@@ -29,6 +29,7 @@ from pathlib import Path
 
 from ... import results, spec, tech
 from . import bench as tb
+from . import fullscale
 from ...params import TileParams
 from ...results import BenchResult, Figure
 from ...sim import runner
@@ -106,9 +107,10 @@ def signoff_tile(out: str | Path | None = None, params: TileParams | None = None
     return 0 if rep.passed else 1
 
 
-# CI's short form of the benches: the post-layout full scale at tt 27 C only (each point on
-# the C extraction costs 5..10 min of one core), the power at tt 27 and the two extremes
-SHORT_FS_POINTS = (("tt", 27.0),)
+# CI's short form of the benches: the post-layout full scale at tt 27 C and the worst R/C
+# point on each side (ll -20 C, hh 85 C; ~1 min of one core each on the C extraction), the
+# power at tt 27 and the two extremes
+SHORT_FS_POINTS = (("tt", 27.0),) + fullscale.RC_POST_POINTS
 SHORT_POWER_POINTS = (("tt", 27.0), ("ss", 27.0), ("fs", 85.0))
 
 

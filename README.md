@@ -27,8 +27,9 @@ Both need Python 3.11, `ngspice`, `magic`, `netgen`, `klayout` on PATH and the k
 `$PDK_ROOT/$PDK` (sky130A). A missing kit or tool is reported in one line naming
 what was looked for.
 
-`make characterize` runs the long forms (every bench at 5 corners x 3 temperatures,
-200-run Monte Carlo, the tile's whole sign-off) and regenerates the datasheet; `make open`
+`make characterize` runs the long forms (every bench at the kit's corners x 3 temperatures:
+the five FET corners, and the four R/C corners ll hh hl lh where a block holds a MIM or a
+poly resistor; 200-run Monte Carlo, the tile's whole sign-off) and regenerates the datasheet; `make open`
 prints the list of figures not yet met; `make release` cuts a release only when that list
 is empty and every `check` row passes.
 
