@@ -1,19 +1,25 @@
 """Log-domain LPF (release 2, issue 13): netlist, the short step bench against its rows at
-tt/ss/ff 27 C and 1 pA (one shared run), the planted faults (C_LPF at half area -> the
-cut-off row fails; Ib2 opened -> the DC gain row fails), a fixed-seed Monte Carlo repeat,
-and the sign-off (DRC on the three checkers, LVS, C and R+C extraction, guard ring, post-
-layout cut-off and DC gain held against their rows at tt).  The long forms (Ib down to 5 fA, -20/85 C, 40-run MC) are
-`vufemtoamp bench lpf` / `mc lpf`."""
+tt/ss/ff and the R/C extremes ll/hh, 27 C and 1 pA (one shared run), the R/C corners' move
+of the cut-off (by the kit's MIM ratio, and back onto tt with the corner's own C), the
+ll points of the open list (22.4 fA and the lowest tracking Ib), the planted faults (C_LPF
+at half area -> the cut-off row fails; Ib2 opened -> the DC gain row fails), a fixed-seed
+Monte Carlo repeat, and the sign-off (DRC on the three checkers, LVS, C and R+C
+extraction, guard ring, post-layout cut-off and DC gain held against their rows at tt and
+at the R/C extremes ll hh).  The long forms (Ib down to 5 fA, -20/85 C, ll hh lh hl,
+40-run MC) are `vufemtoamp bench lpf` / `mc lpf`."""
 import json
 
 import pytest
 
-from vufemtoamp import check, spec
+from vufemtoamp import check, spec, tech
 from vufemtoamp.block import device_lines, ideal_elements
 from vufemtoamp.blocks.lpf import LogLpf
 from vufemtoamp.blocks.lpf import bench as lpf_bench
 
 ROWS = {r.id: r for r in spec.load()}
+# the tests sharing the module fixtures (short, ll_low) run on one worker under CI's
+# --dist loadgroup, so each fixture is simulated once, not once per worker
+SHARED = pytest.mark.xdist_group("lpf_short")
 
 
 def test_netlist_is_signable_and_the_fault_halves_the_capacitor():
@@ -38,35 +44,153 @@ def test_netlist_is_signable_and_the_fault_halves_the_capacitor():
         LogLpf(c_lpf_f=30e-15, c_wiring_f=20e-15)
 
 
+RC = tuple(tech.rc_extremes())             # ll hh
+
+
 @pytest.fixture(scope="module")
 def short(tmp_path_factory):
-    """tt ss ff at 27 C, Ib = 1 pA: the cut-off and DC gain rows (one run for all asserts)."""
+    """tt ss ff and the R/C extremes ll hh at 27 C, Ib = 1 pA: the cut-off and DC gain
+    rows (one run for all asserts)."""
     tmp = tmp_path_factory.mktemp("lpf")
     mp = pytest.MonkeyPatch()
     mp.setenv("VUFEMTOAMP_BUILD", str(tmp / "build"))
     out = tmp / "results"
-    assert lpf_bench.bench(corners=["tt", "ss", "ff"], temps=[27.0], ibs=[1e-12], sine=False,
-                           out=out) == 0
+    assert lpf_bench.bench(corners=["tt", "ss", "ff", *RC], temps=[27.0], ibs=[1e-12],
+                           sine=False, out=out) == 0
     mp.undo()
     return json.loads((out / "lpf.json").read_text()), {v.id: v for v in check.run_check(out)}
 
 
+def _by_corner(doc) -> dict:
+    return {r["corner"]: r for r in doc["data"]["rows"]}
+
+
+@SHARED
 def test_short_bench_holds_the_cutoff_and_dc_gain_rows(short):
     doc, verdict = short
     assert doc["sim_options"]["gmin"] == 1e-18
     for rid in ("lpf_cutoff_ratio", "lpf_dc_gain"):
         v = verdict[rid]
         assert v.status == "PASS", (rid, v.why)
-        assert {"tt", "ss", "ff"} <= set(v.corners)
+        assert {"tt", "ss", "ff", *RC} <= set(v.corners)
     for r in doc["data"]["rows"]:
         assert r["held"] and r["fit_ok"] and r["fit_rms"] < 0.02
         assert 1.0 <= r["n_s"] < 1.1 < 1.2 < r["n_g"] < 1.3      # source vs gate slope
-        # 1 pA: theory 59 Hz with the design 100 fF; the schematic's 84 fF MIM (no wiring)
-        # reads ~4 % fast
-        assert 50 < r["fc_hz"] < 70
         assert abs(r["gain"] - 1) < 0.02                           # cascoded loop
+        # 1 pA: theory 59 Hz with the design 100 fF; the schematic's 84 fF MIM (no wiring)
+        # reads ~4 % fast (the R/C corners: test_rc_corners_move_the_cutoff_by_the_kit_c)
+        if r["corner"] not in RC:
+            assert 50 < r["fc_hz"] < 70
     # rows this run does not measure are FAIL (not measured), never skipped
     assert verdict["lpf_fc_brief"].status == "FAIL"
+
+
+@SHARED
+def test_rc_corners_move_the_cutoff_by_the_kit_c(short):
+    """ll/hh move the MIM only (FETs tt): the held ratio (design C in its theory) moves as
+    C_design/C_corner, by most of the kit's MIM ratio (the node's other ~12 fF does not
+    move); with the corner's own C it falls back onto tt's ratio; the step sees the MIM
+    plus the same rest at every corner (tau = n_s*Ut*C/Ib with the silicon's C)."""
+    doc, verdict = short
+    r = _by_corner(doc)
+    tt, ll, hh = r["tt"], r["ll"], r["hh"]
+    m = LogLpf().clpf()
+    mim = {c: m.m * tech.mim_c_f(m.w, m.l, c) for c in ("tt", "ll", "hh")}
+    assert mim["tt"] / mim["ll"] > 1.15 and mim["tt"] / mim["hh"] < 0.87    # the kit moves
+    for x in (ll, hh):
+        assert x["n_s"] == pytest.approx(tt["n_s"], rel=1e-3)              # FETs at tt
+        assert x["gain"] == pytest.approx(tt["gain"], abs=1e-3)            # no C at DC
+        assert x["c_mim_f"] == pytest.approx(mim[x["corner"]], rel=1e-9)
+    up, down = ll["ratio"] / tt["ratio"], hh["ratio"] / tt["ratio"]
+    assert 1.10 < up < mim["tt"] / mim["ll"]
+    assert mim["tt"] / mim["hh"] < down < 0.90
+    for x in (ll, hh):
+        assert x["ratio_own_c"] == pytest.approx(tt["ratio"], rel=0.02)
+        assert x["c_rest_f"] == pytest.approx(tt["c_rest_f"], abs=1e-15)
+    assert tt["ratio_own_c"] == tt["ratio"] and tt["c_corner_f"] == LogLpf().c_lpf_f
+    # the checker's coverage rule needs both R/C extremes: without hh the row FAILs
+    figs = [(doc["bench"], f, {}) for f in doc["figures"]
+            if f["row"] == "lpf_cutoff_ratio" and f["corner"] != "hh"]
+    v = check.judge(ROWS["lpf_cutoff_ratio"], figs)
+    assert v.status == "FAIL" and "coverage" in v.why
+    assert verdict["lpf_cutoff_ratio"].extreme_corner in RC       # the R/C corners set it
+
+
+@SHARED
+def test_cutoff_plot_shows_the_rc_corners(short, tmp_path):
+    doc, _ = short
+    waves = {(w["corner"], w["ib_a"]): w["wave"] for w in doc["data"]["waves"]}
+    rows = [r | {"wave": waves[(r["corner"], r["ib_a"])]} for r in doc["data"]["rows"]]
+    series = lpf_bench.cutoff_series(rows)
+    assert {("ll", 27.0), ("hh", 27.0)} <= set(series)
+    assert list(series)[-2:] == [("ll", 27.0), ("hh", 27.0)]    # drawn after the FET corners
+    png = lpf_bench.plot(rows, [], tmp_path / "lpf_cutoff.png")
+    assert png.stat().st_size > 10_000
+
+
+def test_derive_c_at_the_rc_corners():
+    from vufemtoamp.blocks.lpf import derive
+    b = LogLpf()
+    assert derive.rc_points() == ("tt", *RC)
+    assert derive.c_node_f("tt") == pytest.approx(b.c_lpf_f, rel=1e-9)
+    assert derive.c_node_f("tt", schematic=True) == pytest.approx(b.c_drawn_f, rel=1e-9)
+    wiring = b.c_lpf_f - b.c_drawn_f
+    for c in RC:
+        k = tech.corner_param(c, "sw_cap_mim_ca") / tech.corner_param("tt", "sw_cap_mim_ca")
+        mim = derive.c_mim_f(c)
+        assert derive.c_node_f(c) == pytest.approx(mim + wiring, rel=1e-9)
+        assert mim == pytest.approx(lpf_bench.c_mim_f(b, c), rel=1e-12)
+        # the area term and the edge growth move the same way
+        assert (mim / b.c_drawn_f - 1) * (k - 1) > 0 and abs(mim / b.c_drawn_f - 1) > abs(k - 1)
+
+
+@pytest.fixture(scope="module")
+def ll_low(tmp_path_factory):
+    """ll 27 C at 22.4 fA and 14.1 fA (the short form's other two currents)."""
+    tmp = tmp_path_factory.mktemp("lpf_ll")
+    mp = pytest.MonkeyPatch()
+    mp.setenv("VUFEMTOAMP_BUILD", str(tmp / "build"))
+    rows = lpf_bench.measure(LogLpf(), ["ll"], [27.0], (22.4e-15, 14.1e-15), tmp / "sim")
+    mp.undo()
+    return rows
+
+
+def _ll_sweep(short, ll_low) -> list[dict]:
+    return [r for r in short[0]["data"]["rows"] if r["corner"] == "ll"] + ll_low
+
+
+@SHARED
+def test_ll_low_currents_measured_and_the_physics_holds(short, ll_low):
+    """The points the open list holds are measured (fits good); with the corner's own C
+    they read as tt does (the leakage's rise toward low Ib), i.e. it is the capacitor's
+    spread that moves them, not the loop."""
+    rows = _ll_sweep(short, ll_low)
+    assert [r["ib_a"] for r in rows] == [1e-12, 22.4e-15, 14.1e-15]
+    for r in rows:
+        assert r["corner"] == "ll" and r["fit_ok"] and r["fit_rms"] < 0.02
+    own = [r["ratio_own_c"] for r in rows]
+    assert own[0] < own[1] < own[2]                  # the leakage adds to Ib in 1/tau
+    assert all(lpf_bench.BAND[0] <= x <= lpf_bench.BAND[1] for x in own)
+    assert rows[1]["ratio"] > lpf_bench.BAND[1]      # the held ratio leaves the band
+    figs = {f.row: f for f in lpf_bench.figures(rows)}
+    assert figs["lpf_fc_brief"].corner == "ll" and figs["lpf_lowest_ib"].corner == "ll"
+
+
+@SHARED
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="open: lpf_fc_brief_ll (spec/open.toml)")
+def test_fc_brief_at_ll(ll_low):
+    (r,) = [x for x in ll_low if x["ib_a"] == lpf_bench.IB_BRIEF_A]
+    (f,) = [f for f in lpf_bench.figures([r]) if f.row == "lpf_fc_brief"]
+    assert ROWS["lpf_fc_brief"].passes(f.value), f.value
+
+
+@SHARED
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="open: lpf_lowest_ib_ll (spec/open.toml)")
+def test_lowest_ib_at_ll(short, ll_low):
+    (f,) = [f for f in lpf_bench.figures(_ll_sweep(short, ll_low)) if f.row == "lpf_lowest_ib"]
+    assert ROWS["lpf_lowest_ib"].passes(f.value), f.value
 
 
 def _one(tmp_path, monkeypatch, block, **kw):
@@ -83,6 +207,7 @@ def _gain(folder, block, nsink=2.0):
                           dotran=0, probed=False)[0]["gain"]
 
 
+@SHARED
 def test_fault_half_area_capacitor_fails_the_cutoff_row(tmp_path, monkeypatch, short):
     r = _one(tmp_path, monkeypatch, LogLpf(c_half=True))
     good = next(x for x in short[0]["data"]["rows"] if x["corner"] == "tt")
@@ -96,6 +221,7 @@ def test_fault_half_area_capacitor_fails_the_cutoff_row(tmp_path, monkeypatch, s
     assert figs and not ROWS["lpf_cutoff_ratio"].passes(figs[0].value)
 
 
+@SHARED
 def test_fault_ib2_opened_fails_the_dc_gain_row(tmp_path, short):
     g = _gain(tmp_path / "open", LogLpf(), nsink=1.0)      # ibc sinks Ib1 only
     assert g > 2 and not ROWS["lpf_dc_gain"].passes(g)
@@ -103,6 +229,7 @@ def test_fault_ib2_opened_fails_the_dc_gain_row(tmp_path, short):
     assert all(ROWS["lpf_dc_gain"].passes(r["gain"]) for r in short[0]["data"]["rows"])
 
 
+@SHARED
 def test_mc_fixed_seed_repeats(tmp_path, short):
     b = LogLpf()
     v = lpf_bench._vals(b, 1e-12, 27.0, dotran=0)
@@ -123,7 +250,9 @@ def test_signoff_drc_lvs_extraction_guard_and_post_figures(tmp_path, monkeypatch
     from vufemtoamp.layout.guard import guard_ring_check
     from vufemtoamp.signoff import flow
     monkeypatch.setenv("VUFEMTOAMP_BUILD", str(tmp_path / "build"))
-    monkeypatch.setattr(lpf_bench, "POST_CORNERS", ["tt"])        # CI: tt only
+    # CI: tt and the R/C extremes ll hh (POST_RC left to the kit); make tile's sign-off
+    # adds ss ff
+    monkeypatch.setattr(lpf_bench, "POST_CORNERS", ["tt"])
     b = LogLpf()
     rep = flow.signoff(b, tmp_path / "so", name="lpf")
     rows = {r.check: r for r in rep.rows}
@@ -136,12 +265,28 @@ def test_signoff_drc_lvs_extraction_guard_and_post_figures(tmp_path, monkeypatch
         assert post and all(r.status == "PASS" for r in post), rep.table()
     # The post-layout cut-off is held against its row: the drawn MIM is C_LPF less the
     # loop's wiring (c_wiring_f), so the extraction (silicon) meets the row and the
-    # schematic reads a known amount fast (pre ~1.03, post ~0.81 at tt 27 C, 1 pA).
-    (cut,) = [r for r in rep.rows if r.check.startswith("post lpf_cutoff_ratio")]
-    assert cut.status == "PASS", rep.table()
-    a, c = cut.figure.split(" / ")
-    pre, post = float(a.split()[1]), float(c.split()[1])
-    assert ROWS["lpf_cutoff_ratio"].passes(pre) and ROWS["lpf_cutoff_ratio"].passes(post)
-    assert post < pre            # the extracted wiring slows the loop
+    # schematic reads a known amount fast (pre ~1.04, post ~0.85 at tt 27 C, 1 pA); at the
+    # R/C extremes (hh reads low, ll high: pre 0.91 / 1.19, post 0.76 / 0.94..0.97: the
+    # extraction's step is not one exponential (rms 2.8 %), and the raw-point fit moves
+    # ~3 % with ngspice's time steps, which follow Magic's capacitor order)
+    cuts = {r.check.split()[2]: r for r in rep.rows
+            if r.check.startswith("post lpf_cutoff_ratio")}
+    assert set(cuts) == {"tt", *RC}, rep.table()
+    pre, post = {}, {}
+    for c, cut in cuts.items():
+        assert cut.status == "PASS", rep.table()
+        a, p = cut.figure.split(" / ")
+        pre[c], post[c] = float(a.split()[1]), float(p.split()[1])
+        assert ROWS["lpf_cutoff_ratio"].passes(pre[c]) and ROWS["lpf_cutoff_ratio"].passes(post[c])
+        assert post[c] < pre[c]            # the extracted wiring slows the loop
+    assert post["ll"] > 1.08 * post["tt"] and post["hh"] < 0.93 * post["tt"]
+    # with the corner's own C the extraction reads near tt (its ~34 fF that the corners do
+    # not move keeps ll up to 3 % low, hh 2 % high)
+    rows = {r["corner"]: r for r in
+            json.loads(open(rep.files["post_result"]).read())["data"]["rows"]}
+    assert rows["tt"]["ratio"] == pytest.approx(post["tt"], rel=1e-3)
+    for c in RC:
+        assert rows[c]["ratio_own_c"] == pytest.approx(rows["tt"]["ratio"], rel=0.04)
+        assert rows[c]["c_rest_f"] == pytest.approx(rows["tt"]["c_rest_f"], abs=3e-15)
     g = guard_ring_check(rep.folder / f"{b.cell}.gds", b.cell, "ibc", "vnsh")
     assert g.ok, g.why

@@ -15,6 +15,15 @@ Figures (spec rows in spec.toml):
   lpf_fc_brief      f3dB at Ib = 22.4 fA
   lpf_lowest_ib     the lowest Ib of the sweep whose ratio is in 1 +/- 25 % with every
                     larger Ib in band too (sweeps of >= 3 currents)
+
+Corners.  The short form runs tt ss ff and the kit's R/C extremes ll hh (tech.rc_extremes())
+at 27 C; the long form tt ss ff and every R/C corner (ll hh lh hl, tech.rc_corners()) at
+-20/27/85 C.  The R/C corners move C_LPF's MIM only (tt FETs; the filter has no resistor):
+the held ratio keeps the designed C_LPF in its theory (a capacitor off its value must read
+off), so it moves as C_design/C_corner.  Beside it, as data, the ratio with the corner's
+own C (`ratio_own_c`: the drawn MIM at the corner's model value, tech.mim_c_f, plus the
+wiring the design counts, c_lpf_f - c_drawn_f, which the kit's corners do not move): if the
+loop obeys tau = n_s*Ut*C/Ib with the silicon's C, it equals tt's ratio at every R/C corner.
 Large signal (data section): sine at 50 % and 90 % modulation, f = f3dB/2 (theory), output
 amplitude over the input's against the small-signal |H|, and THD (harmonics 2..5).
 
@@ -47,6 +56,7 @@ IB_BRIEF_A = derive.IB_BRIEF_A
 IB_FULL = (1e-12, 316e-15, 100e-15, 31.6e-15, 22.4e-15, 14.1e-15, 10e-15, 7.1e-15, 5e-15,
            3.5e-15, 2.5e-15)
 IB_SHORT = (1e-12, 22.4e-15, 14.1e-15)
+# the FET corners of both forms; the R/C corners come from the kit (short_corners())
 SHORT_CORNERS, SHORT_TEMPS = ["tt", "ss", "ff"], [27.0]
 BAND = (1 - derive.TRACK_TOL, 1 + derive.TRACK_TOL)
 MODULATIONS = (0.5, 0.9)
@@ -59,6 +69,52 @@ PARALLEL = 2                 # the machine's rule: at most two ngspice jobs at o
 # the paper's measured points (Sec. 6): Ib inferred by the saw-tooth method, f3dB
 PAPER_POINTS = ((3.51e-15, 0.5), (6.25e-15, 0.7), (9.53e-15, 1.0), (77.8e-15, 3.5),
                 (1.24e-12, 50.0))
+
+
+def short_corners() -> list[str]:
+    """The short form's corners: tt ss ff and the kit's R/C extremes (ll hh)."""
+    return SHORT_CORNERS + [c for c in tech.rc_extremes() if c not in SHORT_CORNERS]
+
+
+def long_corners() -> list[str]:
+    """The long form's corners: tt ss ff and every R/C corner of the kit (ll hh lh hl)."""
+    return SHORT_CORNERS + [c for c in tech.rc_corners() if c not in SHORT_CORNERS]
+
+
+def is_rc(corner: str) -> bool:
+    return corner in tech.rc_corners()
+
+
+def c_mim_f(b: LogLpf, corner: str) -> float:
+    """The drawn C_LPF MIM (all its units) at the corner's own model value."""
+    m = b.clpf()
+    return m.m * tech.mim_c_f(m.w, m.l, corner)
+
+
+def c_corner_f(b: LogLpf, corner: str) -> float:
+    """The capacitor node's C at a corner: the design C_LPF with the drawn MIM taken at the
+    corner's model value (the wiring share, c_lpf_f - c_drawn_f, does not move with the
+    kit's corners).  c_lpf_f itself at tt and at the FET corners (nominal capacitors)."""
+    return b.c_lpf_f - b.c_drawn_f + c_mim_f(b, corner)
+
+
+def own_c(rows: list[dict], b: LogLpf) -> list[dict]:
+    """Adds to rows of the kit's corners (Monte Carlo rows are left alone): c_mim_f,
+    c_corner_f, ratio_own_c (the cut-off over theory with the corner's own C), c_eff_f
+    (the C the fitted step sees, Ib/(2*pi*f3dB*n_s*Ut) = c_lpf_f/ratio) and c_rest_f
+    (c_eff_f less the MIM: the node's capacitance the corner does not move -- wiring, MOS
+    capacitors, junctions -- the same at every R/C corner if tau = n_s*Ut*C/Ib holds; at
+    Ib near the leakage it also carries the leakage's speed-up)."""
+    for r in rows:
+        if r["corner"] in tech.corners():
+            c = c_corner_f(b, r["corner"])
+            r["c_mim_f"], r["c_corner_f"] = c_mim_f(b, r["corner"]), c
+            if "ratio" in r:
+                r["ratio_own_c"] = r["ratio"] * c / b.c_lpf_f
+                ok = r["ratio"] == r["ratio"]
+                r["c_eff_f"] = b.c_lpf_f / r["ratio"] if ok else float("nan")
+                r["c_rest_f"] = r["c_eff_f"] - r["c_mim_f"]
+    return rows
 
 
 def _tau_guess(ib: float, temp_c: float, c_f: float) -> float:
@@ -191,8 +247,9 @@ def measure(b: LogLpf, corners, temps, ibs, workdir: Path, nsink: float = 2.0,
             dotran: int = 1, **kw) -> list[dict]:
     js = jobs(b, corners, temps, ibs, nsink, dotran, **kw)
     res = runner.run(js, workdir, parallel=PARALLEL, label="lpf")
-    # theory with the designed C_LPF (c_lpf_f): a capacitor drawn wrong must read wrong
-    return pair(res, ibs, b.c_lpf_f, dotran)
+    # theory with the designed C_LPF (c_lpf_f): a capacitor drawn wrong must read wrong;
+    # beside it, as data, the ratio with the corner's own C (own_c)
+    return own_c(pair(res, ibs, b.c_lpf_f, dotran), b)
 
 
 def pair(res: list[runner.SimResult], ibs, c_f: float, dotran: int = 1,
@@ -297,22 +354,57 @@ def large_signal(b: LogLpf, corners, temps, steps: list[dict], workdir: Path) ->
 
 def table(rows: list[dict]) -> str:
     lines = [f"{'corner':6}{'T/C':>5} {'Ib':>9} {'gain':>7} {'f3dB':>9} {'theory':>9} "
-             f"{'ratio':>6} {'n_s':>6} {'leak':>9} {'held':>5} {'v(iin)':>7} {'v(ibc)':>7}"]
+             f"{'ratio':>6} {'r(Ck)':>6} {'n_s':>6} {'leak':>9} {'held':>5} {'v(iin)':>7} "
+             f"{'v(ibc)':>7}"]
     for r in rows:
         lines.append(f"{r['corner']:6}{r['temp_c']:5g} {fmt_eng(r['ib_a'], 'A'):>9} "
                      f"{r['gain']:7.3f} {r.get('fc_hz', float('nan')):9.4g} "
                      f"{r.get('fc_theory_hz', float('nan')):9.4g} "
-                     f"{r.get('ratio', float('nan')):6.3f} {r['n_s']:6.3f} "
+                     f"{r.get('ratio', float('nan')):6.3f} "
+                     f"{r.get('ratio_own_c', float('nan')):6.3f} {r['n_s']:6.3f} "
                      f"{fmt_eng(r['leak_a'], 'A'):>9} {'yes' if r['held'] else 'no':>5} "
                      f"{r['v_iin']:7.3f} {r['v_ibc']:7.3f}")
     return "\n".join(lines)
+
+
+def rc_lines(rows: list[dict], c_design_f: float) -> list[str]:
+    """One line per R/C-corner row with a fit: the held ratio (design C) beside the ratio
+    with the corner's own C, and the tt ratio at the same Ib and temperature."""
+    tt = {(r["ib_a"], r["temp_c"]): r for r in rows if r["corner"] == "tt" and r.get("fit_ok")}
+    out = []
+    for r in rows:
+        if not (is_rc(r["corner"]) and r.get("fit_ok") and "c_corner_f" in r):
+            continue
+        ref = tt.get((r["ib_a"], r["temp_c"]))
+        out.append(f"R/C corner {r['corner']} {r['temp_c']:g} C, Ib {fmt_eng(r['ib_a'], 'A')}: "
+                   f"cut-off over theory {r['ratio']:.3f} with the design C "
+                   f"({fmt_eng(c_design_f, 'F')}), {r['ratio_own_c']:.3f} with the corner's C "
+                   f"({fmt_eng(r['c_corner_f'], 'F')}: MIM {fmt_eng(r['c_mim_f'], 'F')})"
+                   + (f"; tt {ref['ratio']:.3f}" if ref else "")
+                   + f"; the step sees {r['c_eff_f'] * 1e15:.1f} fF = MIM + "
+                     f"{r['c_rest_f'] * 1e15:.1f} fF"
+                   + (f" (tt: + {ref['c_rest_f'] * 1e15:.1f} fF)" if ref and "c_rest_f" in ref
+                      else ""))
+    return out
+
+
+def cutoff_series(rows: list[dict]) -> dict[tuple[str, float], list[dict]]:
+    """The plot's cut-off series: fitted rows by (corner, temperature), Ib ascending, the
+    FET corners first, then the R/C corners (drawn with square markers)."""
+    groups: dict[tuple, list] = {}
+    for r in rows:
+        if r.get("fit_ok"):
+            groups.setdefault((r["corner"], r["temp_c"]), []).append(r)
+    order = lambda k: (is_rc(k[0]), tech.corners().index(k[0]) if k[0] in tech.corners()
+                       else 99, k[1])
+    return {k: sorted(groups[k], key=lambda r: r["ib_a"]) for k in sorted(groups, key=order)}
 
 
 def plot(rows: list[dict], sines: list[dict], path: Path) -> Path:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, axs = plt.subplots(1, 3, figsize=(12, 3.6), dpi=80)
+    fig, axs = plt.subplots(1, 4, figsize=(16, 3.6), dpi=80)
     ax = axs[0]
     ib = np.logspace(-15.5, -11.8, 50)
     c = rows[0]["fc_theory_hz"] * rows[0]["ib_a"] if rows and "fc_theory_hz" in rows[0] else None
@@ -322,16 +414,31 @@ def plot(rows: list[dict], sines: list[dict], path: Path) -> Path:
     ax.loglog(ib, ib / (2 * math.pi * 1.37 * 0.026 * 1e-13), "k--", lw=0.8,
               label="brief: n = 1.37, 26 mV")
     ax.loglog(*zip(*PAPER_POINTS), "ks", ms=4, mfc="none", label="paper, measured")
-    groups: dict[tuple, list] = {}
-    for r in rows:
-        if r.get("fit_ok"):
-            groups.setdefault((r["corner"], r["temp_c"]), []).append(r)
-    for k, ((cn, t), rs) in enumerate(sorted(groups.items())):
-        rs = sorted(rs, key=lambda r: r["ib_a"])
-        ax.loglog([r["ib_a"] for r in rs], [r["fc_hz"] for r in rs], "o-", ms=3, lw=0.8,
-                  color=f"C{k % 10}", label=f"{cn} {t:g} C")
+    series = cutoff_series(rows)
+    color = {k: f"C{i % 10}" for i, k in enumerate(series)}
+    for (cn, t), rs in series.items():
+        rc = is_rc(cn)
+        ax.loglog([r["ib_a"] for r in rs], [r["fc_hz"] for r in rs], "s--" if rc else "o-",
+                  ms=3, lw=0.8, color=color[(cn, t)],
+                  label=f"{cn} {t:g} C" + (" (R/C)" if rc else ""))
     ax.set_xlabel("Ib (A)")
     ax.set_ylabel("f3dB (Hz), step fit")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=5)
+    # cut-off over theory: held (design C, filled) and, at the R/C corners, with the
+    # corner's own C (open): the physics against the capacitor's spread
+    ax = axs[3]
+    ax.axhspan(*BAND, color="g", alpha=0.08, label="row: 1 +/- 25 %")
+    for (cn, t), rs in series.items():
+        ib_a = [r["ib_a"] for r in rs]
+        ax.semilogx(ib_a, [r["ratio"] for r in rs], "s--" if is_rc(cn) else "o-", ms=3,
+                    lw=0.8, color=color[(cn, t)], label=f"{cn} {t:g} C, design C")
+        if is_rc(cn) and all("ratio_own_c" in r for r in rs):
+            ax.semilogx(ib_a, [r["ratio_own_c"] for r in rs], "s:", ms=4, mfc="none",
+                        lw=0.8, color=color[(cn, t)], label=f"{cn} {t:g} C, its own C")
+    ax.set_xlabel("Ib (A)")
+    ax.set_ylabel("cut-off over theory")
+    ax.set_title("R/C corners: design C (held) and own C", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=5)
     ax = axs[1]
@@ -370,7 +477,7 @@ def bench(corners=None, temps=None, short: bool = False, lpf: LogLpf | None = No
           out: Path | None = None, ib2_open: bool = False, ibs=None, sine: bool = True,
           **_) -> int:
     b = lpf or LogLpf()
-    corners = corners or (SHORT_CORNERS if short else ["tt", "ss", "ff"])
+    corners = corners or (short_corners() if short else long_corners())
     temps = temps or (SHORT_TEMPS if short else [-20.0, 27.0, 85.0])
     ibs = tuple(ibs or (IB_SHORT if short else IB_FULL))
     build = results.build_dir()
@@ -383,8 +490,11 @@ def bench(corners=None, temps=None, short: bool = False, lpf: LogLpf | None = No
         sines = []
     else:
         figs = figures(rows)
-        sines = large_signal(b, corners, [t for t in temps if t == 27.0] or temps[:1], rows,
-                             build / "sim" / "lpf_sine") if sine and SINE_IB_A in ibs else []
+        # the short form's sines at the FET corners only (data, CI time); the long form's
+        # at every corner
+        sc = [c for c in corners if not (short and is_rc(c))]
+        sines = large_signal(b, sc, [t for t in temps if t == 27.0] or temps[:1], rows,
+                             build / "sim" / "lpf_sine") if sine and SINE_IB_A in ibs and sc else []
     data = {"rows": [{k: v for k, v in r.items() if k != "wave"} for r in rows],
             "waves": [{"corner": r["corner"], "temp_c": r["temp_c"], "ib_a": r["ib_a"],
                        "wave": r["wave"]} for r in rows if "wave" in r],
@@ -392,7 +502,11 @@ def bench(corners=None, temps=None, short: bool = False, lpf: LogLpf | None = No
             "paper_points": PAPER_POINTS}
     res = BenchResult("lpf", figs, runner.SimOptions().record(),
                       {"vdd_v": VDD_V, "vnsh_v": VNSH_V, "vpsh_v": VPSH_V, "vout_v": VOUT_V,
-                       "cell": b.cell, "c_lpf_f": b.c_lpf_f, "c_drawn_f": b.c_drawn_f, "step": STEP, "short": short,
+                       "cell": b.cell, "c_lpf_f": b.c_lpf_f, "c_drawn_f": b.c_drawn_f,
+                       "c_corner_f": {c: c_corner_f(b, c) for c in corners},
+                       "c_mim_f": {c: c_mim_f(b, c) for c in corners},
+                       "corners": list(corners), "temps_c": list(temps),
+                       "step": STEP, "short": short,
                        "ib2_open": ib2_open, "ibs_a": list(ibs),
                        "floor_factor": derive.FLOOR_FACTOR}, data)
     path = res.write(out)
@@ -407,6 +521,8 @@ def bench(corners=None, temps=None, short: bool = False, lpf: LogLpf | None = No
     for f in figs:
         if f.row == "lpf_lowest_ib":
             print(f"lowest tracking Ib {f.corner} {f.temp_c:g} C: {fmt_eng(f.value, 'A')}")
+    for line in rc_lines(rows, b.c_lpf_f):
+        print(line)
     if not ib2_open:
         png = plot(rows, sines, build / "plots" / "lpf_cutoff.png")
         print(f"wrote {path} and {png}")
@@ -478,17 +594,28 @@ def mc_summary(doc: dict) -> str:
 # --- sign-off hook -------------------------------------------------------------------
 
 POST_CORNERS, POST_TEMPS, POST_IBS = ["tt", "ss", "ff"], [27.0], (1e-12,)
+# the cut-off row's worst R/C point: hh reads low, ll reads high -- both (None: the kit's
+# R/C extremes, tech.rc_extremes(), read when the hook runs)
+POST_RC: list[str] | None = None
+
+
+def post_corners() -> list[str]:
+    rc = list(tech.rc_extremes()) if POST_RC is None else list(POST_RC)
+    return list(POST_CORNERS) + [c for c in rc if c not in POST_CORNERS]
 
 
 def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
-    """Sign-off hook: the step bench at 1 pA, tt ss ff 27 C, on the schematic ("pre") or
-    the C extraction ("post"); lpf_cutoff_ratio and lpf_dc_gain figures."""
+    """Sign-off hook: the step bench at 1 pA, 27 C, at tt ss ff and the R/C extremes
+    ll hh (the cut-off row's worst R/C points), on the schematic ("pre") or the C
+    extraction ("post"); lpf_cutoff_ratio and lpf_dc_gain figures, and the ratio with the
+    corner's own C as data."""
     from ...signoff.extract import View
     v = View(view, netlist)
     b = LogLpf()
     cell = [l.split()[1] for l in Path(netlist).read_text().splitlines()
             if l.lower().startswith(".subckt")][-1]
-    rows = measure(b, POST_CORNERS, POST_TEMPS, POST_IBS, Path(out) / "sim",
+    corners = post_corners()
+    rows = measure(b, corners, POST_TEMPS, POST_IBS, Path(out) / "sim",
                    subckt=v.include(), cell=cell)
     from ...layout.blockgen import area_um2
     figs = v.label(figures(rows, view)
@@ -496,5 +623,6 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
                              temp_c=None, view=view, note="bounding box of the block GDS")])
     return BenchResult(f"lpf_{view}", figs, runner.SimOptions().record(),
                        {"view": view, "netlist": str(netlist), "cell": cell,
-                        "vout_v": VOUT_V, "ibs_a": list(POST_IBS)},
+                        "vout_v": VOUT_V, "ibs_a": list(POST_IBS), "corners": corners,
+                        "c_corner_f": {c: c_corner_f(b, c) for c in corners}},
                        {"rows": [{k: x for k, x in r.items() if k != "wave"} for r in rows]})

@@ -2,7 +2,15 @@
 
 Kit numbers come from the kit by simulation (`probe.sp`: the slope factors of the loop
 device at the bias, and the leakage of one drawn junction) or from the model files
-(mismatch), never from retyped constants.  `vufemtoamp spec --derive` prints them.
+(mismatch; the MIM's capacitance per corner, tech.mim_c_f), never from retyped constants.
+`vufemtoamp spec --derive` prints them.
+
+R/C corners (ll hh lh hl): the kit moves the MIM (area capacitance and edge growth) with
+the FETs at tt; the filter has no resistor.  The three rows that move with C (cut-off
+ratio, cut-off at 22.4 fA, lowest tracking Ib) are estimated for the silicon at tt and at
+the R/C extremes, with the node's C = the drawn MIM at the corner's model value + the
+wiring the design counts (c_lpf_f - c_drawn_f, which the kit does not move); the estimate
+returned is the worst of the three (the row's margin).
 """
 from __future__ import annotations
 
@@ -72,14 +80,67 @@ def _n27() -> tuple[float, float, float, float]:
     return min(ns), max(ns), min(ng), max(ng)
 
 
-def _parasitic_factor() -> float:
-    """The two MOS capacitors add a pole each at C_mos*n_g*Ut/Ib (input and Ib1 nodes):
-    a step's time constant grows by their sum over tau."""
+def _c_mos_eff() -> float:
+    """The two MOS capacitors (input and Ib1 nodes) as capacitance on the C_LPF node:
+    each adds a pole at C_mos*n_g*Ut/Ib, a step's time constant grows by their sum."""
     b = LogLpf()
     c_mos = COX_F_PER_UM2 * b.mos_cap.w * b.mos_cap.l
-    _, _, _, ng = _n27()
-    ns = _n27()[1]
-    return 1.0 / (1.0 + 2 * c_mos * ng / (ns * b.c_lpf_f))
+    _, ns, _, ng = _n27()
+    return 2 * c_mos * ng / ns
+
+
+def _parasitic_factor(c_f: float | None = None) -> float:
+    """tau(C alone)/tau(with the MOS-capacitor poles) for a node C (default c_lpf_f)."""
+    return 1.0 / (1.0 + _c_mos_eff() / (c_f or LogLpf().c_lpf_f))
+
+
+# --- R/C corners ------------------------------------------------------------------
+
+def rc_points() -> tuple[str, ...]:
+    """tt and the kit's R/C extremes (ll hh), where the C rows are estimated."""
+    return (tech.typical_corner(),) + tuple(tech.rc_extremes())
+
+
+def c_mim_f(corner: str) -> float:
+    """The drawn C_LPF MIM (all units) at the corner's model value (tech.mim_c_f)."""
+    m = LogLpf().clpf()
+    return m.m * tech.mim_c_f(m.w, m.l, corner)
+
+
+def c_node_f(corner: str, schematic: bool = False) -> float:
+    """The capacitor node's C at a corner: the MIM at the corner's value plus, in silicon,
+    the wiring the design counts (c_lpf_f - c_drawn_f: 16 fF, extraction); the schematic
+    carries the MIM alone."""
+    b = LogLpf()
+    return c_mim_f(corner) + (0.0 if schematic else b.c_lpf_f - b.c_drawn_f)
+
+
+def _rc_lines() -> list[str]:
+    b = LogLpf()
+    m, tt = b.clpf(), tech.typical_corner()
+    secs = tech.kit_sections()
+    fets = ", ".join(sorted({secs[c].fet for c in tech.rc_corners()}))
+    kit = lambda c: (f"sw_cap_mim_ca {tech.corner_param(c, 'sw_cap_mim_ca') * 1e15:.3f} "
+                     f"fF/um^2, dw {tech.corner_param(c, 'sw_cap_mim_dw') * 1e9:.0f} nm")
+    out = [f"R/C corners (the kit's sky130.lib.spice; FETs {fets} at "
+           f"{' '.join(tech.rc_corners())}, so n_s and the leakage are tt's): the drawn "
+           f"MIM ({m.m} x {m.w} x {m.l} um) is {c_mim_f(tt) * 1e15:.1f} fF at {tt} ({kit(tt)})"]
+    for c in tech.rc_extremes():
+        k_sil = c_node_f(c) / c_node_f(tt)
+        k_sch = (c_node_f(c, True) + _c_mos_eff()) / (c_node_f(tt, True) + _c_mos_eff())
+        out.append(f"  {c}: {kit(c)} -> MIM "
+                   f"{c_mim_f(c) * 1e15:.1f} fF ({c_mim_f(c) / c_mim_f(tt):.3f} x {tt}); "
+                   f"silicon C {c_node_f(c) * 1e15:.1f} fF, C_corner/C_design {k_sil:.3f}: "
+                   f"the held ratio (design C in its theory) x{1 / k_sil:.3f}; the "
+                   f"schematic (MIM alone, + the MOS capacitors) x{1 / k_sch:.3f}")
+    return out
+
+
+def _worst(row_id: str, est: dict[str, float]) -> tuple[str, float]:
+    from ...spec import load
+    row = next(r for r in load(Path(__file__).with_name("spec.toml")) if r.id == row_id)
+    c = min(est, key=lambda k: row.margin(est[k]))
+    return c, est[c]
 
 
 def _leak27() -> float:
@@ -106,7 +167,14 @@ def lpf_cutoff_ratio() -> tuple[float, list[str]]:
         f"cut-off over theory expected {pf:.2f}..{pf * (1 + 1 / FLOOR_FACTOR):.2f}: inside "
         f"1 +/- {TRACK_TOL:.0%}",
     ]
-    return pf * (1 + 0.5 / FLOOR_FACTOR), lines
+    lines += _rc_lines()
+    c_d = LogLpf().c_lpf_f
+    est = {c: c_d / (c_node_f(c) + _c_mos_eff()) * (1 + 0.5 / FLOOR_FACTOR)
+           for c in rc_points()}
+    worst, val = _worst("lpf_cutoff_ratio", est)
+    lines.append("silicon estimate (theory on the design C, leakage at mid-band): "
+                 + ", ".join(f"{c} {v:.3f}" for c, v in est.items()) + f"; worst {worst}")
+    return val, lines
 
 
 def lpf_fc_brief() -> tuple[float, list[str]]:
@@ -122,7 +190,14 @@ def lpf_fc_brief() -> tuple[float, list[str]]:
              f"{f_est:.3f} Hz",
              f"1 Hz needs Ib = 2*pi*n_s*Ut*C = {ib_1hz:.3g} A (IREF = {ib_1hz * 1e6:.3g} A at "
              f"tap 6)"]
-    return f_est, lines
+    ut = phi_t(27.0)
+    est = {c: (IB_BRIEF_A + leak) / (2 * math.pi * ns * ut * (c_node_f(c) + _c_mos_eff()))
+           for c in rc_points()}
+    worst, val = _worst("lpf_fc_brief", est)
+    lines.append("with the MIM at the R/C corners (silicon C, " + ", ".join(
+        f"{c} {c_node_f(c) * 1e15:.1f} fF" for c in rc_points()) + "): "
+        + ", ".join(f"{c} {v:.3f} Hz" for c, v in est.items()) + f"; worst {worst}")
+    return val, lines
 
 
 def ib_mismatch_sigma() -> float:
@@ -184,7 +259,17 @@ def lpf_lowest_ib() -> tuple[float, list[str]]:
               f"estimate {est:.3g} A at 27 C (pf {pf:.3f}); the paper's 3.5 fA needs the "
               f"path below {3.5e-15 * (1.25 / pf - 1):.2g} A, about two minimal junctions "
               f"of this kit (the I3 path has {pj['tau']})"]
-    return est, lines
+    # at an R/C corner the ratio starts from C_design/(C_corner + C_mos) instead of pf: a
+    # C low (ll) leaves less of the band to the leakage
+    c_d = LogLpf().c_lpf_f
+    k = {c: c_d / (c_node_f(c) + _c_mos_eff()) for c in rc_points()}
+    ests = {c: (leak / ((1 + TRACK_TOL) / v - 1) if v < 1 + TRACK_TOL else float("inf"))
+            for c, v in k.items()}
+    worst, val = _worst("lpf_lowest_ib", ests)
+    lines.append("with the MIM at the R/C corners (silicon C): the ratio before leakage "
+                 + ", ".join(f"{c} {v:.3f}" for c, v in k.items()) + " -> lowest tracking Ib "
+                 + ", ".join(f"{c} {v:.3g} A" for c, v in ests.items()) + f"; worst {worst}")
+    return val, lines
 
 
 def lpf_area() -> tuple[float, list[str]]:
