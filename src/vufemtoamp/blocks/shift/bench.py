@@ -179,7 +179,10 @@ def _plot(points: list[dict], path: Path) -> None:
 
 
 def bench(corners=None, temps=None, short=False, **extra) -> int:
-    corners = corners or (SHORT_CORNERS if short else list(tech.corners()))
+    # short: the FET corners of SHORT_CORNERS and the kit's R/C extremes (the string's
+    # sheet moves -/+15 %: Vref is its ratio, the followers' bias its current)
+    corners = corners or ([*SHORT_CORNERS, *tech.rc_extremes()] if short
+                          else list(tech.corners()))
     temps = temps or (SHORT_TEMPS if short else list(tech.TEMPS_C))
     shift = ShiftGen()
     options = runner.SimOptions()

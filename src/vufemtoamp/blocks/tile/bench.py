@@ -30,9 +30,9 @@ SUPPLIES = tuple(WIRING) + ("glue",)
 TRAN_OPTS = mb.TRAN_OPTS          # gmin 1e-18; tolerances relaxed for clock edges
 STATIC_OPTS = runner.SimOptions()
 POWER_IIN_A = 1e-9                # mid-range input while the power is averaged
-# Power: every corner of the kit (FET and R/C), at 27 C and hot (LVT logic leakage grows
-# ~20x by 85 C at the fast-P corners: the tile's worst case is fs 85 C)
-POWER_CORNERS = tech.corners()
+# Power (long form): every corner of the kit (FET and R/C: tech.corners()), at 27 C and hot
+# (LVT logic leakage grows ~20x by 85 C at the fast-P corners: the tile's worst case is fs
+# 85 C)
 POWER_TEMPS = (27.0, 85.0)
 # short form (make tile, CI): the row's tt and extremes at 27 C, the hot extreme that
 # draws the most (fs 85 C: 1.86 uW against 1.29 uW at tt 27 C), and the R/C extremes: the
@@ -385,7 +385,7 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     jobs = [tran_job(dut, p, i, cycles, c, t) for c, t in conv_pts for i in currents]
     jobs += [tran_job(dut, p, 0.0, cycles, c, t, tap=CAL_TAP, cal=True,
                       name=f"tile_cal_tap{CAL_TAP}_{c}_{t:g}C") for c, t in conv_pts]
-    pcorners = corners or list(POWER_CORNERS)
+    pcorners = corners or list(tech.corners())
     ptemps = temps or list(POWER_TEMPS)
     ppts = ([(c, [t]) for c, t in SHORT_POWER_POINTS] if short and not (corners or temps)
             else [(c, ptemps) for c in pcorners])

@@ -221,7 +221,7 @@ def run(out: str | Path | None = None, params: TileParams | None = None,
         f_pw = None
         if power:
             pts = ([(c, [tc]) for c, tc in SHORT_POWER_POINTS] if short else
-                   [(c, list(tb.POWER_TEMPS)) for c in tb.POWER_CORNERS])
+                   [(c, list(tb.POWER_TEMPS)) for c in tech.corners()])
             f_pw = [pool.submit(tb.run_power, tile, [c], tcs, 8,
                                 folder / "power" / f"{c}_{'_'.join(f'{t:g}' for t in tcs)}")
                     for c, tcs in pts]
