@@ -198,3 +198,96 @@ def test_signoff_drc_lvs_guard_and_post_floor(tmp_path):
     bad = Modulator(well_net="vss")
     w = well_potential_check(bad.gds(tmp_path / "vss.gds"), bad.cell, "iin", "vrefp")
     assert not w.ok and "vss" in w.why, w
+
+
+# --- the kit's R/C corners (issue 21) ------------------------------------------------
+
+def test_rc_corners_floor_op_unmoved_and_loop_margin(tmp_path):
+    """Why the short form runs no R/C floor and what it runs instead: the floor op at ll
+    and hh is tt's (DC: FETs as tt, no resistor in the block, the MIMs carry none), and
+    the integrator loop (Cc and Cint are MIMs) keeps its margin at ll and hh with Cint
+    read at the corner's MIM value (the kit's ll/hh sections are really applied)."""
+    from vufemtoamp import tech
+    from vufemtoamp.blocks.modulator.common import mim_at
+    from vufemtoamp.blocks.modulator.stability import run_loop
+    plan = mb.short_points()
+    assert plan["floor"] == ["tt", "ss", "ff"] and plan["rc"] == list(tech.rc_extremes())
+    assert {"ll", "hh"} <= set(plan["loop"]) and {"ll", "hh"} <= set(plan["conversions"])
+    fl = {f.corner: f for f in mb.run_floor(MOD, ["tt", "ll", "hh"], [27.0], tmp_path)}
+    for c in ("ll", "hh"):
+        assert fl[c].i_net_a == pytest.approx(fl["tt"].i_net_a, rel=1e-3, abs=1e-21), fl[c]
+        assert fl[c].a_ota == pytest.approx(fl["tt"].a_ota, rel=1e-3), fl[c]
+        assert fl[c].vos_v == pytest.approx(fl["tt"].vos_v, abs=1e-6), fl[c]
+    loops = {lp.corner: lp for lp in run_loop(MOD, [("ll", 27.0), ("hh", 27.0)], tmp_path / "loop")}
+    for c, lp in loops.items():
+        # 153.6 / 208.5 fF: the MIM at the corner, not tt's 179.7 fF
+        assert lp.cint_f == pytest.approx(mim_at(MOD.cint, c), rel=0.02), lp
+        assert 25.0 < lp.pm_deg < 90.0 and lp.peak_db < 8.0, lp    # 31.7 / 32.1 deg measured
+    assert loops["ll"].fu_hz > loops["hh"].fu_hz                    # smaller Cc and Cint
+
+
+def test_rc_corners_packet_and_nonlinearity(tmp_path):
+    """The short form's R/C points (ll, hh 27 C: 1 nA and 0.9 of the corner's drawn-MIM
+    full scale, 32 clocks, bench.rc_currents): the fitted packet moves with the kit's MIM
+    (unit 38.41 / 52.13 fF against 44.94 fF at tt; S2A's channel charge does not move,
+    so within a few %), the model agrees with the transistor count, and the nonlinearity
+    row (spec procedure, range to 97 % of ll's own full scale) holds at both."""
+    from vufemtoamp import tech
+    from vufemtoamp.blocks.modulator.common import mim_at
+    unit = {c: tech.mim_c_f(4.59, 4.59, c) for c in ("tt", "ll", "hh")}
+    assert unit["ll"] == pytest.approx(38.41e-15, rel=1e-3) and unit["hh"] == pytest.approx(52.13e-15, rel=1e-3)
+    pts = [(c, 27.0, i) for c in ("tt", "ll", "hh") for i in mb.rc_currents(MOD, c)]
+    conv = mb.run_points(MOD, pts, 32, tmp_path)
+    p, figs = {}, []
+    for c in ("tt", "ll", "hh"):
+        cc = [x for x in conv if x.corner == c]
+        assert all(not x.over_range and x.count >= 3 for x in cc), cc
+        p[c] = mb.loop_params(MOD, cc)
+        assert p[c].cint_f == pytest.approx(mim_at(MOD.cint, c)) and p[c].cref_f == pytest.approx(mim_at(MOD.cref, c))
+        for a in mb.model_agreement(p[c], cc):
+            assert abs(a["count_model"] - a["count_tran"]) <= 1 and not a["over_model"], (c, a)
+        nl = mb.nonlinearity(p[c], short=True)
+        figs.append(mb.nonlinearity_figure(MOD, nl, c, 27.0))
+        assert 0 < figs[-1].value < 0.5, figs[-1]           # tt 0.073, ll 0.166, hh 0.070 %
+    q = {c: x.q_nominal_c + x.q_extra_c for c, x in p.items()}
+    # 0.8605 / 1.1524 measured against the MIM's 0.8547 / 1.1600
+    for c in ("ll", "hh"):
+        assert q[c] / q["tt"] == pytest.approx(unit[c] / unit["tt"], rel=0.03), (c, q)
+        # the extra over Cref(corner)*Vref is S2A's channel charge, as at tt (1.42/1.47/1.48 fC)
+        assert p[c].q_extra_c == pytest.approx(p["tt"].q_extra_c, rel=0.15), (c, p[c])
+    # ll's full scale (2.45 nA) is below 2.9 nA: its range ends at 97 % of it
+    fs_ll = q["ll"] * MOD.fclk_hz
+    assert 2.2e-9 < fs_ll < 2.6e-9
+    assert mb.span_top_a(p["ll"]) == pytest.approx(0.97 * fs_ll) and mb.span_top_a(p["hh"]) == 2.9e-9
+    # the row, with these figures and FET extremes beside them: PASS; without ll/hh: FAIL
+    row = next(r for r in spec.load() if r.id == "nonlinearity")
+    fet = [Figure("nonlinearity", 0.1, "%", c, 27.0) for c in ("ss", "ff")]
+    held = [("modulator", f.__dict__, {}) for f in figs + fet]
+    assert check.judge(row, held).status == "PASS"
+    v = check.judge(row, [h for h in held if h[1]["corner"] not in ("ll", "hh")])
+    assert v.status == "FAIL" and "ll" in v.why, v
+
+
+def test_rc_extracted_caps_and_hand_analysis():
+    """The post-layout hook's caps at ll: the extraction's MIMs at the corner's model
+    value, its wiring unmoved (tests/cases/modulator_extracted_caps.spice); the hand
+    analysis names the R/C corners (the range to 97 % of ll's own full scale) and stays
+    inside the row."""
+    from pathlib import Path
+    from vufemtoamp import tech
+    from vufemtoamp.blocks.modulator import derive
+    from vufemtoamp.blocks.modulator.behavioural import caps_from_extraction
+    from vufemtoamp.blocks.modulator.post import POST_RC
+    net = Path(__file__).with_name("cases") / "modulator_extracted_caps.spice"
+    tt, ll = caps_from_extraction(net), caps_from_extraction(net, "ll")
+    assert ll["cint_mim_f"] == pytest.approx(2 * tech.mim_c_f(4.85, 4.85, "ll"))
+    assert ll["cref_mim_f"] == pytest.approx(tech.mim_c_f(4.85, 4.85, "ll"))
+    assert ll["cint_mim_f"] / tt["cint_mim_f"] == pytest.approx(0.855, abs=0.01)
+    for k in ("c_int_wiring_f", "c_p_fixed_f", "c_p_vo_f", "c_iin_f"):
+        assert ll[k] == tt[k], k
+    assert POST_RC == ("ll",)
+    est, why = derive.nonlinearity()
+    text = "\n".join(why)
+    assert 0 < est < 0.5
+    assert any(l.startswith("ll:") and "97 % of its own FS" in l for l in why), text
+    assert any(l.startswith("hh:") for l in why) and "Cint*Vswing/(N*Cref*Vref)" in text

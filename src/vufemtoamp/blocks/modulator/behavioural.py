@@ -182,18 +182,18 @@ def with_corner(p: LoopParams, **kw) -> LoopParams:
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 
-def caps_from_extraction(netlist: Path) -> dict[str, float]:
+def caps_from_extraction(netlist: Path, corner: str = "tt") -> dict[str, float]:
     """Cint and Cref of an extracted modulator (Magic C or R+C netlist), in farads.
 
     cint_mim_f: MIM units between iin and vo; cref_mim_f: MIM units with a plate on vss
     (their other plate is the packet node p); each from its drawn w/l and the kit's C
-    per area (devices.Mim).  Wiring capacitance from Magic's C lines beside them:
+    per area at `corner` (tech.mim_c_f: the R/C corners move the MIMs, not the wiring).  Wiring capacitance from Magic's C lines beside them:
     c_int_wiring_f (iin-vo, adds to Cint), c_p_fixed_f (p to the dc nets vss, vdd,
     vnsh, vrefp, iin: adds to the packet like Cref), c_p_vo_f (p to vo: carries a
     share of vo's step into the packet), c_p_other_f (p to switching internal nets),
     c_iin_f (everything else on iin: loads the virtual ground, not the packet).
     """
-    from ...devices import Mim
+    from ... import tech
     from ...signoff.extract import parse_device, parse_subckts, spice_number
 
     def base(n: str) -> str:          # R+C netlists split a net into n.t1, n.t2, ...
@@ -215,7 +215,7 @@ def caps_from_extraction(netlist: Path) -> dict[str, float]:
             if d is None or d.model != MIM_MODEL:
                 continue
             nets = [base(n) for n in d.nodes]
-            c = Mim(d.p["w"], d.p["l"]).c_f
+            c = tech.mim_c_f(d.p["w"], d.p["l"], corner)
             if set(nets) == {"iin", "vo"}:
                 out["cint_mim_f"] += c
             elif "vss" in nets:

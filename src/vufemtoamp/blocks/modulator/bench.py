@@ -4,7 +4,7 @@ transients and full scale (conversion.py), power, the behavioural fit and nonlin
 the tile's benches reuse these pieces (`vufemtoamp bench tile`)."""
 from __future__ import annotations
 
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -16,13 +16,14 @@ from .block import Modulator
 from .common import (SKIP_CYCLES, STATIC_OPTS, T_RESET_CYCLES, TRAN_OPTS, Bias, _common, reset_times,  # noqa: F401
                      _job, _run, work_dir)
 from .conversion import (Conversion, conversion, conversion_table, loop_params,  # noqa: F401
-                         model_agreement, plot_conversions, run_full_scale, run_transients,
-                         tran_job)
+                         model_agreement, near_fs_a, plot_conversions, run_full_scale,
+                         run_points, run_transients, tran_job)
 from .floor import Floor, floor_table, run_floor  # noqa: F401
 from .noise import plot_noise, run_noise
 from .stability import loop_table, run_loop
 from .nonlinearity import (BRIEF_CURRENTS, I_CAL_A, I_POWER_A, _cal_dict, nonlinearity,  # noqa: F401
-                           nonlinearity_figure, nonlinearity_line, plot_nonlinearity)
+                           nonlinearity_figure, nonlinearity_line, plot_nonlinearity,
+                           span_top_a)
 from .post import post_layout  # noqa: F401
 from .mc import mc, mc_summary  # noqa: F401
 
@@ -46,11 +47,38 @@ def plot_power(pw: list[dict], path: Path) -> None:
     results.save_plot(fig, path)
 
 
+SHORT_CORNERS = ["tt", "ss", "ff"]
+RC_TEMP_C = 27.0          # the short form's R/C points (the nonlinearity row's hold: any T)
+
+
+def rc_currents(mod: Modulator, corner: str) -> list[float]:
+    """The short form's conversions at an R/C corner: the calibration current and 0.9 of
+    the corner's own drawn-MIM full scale -- the two that carry >= 3 packets in 32
+    clocks, i.e. the fit's packet and both sides of its threshold bracket (10 and 100 pA
+    carry 1 and 2, 4 nA none that count).  At ll 2.5 nA is over range (FS ~2.45 nA)."""
+    return [I_CAL_A, near_fs_a(mod, corner)]
+
+
+def short_points(corners=None) -> dict[str, list[str]]:
+    """Which corners each part of the bench runs at in the short form (27 C and, for
+    the FET corners, 85 C): floors at the FET corners only (the floor rows do not move
+    with R or C: their `rc`), the loop and the conversions (fit, nonlinearity, the
+    fitted full scale) also at the R/C extremes ll and hh (tech.rc_extremes()).  An
+    explicit corner list runs as given, R/C corners included everywhere."""
+    fet = list(corners) if corners else list(SHORT_CORNERS)
+    rc = [] if corners else [c for c in tech.rc_extremes() if c not in fet]
+    return dict(floor=fet, loop=fet + rc, conversions=fet + rc, full_scale_bench=fet, rc=rc)
+
+
 def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     """Every modulator bench: transients, floor (op + ramp), full scale, power,
-    behavioural model fit and nonlinearity, noise.  Short form: tt/ss/ff, fewer clocks."""
+    behavioural model fit and nonlinearity, noise.  Short form: tt/ss/ff, fewer clocks,
+    and the R/C extremes ll/hh at 27 C for the loop and the nonlinearity (short_points);
+    the long form: every corner of the kit (tech.corners(), R/C ones included)."""
     mod = Modulator()
-    corners = corners or (["tt", "ss", "ff"] if short else list(tech.corners()))
+    plan = short_points(corners) if short else None
+    rc = plan["rc"] if short else []
+    corners = corners or (list(SHORT_CORNERS) if short else list(tech.corners()))
     temps = temps or ([27.0, 85.0] if short else [-20.0, 27.0, 85.0])
     cycles = cycles or (32 if short else 256)     # short: the model fit agrees within a count (test)
     root = work_dir("modulator")
@@ -69,8 +97,10 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
             figs.append(Figure("leakage_floor_85c", f.value_a, "A", f.corner, f.temp_c, note=note))
     data["floor"] = [asdict(f) for f in floors]
 
-    # the integrator loop's phase margin (the OTA's compensation), per corner and temperature
-    loops = run_loop(mod, [(c, t) for c in corners for t in temps], root / "loop")
+    # the integrator loop's phase margin (the OTA's compensation), per corner and
+    # temperature; Cc and Cint are MIMs: the short form adds ll/hh at 27 C
+    loops = run_loop(mod, [(c, t) for c in corners for t in temps] + [(c, RC_TEMP_C) for c in rc],
+                     root / "loop")
     print(loop_table(loops))
     data["loop"] = [asdict(x) for x in loops]
 
@@ -80,13 +110,20 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
         # short form: the corners at 27 C (the rows' hold) and tt at 85 C (the hot
         # nonlinearity); the long form runs every corner at every temperature
         from concurrent.futures import ThreadPoolExecutor
-        with ThreadPoolExecutor(max_workers=2) as pool:      # the runner shares the cores
+        with ThreadPoolExecutor(max_workers=3) as pool:      # the runner shares the cores
             hot = pool.submit(run_transients, mod, currents, cycles, ["tt"], [85.0],
                               root / "tran85")
+            # the R/C extremes at 27 C: the two conversions the fit needs (rc_currents)
+            rcp = pool.submit(run_points, mod, [(c, RC_TEMP_C, i) for c in rc
+                                                for i in rc_currents(mod, c)], cycles,
+                              root / "tranrc")
             conv = run_transients(mod, currents, cycles, corners, [27.0], root / "tran")
-            conv += hot.result()
+            conv += hot.result() + rcp.result()
     else:
         conv = run_transients(mod, currents, cycles, corners, temps, root / "tran")
+        if rc:
+            conv += run_points(mod, [(c, RC_TEMP_C, i) for c in rc for i in rc_currents(mod, c)],
+                               cycles, root / "tranrc")
     print(conversion_table(conv))
     plot_conversions(mod, [c for c in conv if c.corner == corners[0] and c.temp_c == temps[0]],
                      results.build_dir() / "plots" / "modulator_bitstreams.png")
@@ -103,34 +140,50 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
 
     # behavioural model per corner and temperature: fit, agreement, nonlinearity by the
     # spec row's procedure (zero-input offset, one-point gain at a splitter tap)
+    # An R/C point of the short form has no floor op of its own: tt's at that temperature
+    # (the op is DC: FETs as tt, no R in the block, the MIMs carry no DC current).
+    fs_bench = plan["full_scale_bench"] if short else corners
     curves, agreement = {}, {}
-    for corner in corners:
+    for corner in corners + rc:
         for temp in temps:
-            fl = next(f for f in floors if f.corner == corner and f.temp_c == temp)
             cc = [c for c in conv if c.corner == corner and c.temp_c == temp]
             if not cc:
                 continue
+            fl = next((f for f in floors if f.corner == corner and f.temp_c == temp), None)
+            floor_from = corner
+            if fl is None:
+                floor_from = tech.typical_corner()
+                fl = next(f for f in floors if f.corner == floor_from and f.temp_c == temp)
             p = loop_params(mod, cc, fl.i_net_a, fl.a_ota)
             agr = model_agreement(p, cc)
             nl = nonlinearity(p, short)
             key = f"{corner} {temp:g} C"
             agreement[key] = agr
             curves[key] = (nl["i_a"], nl["strict"].err)
-            figs.append(nonlinearity_figure(mod, nl, corner, temp))
-            if temp != 27.0:   # 27 C: the saturation bench below measures it directly
+            f = nonlinearity_figure(mod, nl, corner, temp)
+            if floor_from != corner:
+                f = replace(f, note=f"{f.note}; floor op and A_ota {floor_from}'s (DC)")
+            figs.append(f)
+            if temp != 27.0 or corner not in fs_bench:
+                # 27 C at the saturation bench's corners: it measures it directly (below)
                 figs.append(Figure("modulator_full_scale", (p.q_nominal_c + p.q_extra_c) * p.fclk_hz,
                                    "A", corner, temp,
                                    note="packet fitted to this corner's transistor-level "
                                         "conversions (behavioural model)"))
             rec = dict(params=asdict(p), **{k: _cal_dict(v) for k, v in nl.items() if k != "i_a"},
-                       i=nl["i_a"].tolist())
+                       i=nl["i_a"].tolist(), floor_from=floor_from)
             data.setdefault("nonlinearity", {})[key] = rec
             if temp == 27.0:   # the tile's model reads model[corner] (27 C fit)
                 data.setdefault("model", {})[corner] = dict(
                     params=asdict(p), gain=nl["strict"].gain, err=nl["strict"].err.tolist(),
                     i=nl["i_a"].tolist())
-            print(f"model {key}: packet +{p.q_extra_c * 1e15:.3f} fC over Cref*Vref, threshold "
-                  f"{p.threshold_v:.4f} V, A_ota {p.a_ota:.0f}, floor {fmt_eng(p.i_floor_a, 'A')}")
+            fl_note = "" if floor_from == corner else f" ({floor_from}'s op: DC, no R/C in it)"
+            print(f"model {key}: Cref {p.cref_f * 1e15:.2f} fF, Cint {p.cint_f * 1e15:.2f} fF, "
+                  f"packet {(p.q_nominal_c + p.q_extra_c) * 1e15:.3f} fC "
+                  f"(+{p.q_extra_c * 1e15:.3f} fC over Cref*Vref, FS "
+                  f"{fmt_eng((p.q_nominal_c + p.q_extra_c) * p.fclk_hz, 'A')}), threshold "
+                  f"{p.threshold_v:.4f} V, A_ota {p.a_ota:.0f}, floor "
+                  f"{fmt_eng(p.i_floor_a, 'A')}{fl_note}")
             print("   " + nonlinearity_line(nl))
             for a in agr:
                 print(f"   {fmt_eng(a['iin_a'], 'A'):>8}: transistor {a['count_tran']:4d}  model "
@@ -139,7 +192,7 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     plot_nonlinearity(curves, results.build_dir() / "plots" / "modulator_nonlinearity.png")
 
     # full scale across corners
-    fs = run_full_scale(mod, corners, 32 if short else 128, root / "fs")
+    fs = run_full_scale(mod, fs_bench, 32 if short else 128, root / "fs")
     for o in fs:
         print(f"full scale {o['corner']}: {fmt_eng(o['fs_a'], 'A')}  (0.97 FS count "
               f"{o['count_below']}, 1.03 FS count {o['count_above']}: "
@@ -160,7 +213,10 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     data["noise"] = {k: v for k, v in asdict(n).items() if k not in ("f_hz", "psd_v2hz")}
 
     BenchResult("modulator", figs, STATIC_OPTS.record(),
-                dict(corners=corners, temps=temps, cycles=cycles, tran_sim_options=TRAN_OPTS.record(),
+                dict(corners=corners + rc, temps=temps, cycles=cycles,
+                     rc_points=(f"{','.join(rc)} at {RC_TEMP_C:g} C: loop, conversions at "
+                                "rc_currents, fit and nonlinearity, floor op from tt" if rc else ""),
+                     tran_sim_options=TRAN_OPTS.record(),
                      bias="bench sources: vnsh 0.4 V, vrefp 0.7 V, ibias 25 nA"),
                 data).write()
     return 0

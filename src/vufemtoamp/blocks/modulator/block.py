@@ -96,6 +96,21 @@ Topology (all devices sky130 LVT at VDD = 1.2 V, L >= 0.35 um; no ideal element)
   each turn-off, so the packet is 3.7 .. 7.6 % above Cref*Vref (tt 27 .. ff 85 C, fitted;
   was +1.7 %, main's bench before this change): a gain the one-point calibration removes.
 
+  The kit's R/C corners (issue 21): Cint, Cref and Cc are MIMs (one 4.59 um unit: 44.94
+  fF at tt and the FET corners, 38.41 fF at ll/hl, 52.13 fF at hh/lh); the block has no
+  resistor.  Measured (`bench modulator --short`, 27 C; Cint and Cref of the fit at the
+  corner's MIM value):
+    corner  packet (fit)  over Cref*Vref  full scale  nonlinearity  loop PM   Cint (loop)
+    tt      28.43 fC      +1.47 fC        2.84 nA     0.073 %       31.9 deg  179.8 fF
+    ll      24.46 fC      +1.42 fC        2.45 nA     0.166 %       31.7 deg  153.7 fF
+    hh      32.76 fC      +1.48 fC        3.28 nA     0.070 %       32.1 deg  208.6 fF
+  The packet moves as the MIM (x0.860 / x1.152 against x0.855 / x1.160: S2A's channel
+  charge does not move), so ll's range ends at 97 % of its own 2.45 nA.  The floor op is
+  DC and does not move (identical at tt/ll/hh: op and A_ota); the loop keeps its margin
+  (Cc and Cint move together).  C extraction (`signoff modulator`, ll: the smaller
+  packet): nonlinearity 0.490 % against 0.424 % at tt (p's wiring to vo is not a MIM:
+  a larger share of ll's packet), packet x fclk 2.76 nA (tt 3.14 nA).
+
   Floor sign and the zero-input count: the floor now has the sign of Vos, +/- a few fA
   at 85 C and aA at 27 C, and no floor-sign junction (the old SJ) is drawn.  One count
   of a 2^17-clock zero-input conversion is 22.9 fA, so a floor of either sign below

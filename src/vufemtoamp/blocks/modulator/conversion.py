@@ -14,7 +14,8 @@ from ...units import fmt_eng
 from . import behavioural
 from .behavioural import LoopParams
 from .block import Modulator
-from .common import SKIP_CYCLES, T_RESET_CYCLES, TRAN_OPTS, Bias, _common, _job, _run, reset_times
+from .common import (SKIP_CYCLES, T_RESET_CYCLES, TRAN_OPTS, Bias, _common, _job, _run, mim_at,
+                     reset_times)
 
 
 @dataclass(frozen=True)
@@ -27,7 +28,8 @@ class Conversion:
     bits: str                 # '0'/'1' per clock
     count: int
     i_count_a: float          # count/N * Cref*Vref*fclk (nominal packet)
-    i_residue_a: float        # count plus the integrator residue: (count*Q - Cint*dvo)/(N*T)
+    i_residue_a: float        # count plus the integrator residue: (count*Q - Cint*dvo)/(N*T),
+                              # Q nominal, Cint the MIM at the run's corner
     over_range: bool
     vo_start_v: float
     vo_end_v: float
@@ -72,7 +74,7 @@ def conversion(mod: Modulator, r: runner.SimResult, iin_a: float, cycles: int) -
     q = mod.cref.c_f * mod.vref_v
     n1 = int(bits.sum())
     i_count = n1 / cycles * q * mod.fclk_hz
-    i_res = (n1 * q - mod.cint.c_f * (vo1 - vo0)) / (cycles * T)
+    i_res = (n1 * q - mim_at(mod.cint, r.job.corner) * (vo1 - vo0)) / (cycles * T)
     # over-range, the datasheet's rule (and the behavioural model's): a packet every clock
     # bar at most one -- the first may fall on the reset level
     over = n1 >= cycles - 1
@@ -87,9 +89,21 @@ def conversion(mod: Modulator, r: runner.SimResult, iin_a: float, cycles: int) -
 def run_transients(mod: Modulator, currents: list[float], cycles: int,
                    corners: list[str], temps: list[float], root: Path,
                    bias: Bias = Bias()) -> list[Conversion]:
-    pts = [(c, t, i) for c in corners for t in temps for i in currents]
+    return run_points(mod, [(c, t, i) for c in corners for t in temps for i in currents],
+                      cycles, root, bias)
+
+
+def run_points(mod: Modulator, pts: list[tuple[str, float, float]], cycles: int, root: Path,
+               bias: Bias = Bias()) -> list[Conversion]:
+    """Conversions at (corner, temperature, current) points, one run of jobs."""
     res = _run([tran_job(mod, i, cycles, c, t, bias) for c, t, i in pts], root, "tran")
     return [conversion(mod, r, i, cycles) for r, (_, _, i) in zip(res, pts)]
+
+
+def near_fs_a(mod: Modulator, corner: str, k: float = 0.9) -> float:
+    """k times the corner's drawn-MIM full scale, Cref(corner)*Vref*fclk: below the
+    schematic's packet at that corner (S2A's channel charge adds 3.7 .. 7.6 %)."""
+    return k * mim_at(mod.cref, corner) * mod.vref_v * mod.fclk_hz
 
 
 def conversion_table(conv: list[Conversion]) -> str:
@@ -113,6 +127,8 @@ def loop_params(mod: Modulator, conv: list[Conversion], i_floor_a: float = 0.0,
                 a_ota: float = np.inf, cmp_noise_v: float = 1e-3) -> LoopParams:
     """The model's parameters measured on transistor-level conversions at one corner.
 
+    Cint and Cref: the MIMs at the conversions' corner (mim_at: the R/C corners move
+    them), so q_extra_c is what the packet carries beyond Cref(corner)*Vref.
     Packet: (input charge - floor + residue)/count, weighted over the runs.  Threshold:
     midpoint of the vo bracket between decisions of 1 and of 0 (comparator offset and
     kickback included).  OTA gain and floor: from the floor bench's op/dc at that corner
@@ -120,17 +136,19 @@ def loop_params(mod: Modulator, conv: list[Conversion], i_floor_a: float = 0.0,
     Comparator noise: not simulated; 1 mV rms, a kT/C estimate for its ~2 fF nodes.
     """
     T = 1 / mod.fclk_hz
+    (corner,) = {c.corner for c in conv}
+    cint, cref = mim_at(mod.cint, corner), mim_at(mod.cref, corner)
     ok = [c for c in conv if not c.over_range and c.count >= 3]
     if not ok:
         raise ValueError("no conversion with >= 3 packets to measure the packet on")
-    q_in = sum((c.iin_a - i_floor_a) * c.cycles * T + mod.cint.c_f * (c.vo_end_v - c.vo_start_v)
+    q_in = sum((c.iin_a - i_floor_a) * c.cycles * T + cint * (c.vo_end_v - c.vo_start_v)
                for c in ok)
     q_eff = q_in / sum(c.count for c in ok)
     vo1 = [v for c in conv if not c.over_range for v, b in zip(c.vo_dec_v, c.bits) if b == "1"]
     vo0 = [v for c in conv if not c.over_range for v, b in zip(c.vo_dec_v, c.bits) if b == "0"]
     thr = 0.5 * (max(vo1) + min(vo0)) if vo1 and vo0 else mod.shift_v + mod.vref_v
-    return LoopParams(cint_f=mod.cint.c_f, cref_f=mod.cref.c_f, vref_v=mod.vref_v,
-                      fclk_hz=mod.fclk_hz, q_extra_c=q_eff - mod.cref.c_f * mod.vref_v,
+    return LoopParams(cint_f=cint, cref_f=cref, vref_v=mod.vref_v,
+                      fclk_hz=mod.fclk_hz, q_extra_c=q_eff - cref * mod.vref_v,
                       i_floor_a=i_floor_a, a_ota=a_ota, threshold_v=thr, cmp_noise_v=cmp_noise_v)
 
 
@@ -149,15 +167,17 @@ def model_agreement(p: LoopParams, conv: list[Conversion]) -> list[dict]:
 
 def run_full_scale(mod: Modulator, corners: list[str], cycles: int, root: Path,
                    temp_c: float = 27.0) -> list[dict]:
-    """Effective packet from a conversion at 90% of nominal full scale (count + residue),
-    then the saturation confirmed on both sides: 0.97*FS does not saturate, 1.03*FS does."""
-    fs_nom = mod.full_scale_drawn_a     # below the post-layout packet too
-    est = run_transients(mod, [0.9 * fs_nom], cycles, corners, [temp_c], root / "est")
+    """Effective packet from a conversion at 90% of the corner's drawn-MIM full scale
+    (count + residue; near_fs_a), then the saturation confirmed on both sides: 0.97*FS
+    does not saturate, 1.03*FS does."""
+    est = run_points(mod, [(c, temp_c, near_fs_a(mod, c)) for c in corners], cycles,
+                     root / "est")
     T = 1 / mod.fclk_hz
     out = []
     jobs = []
     for c in est:
-        q_eff = (c.iin_a * cycles * T + mod.cint.c_f * (c.vo_end_v - c.vo_start_v)) / c.count
+        cint = mim_at(mod.cint, c.corner)
+        q_eff = (c.iin_a * cycles * T + cint * (c.vo_end_v - c.vo_start_v)) / c.count
         fs = q_eff * mod.fclk_hz
         out.append(dict(corner=c.corner, temp_c=temp_c, fs_a=fs, q_eff_c=q_eff))
         for k in (0.97, 1.03):

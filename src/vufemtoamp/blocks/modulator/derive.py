@@ -74,18 +74,45 @@ def leakage_floor_85c() -> tuple[float, list[str]]:
 
 
 def nonlinearity() -> tuple[float, list[str]]:
-    cint, cref, vref, fclk = 200e-15, 100e-15, 0.3, 100e3
-    fs = cref * vref * fclk
+    """The quantisation bound at 10 pA at tt and at the R/C extremes (the MIMs at each
+    corner, tech.mim_c_f); the estimate is the worst corner's."""
+    from .block import Modulator
+    from .common import mim_at
+    mod = Modulator()
+    vref, fclk = mod.vref_v, mod.fclk_hz
     n = 2 ** 17
-    i_lo = 10e-12
-    # residual charge on Cint at the end of a conversion is at most one packet + swing
-    q_res = cref * vref + cint * 0.05
-    err = q_res * fclk / n / i_lo * 100
-    return err, [
-        f"count-based first-order loop: I = count/N * FS; FS = {fmt_eng(fs, 'A')}",
-        f"residual charge <= Cref*Vref + Cint*dV: quantisation at {fmt_eng(i_lo, 'A')} with N = 2^17"
-        f" ({n / fclk:.2f} s) is {err:.3f} % of reading",
+    i_lo, i_top, dv = 10e-12, 2.9e-9, 0.05
+    out, lines = {}, []
+    for c in (tech.typical_corner(), *tech.rc_extremes()):
+        # the silicon's packet capacitance: the drawn MIM at the corner plus p's wiring
+        # (not a MIM: it does not move); S2A's channel charge adds a gain the one-point
+        # calibration removes
+        cref = mim_at(mod.cref, c) + mod.cref_wiring_f
+        cint = mim_at(mod.cint, c)
+        fs = cref * vref * fclk
+        top = min(i_top, 0.97 * fs)
+        # residual charge on Cint at the end of a conversion: one packet + the swing
+        q_res = cref * vref + cint * dv
+        out[c] = q_res * fclk / n / i_lo * 100
+        lines.append(f"{c}: Cref {cref * 1e15:.1f} fF (MIM {mim_at(mod.cref, c) * 1e15:.1f} + "
+                     f"wiring {mod.cref_wiring_f * 1e15:.0f}), Cint {cint * 1e15:.1f} fF, FS "
+                     f"{fmt_eng(fs, 'A')}: range 10 pA..{fmt_eng(top, 'A')}"
+                     + (" (97 % of its own FS)" if top < i_top else "")
+                     + f"; residue at 10 pA {out[c]:.3f} % of reading")
+    tt = tech.typical_corner()
+    worst = max(out, key=out.get)
+    return out[worst], [
+        f"count-based first-order loop: I = count/N * FS, FS = Cref*Vref*fclk; N = 2^17 "
+        f"({n / fclk:.2f} s); residual charge <= Cref*Vref + Cint*{dv:g} V",
+        *lines,
+        "R/C corners: the range ends at 97 % of the corner's own full scale where that is "
+        "below 2.9 nA (ll; above it the count saturates, the full_scale row's band); the "
+        "residue's share of full scale, Cint*Vswing/(N*Cref*Vref), is a ratio of MIMs of one "
+        "array and does not move, but at 10 pA its share of the reading moves with Cref "
+        f"(x{out[tech.rc_extremes()[0]] / out[tt]:.3f} at {tech.rc_extremes()[0]}, "
+        f"x{out[tech.rc_extremes()[1]] / out[tt]:.3f} at {tech.rc_extremes()[1]}): worst {worst}",
         "the floor (< 100 fA) is an offset removed with the zero-input count; the gain by the "
-        "one-point splitter calibration; what remains is injection that varies with the "
-        "integrator level (< 0.1 %)",
+        "one-point splitter calibration (S2A's channel charge, +1.47 fC per packet at tt "
+        "and +1.42 fC at ll in the bench's fit: +5.4 % of tt's drawn packet, +6.2 % of ll's smaller one); what remains is injection that "
+        "varies with the integrator level (< 0.1 % at tt, x1/Cref: < 0.12 % at ll)",
     ]

@@ -81,18 +81,23 @@ def nonlinearity_line(nl: dict) -> str:
 
 def plot_nonlinearity(curves: dict[str, tuple], path: Path) -> None:
     """One line per corner/temperature (the spec procedure), colour by corner, style by
-    temperature; the +/-0.5 % limit in red."""
+    temperature, the kit's R/C corners (ll hh lh hl) marked with dots; the +/-0.5 %
+    limit in red (no corner is drawn red)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from ... import tech
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     colours = {}
+    palette = [f"C{k}" for k in range(10) if k != 3]      # C3 is the limit's red
     styles = {"-20": ":", "27": "-", "85": "--"}
+    rc = set(tech.rc_corners())
     for label, (i, e) in curves.items():
         corner, temp = label.split()[0], label.split()[1]
-        c = colours.setdefault(corner, f"C{len(colours)}")
+        c = colours.setdefault(corner, palette[len(colours) % len(palette)])
         ax.semilogx(i, 100 * np.asarray(e), styles.get(temp, "-"), color=c, lw=0.8,
-                    label=label)
+                    marker="." if corner in rc else None, ms=3,
+                    label=label + (" (R/C)" if corner in rc else ""))
     ax.axhline(0.5, color="r", lw=0.6), ax.axhline(-0.5, color="r", lw=0.6)
     ax.set_ylim(-0.6, 0.6)
     ax.set_xlabel("input current (A)"), ax.set_ylabel("error (% of reading)")

@@ -1,5 +1,6 @@
 """The modulator's post-layout hook (docs/INTERFACES.md): the floor op, a 1 nA and a
-0.9 FS conversion and the behavioural nonlinearity on a schematic or extracted netlist."""
+0.9 FS conversion and the behavioural nonlinearity on a schematic or extracted netlist,
+at tt and at the R/C corner of the smaller packet (ll)."""
 from __future__ import annotations
 
 from dataclasses import asdict
@@ -10,8 +11,8 @@ import numpy as np
 from ...results import BenchResult, Figure
 from . import behavioural
 from .block import Modulator
-from .common import STATIC_OPTS, TRAN_OPTS, Bias, _common, _job, _run
-from .conversion import conversion, loop_params, tran_job
+from .common import STATIC_OPTS, TRAN_OPTS, Bias, _common, _job, _run, mim_at
+from .conversion import conversion, loop_params, near_fs_a, tran_job
 from .nonlinearity import _cal_dict, nonlinearity, nonlinearity_figure
 
 
@@ -24,6 +25,13 @@ BLOCK_LIMITS = {
                                  reason="the full_scale row's band, for the block alone"),
 }
 POST_CYCLES = 32          # short conversions: the count at 1 nA and the packet near FS
+# The nonlinearity's and the packet's worst R/C point: ll, the smaller MIMs (-14.5 %): the
+# lowest full scale (the range's top moves down with it) and S2A's fixed channel charge
+# a larger share of the packet (bench modulator --short: 0.166 % at ll, 0.070 % at hh).
+# Its floor op is tt's (DC: FETs as tt, no R in the block).  Post-layout (C extraction),
+# signoff modulator --short: 0.490 % at ll against 0.424 % at tt (p's wiring to vo, not a
+# MIM, is a larger share of ll's packet); packet 2.76 nA at ll, 3.14 nA at tt.
+POST_RC = ("ll",)
 
 
 POST_TEMPS = (27.0, 85.0)  # the brief's floor row (27 C) and the 85 C row (issue 17)
@@ -32,15 +40,18 @@ POST_RAMP_S = 0.02        # input-open ramp length (the 85 C floor moves vo ~0.1
 
 def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNERS,
                 transients: bool = True, temps: tuple = POST_TEMPS,
-                ramp: bool = True) -> BenchResult:
+                ramp: bool = True, rc: tuple = POST_RC) -> BenchResult:
     """Re-simulate the modulator from `netlist` (schematic "pre" or extraction "post"):
     the floor at tt/ss/ff x 27/85 C by the input-open ramp (the figure; the op at the
     OTA's own level V(vrefp) + Vos beside it), a 1 nA and a 0.9 FS conversion at tt
     27 C for the packet (full scale), and the behavioural nonlinearity (spec procedure)
     with the loop fitted on these two conversions.  On "post", the extracted Cint/Cref
     (behavioural.caps_from_extraction) go into the data and into the model: Cint, and
-    p's coupling to vo as the input-dependent packet.
-    corners/temps/transients/ramp: lighter forms (the test: the op at tt 85 C only)."""
+    p's coupling to vo as the input-dependent packet.  The same two conversions, fit and
+    nonlinearity at the R/C corners `rc` (ll: the smaller packet), 27 C, on "post" only,
+    with the MIMs at that corner and the tt floor op; 0.9 FS there is 0.9 of ll's
+    drawn-MIM packet.
+    corners/temps/transients/ramp/rc: lighter forms (the test: the op at tt 85 C only)."""
     from ...signoff.extract import View
     mod, bias, v = Modulator(), Bias(), View(view, netlist)
     inc = v.include()
@@ -60,6 +71,14 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
     currents = {"i1n": 1e-9, "fs": 0.9 * mod.full_scale_a} if transients else {}
     jobs += [tran_job(mod, i, POST_CYCLES, name=f"tran_{view}_{k}", deck="post_tran",
                       netlist=inc) for k, i in currents.items()]
+    # the R/C point on the extraction only: the schematic's (view pre) are the bench's
+    # (bench modulator --short: ll/hh 27 C), and each view's pair of ll conversions costs
+    # a round of ~10 s on two cores
+    rc = rc if transients and view == "post" else ()
+    rc_currents = {c: {"i1n": 1e-9, "fs": near_fs_a(mod, c)} for c in rc}
+    jobs += [tran_job(mod, i, POST_CYCLES, c, 27.0, name=f"tran_{view}_{k}_{c}",
+                      deck="post_tran", netlist=inc)
+             for c in rc for k, i in rc_currents[c].items()]
     res = {r.job.name: r for r in _run(jobs, Path(out), f"modulator {view}")}
     figs, floors = [], {}
     for c in corners:
@@ -71,7 +90,7 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
                       ivdd_a=-r.measures["ivdd"], ivrefp_a=-r.measures["ivrefp"])
             if ramp:
                 rm = res[f"ramp_{view}_{c}_{t:g}C"].measures
-                fl["i_ramp_a"] = mod.cint.c_f * rm["dvo_uv"] * 1e-6 / (POST_RAMP_S - t1)
+                fl["i_ramp_a"] = mim_at(mod.cint, c) * rm["dvo_uv"] * 1e-6 / (POST_RAMP_S - t1)
             floors[f"{c} {t:g}"] = fl
             value = abs(fl["i_ramp_a"]) if ramp else abs(fl["i_net_a"])
             # a fixed note (it keys the pre figure beside the post one); the signed op
@@ -89,26 +108,49 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
     caps = behavioural.caps_from_extraction(Path(netlist)) if view == "post" else None
     data["extracted_caps"] = caps
     if conv:
-        T = 1 / mod.fclk_hz
-        fs = conv["fs"]
-        q_eff = (fs.iin_a * POST_CYCLES * T + mod.cint.c_f * (fs.vo_end_v - fs.vo_start_v)) / fs.count
-        data["q_eff_c"] = q_eff
-        figs.append(Figure("modulator_full_scale", q_eff * mod.fclk_hz, "A", "tt", 27.0,
-                           note=f"packet from a {POST_CYCLES}-clock 0.9*FS conversion "
-                                f"(count + residue, schematic Cint); saturation not re-confirmed"))
-        p = loop_params(mod, list(conv.values()), floors_tt["i_net_a"], floors_tt["a_ota"])
-        if caps:
-            # the fit's packet holds p's vo share at the fit currents: keep its fixed part
-            cint = caps["cint_mim_f"] + caps["c_int_wiring_f"]
-            i_fit = np.mean(list(currents.values()))
-            p = behavioural.with_corner(
-                p, cint_f=cint, c_p_vo_f=caps["c_p_vo_f"],
-                q_extra_c=p.q_extra_c - caps["c_p_vo_f"] * i_fit * T / 2 / cint)
-        nl = nonlinearity(p, short=True)
-        figs.append(nonlinearity_figure(mod, nl, "tt", 27.0))
-        data["model"] = dict(params=asdict(p), **{k: _cal_dict(x) for k, x in nl.items()
-                                                 if k != "i_a"}, i=nl["i_a"].tolist())
+        tt = conv["fs"].corner          # the transients' corner (tran_job's default, tt)
+        for c in (tt, *rc):
+            cv = conv if c == tt else {k: conversion(mod, res[f"tran_{view}_{k}_{c}"], i,
+                                                     POST_CYCLES)
+                                       for k, i in rc_currents[c].items()}
+            p, fig_fs, fig_nl, rec = _fit(mod, view, c, cv, floors_tt,
+                                          behavioural.caps_from_extraction(Path(netlist), c)
+                                          if view == "post" else None)
+            figs += [fig_fs, fig_nl]
+            if c == tt:
+                data["q_eff_c"] = rec.pop("q_eff_c")
+                data["model"] = rec
+            else:
+                data.setdefault("conversions_rc", {})[c] = {k: asdict(x) for k, x in cv.items()}
+                data.setdefault("model_rc", {})[c] = rec
     return BenchResult(f"modulator_{view}", v.label(figs), STATIC_OPTS.record(),
                        dict(view=view, cycles=POST_CYCLES, corners=list(corners), temps=list(temps),
+                            rc_corners=list(rc),
                             tran_sim_options=TRAN_OPTS.record(),
                             bias="bench sources: vnsh 0.4 V, vrefp 0.7 V, ibias 25 nA"), data)
+
+
+def _fit(mod: Modulator, view: str, corner: str, conv: dict, floor: dict,
+         caps: dict | None) -> tuple:
+    """The packet (full scale) from the 0.9 FS conversion and the behavioural fit and
+    nonlinearity from both conversions at one corner, 27 C.  caps: the extraction's
+    capacitors at that corner (view post): the model's Cint and p's coupling to vo."""
+    T = 1 / mod.fclk_hz
+    fs = conv["fs"]
+    cint_s = mim_at(mod.cint, corner)
+    q_eff = (fs.iin_a * POST_CYCLES * T + cint_s * (fs.vo_end_v - fs.vo_start_v)) / fs.count
+    fig_fs = Figure("modulator_full_scale", q_eff * mod.fclk_hz, "A", corner, 27.0,
+                    note=f"packet from a {POST_CYCLES}-clock 0.9*FS conversion "
+                         f"(count + residue, schematic Cint); saturation not re-confirmed")
+    p = loop_params(mod, list(conv.values()), floor["i_net_a"], floor["a_ota"])
+    if caps:
+        # the fit's packet holds p's vo share at the fit currents: keep its fixed part
+        cint = caps["cint_mim_f"] + caps["c_int_wiring_f"]
+        i_fit = np.mean([c.iin_a for c in conv.values()])
+        p = behavioural.with_corner(
+            p, cint_f=cint, c_p_vo_f=caps["c_p_vo_f"],
+            q_extra_c=p.q_extra_c - caps["c_p_vo_f"] * i_fit * T / 2 / cint)
+    nl = nonlinearity(p, short=True)
+    rec = dict(params=asdict(p), **{k: _cal_dict(x) for k, x in nl.items() if k != "i_a"},
+               i=nl["i_a"].tolist(), q_eff_c=q_eff)
+    return p, fig_fs, nonlinearity_figure(mod, nl, corner, 27.0), rec
