@@ -208,7 +208,6 @@ def test_rc_corners_floor_op_unmoved_and_loop_margin(tmp_path):
     the integrator loop (Cc and Cint are MIMs) keeps its margin at ll and hh with Cint
     read at the corner's MIM value (the kit's ll/hh sections are really applied)."""
     from vufemtoamp import tech
-    from vufemtoamp.blocks.modulator.common import mim_at
     from vufemtoamp.blocks.modulator.stability import run_loop
     plan = mb.short_points()
     assert plan["floor"] == ["tt", "ss", "ff"] and plan["rc"] == list(tech.rc_extremes())
@@ -221,7 +220,7 @@ def test_rc_corners_floor_op_unmoved_and_loop_margin(tmp_path):
     loops = {lp.corner: lp for lp in run_loop(MOD, [("ll", 27.0), ("hh", 27.0)], tmp_path / "loop")}
     for c, lp in loops.items():
         # 153.6 / 208.5 fF: the MIM at the corner, not tt's 179.7 fF
-        assert lp.cint_f == pytest.approx(mim_at(MOD.cint, c), rel=0.02), lp
+        assert lp.cint_f == pytest.approx(MOD.cint.c_at(c), rel=0.02), lp
         assert 25.0 < lp.pm_deg < 90.0 and lp.peak_db < 8.0, lp    # 31.7 / 32.1 deg measured
     assert loops["ll"].fu_hz > loops["hh"].fu_hz                    # smaller Cc and Cint
 
@@ -233,7 +232,6 @@ def test_rc_corners_packet_and_nonlinearity(tmp_path):
     so within a few %), the model agrees with the transistor count, and the nonlinearity
     row (spec procedure, range to 97 % of ll's own full scale) holds at both."""
     from vufemtoamp import tech
-    from vufemtoamp.blocks.modulator.common import mim_at
     unit = {c: tech.mim_c_f(4.59, 4.59, c) for c in ("tt", "ll", "hh")}
     assert unit["ll"] == pytest.approx(38.41e-15, rel=1e-3) and unit["hh"] == pytest.approx(52.13e-15, rel=1e-3)
     pts = [(c, 27.0, i) for c in ("tt", "ll", "hh") for i in mb.rc_currents(MOD, c)]
@@ -243,7 +241,7 @@ def test_rc_corners_packet_and_nonlinearity(tmp_path):
         cc = [x for x in conv if x.corner == c]
         assert all(not x.over_range and x.count >= 3 for x in cc), cc
         p[c] = mb.loop_params(MOD, cc)
-        assert p[c].cint_f == pytest.approx(mim_at(MOD.cint, c)) and p[c].cref_f == pytest.approx(mim_at(MOD.cref, c))
+        assert p[c].cint_f == pytest.approx(MOD.cint.c_at(c)) and p[c].cref_f == pytest.approx(MOD.cref.c_at(c))
         for a in mb.model_agreement(p[c], cc):
             assert abs(a["count_model"] - a["count_tran"]) <= 1 and not a["over_model"], (c, a)
         nl = mb.nonlinearity(p[c], short=True)

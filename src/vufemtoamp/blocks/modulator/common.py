@@ -3,12 +3,10 @@ the bench's bias sources and the job helpers."""
 from __future__ import annotations
 
 from dataclasses import dataclass
-from functools import lru_cache
 from pathlib import Path
 
 from ... import results, tech
 from ...sim import runner
-from ...devices import Mim
 from .block import Modulator
 
 HERE = Path(__file__).parent
@@ -50,14 +48,6 @@ class Bias:
     def vrefp_v(self, mod: Modulator) -> float:
         # the reference level sits Vref above the nominal shift, not above a faulted vnsh
         return mod.shift_v + mod.vref_v
-
-
-@lru_cache(maxsize=None)
-def mim_at(mim: Mim, corner: str) -> float:
-    """A drawn MIM's model capacitance at a corner: the kit's R/C corners move it
-    (tech.mim_c_f: one 4.59 um unit is 44.94 fF at tt and the FET corners, 38.41 fF at
-    ll/hl, 52.13 fF at hh/lh).  Mim.c_f is the tt value."""
-    return mim.m * tech.mim_c_f(mim.w, mim.l, corner)
 
 
 def _common(mod: Modulator, bias: Bias, netlist: str | None = None) -> dict:

@@ -14,8 +14,7 @@ from ...units import fmt_eng
 from . import behavioural
 from .behavioural import LoopParams
 from .block import Modulator
-from .common import (SKIP_CYCLES, T_RESET_CYCLES, TRAN_OPTS, Bias, _common, _job, _run, mim_at,
-                     reset_times)
+from .common import SKIP_CYCLES, T_RESET_CYCLES, TRAN_OPTS, Bias, _common, _job, _run, reset_times
 
 
 @dataclass(frozen=True)
@@ -74,7 +73,7 @@ def conversion(mod: Modulator, r: runner.SimResult, iin_a: float, cycles: int) -
     q = mod.cref.c_f * mod.vref_v
     n1 = int(bits.sum())
     i_count = n1 / cycles * q * mod.fclk_hz
-    i_res = (n1 * q - mim_at(mod.cint, r.job.corner) * (vo1 - vo0)) / (cycles * T)
+    i_res = (n1 * q - mod.cint.c_at(r.job.corner) * (vo1 - vo0)) / (cycles * T)
     # over-range, the datasheet's rule (and the behavioural model's): a packet every clock
     # bar at most one -- the first may fall on the reset level
     over = n1 >= cycles - 1
@@ -103,7 +102,7 @@ def run_points(mod: Modulator, pts: list[tuple[str, float, float]], cycles: int,
 def near_fs_a(mod: Modulator, corner: str, k: float = 0.9) -> float:
     """k times the corner's drawn-MIM full scale, Cref(corner)*Vref*fclk: below the
     schematic's packet at that corner (S2A's channel charge adds 3.7 .. 7.6 %)."""
-    return k * mim_at(mod.cref, corner) * mod.vref_v * mod.fclk_hz
+    return k * mod.cref.c_at(corner) * mod.vref_v * mod.fclk_hz
 
 
 def conversion_table(conv: list[Conversion]) -> str:
@@ -127,7 +126,7 @@ def loop_params(mod: Modulator, conv: list[Conversion], i_floor_a: float = 0.0,
                 a_ota: float = np.inf, cmp_noise_v: float = 1e-3) -> LoopParams:
     """The model's parameters measured on transistor-level conversions at one corner.
 
-    Cint and Cref: the MIMs at the conversions' corner (mim_at: the R/C corners move
+    Cint and Cref: the MIMs at the conversions' corner (Mim.c_at: the R/C corners move
     them), so q_extra_c is what the packet carries beyond Cref(corner)*Vref.
     Packet: (input charge - floor + residue)/count, weighted over the runs.  Threshold:
     midpoint of the vo bracket between decisions of 1 and of 0 (comparator offset and
@@ -137,7 +136,7 @@ def loop_params(mod: Modulator, conv: list[Conversion], i_floor_a: float = 0.0,
     """
     T = 1 / mod.fclk_hz
     (corner,) = {c.corner for c in conv}
-    cint, cref = mim_at(mod.cint, corner), mim_at(mod.cref, corner)
+    cint, cref = mod.cint.c_at(corner), mod.cref.c_at(corner)
     ok = [c for c in conv if not c.over_range and c.count >= 3]
     if not ok:
         raise ValueError("no conversion with >= 3 packets to measure the packet on")
@@ -176,7 +175,7 @@ def run_full_scale(mod: Modulator, corners: list[str], cycles: int, root: Path,
     out = []
     jobs = []
     for c in est:
-        cint = mim_at(mod.cint, c.corner)
+        cint = mod.cint.c_at(c.corner)
         q_eff = (c.iin_a * cycles * T + cint * (c.vo_end_v - c.vo_start_v)) / c.count
         fs = q_eff * mod.fclk_hz
         out.append(dict(corner=c.corner, temp_c=temp_c, fs_a=fs, q_eff_c=q_eff))

@@ -77,7 +77,6 @@ def nonlinearity() -> tuple[float, list[str]]:
     """The quantisation bound at 10 pA at tt and at the R/C extremes (the MIMs at each
     corner, tech.mim_c_f); the estimate is the worst corner's."""
     from .block import Modulator
-    from .common import mim_at
     mod = Modulator()
     vref, fclk = mod.vref_v, mod.fclk_hz
     n = 2 ** 17
@@ -87,14 +86,14 @@ def nonlinearity() -> tuple[float, list[str]]:
         # the silicon's packet capacitance: the drawn MIM at the corner plus p's wiring
         # (not a MIM: it does not move); S2A's channel charge adds a gain the one-point
         # calibration removes
-        cref = mim_at(mod.cref, c) + mod.cref_wiring_f
-        cint = mim_at(mod.cint, c)
+        cref = mod.cref.c_at(c) + mod.cref_wiring_f
+        cint = mod.cint.c_at(c)
         fs = cref * vref * fclk
         top = min(i_top, 0.97 * fs)
         # residual charge on Cint at the end of a conversion: one packet + the swing
         q_res = cref * vref + cint * dv
         out[c] = q_res * fclk / n / i_lo * 100
-        lines.append(f"{c}: Cref {cref * 1e15:.1f} fF (MIM {mim_at(mod.cref, c) * 1e15:.1f} + "
+        lines.append(f"{c}: Cref {cref * 1e15:.1f} fF (MIM {mod.cref.c_at(c) * 1e15:.1f} + "
                      f"wiring {mod.cref_wiring_f * 1e15:.0f}), Cint {cint * 1e15:.1f} fF, FS "
                      f"{fmt_eng(fs, 'A')}: range 10 pA..{fmt_eng(top, 'A')}"
                      + (" (97 % of its own FS)" if top < i_top else "")

@@ -10,7 +10,7 @@ import numpy as np
 from ...sim import runner
 from ...units import fmt_eng
 from .block import Modulator
-from .common import DECK, STATIC_OPTS, Bias, _common, _job, _run, mim_at
+from .common import DECK, STATIC_OPTS, Bias, _common, _job, _run
 
 DECK_FLOOR = DECK["floor"]
 
@@ -89,7 +89,7 @@ def run_floor(mod: Modulator, corners: list[str], temps: list[float], root: Path
                 rm = res[f"ramp{tag}_{c}_{t:g}C"].measures
                 dt = ramp_s - (20e-6 + 0.1 * ramp_s)
                 # vo rises when current leaves iin: I_out = Cint*dvo/dt (Cint at the corner)
-                i_ramp = mim_at(mod.cint, c) * rm["dvo_uv"] * 1e-6 / dt
+                i_ramp = mod.cint.c_at(c) * rm["dvo_uv"] * 1e-6 / dt
             out.append(replace(fl, i_ramp_a=i_ramp))
     return out
 

@@ -11,7 +11,7 @@ import numpy as np
 from ...results import BenchResult, Figure
 from . import behavioural
 from .block import Modulator
-from .common import STATIC_OPTS, TRAN_OPTS, Bias, _common, _job, _run, mim_at
+from .common import STATIC_OPTS, TRAN_OPTS, Bias, _common, _job, _run
 from .conversion import conversion, loop_params, near_fs_a, tran_job
 from .nonlinearity import _cal_dict, nonlinearity, nonlinearity_figure
 
@@ -90,7 +90,7 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
                       ivdd_a=-r.measures["ivdd"], ivrefp_a=-r.measures["ivrefp"])
             if ramp:
                 rm = res[f"ramp_{view}_{c}_{t:g}C"].measures
-                fl["i_ramp_a"] = mim_at(mod.cint, c) * rm["dvo_uv"] * 1e-6 / (POST_RAMP_S - t1)
+                fl["i_ramp_a"] = mod.cint.c_at(c) * rm["dvo_uv"] * 1e-6 / (POST_RAMP_S - t1)
             floors[f"{c} {t:g}"] = fl
             value = abs(fl["i_ramp_a"]) if ramp else abs(fl["i_net_a"])
             # a fixed note (it keys the pre figure beside the post one); the signed op
@@ -137,7 +137,7 @@ def _fit(mod: Modulator, view: str, corner: str, conv: dict, floor: dict,
     capacitors at that corner (view post): the model's Cint and p's coupling to vo."""
     T = 1 / mod.fclk_hz
     fs = conv["fs"]
-    cint_s = mim_at(mod.cint, corner)
+    cint_s = mod.cint.c_at(corner)
     q_eff = (fs.iin_a * POST_CYCLES * T + cint_s * (fs.vo_end_v - fs.vo_start_v)) / fs.count
     fig_fs = Figure("modulator_full_scale", q_eff * mod.fclk_hz, "A", corner, 27.0,
                     note=f"packet from a {POST_CYCLES}-clock 0.9*FS conversion "
