@@ -51,6 +51,7 @@ def nonlinearity(p: LoopParams, short: bool = False) -> dict:
 def _cal_dict(c: behavioural.Calibrated) -> dict:
     d = asdict(c)
     d["err"] = c.err.tolist()
+    d["over_range"] = None if c.over_range is None else c.over_range.tolist()
     return d
 
 
