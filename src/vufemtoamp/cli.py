@@ -121,7 +121,10 @@ def build_parser() -> argparse.ArgumentParser:
 
     b = sub.add_parser("bench", help="run a block's ngspice bench over corners x temperatures")
     b.add_argument("block", type=_block("bench"))
-    b.add_argument("--corners", type=_corners, default=None, help="e.g. tt,ss,ff")
+    b.add_argument("--corners", type=_corners, default=None,
+                   help="the kit's sections (read from its sky130.lib.spice): FET corners "
+                        "tt,ss,ff,sf,fs; R/C corners ll,hh,hl,lh (typical FETs, the poly "
+                        "sheet and the MIM low/high); default: the bench's own set")
     b.add_argument("--temps", type=_temps, default=None, help="deg C, e.g. -20,27,85")
     b.add_argument("--iin", type=_currents, default=None, help="input currents, e.g. 10p,1n")
     b.add_argument("--cycles", type=_posint("cycles", 1 << 20), default=None, help="clocks")

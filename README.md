@@ -38,6 +38,7 @@ is empty and every `check` row passes.
 ```sh
 .venv/bin/vufemtoamp gen tile --vdd 1.2 --shift 0.4 --taps 8 --cint 200f --cref 100f --vref 0.3 --fclk 100k -o build/
 .venv/bin/vufemtoamp bench splitter --corners tt,ss,ff --temps -20,27,85
+.venv/bin/vufemtoamp bench tile --corners ll,hh --temps 27   # the kit's R/C corners
 .venv/bin/vufemtoamp bench tile --iin 10p,100p,1n,4n --cycles 256
 .venv/bin/vufemtoamp mc mirror --runs 40 --seed 11
 .venv/bin/vufemtoamp signoff tile
@@ -46,6 +47,13 @@ is empty and every `check` row passes.
 .venv/bin/vufemtoamp gen splitter --help   # a block's parameters (default, unit, range)
 .venv/bin/vufemtoamp gen splitter -p ratio=8 -o build/spl   # one block's SPICE/GDS/LEF
 ```
+
+Corners are the sections of the kit's own `sky130.lib.spice`, read from the file
+(`tech.kit_sections()`): the FET corners `tt ss ff sf fs` (nominal resistors and
+capacitors) and the R/C corners `ll hh hl lh` (typical FETs; the xhigh-poly sheet -/+15 %
+and the MIM -14.5 %/+16 % for the tile's 4.59 um unit).  Every row whose figure moves with a
+MIM or a poly resistor is held at `ll` and `hh` too (`hold.corners = "tt+2extremes+rc"` in its
+spec.toml, with its `rc` reason); the mismatch sections `*_mm` and `mc` are the Monte Carlo's.
 
 `gen` writes, per block, the SPICE subcircuit, an xschem symbol (`.sym`), a Verilog
 blackbox (`.v`), GDS and LEF (their pins and directions agree; a test holds it), and for the
