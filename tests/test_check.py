@@ -130,9 +130,9 @@ def test_rows_that_move_with_r_or_c_are_held_there():
             if r.hold_corners.endswith("+rc") or has_rc:
                 assert len(r.rc) > 20, (e.name, r.id)
             if r.hold_corners.endswith("+rc"):
-                assert r.rc.startswith("Moves with"), r.id
+                assert not r.rc.startswith(("Does not move", "Corner-free")), r.id
             elif r.rc:
-                assert not r.rc.startswith("Moves with"), r.id
+                assert r.rc.startswith(("Does not move", "Corner-free")), r.id
 
 
 def test_unknown_coverage_rule_is_refused(tmp_path):

@@ -124,9 +124,12 @@ def test_power_split_by_block_adds_up(made):
 
 def test_calibration_path_gain_floor_and_leakage(made):
     rows = made.result("tile_cal_path")["data"]["rows"]
-    # the FET corners and the R/C extremes x -20/27/85 C (the string sets the clamp)
+    # the FET corners x -20/27/85 C, and the R/C points where the full scale is measured
+    # above 0 C (the end-to-end accuracy takes both)
+    from vufemtoamp.blocks.tile import fullscale
     assert {(r["corner"], r["temp_c"]) for r in rows} == {
-        (c, t) for c in (*tech.fet_corners(), *tech.rc_extremes()) for t in tech.TEMPS_C}
+        (c, t) for c in tech.fet_corners() for t in tech.TEMPS_C} | {
+        pt for pt in fullscale.RC_SHORT_POINTS if pt[1] > 0}
     # the tap read on iout is the extractor's IREF through w = 2 splitter steps, each
     # inside the splitter row (7.5 .. 12.5): IREF/156 .. IREF/56, IREF within the range
     # the extractor bench measured (its spread row holds it); measured at tt: IREF/96
@@ -272,8 +275,12 @@ def test_power_and_calibration_path_at_the_rc_corners(made):
         assert ROWS["power"].passes(p["total_w"]), p
     cp = [r for r in made.result("tile_cal_path")["data"]["rows"] if r["corner"] in RC]
     assert {r["corner"] for r in cp} == set(tech.rc_extremes())
+    tt = {r["temp_c"]: r for r in made.result("tile_cal_path")["data"]["rows"]
+          if r["corner"] == "tt"}
     for r in cp:
         assert ROWS["cal_path_gain"].passes(r["gain"]), r
+        # MOS only between the tap and iin: the string's -/+15 % does not reach the gain
+        assert r["gain"] == pytest.approx(tt[r["temp_c"]]["gain"], abs=1e-3), r
     post = {(f["corner"], f["temp_c"]): f["value"] for f in made.result("tile_post")["figures"]
             if f["row"] == "power"}
     assert ("ll", 85.0) in post and ROWS["power"].passes(post[("ll", 85.0)])

@@ -389,11 +389,15 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     ptemps = temps or list(POWER_TEMPS)
     ppts = ([(c, [t]) for c, t in SHORT_POWER_POINTS] if short and not (corners or temps)
             else [(c, ptemps) for c in pcorners])
-    # the calibration path at every FET corner and the R/C extremes (short) or every R/C
-    # corner (long), -20/27/85 C
-    rc = tech.rc_extremes() if short else tech.rc_corners()
-    allpts = [(c, t) for c in (corners or list(tech.fet_corners()) + list(rc))
+    # the calibration path at every FET corner, -20/27/85 C, and at the R/C corners: in the
+    # short form where the full scale is measured above 0 C (the end-to-end accuracy needs
+    # both; the path itself read identically at tt, ll and hh, -20/27/85 C: it is MOS only
+    # between the tap and iin), in the long form at every R/C corner and temperature
+    allpts = [(c, t) for c in (corners or list(tech.fet_corners()))
               for t in (temps or [-20.0, 27.0, 85.0])]
+    if not corners:
+        allpts += ([pt for pt in fullscale.RC_SHORT_POINTS if pt[1] > 0] if short and not temps
+                   else [(c, t) for c in tech.rc_corners() for t in (temps or tech.TEMPS_C)])
     fpts = list(fullscale.BENCH_SHORT_POINTS) if short and not (corners or temps) else allpts
 
     opts = [pt for pt in overrange.WORST_POINTS if pt in fpts] or fpts[:1]
