@@ -1,7 +1,11 @@
 """Incremental second-order modulator (issue 14): the netlist and the shared cells, the
 decimator (Python model = Verilog under Icarus, bit for bit, on transistor-level
 bitstreams), whole conversions with the behavioural loop's agreement, the swings, the
-rows from the hand analysis, the sign-off and the half-Cint2 fault."""
+rows from the hand analysis, the sign-off and the half-Cint2 fault; the kit's R/C corners
+(issue 21) from make tile's own short forms."""
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -313,3 +317,134 @@ def test_clocks_hand_analysis_within_the_goal():
     row = next(r for r in spec.load() if r.id == "inc2_clocks")
     m, _ = derive.inc2_clocks()
     assert row.passes(m), m
+
+
+# --- the kit's R/C corners (issue 21) --------------------------------------------------
+
+def _row(rid):
+    return next(r for r in spec.load() if r.id == rid)
+
+
+def test_rc_corners_scale_the_caps_and_the_top_point():
+    """The short form's corners are tt ss ff and the kit's R/C extremes; every MIM of the
+    block moves with the kit's unit at the corner (1 at the FET corners, 38.41/44.94 at
+    ll, 52.13/44.94 at hh) and the fit uses that corner's Cint1/Cint2; the top point moves
+    with it and stays below the corner's full scale (2.5 nA is above ll's)."""
+    from vufemtoamp import tech
+    from vufemtoamp.blocks.incremental2.conversion import Caps, mim_scale
+    assert bench.short_corners() == ["tt", "ss", "ff", "ll", "hh"]
+    assert mim_scale(BLK, "ll") == pytest.approx(38.41 / 44.94, rel=2e-3)
+    assert mim_scale(BLK, "hh") == pytest.approx(52.13 / 44.94, rel=2e-3)
+    for c in tech.fet_corners():
+        assert mim_scale(BLK, c) == 1.0 and bench.at_corner(2.5e-9, BLK, c) == 2.5e-9
+    assert bench.at_corner(2.5e-9, BLK, "ll") == 2.14e-9 == bench.at_corner(2.5e-9, BLK, "hl")
+    assert bench.at_corner(2.5e-9, BLK, "hh") == 2.9e-9 == bench.at_corner(2.5e-9, BLK, "lh")
+    assert bench.at_corner(1e-9, BLK, "ll") == 1e-9
+    for c in tech.rc_corners():
+        assert bench.at_corner(2.5e-9, BLK, c) < 0.9 * derive.full_scale_at(c), c
+    assert 2.5e-9 > derive.full_scale_at("ll")
+    tt, ll = Caps.at(BLK, "tt"), Caps.at(BLK, "ll")
+    assert tt.cint1_f == pytest.approx(BLK.cint1.c_f) and tt.cref_f == pytest.approx(BLK.cref.c_f)
+    assert ll.cint1_f / tt.cint1_f == pytest.approx(mim_scale(BLK, "ll"))
+    assert ll.cs2_f / ll.cint1_f == pytest.approx(BLK.cs2_units / BLK.cint1_units)
+
+
+def test_full_scale_hand_analysis_at_the_rc_corners():
+    """derive.inc2_full_scale: the drawn Cref at each R/C corner (the kit's MIM), the same
+    Vref and injection share as at tt -- so the hand figure's ratio to tt is the kit's MIM
+    ratio exactly; each stated against the transistor-level figure within 2 %.  The
+    estimate is the worst corner (ll, outside the band), and the open list names the row,
+    which is what lets `spec --derive` print OUTSIDE for it."""
+    from vufemtoamp.blocks.incremental2.conversion import mim_scale
+    from vufemtoamp.spec import open as open_list
+    v, lines = derive.inc2_full_scale()
+    for c in ("ll", "hh"):
+        assert derive.full_scale_at(c) / derive.full_scale_at("tt") == pytest.approx(
+            mim_scale(BLK, c), rel=1e-9)
+        line = next(l for l in lines if l.strip().startswith(f"{c}:"))
+        assert "transistor level" in line, line
+        pct = float(line.split("the hand figure ")[1].split(" %")[0])
+        assert abs(pct) < 2 and pct == pytest.approx(
+            100 * (derive.full_scale_at(c) / derive.MEASURED_FS_A[c] - 1), abs=0.06), line
+    assert derive.full_scale_at("tt") == pytest.approx(derive.MEASURED_FS_A["tt"], rel=1e-9)
+    assert v == derive.full_scale_at("ll") and not _row("inc2_full_scale").passes(v)
+    assert "inc2_full_scale" in {e.row for e in open_list.load()}
+
+
+# make tile's own short forms (tests/cases/characterized.py): the R/C points are read from
+# the run CI makes anyway, not simulated again here
+sys.path.insert(0, str(Path(__file__).with_name("cases")))
+import characterized  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def made(tmp_path_factory):
+    return characterized.get(tmp_path_factory)
+
+
+def _figs(doc, view=None):
+    return {(f["row"], f["corner"]): f["value"] for f in doc["figures"]
+            if f.get("temp_c") == 27.0 and (view is None or f.get("view") == view)}
+
+
+@pytest.mark.xdist_group("make_tile")
+def test_rc_extremes_measured_by_the_short_forms(made):
+    """`bench incremental2 --short` measures the four rows that move with the MIM at ll
+    and hh (the top point moved); the full scale follows the kit's MIM, not tt: its ratio
+    to tt lies between 1 and the MIM ratio (the packet's channel charge does not scale)
+    and within 1.5 % of the MIM ratio; the hand analysis' transistor-level numbers are
+    these.  The nonlinearity and the swing hold their rows there.  `signoff incremental2
+    --short` fits the full scale on the C extraction at ll and hh: the packet node's
+    wiring adds 0.15 .. 0.4 nA to each."""
+    from vufemtoamp.blocks.incremental2.conversion import mim_scale
+    doc = made.result("incremental2")
+    pre = _figs(doc)
+    for rid in ("inc2_clocks", "inc2_nonlinearity", "inc2_full_scale", "inc2_swing"):
+        for c in ("tt", "ss", "ff", "ll", "hh"):
+            assert (rid, c) in pre, (rid, c)
+    conv = doc["data"]["conversions"]
+    assert {c["iin_a"] for c in conv if c["corner"] == "ll"} == {10e-12, 1e-9, 2.14e-9}
+    assert {c["iin_a"] for c in conv if c["corner"] == "hh"} == {10e-12, 1e-9, 2.9e-9}
+    fs = {c: pre[("inc2_full_scale", c)] for c in ("tt", "ll", "hh")}
+    s_ll, s_hh = mim_scale(BLK, "ll"), mim_scale(BLK, "hh")
+    r_ll, r_hh = fs["ll"] / fs["tt"], fs["hh"] / fs["tt"]
+    assert s_ll < r_ll < 0.9 and abs(r_ll / s_ll - 1) < 0.015, r_ll
+    assert 1.1 < r_hh < s_hh and abs(r_hh / s_hh - 1) < 0.015, r_hh
+    for c, v in fs.items():
+        assert v == pytest.approx(derive.MEASURED_FS_A[c], rel=0.005), (c, v)
+    for c in ("ll", "hh"):
+        assert _row("inc2_nonlinearity").passes(pre[("inc2_nonlinearity", c)]), c
+        assert 0.1 < pre[("inc2_swing", c)] and _row("inc2_swing").passes(pre[("inc2_swing", c)]), c
+    post = _figs(made.result("incremental2_post"), "post")
+    for c in ("ll", "hh"):
+        assert 0.15e-9 < post[("inc2_full_scale", c)] - fs[c] < 0.4e-9, (c, post)
+        assert post[("inc2_full_scale", c)] == pytest.approx(derive.MEASURED_POST_FS_A[c], rel=0.005)
+        assert _row("inc2_swing").passes(post[("inc2_swing", c)]), (c, post)
+
+
+@pytest.mark.xdist_group("make_tile")
+@pytest.mark.xfail(strict=True, reason="open: inc2_rc_full_scale_ll (spec/open.toml)")
+def test_rc_full_scale_ll_inside_the_row(made):
+    """The full scale at ll (schematic) inside 2.7 .. 3.3 nA (open: 2.439 nA)."""
+    v = _figs(made.result("incremental2"))[("inc2_full_scale", "ll")]
+    assert 2e-9 < v < 4e-9                # a packet was fitted
+    assert _row("inc2_full_scale").passes(v), v
+
+
+@pytest.mark.xdist_group("make_tile")
+@pytest.mark.xfail(strict=True, reason="open: inc2_rc_post_full_scale_hh (spec/open.toml)")
+def test_rc_post_full_scale_hh_inside_the_row(made):
+    """The full scale at hh on the C extraction inside 2.7 .. 3.3 nA (open: 3.516 nA)."""
+    v = _figs(made.result("incremental2_post"), "post")[("inc2_full_scale", "hh")]
+    assert 2e-9 < v < 4.5e-9
+    assert _row("inc2_full_scale").passes(v), v
+
+
+@pytest.mark.xdist_group("make_tile")
+@pytest.mark.xfail(strict=True, reason="open: inc2_rc_clocks_hh (spec/open.toml)")
+def test_rc_clocks_hh_within_the_goal(made):
+    """The conversion clocks at hh (spec procedure, three seeds) within M <= 1024 (open:
+    2048, 0.54 % at M = 1024)."""
+    v = _figs(made.result("incremental2"))[("inc2_clocks", "hh")]
+    assert v in bench.M_SWEEP_SHORT or v == bench.M_SWEEP_SHORT[-1] + 1
+    assert _row("inc2_clocks").passes(v), v

@@ -201,12 +201,18 @@ def fit(convs, blk, vrefp_v: float, i_floor_a: float = 0.0, cmp_noise_v: float =
     (conversion.Conversion): over each run of CHUNK clocks,
     Cint1*dvo1 = -Iin*T*n + (Q1 + Cref*r_lag*Iin)*sum(d1) and
     Cint2*dvo2 = -Cs2*sum(vo1_end - Vx) + Q2*sum(d2) - g2*sum(vo2 - vrefp), least squares
-    over every run of every conversion (Cint1, Cint2 the drawn MIMs); thresholds the
+    over every run of every conversion (Cint1, Cint2 the drawn MIMs at the conversions'
+    corner: the kit's model of the drawn units, conversion.Caps); thresholds the
     midpoint of the decisions' brackets; the reset levels from each conversion's first
     decision (a quarter clock of input after the reset opened, the reset switches'
     injection included)."""
+    from .conversion import Caps
+    corners = {c.corner for c in convs}
+    if len(corners) != 1:
+        raise ValueError(f"fit: conversions of one corner expected, got {sorted(corners)}")
+    caps = Caps.at(blk, corners.pop())
     T = 1 / blk.fclk_hz
-    c1, c2 = blk.cint1.c_f, blk.cint2.c_f
+    c1, c2 = caps.cint1_f, caps.cint2_f
     a1, y1, a2, y2 = [], [], [], []
     v1_on, v1_off, v2_on, v2_off = [], [], [], []
     for c in convs:
@@ -235,12 +241,12 @@ def fit(convs, blk, vrefp_v: float, i_floor_a: float = 0.0, cmp_noise_v: float =
     # the g2 term is referred to vrefp in the fit and to th2 in the model: move the constant
     cs2vx = cs2vx - g2 * (th2 - vrefp_v)
     return LoopParams(q1_c=float(q1), q2_c=float(q2), cint1_f=c1, cint2_f=c2, cs2_f=float(cs2),
-                      vx_v=float(cs2vx / cs2), r_lag_ohm=float(q1_per_a / blk.cref.c_f),
+                      vx_v=float(cs2vx / cs2), r_lag_ohm=float(q1_per_a / caps.cref_f),
                       g2_f=float(g2), th1_v=th(v1_on, v1_off, vrefp_v),
                       th2_v=th2,
                       vo1_reset_v=float(np.median([c.vo1_dec_v[0] + 0.25 * c.iin_a * T / c1
                                                    for c in convs])),
                       vo2_reset_v=float(np.median([c.vo2_dec_v[0] for c in convs])),
                       fclk_hz=blk.fclk_hz, k_q=blk.k_q, k_frac=blk.k_frac_bits, i_floor_a=i_floor_a,
-                      cref_f=blk.cref.c_f, cmp_noise_v=cmp_noise_v,
+                      cref_f=caps.cref_f, cmp_noise_v=cmp_noise_v,
                       temp_c=convs[0].temp_c if convs else 27.0)

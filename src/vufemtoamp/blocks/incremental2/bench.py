@@ -17,14 +17,16 @@ from ...units import fmt_eng
 from ..modulator.common import TRAN_OPTS
 from . import behavioural, hdl
 from .block import Incremental2
-from .conversion import Bias, Conversion, run_points, run_transients
+from .conversion import Bias, Conversion, mim_scale, run_points, run_transients
 
 I_CAL_A = 1e-9                 # one-point calibration (a splitter tap)
 I_POWER_A = 1e-9
-CURRENTS = [0.0, 10e-12, 100e-12, 1e-9, 2.5e-9]
+I_TOP_A = 2.5e-9               # the top point at the typical MIM: 0.88 of full scale
+CURRENTS = [0.0, 10e-12, 100e-12, 1e-9, I_TOP_A]
 # short form (make tile, <= 3 min on two cores): every corner at the fit's three currents
-# (1 nA the power), and at tt also zero, 100 pA, over range and the K trim's conversion
-SHORT_CURRENTS = [10e-12, 1e-9, 2.5e-9]
+# (1 nA the power), and at tt also zero, 100 pA, over range and the K trim's conversion;
+# the corners: tt, two FET extremes and the two R/C extremes (ll, hh: the MIM low, high)
+SHORT_CURRENTS = [10e-12, 1e-9, I_TOP_A]
 SHORT_TT_EXTRA = [0.0, 100e-12]
 OVER_A = 3.5e-9                # above full scale: over-range
 SHORT_CYCLES = 24
@@ -33,6 +35,19 @@ M_SWEEP = (256, 512, 1024, 2048, 4096)
 M_SWEEP_SHORT = (512, 1024, 2048)
 SEEDS = (1, 2, 3)
 SHORT_CORNERS = ["tt", "ss", "ff"]
+
+
+def short_corners() -> list[str]:
+    """tt ss ff and the kit's two R/C extremes (tech.rc_extremes(): ll hh)."""
+    return SHORT_CORNERS + [c for c in tech.rc_extremes() if c not in SHORT_CORNERS]
+
+
+def at_corner(i_a: float, blk: Incremental2, corner: str) -> float:
+    """The top point moves with the corner's MIM (the full scale Cref*Vref*fclk does):
+    2.5 nA at the FET corners, 2.14 nA at ll/hl (2.5 nA is above ll's full scale, 2.43 nA),
+    2.90 nA at hh/lh -- the same share of full scale.  Other currents as they are."""
+    s = mim_scale(blk, corner)
+    return float(f"{i_a * s:.3g}") if i_a == I_TOP_A and abs(s - 1) > 1e-9 else i_a
 
 
 def work_dir(sub: str) -> Path:
@@ -62,20 +77,25 @@ def agreement(p: behavioural.LoopParams, convs: list[Conversion]) -> list[dict]:
     return out
 
 
-def nonlinearity(p: behavioural.LoopParams, m: int, seed: int = 1, fs_a: float | None = None) -> dict:
+def nonlinearity(p: behavioural.LoopParams, m: int, seed: int = 1, fs_a: float | None = None,
+                 scale: float = 1.0) -> dict:
+    """The spec procedure on the loop p: >= 10 points/decade from 10 pA to 97 % of its full
+    scale (at most 2.9 nA x scale, the corner's MIM over tt's: the sweep's top moves with
+    the corner's packets)."""
     fs = fs_a or p.full_scale_a
-    i = behavioural.sweep_currents(min(fs, 2.9e-9 / 0.97), 10)
+    i = behavioural.sweep_currents(min(fs, scale * 2.9e-9 / 0.97), 10)
     cal = behavioural.calibrate(replace(p, noise=True), i, m, I_CAL_A, seed=seed)
     return dict(i_a=i, err=cal.err, d_zero=cal.d_zero, gain_a=cal.gain_a, k_q=cal.k_q)
 
 
 def clocks_needed(p: behavioural.LoopParams, limit_pct: float = 0.5,
-                  sweep: tuple = M_SWEEP) -> tuple[int, dict]:
+                  sweep: tuple = M_SWEEP, scale: float = 1.0) -> tuple[int, dict]:
     """The smallest M of the sweep whose worst error over every point and seed is within
     the limit (the sweep's largest + 1 when none is)."""
     worst = {}
     for m in sweep:
-        worst[m] = max(float(np.max(np.abs(nonlinearity(p, m, s)["err"]))) for s in SEEDS) * 100
+        worst[m] = max(float(np.max(np.abs(nonlinearity(p, m, s, scale=scale)["err"])))
+                       for s in SEEDS) * 100
     ok = [m for m in sweep if worst[m] <= limit_pct]
     return (ok[0] if ok else sweep[-1] + 1), worst
 
@@ -202,7 +222,7 @@ def hdl_check(convs: list[Conversion], k_q: int, frac: int, work: Path) -> dict:
 def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     blk, bias = Incremental2(), Bias()
     vr = bias.vrefp_v(blk)
-    corners = corners or (SHORT_CORNERS if short else list(tech.corners()))
+    corners = corners or (short_corners() if short else list(tech.corners()))
     temps = temps or ([27.0] if short else [-20.0, 27.0, 85.0])
     cycles = cycles or (SHORT_CYCLES if short else LONG_CYCLES)
     currents = iin or CURRENTS
@@ -212,7 +232,7 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     rc = 0
 
     main = SHORT_CURRENTS if short and not iin else currents
-    pts = [(i, c, t, None) for c in corners for t in temps for i in main]
+    pts = [(at_corner(i, blk, c), c, t, None) for c in corners for t in temps for i in main]
     if short and not iin:
         pts += [(i, "tt", 27.0, None) for i in SHORT_TT_EXTRA]
     # over range, and the K trim's forced-packet conversion (zero input, kcal in clock 0)
@@ -282,14 +302,16 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
             figs.append(Figure("inc2_full_scale", fs, "A", corner, t,
                                note="packet 1 fitted to this corner's conversions x fclk"))
             if t == 27.0:
-                nl = nonlinearity(p, blk.m_clocks)
+                sc = mim_scale(blk, corner)
+                nl = nonlinearity(p, blk.m_clocks, scale=sc)
                 worst = float(np.max(np.abs(nl["err"]))) * 100
                 curves[key] = (nl["i_a"], nl["err"])
                 figs.append(Figure("inc2_nonlinearity", worst, "%", corner, t,
                                    note=f"M = {blk.m_clocks}, behavioural loop fitted here, "
                                         f"{len(nl['i_a'])} points, seed 1, K trimmed, cal "
                                         f"{fmt_eng(I_CAL_A, 'A')}"))
-                m_need, by_m = clocks_needed(p, sweep=M_SWEEP_SHORT if short else M_SWEEP)
+                m_need, by_m = clocks_needed(p, sweep=M_SWEEP_SHORT if short else M_SWEEP,
+                                             scale=sc)
                 figs.append(Figure("inc2_clocks", float(m_need), "", corner, t,
                                    note="worst over 3 seeds: " + ", ".join(
                                        f"M {m} {e:.2f}%" for m, e in by_m.items())))
@@ -405,33 +427,46 @@ def _base_params(blk: Incremental2) -> behavioural.LoopParams:
 POST_CURRENTS = (10e-12, 100e-12, 1e-9, 2.5e-9)
 POST_CYCLES = 48
 POST_SHORT_CURRENTS = (10e-12,)
+# the full scale at the R/C extremes (ll reads low, hh high): packet 1 fitted to two
+# conversions, 1 nA and the corner's top point (at_corner), in the same runner call
+RC_CURRENTS = (I_POWER_A, I_TOP_A)
 
 
 def post_layout(netlist: Path, view: str, out: Path, corners: tuple = ("tt",),
-                cycles: int = POST_CYCLES, currents: tuple = POST_CURRENTS) -> BenchResult:
-    """Conversions from `netlist` (schematic "pre" or extraction "post") at tt 27 C: the
-    swing, and with two or more currents the full scale and the nonlinearity (behavioural
-    loop fitted to them, K trimmed as in the bench)."""
+                cycles: int = POST_CYCLES, currents: tuple = POST_CURRENTS,
+                rc_corners: tuple = (), rc_views: tuple = ("pre", "post")) -> BenchResult:
+    """Conversions from `netlist` (schematic "pre" or extraction "post") at 27 C: at
+    `corners` the swing, and with two or more currents the full scale and the
+    nonlinearity (behavioural loop fitted to them, K trimmed as in the bench); at
+    `rc_corners` (views in rc_views) the full scale and the swing of RC_CURRENTS
+    conversions (the top point moved with the corner's MIM)."""
     from ...signoff.extract import View
     blk, bias = Incremental2(), Bias()
     inc = View(view, netlist).include()
-    conv = run_transients(blk, list(currents), cycles, list(corners), [27.0], Path(out),
-                          netlist=inc, label=f"inc2 {view}")
+    rc_here = [c for c in rc_corners if c not in corners] if view in rc_views else []
+    pts = [(i, c, 27.0, None) for c in corners for i in currents]
+    pts += [(at_corner(i, blk, c), c, 27.0, None) for c in rc_here for i in RC_CURRENTS]
+    conv = run_points(blk, pts, cycles, Path(out), netlist=inc, label=f"inc2 {view}")
     figs = swing_figures(conv, bias.vrefp_v(blk), view)
     data = {"conversions": [asdict(c) for c in conv]}
-    for corner in corners:
+    for corner in list(corners) + rc_here:
         cc = [c for c in conv if c.corner == corner]
         if len([c for c in cc if 0 < c.iin_a < OVER_A]) < 2:
             continue
         p = fit(blk, cc, bias)
-        figs.append(Figure("inc2_full_scale", p.q1_c * p.fclk_hz, "A", corner, 27.0, view=view))
+        figs.append(Figure("inc2_full_scale", p.q1_c * p.fclk_hz, "A", corner, 27.0, view=view,
+                           note="" if corner in corners else
+                           f"R/C extreme: packet 1 fitted to {len(cc)} conversions of "
+                           f"{cycles} clocks"))
+        data[f"model {corner}"] = asdict(p) | dict(k_analog=p.k_analog)
+        if corner in rc_here:
+            continue
         nl = nonlinearity(p, blk.m_clocks)
         figs.append(Figure("inc2_nonlinearity", float(np.max(np.abs(nl["err"]))) * 100, "%",
                            corner, 27.0, view=view, note=f"M = {blk.m_clocks}"))
-        data[f"model {corner}"] = asdict(p) | dict(k_analog=p.k_analog,
-                                                   k_trim=nl["k_q"] / 2 ** blk.k_frac_bits)
+        data[f"model {corner}"]["k_trim"] = nl["k_q"] / 2 ** blk.k_frac_bits
     return BenchResult(f"incremental2_{view}", figs, TRAN_OPTS.record(),
-                       dict(view=view, netlist=str(netlist)), data)
+                       dict(view=view, netlist=str(netlist), rc_corners=list(rc_here)), data)
 
 
 def packet_growth(convs: list[Conversion], blk: Incremental2, i_lo: float = 1e-9,

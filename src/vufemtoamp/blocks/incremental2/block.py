@@ -103,6 +103,19 @@ Topology (all devices sky130 LVT at VDD = 1.2 V, L >= 0.35 um; no ideal element)
   at half its units fails LVS (186 of 188 devices, 2 property errors) and the post-layout
   swing row (vo2 396 mV against 350 mV at 10 pA, 24 clocks; signoff.fault_half_cint2).
 
+  The kit's R/C corners (issue 21).  The block has no resistor: only its MIMs move, one
+  4.59 um unit 38.41 fF at ll/hl and 52.13 fF at hh/lh against 44.94 fF at tt (the kit's
+  area capacitance and edge growth, tech.mim_c_f).  Every ratio of like units (a, b, K)
+  stays; the packets, and with them the full scale, move with the unit.  Measured
+  (`bench incremental2 --short`, 24 clocks, 27 C, the top point moved with the MIM to
+  2.14 / 2.90 nA, the fit on the corner's own Cint1/Cint2), ll / hh: full scale 2.439 /
+  3.258 nA, 0.861 / 1.150 of tt's 2.833 against the kit's 0.855 / 1.160 (S2A's ~1.3 fC
+  of channel charge does not scale), ll below the row's 2.7 nA (open); analog b/a 3.93 /
+  3.94 (tt 3.93); nonlinearity 0.34 / 0.44 %; clocks 1024 / 2048 (hh open: 0.54 % at
+  M = 1024 over three seeds); swing 0.26 / 0.27 V; power 667 / 668 nW.  On the C
+  extraction (`signoff incremental2 --short`, 1 nA and the top point) the full scale is
+  2.707 / 3.516 nA (hh open): the packet node's ~9 fF of wiring does not move.
+
 Pins (order of `pins`):
   vdd, vss   supply 1.2 V, ground
   vnsh       the shift level (0.4 V), sinks both stages' packets

@@ -18,6 +18,33 @@ T_RESET_CYCLES = 2      # rst held for the first two clocks
 RESET_EARLY = 0.25      # ... and opened a quarter clock before the first counted decision
 
 
+def mim_scale(blk: Incremental2, corner: str) -> float:
+    """One drawn MIM unit (Cref's 4.59 um square) at `corner` over the same unit at the
+    typical corner, from the kit's model (tech.mim_c_f: area capacitance and edge growth
+    of the corner's capacitor set): 1 at the FET corners, 38.41/44.94 at ll/hl,
+    52.13/44.94 at hh/lh.  Every capacitor of the block is a multiple of this unit except
+    the Miller caps (their own 4.85 um units)."""
+    u = blk.cref
+    return tech.mim_c_f(u.w, u.l, corner) / tech.mim_c_f(u.w, u.l, tech.typical_corner())
+
+
+@dataclass(frozen=True)
+class Caps:
+    """The block's MIM capacitors at one corner (the kit's model of the drawn units)."""
+    cref_f: float
+    cint1_f: float
+    cint2_f: float
+    cs2_f: float
+    cr2_f: float
+
+    @classmethod
+    def at(cls, blk: Incremental2, corner: str = "tt") -> "Caps":
+        u = blk.cref
+        unit = tech.mim_c_f(u.w, u.l, corner)
+        return cls(u.m * unit, blk.cint1_units * unit, blk.cint2_units * unit,
+                   blk.cs2_units * unit, blk.cr2_units * unit)
+
+
 @dataclass(frozen=True)
 class Bias:
     """The bench sources on the block's bias pins."""

@@ -121,13 +121,77 @@ def inc2_nonlinearity() -> tuple[float, list[str]]:
     ]
 
 
+# The transistor-level full scale (packet 1 fitted x fclk, 27 C) the hand analysis is held
+# against: `vufemtoamp bench incremental2 --short` (schematic, 24-clock conversions) and
+# `vufemtoamp signoff incremental2 --short` (C extraction, 1 nA and the corner's top point);
+# tests/test_incremental2.py holds these numbers to what make tile measures.
+MEASURED_FS_A = {"tt": 2.8335e-9, "ll": 2.4386e-9, "hh": 3.2582e-9}
+MEASURED_POST_FS_A = {"ll": 2.7066e-9, "hh": 3.5158e-9}
+
+
+def full_scale_at(corner: str, share: float | None = None) -> float:
+    """The full scale at a corner by hand: the drawn Cref (its MIM units at the kit's
+    model of that corner, tech.mim_c_f) x Vref x fclk x (1 + S2A's channel charge as the
+    share of the packet measured at tt)."""
+    from ... import tech
+    blk = _blk()
+    u = blk.cref
+    share = injection_share() if share is None else share
+    return u.m * tech.mim_c_f(u.w, u.l, corner) * blk.vref_v * blk.fclk_hz * (1 + share)
+
+
+def injection_share() -> float:
+    """S2A's channel charge over the drawn Cref*Vref at tt, from the transistor-level
+    packet (MEASURED_FS_A['tt']): ~5 %."""
+    from ... import tech
+    blk = _blk()
+    u = blk.cref
+    q_drawn = u.m * tech.mim_c_f(u.w, u.l, "tt") * blk.vref_v
+    return MEASURED_FS_A["tt"] / blk.fclk_hz / q_drawn - 1
+
+
 def inc2_full_scale() -> tuple[float, list[str]]:
+    from ... import spec, tech
     blk = _blk()
     fs = blk.full_scale_a
-    return fs, [f"Cref*Vref*fclk = {fmt_eng(blk.cref_f, 'F')} x {blk.vref_v} V x "
-                f"{fmt_eng(blk.fclk_hz, 'Hz')} = {fmt_eng(fs, 'A')} (the modulator's packet: "
-                "the drawn MIM is cref_wiring_f under it; S2A's channel adds ~+5 %, a gain)",
-                "above it the first stage's count saturates (d1 = 1 every clock): over-range"]
+    u = blk.cref
+    share = injection_share()
+    row = next(r for r in spec.load() if r.id == "inc2_full_scale")
+    lines = [f"Cref*Vref*fclk = {fmt_eng(blk.cref_f, 'F')} x {blk.vref_v} V x "
+             f"{fmt_eng(blk.fclk_hz, 'Hz')} = {fmt_eng(fs, 'A')} (the modulator's packet: "
+             "the drawn MIM is cref_wiring_f under it; S2A's channel adds ~+5 %, a gain)",
+             "above it the first stage's count saturates (d1 = 1 every clock): over-range",
+             f"per corner: the drawn Cref ({u.m} units of {u.w:g} um, the kit's cap_mim_m3_1 "
+             f"at that corner: tech.mim_c_f) x {blk.vref_v} V x {fmt_eng(blk.fclk_hz, 'Hz')} "
+             f"x (1 + {100 * share:.2f} %: S2A's channel charge as its share at tt, transistor "
+             "level); the schematic (no wiring on p)"]
+    est = {}
+    for c in (tech.typical_corner(),) + tech.rc_extremes():
+        unit = tech.mim_c_f(u.w, u.l, c)
+        est[c] = full_scale_at(c, share)
+        meas = MEASURED_FS_A.get(c)
+        lines.append(f"  {c}: unit {unit * 1e15:.2f} fF ({unit / tech.mim_c_f(u.w, u.l, 'tt'):.4f}"
+                     f" of tt): {est[c] * 1e9:.3f} nA"
+                     + ("" if not meas else " (the share's source)" if c == "tt" else
+                        f"; transistor level {meas * 1e9:.3f} nA, the hand figure "
+                        f"{100 * (est[c] / meas - 1):+.1f} % from it")
+                     + ("" if row.passes(est[c]) else f": outside {row.limit_text()}"))
+    # the residue: the channel charge is a charge, not a share
+    q_inj = {c: MEASURED_FS_A[c] / blk.fclk_hz - u.m * tech.mim_c_f(u.w, u.l, c) * blk.vref_v
+             for c in MEASURED_FS_A}
+    lines.append("the residue: S2A's channel charge stays a charge (transistor level "
+                 + ", ".join(f"{c} {q * 1e15:.2f} fC" for c, q in q_inj.items())
+                 + "), it does not scale with the MIM as a share does")
+    wiring = {c: MEASURED_POST_FS_A[c] - MEASURED_FS_A[c] for c in MEASURED_POST_FS_A}
+    lines.append("post-layout the packet node's wiring (not a MIM: it does not move) adds "
+                 + ", ".join(f"{fmt_eng(w, 'A')} at {c}" for c, w in wiring.items())
+                 + " (C extraction: " + ", ".join(f"{c} {fmt_eng(v, 'A')}" for c, v in
+                                                  MEASURED_POST_FS_A.items()) + ")")
+    worst = min(est, key=lambda c: row.margin(est[c]))
+    lines.append(f"the row holds every corner: the estimate is the worst, {worst} "
+                 f"({fmt_eng(est[worst], 'A')}); the MIM's +/-15 % moves the full scale past "
+                 "the band's +/-10 % (spec/open.toml)")
+    return est[worst], lines
 
 
 def inc2_power() -> tuple[float, list[str]]:
