@@ -104,8 +104,15 @@ def test_conversions_model_agreement_and_verilog(conversions):
     assert 1.02 * q_nom < p.q1_c < 1.10 * q_nom, p
     # OTA1's lag behind the ramp: positive, near the hand analysis (374 kOhm)
     assert 1e5 < p.r_lag_ohm < 1.2e6, p
-    assert _verdict("inc2_full_scale", [Figure("inc2_full_scale", p.q1_c * p.fclk_hz, "A", c)
-                                         for c in ("tt", "ss", "ff")]).status == "PASS"
+    fs = p.q1_c * p.fclk_hz
+    assert _row("inc2_full_scale").passes(fs), fs
+    # the row moves with the MIM (hold tt+2extremes+rc): tt and the FET corners alone do
+    # not cover it; with ll and hh beside them the same figure does
+    v = _verdict("inc2_full_scale", [Figure("inc2_full_scale", fs, "A", c)
+                                     for c in ("tt", "ss", "ff")])
+    assert v.status == "FAIL" and "coverage" in v.why and "ll,hh" in v.why, v.why
+    assert _verdict("inc2_full_scale", [Figure("inc2_full_scale", fs, "A", c)
+                                        for c in ("tt", "ss", "ff", "ll", "hh")]).status == "PASS"
 
 
 def test_k_trim_at_transistor_level(conversions):
