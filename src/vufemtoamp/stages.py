@@ -45,16 +45,18 @@ def stages(long: bool, out: str) -> list[tuple[str, list[str]]]:
     return out_
 
 
-# measured on two cores (seconds; `taskset -c 0,1 make tile`, 2026-12-16, the sign-offs
-# run alone, mc tile with its 8 floor draws); used only for the estimate of what is left
+# measured on two cores (seconds; make tile inside `taskset -c 0,1 bash .ci/run` on a fresh
+# clone, sharing the cores with the other xdist worker, 2026-12-17, issue 21's R/C corners
+# in; docs/ci_timing.md); used only for the order (longest first) and the estimate of what
+# is left
 STAGE_S: dict[str, float] = {
-    "bench extractor": 10, "bench shift": 21, "bench splitter": 5, "bench mirror": 4,
-    "bench modulator": 150, "bench lpf": 10, "bench tile": 410,
-    "mc extractor": 5, "mc shift": 19, "mc splitter": 35, "mc mirror": 16,
-    "mc modulator": 5, "mc lpf": 3, "mc tile": 100,
-    "signoff extractor": 35, "signoff splitter": 39, "signoff modulator": 51,
-    "signoff lpf": 16, "signoff tile": 240, "datasheet (gen tile)": 36,
-    "bench incremental2": 144, "mc incremental2": 10, "signoff incremental2": 68}
+    "bench extractor": 57, "bench shift": 145, "bench splitter": 19, "bench mirror": 13,
+    "bench modulator": 680, "bench lpf": 73, "bench tile": 2045,
+    "mc extractor": 23, "mc shift": 122, "mc splitter": 144, "mc mirror": 105,
+    "mc modulator": 23, "mc lpf": 9, "mc tile": 202,
+    "signoff extractor": 91, "signoff splitter": 69, "signoff modulator": 247,
+    "signoff lpf": 55, "signoff tile": 1068, "datasheet (gen tile)": 59,
+    "bench incremental2": 511, "mc incremental2": 18, "signoff incremental2": 303}
 
 
 PARALLEL = 2      # stages at a time (each also spreads its own ngspice jobs over the cores)

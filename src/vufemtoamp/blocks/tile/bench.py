@@ -507,47 +507,54 @@ RC_POST_POWER_POINT = ("ll", 85.0)
 
 def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchResult:
     """Sign-off hook: the floor (input-open ramp, tt 27 C), the tile power and a short
-    conversion at 1 nA (tt; the power also at RC_POST_POWER_POINT), the full scale at
-    `fs_points` (default: fullscale.SHORT_POINTS and its R/C points), on the schematic
-    ("pre") or the extracted tile ("post")."""
+    conversion at 1 nA (tt; post-layout the power also at RC_POST_POWER_POINT), the full
+    scale at `fs_points` (default: fullscale.SHORT_POINTS and its R/C points), on the
+    schematic ("pre") or the extracted tile ("post").  The schematic's R/C points are
+    `bench tile`'s (the same deck on the same netlist): "pre" leaves them out."""
+    from concurrent.futures import ThreadPoolExecutor
+
     from ...signoff.extract import View
+    from . import fullscale
     tile = Tile()
     v = View(view, netlist)
     dut = Dut.from_file(netlist, tile)
     p = tile.params
     cyc = 8
     ramp_s = 0.02
+    post = view != "pre"
     jobs = [ramp_job(dut, p, "tt", 27.0, ramp_s, name=f"ramp_{view}"),
-            tran_job(dut, p, POWER_IIN_A, cyc, "tt", 27.0, name=f"tran_{view}"),
-            tran_job(dut, p, POWER_IIN_A, cyc, *RC_POST_POWER_POINT,
-                     name=f"tran_{view}_{RC_POST_POWER_POINT[0]}_{RC_POST_POWER_POINT[1]:g}C")]
-    from concurrent.futures import ThreadPoolExecutor
-
-    from . import fullscale
+            tran_job(dut, p, POWER_IIN_A, cyc, "tt", 27.0, name=f"tran_{view}")]
+    if post:
+        jobs.append(tran_job(dut, p, POWER_IIN_A, cyc, *RC_POST_POWER_POINT,
+                             name=f"tran_{view}_{RC_POST_POWER_POINT[0]}_"
+                                  f"{RC_POST_POWER_POINT[1]:g}C"))
+    fs_pts = list(fs_points or (fullscale.SHORT_POINTS + fullscale.RC_POST_POINTS))
+    if not post:
+        fs_pts = [pt for pt in fs_pts if pt[0] not in tech.rc_corners()]
     with ThreadPoolExecutor(max_workers=2) as pool:     # the runner shares the cores
-        f_fs = pool.submit(fullscale.run, tile, list(fs_points or (fullscale.SHORT_POINTS
-                                                                   + fullscale.RC_POST_POINTS)),
-                           Path(out) / "fs", dut, view=view)
-        rr, rt, rt_rc = pool.submit(_run, jobs, Path(out), f"tile {view}").result()
+        f_fs = pool.submit(fullscale.run, tile, fs_pts, Path(out) / "fs", dut, view=view)
+        rr, rt, *rt_rc = pool.submit(_run, jobs, Path(out), f"tile {view}").result()
         fs = f_fs.result()
     cint = _mod(tile).cint.c_f
     i_floor = floor_from_ramp(rr, cint, ramp_s)
     tot, _ = power_of(rt, p.vdd_v, False)
-    tot_rc, _ = power_of(rt_rc, p.vdd_v, False)
+    tot_rc = power_of(rt_rc[0], p.vdd_v, False)[0] if post else None
     conv = mb.conversion(_mod(tile), rt, POWER_IIN_A, cyc)
     figs = [Figure("leakage_floor", abs(i_floor), "A", "tt", 27.0,
                    note="whole tile, input open, clock held low: Cint dvo/dt"),
             Figure("power", tot, "W", "tt", 27.0,
-                   note=f"whole tile, average over {cyc} clocks at 1 nA"),
-            Figure("power", tot_rc, "W", *RC_POST_POWER_POINT,
-                   note=f"whole tile, average over {cyc} clocks at 1 nA (the R/C corner "
-                        "where the reference string draws the most)")]
+                   note=f"whole tile, average over {cyc} clocks at 1 nA")]
+    if post:
+        figs.append(Figure("power", tot_rc, "W", *RC_POST_POWER_POINT,
+                           note=f"whole tile, average over {cyc} clocks at 1 nA (the R/C "
+                                "corner where the reference string draws the most)"))
     figs += fullscale.figures(fs, view)
     return BenchResult(f"tile_{view}", v.label(figs), STATIC_OPTS.record(),
                        dict(view=view, netlist=str(netlist), tran_sim_options=TRAN_OPTS.record()),
                        dict(floor_a=i_floor, vo_ramp=dict(rr.measures), power_w=tot,
                             power_rc=dict(corner=RC_POST_POWER_POINT[0],
-                                          temp_c=RC_POST_POWER_POINT[1], power_w=tot_rc),
+                                          temp_c=RC_POST_POWER_POINT[1], power_w=tot_rc)
+                            if post else None,
                             count=conv.count, cycles=cyc, bits=conv.bits,
                             i_count_a=conv.i_count_a, full_scale=fullscale.as_data(fs)))
 

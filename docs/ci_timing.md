@@ -116,3 +116,22 @@ sharing the two cores with the other xdist worker) is the critical path, its lon
 `bench tile` (1680 s in that run) and `signoff tile` (867 s).  The next cuts: the tile
 benches' short form, and the incremental modulator's 24-clock conversions in make tile and
 in its own test file (both run them).
+
+
+## Re-measured 2026-12-17, issue 21 (the kit's R/C corners in every short form)
+
+`HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a fresh clone of a5ccf0c (the machine
+otherwise quiet): 377 passed, 13 xfailed (the thirteen open figures), 0 skipped, open list
+printed last; pytest 3756 s, **CI wall 3776 s (62.9 min): over the brief's 60 minutes by
+176 s** (the CI's hard limit is 120).  `make tile` inside it took 3072 s (2390 s before):
+bench tile 2045 s (1680), signoff tile 1068 s (867), bench modulator 680 s, bench
+incremental2 511 s, signoff incremental2 303 s, signoff modulator 247 s.  What the R/C
+corners add to the short forms (core seconds on a quiet machine, from the designers'
+measurements): the tile's full scale at ll -20/27 and hh 27/85 C (~4 x 40), its
+calibration path at ll 27, hh 27/85 C (9 jobs of ~10), its power at ll 85 / hh 27 C
+(2 x 22), the post-layout full scale at ll -20 / hh 85 C and power at ll 85 C on the C
+extraction (~3 x 55); the modulator +22..26 s of bench and +19 s of sign-off; the
+incremental modulator +52 s of bench and +42 s of sign-off; the filter +9 s of bench and
++3 s of sign-off.  After this run the sign-off's schematic ("pre") half stopped repeating
+the R/C points `bench tile` measures on the same netlist (two whole-tile conversions and a
+power transient).  The cuts to 40 minutes are issue 24's.
