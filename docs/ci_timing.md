@@ -120,7 +120,7 @@ in its own test file (both run them).
 
 ## Re-measured 2026-12-17, issue 21 (the kit's R/C corners in every short form)
 
-`HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a fresh clone of a5ccf0c (the machine
+`HOME=<empty folder> taskset -c 0,1 bash .ci/run` on a fresh clone of 344c66a (the machine
 otherwise quiet): 377 passed, 13 xfailed (the thirteen open figures), 0 skipped, open list
 printed last; pytest 3756 s, **CI wall 3776 s (62.9 min): over the brief's 60 minutes by
 176 s** (the CI's hard limit is 120).  `make tile` inside it took 3072 s (2390 s before):
