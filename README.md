@@ -108,7 +108,11 @@ See `vufemtoamp check` and the open issues for what is measured and what is not 
 `make open` prints the figures not yet met.
 
 - Release 1, the five-block tile: every row of the brief's table measured on the whole tile
-  with its own references, pre- and post-layout.
+  with its own references, pre- and post-layout, at the FET corners and the kit's R/C
+  corners.  At the R/C corners the full scale leaves its row (the MIM moves -14.5 % at ll,
+  +16 % at hh: 2.45 nA at ll -20 C, 3.32 nA pre / 3.50 nA post at hh 85 C), and with it the
+  2.5 nA reading at ll is over range: both in the open list until the full-scale trim
+  (issue 27).
 - Release 2, the log-domain low-pass filter: the block is signed off (`vufemtoamp bench lpf`,
   `mc lpf`, `signoff lpf`); its chain through the tile's own splitter tap is measured
   (`python -m vufemtoamp.blocks.tile.lpf_chain`, `--area`), but the tile with the filter
