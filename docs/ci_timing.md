@@ -135,3 +135,10 @@ incremental modulator +52 s of bench and +42 s of sign-off; the filter +9 s of b
 +3 s of sign-off.  After this run the sign-off's schematic ("pre") half stopped repeating
 the R/C points `bench tile` measures on the same netlist (two whole-tile conversions and a
 power transient).  The cuts to 40 minutes are issue 24's.
+
+The final run of the session, same way, on a fresh clone of bbf5261 (the sign-off's schematic
+half without the R/C repeats): 377 passed, 13 xfailed, 0 skipped, open list printed last;
+pytest 3210 s, **CI wall 3228 s (53.8 min)**, inside the 60 minutes; `make tile` inside it
+2467 s.  The two runs differ by 548 s for ~150 s of removed work: on this machine a run's
+time varies by several minutes (the xdist scheduling of the other worker's long tests
+against make tile's stages).
