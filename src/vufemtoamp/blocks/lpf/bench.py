@@ -87,8 +87,7 @@ def is_rc(corner: str) -> bool:
 
 def c_mim_f(b: LogLpf, corner: str) -> float:
     """The drawn C_LPF MIM (all its units) at the corner's own model value."""
-    m = b.clpf()
-    return m.m * tech.mim_c_f(m.w, m.l, corner)
+    return b.clpf().c_at(corner)
 
 
 def c_corner_f(b: LogLpf, corner: str) -> float:

@@ -103,8 +103,8 @@ def rc_points() -> tuple[str, ...]:
 
 def c_mim_f(corner: str) -> float:
     """The drawn C_LPF MIM (all units) at the corner's model value (tech.mim_c_f)."""
-    m = LogLpf().clpf()
-    return m.m * tech.mim_c_f(m.w, m.l, corner)
+    from .bench import c_mim_f as of_block
+    return of_block(LogLpf(), corner)
 
 
 def c_node_f(corner: str, schematic: bool = False) -> float:
