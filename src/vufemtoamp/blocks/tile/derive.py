@@ -120,7 +120,9 @@ def full_scale() -> tuple[float, list[str]]:
     furthest outside (or nearest to) the band: the R/C corners move the MIM."""
     from .block import Tile
     mod = Tile().blocks()["modulator"]
-    lo, hi = 2.7e-9, 3.3e-9
+    from ... import spec
+    row = {r.id: r for r in spec.load()}["full_scale"]
+    lo, hi = row.min, row.max
     pts = {(c, t): full_scale_at(c, t) for c in tech.corners() for t in tech.TEMPS_C}
     worst = min(pts, key=lambda k: min(pts[k] - lo, hi - pts[k]))
     p27 = packet_parts("tt", 27.0)

@@ -48,12 +48,6 @@ class FullScale:
         return self.count_below < n - 1 and self.count_above >= n - 1
 
 
-def drawn_full_scale(mod, corner: str) -> float:
-    """The drawn Cref MIM's share of the full scale at a corner, Cref(corner)*Vref*fclk:
-    the kit's MIM value there (tech.mim_c_f), the packet's other charge left out."""
-    return mod.cref.c_at(corner) * mod.vref_v * mod.fclk_hz
-
-
 def run(tile, points, root: Path, dut: Dut | None = None, confirm: bool = False,
         view: str = "pre", cycles: int = EST_CYCLES) -> list[FullScale]:
     """The packet from a `cycles`-clock conversion at 0.9 x the drawn MIM's full scale at
@@ -64,7 +58,7 @@ def run(tile, points, root: Path, dut: Dut | None = None, confirm: bool = False,
     p, mod = tile.params, _mod(tile)
     T = 1 / p.fclk_hz
     # 0.9 of the drawn MIM's share is below the packet pre and post, at every corner
-    test_a = {c: 0.9 * drawn_full_scale(mod, c) for c in {c for c, _ in points}}
+    test_a = {c: mb.near_fs_a(mod, c, 0.9) for c in {c for c, _ in points}}
     jobs = [tran_job(dut, p, test_a[c], cycles, c, t, name=f"fs_{view}_{c}_{t:g}C")
             for c, t in points]
     res = _run(jobs, root / "est", f"tile full scale ({view})")
