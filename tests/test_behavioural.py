@@ -107,3 +107,90 @@ def test_caps_from_extraction_reads_mims_and_wiring():
     assert c["c_p_other_f"] == pytest.approx(0.5e-15)
     p, _ = params_from_extraction(net, LoopParams())
     assert p.cint_f == pytest.approx(2 * unit + 5e-15) and p.c_p_vo_f == pytest.approx(4e-15)
+
+
+# --- the packet's growth with the input (issue 32) ---------------------------------------
+
+@pytest.mark.parametrize("pct_per_na", [1.0, -1.0, 0.1])
+def test_packet_slope_bends_the_calibrated_reading(pct_per_na):
+    """A packet that grows with the input reads low above the calibration current and
+    high below it: Q(1 nA)/Q(I) - 1, both signs, a tenth of it too (the loop's slope is
+    not a factor 2 or a sign off)."""
+    q0 = P.q_nominal_c
+    p = LoopParams(q_slope_s=pct_per_na / 100 * q0 / 1e-9, shot_noise=False)
+    i = np.array([10e-12, 0.3e-9, 2.5e-9])
+    err, _ = calibrated_error(p, i, 1 << 16, 1e-9)
+    want = (q0 + p.q_slope_s * 1e-9) / (q0 + p.q_slope_s * i) - 1
+    # 10 pA: one count of 2^16 clocks is 0.46 % of 10 pA; above, the packet's own share
+    assert err[1:] == pytest.approx(want[1:], abs=2e-4)
+    assert abs(err[0] - want[0]) < 5e-3
+    assert np.sign(err[2]) == -np.sign(pct_per_na)
+    flat, _ = calibrated_error(P, i[1:], 1 << 16, 1e-9)
+    assert np.max(np.abs(flat)) < 2e-4
+
+
+def test_full_scale_of_a_growing_packet():
+    p = LoopParams(q_extra_c=1e-15, q_slope_s=0.3e-15 / 1e-9, shot_noise=False)
+    fs = p.full_scale_fit_a
+    assert fs == pytest.approx(p.packet_c(fs) * p.fclk_hz, rel=1e-12)
+    run = simulate(p, [0.985 * fs, 1.015 * fs], 400)
+    assert run.over_range.tolist() == [False, True]
+
+
+def _conv(iin_a, count, q_c, cycles=16, fclk=100e3, dvi=0.0, cint=None, idle=False):
+    """A Conversion whose charge balance gives packet q_c (vo's end set to close it) on
+    integrating capacitance cint (default the MIM at tt); idle: its clocks' V(vo) - V(iin)
+    steps too (each idle clock -Iin T / cint)."""
+    from vufemtoamp.blocks.modulator.block import Modulator
+    from vufemtoamp.blocks.modulator.conversion import Conversion
+    cint = cint or Modulator().cint.c_at("tt")
+    dvo = (q_c * count - iin_a * cycles / fclk) / cint + dvi
+    bits = "1" * count + "0" * (cycles - count)
+    steps = tuple((q_c * (b == "1") - iin_a / fclk) / cint for b in bits) if idle else ()
+    return Conversion(iin_a, cycles, "tt", 27.0, bits, count,
+                      0.0, 0.0, False, 0.7, 0.7 + dvo, 0.6, 0.8, 0.0,
+                      viin_start_v=0.7, viin_end_v=0.7 + dvi, dv_clock_v=steps)
+
+
+def test_packet_line_per_current_and_refusal():
+    """The line through each conversion's own packet (Cint*(V(iin) - V(vo)) at both ends),
+    not a pooled number; one current cannot give it."""
+    from vufemtoamp.blocks.modulator.block import Modulator
+    from vufemtoamp.blocks.modulator.conversion import loop_params, packet_line
+    mod = Modulator()
+    q1, q25 = 28.60e-15, 28.90e-15
+    conv = [_conv(1e-9, 6, q1, dvi=1e-3), _conv(2.5e-9, 14, q25, dvi=-2e-3)]
+    q0, s, pts = packet_line(mod, conv)
+    assert [q for _, q, _ in pts] == pytest.approx([q1, q25], rel=1e-9, abs=0)
+    assert s == pytest.approx((q25 - q1) / 1.5e-9, rel=1e-9, abs=0)
+    assert q0 == pytest.approx(q1 - s * 1e-9, rel=1e-9, abs=0)
+    # without V(iin)'s change at the ends (the old pooled formula's vo alone) it is off
+    q_vo_only = [(c.iin_a * c.cycles / mod.fclk_hz + mod.cint.c_at("tt")
+                  * (c.vo_end_v - c.vo_start_v)) / c.count for c in conv]
+    assert abs(q_vo_only[1] / q_vo_only[0] - q25 / q1) > 1e-3
+    p = loop_params(mod, conv)
+    assert p.q_slope_s == pytest.approx(s, rel=1e-12, abs=0)
+    assert p.q_extra_c == pytest.approx(q0 - p.cref_f * p.vref_v, rel=1e-9, abs=0)
+    with pytest.raises(ValueError, match="two or more currents"):
+        packet_line(mod, conv[:1])
+    with pytest.raises(ValueError, match="two or more currents"):
+        packet_line(mod, [conv[0], _conv(1e-9, 6, q1)])
+
+
+def test_packet_line_takes_the_integrating_capacitance_the_idle_clocks_show():
+    """On an extraction the integrator integrates on more than its MIMs (the iin-vo wiring
+    and what follows vo): the idle clocks show it, and the packet line taken with the
+    MIM alone would be off -- here 3.5 % more capacitance, a planted 0.1 %/nA growth."""
+    from vufemtoamp.blocks.modulator.block import Modulator
+    from vufemtoamp.blocks.modulator.conversion import integrating_c, packet_line
+    mod = Modulator()
+    c_true = 1.035 * mod.cint.c_at("tt")
+    q1, q25 = 31.2e-15, 31.2e-15 * (1 + 0.0015)
+    conv = [_conv(1e-9, 5, q1, cint=c_true, idle=True), _conv(2.5e-9, 13, q25, cint=c_true, idle=True)]
+    assert integrating_c(conv, mod.fclk_hz) == pytest.approx(c_true, rel=1e-9)
+    q0, s, _ = packet_line(mod, conv)
+    assert 100 * s * 1e-9 / q0 == pytest.approx(0.1, abs=1e-3)
+    # the MIM alone reads another slope
+    bare = [_conv(1e-9, 5, q1, cint=c_true), _conv(2.5e-9, 13, q25, cint=c_true)]
+    q0b, sb, _ = packet_line(mod, bare)
+    assert abs(100 * sb * 1e-9 / q0b - 0.1) > 0.02

@@ -80,12 +80,14 @@ def test_signoff_every_check_and_post_row(made):
         assert any(k.startswith(f"post full_scale {c} ") for k in checks), c
         assert any(k.startswith(f"post power {c} ") for k in checks) or c != "ll", c
     # every row FAILS only where the open list names its figure: the full scale at the
-    # R/C corners (test_full_scale_at_the_rc_corners); nothing else
+    # R/C corners (test_full_scale_at_the_rc_corners) and the nonlinearity on the
+    # extraction at fs 85 C (test_post_layout_nonlinearity_at_fs_85c); nothing else
     open_rows = {e.row for e in open_list.load() if e.row}
     bad = [r for r in rep["rows"] if r["status"] != "PASS"]
     for r in bad:
         kind, row, corner = (r["check"].split() + ["", "", ""])[:3]
-        assert kind == "post" and row in open_rows and corner in RC, r
+        assert kind == "post" and row in open_rows, r
+        assert (row == "full_scale" and corner in RC) or (row, corner) == ("nonlinearity", "fs"), r
     assert rep["passed"] == (not bad)
 
 
@@ -193,6 +195,47 @@ def test_end_to_end_accuracy_and_a_path_fault_is_caught(made):
     assert not row.passes(100 * np.max(np.abs(accuracy.user_error(TILE, bad))))
 
 
+def test_nonlinearity_is_the_whole_tiles_packet_per_current(made):
+    """Issue 32: the nonlinearity row's figures are the whole tile's (bench tile's packet
+    line, signoff tile's post point), not the modulator's on ideal references; at every
+    point the behavioural loop reads, at the top current, what the transistor level's own
+    packets say (within 0.03 % of reading or a tenth: a factor 2 or a sign fails); the
+    figure covers that reading; and every point is inside the row."""
+    row = ROWS["nonlinearity"]
+    v = next(x for x in check.run_check(made.build / "results") if x.id == "nonlinearity")
+    assert set(v.sources) <= {"tile_nonlinearity", "tile_pre", "tile_post"}, v.sources
+    assert "post" in v.views and "pre" in v.views, v.views
+    lines = made.result("tile_nonlinearity")["data"]["rows"]
+    assert {r["corner"] for r in lines} >= {"tt", "sf", "fs", *tech.rc_extremes()}
+    post = made.result("tile_post")["data"]["nonlinearity"]
+    assert {(r["corner"], r["temp_c"]) for r in post} == {("tt", 27.0), ("fs", 85.0)}
+    for r in lines + post:
+        assert len(set(r["currents_a"])) == 2 and min(r["currents_a"]) == 1e-9, r
+        assert abs(r["loop_at_top_pct"] - r["direct_pct"]) <= max(0.03, abs(r["direct_pct"]) / 10), r
+        assert r["worst_pct"] >= abs(r["direct_pct"]) - 0.03, r
+        # the integrating capacitance the idle clocks show: the MIMs, and on the
+        # extraction their wiring (a few %)
+        assert 1.0 - 1e-3 < r["cint_f"] / r["cint_mim_f"] < 1.06, r
+        if r["view"] == "pre" or r["corner"] == "tt":     # fs 85 C post: the open list's
+            assert row.passes(r["worst_pct"]), r
+    # the block alone on ideal references reports its own figure beside it
+    blk = [f for f in made.result("modulator")["figures"] if f["row"] == "modulator_nonlinearity"]
+    assert blk and not [f for f in made.result("modulator")["figures"] if f["row"] == "nonlinearity"]
+
+
+@pytest.mark.xfail(strict=True, reason="open list: nonlinearity_post_fs85 (spec/open.toml)")
+def test_post_layout_nonlinearity_at_fs_85c(made):
+    """The nonlinearity row on the C-extracted tile at fs 85 C (make tile's sign-off: the
+    1 nA and 0.9 FS conversions on the extraction, the packet line, the row's procedure):
+    the packet grows ~0.3 %/nA there against 0.12 on the schematic -- vo's wiring
+    carries the input's ramp into the packet (issue 32) -- and the reading at 2.9 nA is
+    ~0.6 % low.  Inside the row is what the row asks; the open list holds it until then."""
+    rows = made.result("tile_post")["data"]["nonlinearity"]
+    r = next(x for x in rows if (x["corner"], x["temp_c"], x["view"]) == ("fs", 85.0, "post"))
+    assert abs(r["loop_at_top_pct"] - r["direct_pct"]) <= max(0.03, abs(r["direct_pct"]) / 10), r
+    assert ROWS["nonlinearity"].passes(r["worst_pct"]), r
+
+
 def test_tile_floor_with_the_ota_offset_is_g_times_vos(made):
     """`mc tile` draws the OTA's offset on the whole tile at fs_mm 85 C (blocks/tile/
     floor_mc.py): every draw converges, the floor follows G * Vos with G ~ twice the
@@ -220,16 +263,14 @@ def test_tile_floor_at_85c_with_the_ota_offset_inside_its_row(made):
         assert ROWS["leakage_floor_85c"].passes(s["worst_abs_a"]), s
 
 
-def test_post_layout_full_scale_at_fs_85c(made, tmp_path):
+def test_post_layout_full_scale_at_fs_85c(made):
     """The long form's worst post-layout point (fs 85 C, C extraction of make tile's own
-    tile) inside the row: 3.315 nA before the offset study's OTA and the vrefp guard
-    (over the row), 3.179 nA after (tt 27 C 3.040, sf -20 C 3.017)."""
-    from vufemtoamp.blocks.tile import bench as tb
-    from vufemtoamp.blocks.tile import fullscale
-    net = Path(_signoff(made)["files"]["netlist_c"])
-    fs = fullscale.run(TILE, [("fs", 85.0)], tmp_path, dut=tb.Dut.from_file(net, TILE),
-                       view="post")
-    assert ROWS["full_scale"].passes(fs[0].fs_a), fs[0]
+    tile; in the short sign-off since issue 32, where it is also the nonlinearity row's
+    worst post point) inside the row: 3.315 nA before the offset study's OTA and the
+    vrefp guard (over the row), 3.179 nA after (tt 27 C 3.040, sf -20 C 3.017)."""
+    fs = _fs_points(made)
+    assert ("fs", 85.0, "post") in fs
+    assert ROWS["full_scale"].passes(fs[("fs", 85.0, "post")]), fs
 
 
 # --- the kit's R/C corners (issue 21) -----------------------------------------------

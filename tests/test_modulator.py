@@ -162,7 +162,12 @@ def test_transients_model_agreement_and_procedure(tmp_path):
     # (0, or the one start-up decision on the reset level)
     assert nl["strict"].count_zero <= 1 and nl["pedestal"].count_zero > 100
     f = mb.nonlinearity_figure(MOD, nl, "tt", 27.0)
-    assert f.row == "nonlinearity" and 0 < f.value < 0.5, f
+    # the block alone on ideal references: its own figure, not the row's (the row is the
+    # whole tile's, bench tile; issue 32), held in its sign-off to the row's limit
+    assert f.row == "modulator_nonlinearity" and 0 < f.value < 0.5, f
+    from vufemtoamp.blocks.modulator.post import BLOCK_LIMITS
+    assert BLOCK_LIMITS["modulator_nonlinearity"]["max"] == \
+        next(r for r in spec.load() if r.id == "nonlinearity").max
 
 
 def test_noise_paper_method(tmp_path):
@@ -245,7 +250,7 @@ def test_rc_corners_packet_and_nonlinearity(tmp_path):
         for a in mb.model_agreement(p[c], cc):
             assert abs(a["count_model"] - a["count_tran"]) <= 1 and not a["over_model"], (c, a)
         nl = mb.nonlinearity(p[c], short=True)
-        figs.append(mb.nonlinearity_figure(MOD, nl, c, 27.0))
+        figs.append(mb.nonlinearity_figure(MOD, nl, c, 27.0, row="nonlinearity"))
         assert 0 < figs[-1].value < 0.5, figs[-1]           # tt 0.073, ll 0.166, hh 0.070 %
     q = {c: x.q_nominal_c + x.q_extra_c for c, x in p.items()}
     # 0.8605 / 1.1524 measured against the MIM's 0.8547 / 1.1600

@@ -37,9 +37,12 @@ def test_factory_follows_shift_option():
         from_params(TileParams(shift_v=0.15))
 
 
-def test_vrefp_is_the_last_pin_and_vpsh_replica_is_an_nmos():
+def test_vrefp_and_vrefn_are_the_last_pins_and_vpsh_replica_is_an_nmos():
     s = ShiftGen()
-    assert s.pins == ("vdd", "vss", "pbias", "nbias", "vnsh", "vpsh", "vrefp")
+    assert s.pins == ("vdd", "vss", "pbias", "nbias", "vnsh", "vpsh", "vrefp", "vrefn")
+    # vrefn is the divider's tap (Vnsh's follower input), Vref = V(vrefp) - V(vrefn)
+    n, k1, k2 = s.plan
+    assert f"vrefn = {k1}/{n} VDD" in s.spice() and " vrefn " in s.spice()
     assert s.connect("sg").split()[1:-1] == list(s.pins)
     assert s.p_diode.model == "nfet_01v8_lvt"    # Vpsh no longer copies the PMOS Vsg
 
@@ -93,8 +96,10 @@ def test_vref_within_budget(tmp_path):
     res = runner.run(sb.load_jobs(ShiftGen(), ["tt"], [-20.0, 85.0]), tmp_path, progress=False)
     assert all(r.ok for r in res)
     for r in res:
-        vref = r.measures["vrefp0"] - r.measures["vnsh0"]
+        vref = r.measures["vrefp0"] - r.measures["vrefn0"]
         assert abs(vref / sb.VREF_V - 1) <= sb.VREF_TOL, (r.job.name, vref)
+        # the follower copies the tap: Vnsh sits within its offset of vrefn
+        assert abs(r.measures["vnsh0"] - r.measures["vrefn0"]) < 5e-3, r.measures
 
 
 def test_vref_monte_carlo_within_5_percent_3_sigma(cli, tmp_path):

@@ -34,9 +34,14 @@ def test_wiring_of_the_five_blocks():
     mir, mod = _inst("Xmir"), _inst("Xmod")
     assert ext["iref"] == spl["iin"] == "iref"
     assert (ext["pbias"], ext["nbias"]) == (sh["pbias"], sh["nbias"])
-    assert sh["vnsh"] == mir["vnsh"] == mod["vnsh"] == "vnsh"
+    assert sh["vnsh"] == mir["vnsh"] == "vnsh"
+    # the packet resets to the divider tap itself, not to the Vnsh follower (issue 32)
+    assert mod["vnsh"] == sh["vrefn"] == "vrefn" and "vrefn" in TILE.pins   # observation
     assert sh["vpsh"] == mir["vpsh"] == spl["dump"] == "vpsh"
     assert sh["vrefp"] == mod["vrefp"] == "vrefp" and "vrefp" in TILE.pins   # observation
+    # the tile's pins keep their places: vrefn is added at the end (a user's instance by
+    # position of the 20 pins before it still wires the same nets)
+    assert TILE.pins[-2:] == ("vrefp", "vrefn")
     assert mod["iin"] == "iin" and mod["ibias"] == "ibias"
     # the splitter tap goes through the calibration switches, never straight to a pin
     assert spl["iout"] == "sout"

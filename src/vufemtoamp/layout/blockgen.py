@@ -86,6 +86,10 @@ class LayoutHints:
     # (the packet node p of the modulator: its parasitics are part of the packet)
     zone_nets: tuple[str, ...] = ()
     mim_pairs: tuple[tuple[str, str], ...] = ()     # MIM group pairs; others paired in order
+    # nm between a MIM pair's channel tracks and the plates beside them (layout.mim
+    # mim_pair edge_sp) for the pairs inside the guard zone: the modulator's packet node
+    # p (Cref's top plate tracks) against vo (Cint's bottom plates), issue 32
+    zone_mim_edge_nm: int | None = None
     # poly resistor groups drawn as one row each (a divider string with its dummies);
     # resistors not named here: one row per (length, substrate net)
     res_rows: tuple[tuple[str, ...], ...] = ()
@@ -419,11 +423,13 @@ def _order_rows(fixed: list[Item], rows: list[Item], wt: dict[str, int]) -> list
 
 # --- MIM pairs --------------------------------------------------------------------
 
-def mim_item(a: list[FlatDevice], b: list[FlatDevice], name: str) -> Item:
+def mim_item(a: list[FlatDevice], b: list[FlatDevice], name: str,
+             edge_nm: int | None = None) -> Item:
     """mim_pair of two MIM groups; its four spine pins become stubs down."""
+    from .mim import TRACK_SP
     ua, ub = a[0].mim, b[0].mim
     lay = mim_pair(Mim(ua.w, ua.l, len(a)), Mim(ub.w, ub.l, len(b)), names=("ca", "cb"),
-                   name=name)
+                   name=name, edge_sp=edge_nm or TRACK_SP)
     stubs = []
     for p in lay.pins:
         grp, term = p.name.split("_")
@@ -618,7 +624,7 @@ def _generate(block, hints: LayoutHints, faults: Faults, width_factor: float | N
         used.update(d.name for d in zdev)
         # the MIMs on top: their stubs come down, so the node's spine need not cross them
         for k, (a, b) in enumerate(zpairs):
-            zone_items.append(mim_item(a, b, f"zmim{k}"))
+            zone_items.append(mim_item(a, b, f"zmim{k}", hints.zone_mim_edge_nm))
         if not zone_items:
             raise LayoutError(f"guarded node '{node}' has no device")
         for it in zone_items:

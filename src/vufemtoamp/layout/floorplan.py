@@ -135,7 +135,7 @@ def _prefixed(h: blockgen.LayoutHints, inst: str, pinmap: dict[str, str]) -> blo
         guard=(n(h.guard[0]), n(h.guard[1])) if h.guard else None,
         guard_kind=h.guard_kind,
         mim_pairs=tuple((g(a), g(b)) for a, b in h.mim_pairs),
-        zone_nets=tuple(n(x) for x in h.zone_nets))
+        zone_nets=tuple(n(x) for x in h.zone_nets), zone_mim_edge_nm=h.zone_mim_edge_nm)
 
 
 def parts(block, hints: blockgen.LayoutHints, glue_with: int | None = None,
@@ -206,7 +206,8 @@ def parts(block, hints: blockgen.LayoutHints, glue_with: int | None = None,
                 h = replace(h, centroid=h.centroid + sub.centroid,
                             mim_pairs=h.mim_pairs + sub.mim_pairs, guard=h.guard or sub.guard,
                             guard_kind=h.guard_kind if h.guard else sub.guard_kind,
-                            zone_nets=h.zone_nets + sub.zone_nets)
+                            zone_nets=h.zone_nets + sub.zone_nets,
+                            zone_mim_edge_nm=h.zone_mim_edge_nm or sub.zone_mim_edge_nm)
         mine = tuple(i + "/" for i in insts)
         h = replace(h, centroid=h.centroid + tuple(c for c in hints.centroid
                                                   if all(g.startswith(mine) for g in c.groups)),

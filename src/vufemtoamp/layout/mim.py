@@ -66,8 +66,13 @@ def mim_unit(mim: Mim, side: str) -> Layout:
 
 def mim_pair(a: Mim, b: Mim, names: tuple[str, str] = ("cint", "cref"),
              cols: int | None = None, name: str = "mim_pair",
-             grid: list[list[str]] | None = None) -> Layout:
-    """Common-centroid array of a.m units of a and b.m units of b (equal unit sizes)."""
+             grid: list[list[str]] | None = None, ab_sp: int = TRACK_SP,
+             edge_sp: int = TRACK_SP) -> Layout:
+    """Common-centroid array of a.m units of a and b.m units of b (equal unit sizes).
+    ab_sp: nm between a's and b's tracks in a channel; edge_sp: nm at least between a
+    channel's tracks and the plates beside it, and between the spines and the array
+    (wider: less coupling from one device's top-plate tracks to the other's bottom
+    plates -- the modulator's packet node p and vo, issue 32)."""
     if (a.w, a.l) != (b.w, b.l):
         raise ValueError(f"unit caps differ ({a.w}x{a.l} vs {b.w}x{b.l} um): a ratio by unit "
                          "count needs equal units")
@@ -78,7 +83,7 @@ def mim_pair(a: Mim, b: Mim, names: tuple[str, str] = ("cint", "cref"),
     g = unit_geometry(a)
     w, l, ext = g["w"], g["l"], g["ext"]
     # channel between plate edges: room for two tracks per layer, and capm.2b
-    chan = max(g["plate_sp"], 2 * TRACK_W + 3 * TRACK_SP - 2 * (ext - r("capm.m2")))
+    chan = max(g["plate_sp"], 2 * TRACK_W + 2 * edge_sp + ab_sp - 2 * (ext - r("capm.m2")))
     chan += (-chan) % 10
     pitch_x = w + 2 * g["enc"] + g["plate_sp"]
     pitch_y = l + 2 * ext + chan
@@ -99,10 +104,11 @@ def mim_pair(a: Mim, b: Mim, names: tuple[str, str] = ("cint", "cref"),
     def chan_mid(k: int) -> int:
         return k * pitch_y - ext - chan // 2
 
-    dy = (TRACK_SP + TRACK_W) // 2
+    dy = (ab_sp + TRACK_W) // 2
     dy -= dy % 5
-    xl = -g["enc"] - g["plate_sp"] - TRACK_W         # left spine (device A)
-    xr = (ncol - 1) * pitch_x + w + g["enc"] + g["plate_sp"]   # right spine (device B)
+    gap = max(g["plate_sp"], edge_sp)
+    xl = -g["enc"] - gap - TRACK_W                   # left spine (device A)
+    xr = (ncol - 1) * pitch_x + w + g["enc"] + gap   # right spine (device B)
     spans = {na: [], nb: []}
     for (k, ch), js in sorted(tracks.items()):
         yc = chan_mid(ch) + (-dy if k == na else dy)

@@ -173,7 +173,9 @@ def slim_lib(kit_lib: Path | None = None) -> Path:
     text = "\n".join(lines) + "\n"
     if not out.is_file() or out.read_text() != text:
         out.parent.mkdir(parents=True, exist_ok=True)
-        tmp = out.with_suffix(f".{os.getpid()}.tmp")
+        # one temporary name per thread: the sign-off's benches start together in one
+        # process, and two writers of one name raced (FileNotFoundError on the rename)
+        tmp = out.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
         tmp.write_text(text)
         tmp.replace(out)
     return out

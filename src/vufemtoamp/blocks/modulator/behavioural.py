@@ -5,9 +5,12 @@ State: the integrator output vo (V).  Each clock k:
   2. the input charges Cint through the whole period: vo -= (Iin - Ifloor) T / Cint
      (+ the input's shot noise, 2qI);
   3. phi2: on a 1 the packet is removed: vo += q_packet(vo) / Cint, where
-     q_packet = Cref*Vref + q_extra - Cref*(vo - vo_q)/A_ota: q_extra is the fixed
-     charge of injection and of p's parasitics (measured at transistor level) and the
-     last term the virtual ground's error through the OTA's finite gain.
+     q_packet = Cref*Vref + q_extra + q_slope*Iin - Cref*(vo - vo_q)/A_ota: q_extra is
+     the fixed charge of injection and of p's parasitics, q_slope the packet's growth
+     with the input (both measured at transistor level, q_slope from conversions at two
+     or more currents: the virtual ground lags the input's ramp by (Iin/Cint)/w_u, p's
+     wiring to vo, the references' settling -- issue 32), and the last term the virtual
+     ground's error through the OTA's finite gain.
 The model runs a vector of input currents at once (one loop over clocks).
 
 Parameters come from the transistor-level benches at each corner (floor, packet,
@@ -41,6 +44,11 @@ class LoopParams:
     # packet, i.e. a nonlinearity (its fixed share is in q_extra_c)
     c_p_vo_f: float = 0.0
     shot_noise: bool = True       # input current's own 2qI
+    # the packet's growth per ampere of input, C/A = s (issue 32): measured as the slope of
+    # the packet against the input over transistor-level conversions at two or more
+    # currents (conversion.loop_params); Cref x the virtual ground's lag R = 1/(Cint w_u)
+    # for the OTA alone.  0: a packet that does not move with the input.
+    q_slope_s: float = 0.0
 
     @property
     def q_nominal_c(self) -> float:
@@ -49,6 +57,15 @@ class LoopParams:
     @property
     def full_scale_a(self) -> float:
         return self.q_nominal_c * self.fclk_hz
+
+    def packet_c(self, iin_a):
+        """The packet at a constant input (the model's mean packet: no vo term)."""
+        return self.q_nominal_c + self.q_extra_c + self.q_slope_s * np.asarray(iin_a)
+
+    @property
+    def full_scale_fit_a(self) -> float:
+        """The input the packet balances every clock: FS = packet(FS) x fclk."""
+        return (self.q_nominal_c + self.q_extra_c) * self.fclk_hz / (1 - self.q_slope_s * self.fclk_hz)
 
 
 @dataclass(frozen=True)
@@ -78,7 +95,8 @@ def simulate(p: LoopParams, iin_a, cycles: int, vo0_v: float | None = None,
     gain_term = 0.0 if np.isinf(p.a_ota) else p.cref_f / p.a_ota
     trace = np.zeros((cycles, iin.size), dtype=bool) if bits else None
     q_vo = p.c_p_vo_f * dv_in / 2                       # half a period of input on vo
-    q0 = (p.q_nominal_c + p.q_extra_c + q_vo + gain_term * vo_q) / (1 + gain_term / p.cint_f)
+    q_in = p.q_slope_s * iin                            # the packet's measured growth
+    q0 = (p.q_nominal_c + p.q_extra_c + q_vo + q_in + gain_term * vo_q) / (1 + gain_term / p.cint_f)
     kq = gain_term / (1 + gain_term / p.cint_f)
     # noise drawn a block of clocks at a time (the per-clock loop is the cost)
     for k0 in range(0, cycles, CHUNK):

@@ -14,8 +14,9 @@ from ...results import BenchResult, Figure
 from ...units import fmt_eng
 from .block import Modulator
 from .common import (SKIP_CYCLES, STATIC_OPTS, T_RESET_CYCLES, TRAN_OPTS, Bias, _common, reset_times,  # noqa: F401
+                     SAMPLE_AT, SETTLE_CYCLES, conversion_times,
                      _job, _run, work_dir)
-from .conversion import (Conversion, conversion, conversion_table, loop_params,  # noqa: F401
+from .conversion import (Conversion, conversion, conversion_table, loop_params, packet_line,  # noqa: F401
                          model_agreement, near_fs_a, plot_conversions, run_full_scale,
                          run_points, run_transients, tran_job)
 from .floor import Floor, floor_table, run_floor  # noqa: F401
@@ -160,13 +161,17 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
             key = f"{corner} {temp:g} C"
             agreement[key] = agr
             curves[key] = (nl["i_a"], nl["strict"].err)
-            f = nonlinearity_figure(mod, nl, corner, temp)
+            f = nonlinearity_figure(mod, nl, corner, temp,
+                                    how="modulator alone on ideal bench references; packet "
+                                        "line from conversions at " + ", ".join(
+                                            sorted({fmt_eng(c.iin_a, 'A') for c in cc
+                                                    if not c.over_range and c.count >= 3})))
             if floor_from != corner:
                 f = replace(f, note=f"{f.note}; floor op and A_ota {floor_from}'s (DC)")
             figs.append(f)
             if temp != 27.0 or corner not in fs_bench:
                 # 27 C at the saturation bench's corners: it measures it directly (below)
-                figs.append(Figure("modulator_full_scale", (p.q_nominal_c + p.q_extra_c) * p.fclk_hz,
+                figs.append(Figure("modulator_full_scale", p.full_scale_fit_a,
                                    "A", corner, temp,
                                    note="packet fitted to this corner's transistor-level "
                                         "conversions (behavioural model)"))
@@ -179,9 +184,10 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
                     i=nl["i_a"].tolist())
             fl_note = "" if floor_from == corner else f" ({floor_from}'s op: DC, no R/C in it)"
             print(f"model {key}: Cref {p.cref_f * 1e15:.2f} fF, Cint {p.cint_f * 1e15:.2f} fF, "
-                  f"packet {(p.q_nominal_c + p.q_extra_c) * 1e15:.3f} fC "
-                  f"(+{p.q_extra_c * 1e15:.3f} fC over Cref*Vref, FS "
-                  f"{fmt_eng((p.q_nominal_c + p.q_extra_c) * p.fclk_hz, 'A')}), threshold "
+                  f"packet {(p.q_nominal_c + p.q_extra_c) * 1e15:.3f} fC at 0 A "
+                  f"(+{p.q_extra_c * 1e15:.3f} fC over Cref*Vref), "
+                  f"{100 * p.q_slope_s * 1e-9 / p.packet_c(0.0):+.3f} %/nA (FS "
+                  f"{fmt_eng(p.full_scale_fit_a, 'A')}), threshold "
                   f"{p.threshold_v:.4f} V, A_ota {p.a_ota:.0f}, floor "
                   f"{fmt_eng(p.i_floor_a, 'A')}{fl_note}")
             print("   " + nonlinearity_line(nl))

@@ -13,8 +13,10 @@ Topology (all devices sky130 LVT at VDD = 1.2 V, L >= 0.35 um; no ideal element)
                └────────────────────────────────────────────────────────┘
   guard: a closed n+ tap ring in its own nwell ring, on vrefp, around iin and its devices
 
-  Reference packet: in phi1, S1 sets p to Vnsh; in phi2 after a '1', S2 (S2A + S2B,
-  g2b = NAND(phi2, bit) low) joins p to the virtual ground at Vnsh + Vref.  Both end
+  Reference packet: in phi1, S1 sets p to the vnsh pin's level; in phi2 after a '1', S2
+  (S2A + S2B, g2b = NAND(phi2, bit) low) joins p to the virtual ground at that level +
+  Vref.  (In the tile the vnsh pin is the reference string's tap vrefn, not the Vnsh
+  follower: issue 32, blocks/tile/block.py.)  Both end
   points of p are fixed voltages, so every packet is the same charge, Q = Cref*Vref (+
   the fixed charge of p's parasitics and of the switches' injection: a gain error the
   one-point calibration removes): full scale = Cref*Vref*fclk.  Cref here is the packet
@@ -41,6 +43,8 @@ Topology (all devices sky130 LVT at VDD = 1.2 V, L >= 0.35 um; no ideal element)
   * The OTA input gate and the MIM plate carry no current in the kit models.
   * L = 2 um on S2A: its off channel's slope at Vds ~ 0 is 1.93 fA/mV at fs 85 C
     against 382 fA/mV at L = 0.35 um (design study, docs/design/issue17_guarded_input.md).
+  * The OTA runs at 4x the bias it takes since issue 32 (its lag behind the input's ramp
+    made the packet grow with the input: the field comments of ota_sink and vrefp_cap).
   * The OTA is sized for offset (issue 17's offset study, docs/design/
     issue17_offset_study.md; 40 runs seed 11, 85 C):
     - the pair 8/8 (2 fingers of 4/8) and the loads 2.3/18.4: sigma(Vos) 1.44 mV at
@@ -120,11 +124,13 @@ Topology (all devices sky130 LVT at VDD = 1.2 V, L >= 0.35 um; no ideal element)
   procedure) at 27 and 85 C.  A pedestal (a low splitter tap left on,
   behavioural.calibrate(i_pedestal_a)) stays an option, not needed.
 
-  Source shifting: S1's source is vnsh; S2 is cut off by its gate at vdd (Vgs = +0.5 V
-  on a PMOS whose source sits at vrefp).  With Vnsh shorted to ground the packet becomes
-  Cref*V(vrefp) (2.3x): the full-scale figure fails, and LVS fails on the short.  The
-  floor no longer rises with that fault (m2 is parked at vrefp, not vnsh): the brief's
-  "floor rises" symptom of this fault is gone by design.
+  Source shifting: S1's source is the vnsh pin (in the tile the tap vrefn, ~0.4 V); S2
+  is cut off by its gate at vdd (Vgs = +0.5 V on a PMOS whose source sits at vrefp).
+  With the block's vnsh pin shorted to ground the packet becomes Cref*V(vrefp) (2.3x):
+  the full-scale figure fails, and LVS fails on the short.  The floor no longer rises
+  with that fault (m2 is parked at vrefp, not vnsh): the brief's "floor rises" symptom
+  of this fault is gone by design.  In the tile a short of the Vnsh follower's net no
+  longer reaches the packet (it resets to vrefn): LVS fails on it.
 
   Clocked comparator: NMOS StrongARM latch comparing vo with vrefp, evaluating in
   phi1, held by a NAND SR latch; the bit is valid from phi1 through the next phi2.
@@ -134,8 +140,9 @@ Topology (all devices sky130 LVT at VDD = 1.2 V, L >= 0.35 um; no ideal element)
 Pins (order of `pins`):
   vdd    supply, 1.2 V
   vss    ground
-  vnsh   source-shift level, about 0.4 V above vss (ShiftGen); sinks the packets,
-         i.e. the input current on average (<= full scale, 3 nA)
+  vnsh   the packet's reset level and S1's source shift, about 0.4 V above vss (in the
+         tile ShiftGen's tap vrefn, issue 32); takes each packet's charge back within
+         phi1 (<= full scale, 3 nA, on average)
   vrefp  reference top level Vnsh + Vref (0.7 V); the OTA gate, the S2 well and guard
          ring (their substrate junctions) and SP: 4.3 pA at tt 85 C, 45 pA at fs 85 C.
          Driven by a bench source now; on chip a third matched nfet_03v3_nvt follower of ShiftGen, so
@@ -205,8 +212,29 @@ class Modulator(Block):
     # and M6 (the second stage at 3x the tail current, +100 nA) give 31.2 .. 32.8 deg
     # (8.4 .. 13.3 with M5 2 x 1/2), where Cc 200 fF would cost ~560 um^2 of MIM.
     ota_second: Mos = param(Mos("pfet_01v8_lvt", 0.5, 4.0), 'OTA second-stage PMOS unit (M5 = ota_stage2_units of them)', 'device')
-    ota_stage2_units: int = param(6, 'OTA second stage: M5 and its sink M6 as this many units each (M6: tail units, 25 nA each)', '', 1, 8)
-    ota_tail: Mos = param(Mos("nfet_01v8_lvt", 1.0, 2.0), 'OTA tail / bias / second-stage sink unit', 'device')
+    ota_stage2_units: int = param(6, 'OTA second stage: M5 as this many units (its sink M6: ota_sink_units)', '', 1, 8)
+    ota_tail: Mos = param(Mos("nfet_01v8_lvt", 1.0, 2.0), 'OTA bias diode MB (one unit: the ibias pin current)', 'device')
+    # Issue 32: the virtual ground lags the input's ramp Iin/Cint by (Iin/Cint)/w_u, w_u =
+    # gm1/Cc, and every packet Cref*(V(iin) - V(vnsh pin)) carries that lag: 0.98 mV/nA on
+    # the block alone, 1.25 mV/nA on the tile (its ibias 22 nA), a packet growing 0.49 %
+    # / 1.0 % from 1 to 2.5 nA (whole-tile transients, the issue's charge balance).  The
+    # OTA runs at 4x the bias it takes -- MT and M6 of a 4-finger 2/2 unit (W 8) against
+    # MB's 1/2 -- so every pole moves with gm and the margin stays (M6 alone does not
+    # buy it: 12 -> 36 units at Cc 50 fF gave 15 -> 25 deg; 6x with Cc 150 fF read no
+    # better on the extraction and left the tile over its area row; 8x starved the pair's
+    # tail at sf -20 C: n1 at 0.28 V, M2 in triode).  Measured: the lag 0.245 mV/nA on
+    # the tile (tt 27 C; the same on the C extraction), the block's loop 26.7 .. 35.8 deg
+    # (stability.py, every FET corner -20..85 C and ll/hh; 31.2 .. 32.8 deg at 1x).  M5
+    # keeps its 6 units: at 4x it sits at the loads' new density (0.75 W/L at 600 nA as
+    # the loads' 0.125 at 100 nA), so the systematic offset stays ~0.  Price: +600 nA
+    # from vdd (the tile 2.33 uW at tt 27 C, 1.41 uW before).
+    ota_sink: Mos = param(Mos("nfet_01v8_lvt", 2.0, 2.0, nf=4), 'OTA tail MT and second-stage sink M6 unit (4 fingers of 2/2: 8x MB\'s 1/2)', 'device')
+    ota_sink_units: tuple[int, int] = param((1, 3), 'OTA sink units (MT, M6): tail 8 x ibias, second stage 24 x ibias, the OTA at 4x the bias the block takes', '')
+    # vrefp is a tap of the reference string (0.64 MOhm Thevenin): above ~300 kHz the OTA's
+    # tail, through M2's gate, moves it with iin, which took 7 deg from the loop on the tile
+    # (20.7 deg against 27.8 with an ideal vrefp, tt 27 C); an NMOS gate on vrefp (inverted
+    # at 0.7 V: ~0.5 pF in 64 um2, a quarter of a MIM's area) holds it there (+6.4 deg).
+    vrefp_cap: Mos = param(Mos("nfet_01v8_lvt", 4.0, 8.0, nf=2), 'MOS capacitor on vrefp (gate on vrefp; drain, source, body on vss): holds the OTA reference at the loop\'s crossover', 'device')
     cmp_in: Mos = param(Mos("nfet_01v8_lvt", 0.42, 0.35), 'comparator input pair', 'device')
     # The net the S2 nwell (body of S2A/S2B/SP) and the guard ring sit on.  vrefp is the
     # design; anything else is the planted fault of issue 17 (vss: the p+ drain on iin
@@ -263,8 +291,13 @@ class Modulator(Block):
         # pair so their ratio (the packet's gain) tracks.  S1 joins S2 in the ring: every
         # femtofarad on the packet node p adds to the packet, and with S1 in the top
         # logic row p ran a 76 um spine beside vo's (11.8 fF; post full scale 3.56 nA).
+        # The pair's channel tracks stand 1.5 um off the plates beside them (0.5 um before):
+        # p's tracks ran under Cint's vo plates, and p's coupling to vo carries the input's
+        # ramp into every packet (C_pvo * Iin * T/2 / Cint: 0.1 %/nA of packet growth on
+        # the extracted tile at 1.19 fF); the pair alone 0.83 -> 0.33 fF (issue 32)
         return LayoutHints(guard=("iin", "vrefp"), guard_kind="ntap",
-                           mim_pairs=(("CINT", "CREF"),), zone_nets=("p", "m2"))
+                           mim_pairs=(("CINT", "CREF"),), zone_nets=("p", "m2"),
+                           zone_mim_edge_nm=1500)
 
     # --- sections (shared cells: cells/) -------------------------------------
     def _clockgen(self) -> list[str]:
@@ -278,7 +311,9 @@ class Modulator(Block):
         follow vo by ~4 mV and bends the count by >1% over the range."""
         return ota.miller("iin", "vrefp", "vo", "ibias", self.ota_in, self.ota_load,
                           self.ota_tail, self.ccomp, second=self.ota_second,
-                          stage2_units=self.ota_stage2_units)
+                          stage2_units=self.ota_stage2_units, sink=self.ota_sink,
+                          sink_units=self.ota_sink_units) + \
+            self.vrefp_cap.instance("CVR", "vss", "vrefp", "vss", "vss")
 
     def _comparator(self) -> list[str]:
         """StrongARM latch evaluating in phi1 and NAND SR latch (cells/comparator.py):

@@ -24,12 +24,40 @@ STATIC_OPTS = runner.SimOptions()
 Q_E = 1.602176634e-19
 T_RESET_CYCLES = 2     # bench integrator reset held for the first two clocks
 SKIP_CYCLES = 1        # one settling clock after the reset before counting
+# Conversions that measure the packet (the fits, the full scale, the tile's packet line):
+# the tile is not at its periodic steady state when the reset opens -- V(iin), i.e. vrefp
+# + Vos, still crept 1.5 mV over the next 6 clocks at sf -20 C, and the first packets
+# read 2.3 % .. 0.3 % small (issue 32: a packet line 0.30 %/nA counted from clock 3,
+# 0.08 .. 0.10 %/nA from clock 13 on, tile, sf -20 C) -- so they count after these.
+SETTLE_CYCLES = 6
 # The reset opens this fraction of a clock BEFORE the end of the reset clocks: opened at
 # the falling clock edge itself (the comparator's decision edge) it left the first
 # decision on vo's reset level, so any round-off change (KLU, trtol) flipped it and the
 # whole count moved by one (measured: tile full-scale bench, tt 27 C, 15 -> 14).  A
 # quarter clock of integration puts vo on one side before the first decision.
 RESET_EARLY = 0.25
+
+
+# The charge balance's sampling instant (issue 32): vo and V(iin) are read at the end of
+# phi1, just before the clock rises, a fraction SAMPLE_AT of the clock after its falling
+# edge.  Read at the end of phi2, a window that ended on a packet clock had not yet seen
+# that packet's S2 open -- S2A's channel charge (~2 fC, L = 2 um) splits between iin and m2
+# only then -- while its count had; one that began there counted the split of a packet
+# before it: +/-1 fC over a 6-packet window, a packet 0.13..0.5 % off depending on where
+# the window's ends fell (tile, tt 27 C, 16 clocks at 1 nA: 28.20 / 28.27 / 28.21 fC in
+# three windows read at the end of phi2, 28.202 / 28.202 read at the end of phi1).
+SAMPLE_AT = 0.48
+# the transient runs this far past the last counted clock's start (its end of phi1)
+TAIL = 0.55
+
+
+def conversion_times(T: float, cycles: int, skip: int = SKIP_CYCLES) -> dict[str, float]:
+    """t0: the first counted clock (after the reset and `skip` settling clocks); tmeas:
+    the end of the counted clocks (averages run t0 .. tmeas, whole clocks); tstop: past
+    the last sampling instant (SAMPLE_AT of the clock after the counted ones)."""
+    k0 = T_RESET_CYCLES + skip
+    return dict(t0=(k0 + 0.02) * T, tmeas=(k0 + cycles + 0.02) * T,
+                tstop=(k0 + cycles + TAIL) * T)
 
 
 def reset_times(T: float) -> tuple[float, float]:

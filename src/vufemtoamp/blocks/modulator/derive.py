@@ -100,7 +100,25 @@ def nonlinearity() -> tuple[float, list[str]]:
                      + f"; residue at 10 pA {out[c]:.3f} % of reading")
     tt = tech.typical_corner()
     worst = max(out, key=out.get)
-    return out[worst], [
+    # the packet's growth with the input (issue 32): the virtual ground lags the input's
+    # ramp Iin/Cint by (Iin/Cint)/w_u, w_u = gm1/Cc; each packet Cref*(V(iin) - Vnsh)
+    # carries that lag.  gm1 in weak inversion, I_D/(n phi_t), each side of the pair at
+    # half the tail (2 sink units of sink_w/tail_w x ibias).
+    from ...spec.derive import phi_t as _phi_t
+    phi_t = _phi_t(27.0)
+    n_slope = 1.3
+    # the tail MT: ota_sink_units[0] units of W = w x nf against MB's one tail unit
+    w_tail = mod.ota_sink_units[0] * mod.ota_sink.w * mod.ota_sink.nf
+    i_side = w_tail / (mod.ota_tail.w * mod.ota_tail.nf) * mod.ibias_a / 2
+    gm1 = i_side / (n_slope * phi_t)
+    cc = mod.ccomp.c_f
+    lag = cc / (mod.cint.c_f * gm1)                # V per A of input
+    i_cal = 1e-9
+    grow = lag / vref                              # relative packet growth per A
+    at_top = 100 * grow * (i_top - i_cal)
+    at_low = out[worst] + 100 * grow * (i_cal - i_lo)
+    est = max(at_top, at_low)
+    return est, [
         f"count-based first-order loop: I = count/N * FS, FS = Cref*Vref*fclk; N = 2^17 "
         f"({n / fclk:.2f} s); residual charge <= Cref*Vref + Cint*{dv:g} V",
         *lines,
@@ -114,4 +132,16 @@ def nonlinearity() -> tuple[float, list[str]]:
         "one-point splitter calibration (S2A's channel charge, +1.47 fC per packet at tt "
         "and +1.42 fC at ll in the bench's fit: +5.4 % of tt's drawn packet, +6.2 % of ll's smaller one); what remains is injection that "
         "varies with the integrator level (< 0.1 % at tt, x1/Cref: < 0.12 % at ll)",
+        f"the packet grows with the input (issue 32): the virtual ground lags the ramp "
+        f"Iin/Cint by (Iin/Cint)/w_u, w_u = gm1/Cc; gm1 = I_D/(n phi_t) with I_D = "
+        f"{i_side / mod.ibias_a:g} x {fmt_eng(mod.ibias_a, 'A')} per side, n = "
+        f"{n_slope:g}: {gm1 * 1e6:.2f} uS, Cc {cc * 1e15:.0f} fF, Cint {mod.cint.c_f * 1e15:.0f} fF: "
+        f"{lag * 1e-9 * 1e3:.3f} mV per nA, the packet +{100 * grow * 1e-9:.3f} % per nA; after "
+        f"the one-point calibration at 1 nA the reading at {fmt_eng(i_top, 'A')} is "
+        f"-{at_top:.3f} %, at 10 pA +{100 * grow * (i_cal - i_lo):.3f} % on top of the residue "
+        "(weak inversion is the best case: the pair at 100 nA is near moderate inversion, and "
+        "the tile's own references add their settling: measured on the whole tile, "
+        "bench tile's packet line)",
+        f"estimate: the larger of the top ({at_top:.3f} %) and 10 pA "
+        f"({at_low:.3f} %) against 0.5 %",
     ]

@@ -30,7 +30,7 @@ I_TOP_A = 2.9e-9          # top of the nonlinearity sweep (the row says "to 3 nA
 
 
 def span_top_a(p: LoopParams) -> float:
-    return min(I_TOP_A, 0.97 * (p.q_nominal_c + p.q_extra_c) * p.fclk_hz)
+    return min(I_TOP_A, 0.97 * p.full_scale_fit_a)
 
 
 def nonlinearity(p: LoopParams, short: bool = False) -> dict:
@@ -55,16 +55,27 @@ def _cal_dict(c: behavioural.Calibrated) -> dict:
     return d
 
 
-def nonlinearity_figure(mod: Modulator, nl: dict, corner: str, temp_c: float) -> Figure:
-    """The row's figure: the spec procedure as written (plain zero-input offset; the
-    floor, G*Vos of either sign, is below one count and stays in the readings).  The
-    pedestal variant (a low tap left on) is reported beside it."""
+# The row (blocks/modulator/spec.toml) is the whole tile's: its figures come from the
+# tile's own transistor-level packets (bench tile, signoff tile; issue 32).  The modulator
+# alone on ideal bench references reports the same procedure under its own name, held in
+# its sign-off by the row's limit (post.BLOCK_LIMITS).
+ROW = "nonlinearity"
+BLOCK_ROW = "modulator_nonlinearity"
+
+
+def nonlinearity_figure(mod: Modulator, nl: dict, corner: str, temp_c: float,
+                        row: str = BLOCK_ROW, how: str = "") -> Figure:
+    """The procedure's figure: the spec procedure as written (plain zero-input offset;
+    the floor, G*Vos of either sign, is below one count and stays in the readings).  The
+    pedestal variant (a low tap left on) is reported beside it.  row: ROW for the whole
+    tile, BLOCK_ROW for the modulator alone; how: where the loop's packet came from."""
     c = nl["strict"]
     worst = 100 * float(np.max(np.abs(c.err)))
     ped = 100 * float(np.max(np.abs(nl["pedestal"].err)))
     T = 1 / mod.fclk_hz
-    return Figure("nonlinearity", worst, "%", corner, temp_c,
-                  note=f"behavioural loop, spec procedure: zero-input conversion {c.n_zero} clocks "
+    return Figure(row, worst, "%", corner, temp_c,
+                  note=(f"{how}; " if how else "") +
+                       f"behavioural loop, spec procedure: zero-input conversion {c.n_zero} clocks "
                        f"({c.n_zero * T:.2f} s, count {c.count_zero}, offset "
                        f"{fmt_eng(c.offset_a, 'A')}), one-point gain at {fmt_eng(I_CAL_A, 'A')} "
                        f"({c.n_cal} clocks), readings {c.cycles} clocks, {len(nl['i_a'])} points "
@@ -80,10 +91,12 @@ def nonlinearity_line(nl: dict) -> str:
             f"{fmt_eng(q.offset_a, 'A')})")
 
 
-def plot_nonlinearity(curves: dict[str, tuple], path: Path) -> None:
+def plot_nonlinearity(curves: dict[str, tuple], path: Path, marks: dict | None = None,
+                      title: str = "") -> None:
     """One line per corner/temperature (the spec procedure), colour by corner, style by
     temperature, the kit's R/C corners (ll hh lh hl) marked with dots; the +/-0.5 %
-    limit in red (no corner is drawn red)."""
+    limit in red (no corner is drawn red).  marks: {label: (currents, errors)} drawn as
+    crosses in the label's colour (a second opinion beside the curve)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -99,6 +112,11 @@ def plot_nonlinearity(curves: dict[str, tuple], path: Path) -> None:
         ax.semilogx(i, 100 * np.asarray(e), styles.get(temp, "-"), color=c, lw=0.8,
                     marker="." if corner in rc else None, ms=3,
                     label=label + (" (R/C)" if corner in rc else ""))
+        if marks and label in marks:
+            mi, me = marks[label]
+            ax.semilogx(mi, 100 * np.asarray(me), "x", color=c, ms=6, mew=1.2)
+    if title:
+        ax.set_title(title, fontsize=7)
     ax.axhline(0.5, color="r", lw=0.6), ax.axhline(-0.5, color="r", lw=0.6)
     ax.set_ylim(-0.6, 0.6)
     ax.set_xlabel("input current (A)"), ax.set_ylabel("error (% of reading)")

@@ -11,7 +11,7 @@ import numpy as np
 from ...results import BenchResult, Figure
 from . import behavioural
 from .block import Modulator
-from .common import STATIC_OPTS, TRAN_OPTS, Bias, _common, _job, _run
+from .common import SETTLE_CYCLES, STATIC_OPTS, TRAN_OPTS, Bias, _common, _job, _run
 from .conversion import conversion, loop_params, near_fs_a, tran_job
 from .nonlinearity import _cal_dict, nonlinearity, nonlinearity_figure
 
@@ -23,6 +23,12 @@ BLOCK_LIMITS = {
     "modulator_full_scale": dict(figure="Modulator packet x fclk with ideal Vref 0.3 V",
                                  unit="A", min=2.7e-9, max=3.3e-9,
                                  reason="the full_scale row's band, for the block alone"),
+    # the nonlinearity row is the whole tile's (bench tile, signoff tile: issue 32); the
+    # block alone is held to the same limit
+    "modulator_nonlinearity": dict(figure="Modulator nonlinearity after one-point "
+                                          "calibration, ideal bench references",
+                                   unit="%", max=0.5,
+                                   reason="the nonlinearity row's limit, for the block alone"),
 }
 POST_CYCLES = 32          # short conversions: the count at 1 nA and the packet near FS
 # The nonlinearity's and the packet's worst R/C point: ll, the smaller MIMs (-14.5 %): the
@@ -70,14 +76,14 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
                                  tstep=POST_RAMP_S / 200, tmax=POST_RAMP_S / 200))
     currents = {"i1n": 1e-9, "fs": 0.9 * mod.full_scale_a} if transients else {}
     jobs += [tran_job(mod, i, POST_CYCLES, name=f"tran_{view}_{k}", deck="post_tran",
-                      netlist=inc) for k, i in currents.items()]
+                      netlist=inc, skip=SETTLE_CYCLES) for k, i in currents.items()]
     # the R/C point on the extraction only: the schematic's (view pre) are the bench's
     # (bench modulator --short: ll/hh 27 C), and each view's pair of ll conversions costs
     # a round of ~10 s on two cores
     rc = rc if transients and view == "post" else ()
     rc_currents = {c: {"i1n": 1e-9, "fs": near_fs_a(mod, c)} for c in rc}
     jobs += [tran_job(mod, i, POST_CYCLES, c, 27.0, name=f"tran_{view}_{k}_{c}",
-                      deck="post_tran", netlist=inc)
+                      deck="post_tran", netlist=inc, skip=SETTLE_CYCLES)
              for c in rc for k, i in rc_currents[c].items()]
     res = {r.job.name: r for r in _run(jobs, Path(out), f"modulator {view}")}
     figs, floors = [], {}
@@ -135,21 +141,18 @@ def _fit(mod: Modulator, view: str, corner: str, conv: dict, floor: dict,
     """The packet (full scale) from the 0.9 FS conversion and the behavioural fit and
     nonlinearity from both conversions at one corner, 27 C.  caps: the extraction's
     capacitors at that corner (view post): the model's Cint and p's coupling to vo."""
-    T = 1 / mod.fclk_hz
     fs = conv["fs"]
-    cint_s = mod.cint.c_at(corner)
-    q_eff = (fs.iin_a * POST_CYCLES * T + cint_s * (fs.vo_end_v - fs.vo_start_v)) / fs.count
+    # the integrating capacitance of the netlist run: on the extraction its Cint MIMs and
+    # the iin-vo wiring beside them (the packet's charge balance and the loop's vo steps);
+    # the packet line (q_extra_c, q_slope_s) is measured on the extracted netlist itself,
+    # so p's coupling to vo (c_p_vo_f) is in its slope, not modelled again
+    cint = caps["cint_mim_f"] + caps["c_int_wiring_f"] if caps else mod.cint.c_at(corner)
+    q_eff = fs.packet_c(cint, mod.fclk_hz)
     fig_fs = Figure("modulator_full_scale", q_eff * mod.fclk_hz, "A", corner, 27.0,
                     note=f"packet from a {POST_CYCLES}-clock 0.9*FS conversion "
-                         f"(count + residue, schematic Cint); saturation not re-confirmed")
-    p = loop_params(mod, list(conv.values()), floor["i_net_a"], floor["a_ota"])
-    if caps:
-        # the fit's packet holds p's vo share at the fit currents: keep its fixed part
-        cint = caps["cint_mim_f"] + caps["c_int_wiring_f"]
-        i_fit = np.mean([c.iin_a for c in conv.values()])
-        p = behavioural.with_corner(
-            p, cint_f=cint, c_p_vo_f=caps["c_p_vo_f"],
-            q_extra_c=p.q_extra_c - caps["c_p_vo_f"] * i_fit * T / 2 / cint)
+                         f"(count + residue); saturation not re-confirmed")
+    p = loop_params(mod, list(conv.values()), floor["i_net_a"], floor["a_ota"],
+                    cint_f=cint if caps else None)
     nl = nonlinearity(p, short=True)
     rec = dict(params=asdict(p), **{k: _cal_dict(x) for k, x in nl.items() if k != "i_a"},
                i=nl["i_a"].tolist(), q_eff_c=q_eff)

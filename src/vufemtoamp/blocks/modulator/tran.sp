@@ -28,10 +28,10 @@ Xdut vdd 0 vnsh vrefp ibias clk iin vo bit ${cell}
 .control
 set num_threads=1
 tran ${tstep} ${tstop} 0 ${tmax}
-meas tran ivdd avg i(Vdd) from=${t0} to=${tstop}
-meas tran ivnsh avg i(Vnsh) from=${t0} to=${tstop}
-meas tran iinmin min v(iin) from=${t0} to=${tstop}
-meas tran iinmax max v(iin) from=${t0} to=${tstop}
+meas tran ivdd avg i(Vdd) from=${t0} to=${tmeas}
+meas tran ivnsh avg i(Vnsh) from=${t0} to=${tmeas}
+meas tran iinmin min v(iin) from=${t0} to=${tmeas}
+meas tran iinmax max v(iin) from=${t0} to=${tmeas}
 echo "@@ ivdd $$&ivdd"
 echo "@@ ivnsh $$&ivnsh"
 echo "@@ viin_min $$&iinmin"

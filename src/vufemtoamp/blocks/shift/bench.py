@@ -52,11 +52,12 @@ PROBE_P = Mos("pfet_01v8_lvt", 1.0, 4.0)
 # 100 fA floor row).  Held for the NMOS switch on vnsh and the PMOS one on vpsh alike.
 CUTOFF_JUNCTION_FRACTION = 0.10
 CUTOFF_FLOOR_A = 1e-15
-# vrefp - vnsh is the modulator's Vref (0.3 V): issue 11 holds it to +/- 2 % at every
-# corner and temperature over the tile's real load on vnsh: it SINKS the splitter's IREF
-# (<= 130 nA) and the packets (<= 3 nA), margin to 500 nA, and sources only junction
-# leakage (pA): held from VREF_SOURCE_A (1 nA out) to I_STRONG_A in.  The sweep's
-# further 10 nA of sourcing is reported (the FVF sources at most its 22 nA bias).
+# vrefp - vrefn is the modulator's Vref (0.3 V; the packet resets to the tap vrefn since
+# issue 32): issue 11 holds it to +/- 2 % at every corner and temperature over the tile's
+# real load on vnsh (which the follower takes, not the tap): it SINKS the splitter's IREF
+# (<= 130 nA), margin to 500 nA, and sources only junction leakage (pA): held from
+# VREF_SOURCE_A (1 nA out) to I_STRONG_A in.  The sweep's further 10 nA of sourcing is
+# reported (the FVF sources at most its 22 nA bias).
 VREF_V = 0.3
 VREF_TOL = 0.02
 VREF_SOURCE_A = 1e-9
@@ -93,10 +94,10 @@ def load_figures(r: runner.SimResult) -> dict:
     p = r.wrdata("vpsh_load.txt")
     vdd = tech.VDD_V
     m = r.measures
-    vref = n[:, 3] - n[:, 1]
+    vref = n[:, 3] - n[:, 5]
     held = n[:, 0] >= -VREF_SOURCE_A
     return dict(corner=r.job.corner, temp_c=r.job.temp_c, vnsh0_v=m["vnsh0"],
-                vpsh0_v=m["vpsh0"], vrefp0_v=m["vrefp0"], vref0_v=m["vrefp0"] - m["vnsh0"],
+                vpsh0_v=m["vpsh0"], vrefp0_v=m["vrefp0"], vref0_v=m["vrefp0"] - m["vrefn0"],
                 vref_min_v=float(vref[held].min()), vref_max_v=float(vref[held].max()),
                 vref_all_min_v=float(vref.min()), vref_all_max_v=float(vref.max()),
                 ijn_a=abs(m["ijn_shift"]), ijp_a=abs(m["ijp_shift"]), ishift_a=m["ishift"],
@@ -163,7 +164,7 @@ def _plot(points: list[dict], path: Path) -> None:
     c.axhspan(VREF_V * (1 - VREF_TOL), VREF_V * (1 + VREF_TOL), color="g", alpha=0.1)
     c.set_xlabel("load into vnsh (nA)")
     c.set_ylabel("V")
-    c.set_title("Vref = V(vrefp) - V(vnsh)", fontsize=8)
+    c.set_title("Vref = V(vrefp) - V(vrefn)", fontsize=8)
     c.grid(alpha=0.3)
     for ax, t in ((a, "V(vnsh) vs current into vnsh"), (b, "VDD - V(vpsh) vs current out")):
         ax.axhline(V_MIN_V if ax is a else V_MIN_VP, color="k", ls="--", lw=0.8)
@@ -276,7 +277,7 @@ BLOCK_LIMITS = {
                            min=V_MIN_VP, reason="V_MIN_VP"),
     "shift_vpsh_max": dict(figure="VDD - V(vpsh), highest over the load range", unit="V",
                            max=V_MAX_V, reason="V_MAX_V"),
-    "shift_vref": dict(figure="V(vrefp) - V(vnsh), unloaded and over the held load", unit="V",
+    "shift_vref": dict(figure="V(vrefp) - V(vrefn), unloaded and over the held load", unit="V",
                        min=VREF_V * (1 - VREF_TOL), max=VREF_V * (1 + VREF_TOL),
                        reason="VREF_V +/- VREF_TOL"),
     "shift_cutoff": dict(figure="switch channel current / its allowed bound, worst of N, P",
@@ -342,9 +343,10 @@ MC_VREF_3SIGMA = 0.05     # issue 11: the mismatch 3 sigma of Vref inside +/- 5 
 
 
 def mc(runs: int = 40, seed: int = 11, short: bool = False) -> int:
-    """Vref = V(vrefp) - V(vnsh) over the kit's per-instance mismatch (tt_mm, 27 C): the
-    divider's resistor ratio, the Vnsh follower pair, the take-back mirror.  The short
-    form is the same 40 runs (an op each)."""
+    """Vref = V(vrefp) - V(vrefn) over the kit's per-instance mismatch (tt_mm, 27 C): the
+    divider's resistor ratio (since issue 32 the packet resets to the tap vrefn, not to
+    the Vnsh follower: the follower pair is no longer in Vref).  The short form is the
+    same 40 runs (an op each)."""
     shift = ShiftGen()
     options = runner.SimOptions()
     vals = _values(shift)
@@ -356,7 +358,7 @@ def mc(runs: int = 40, seed: int = 11, short: bool = False) -> int:
     if bad:
         print(f"mc shift: {len(bad)} runs failed: {bad[0].error}", file=sys.stderr)
         return 1
-    v = np.array([r.measures["vrefp"] - r.measures["vnsh"] for r in res])
+    v = np.array([r.measures["vrefp"] - r.measures["vrefn"] for r in res])
     mean, sd = float(v.mean()), float(v.std(ddof=1))
     ok = 3 * sd <= MC_VREF_3SIGMA * VREF_V
     print(f"mc shift: {runs} runs, seed {seed}, tt_mm 27 C, vnsh sinking "
@@ -375,7 +377,7 @@ def mc(runs: int = 40, seed: int = 11, short: bool = False) -> int:
 def mc_summary(doc: dict) -> str:
     """The datasheet's Monte Carlo line."""
     c, d = doc["conditions"], doc["data"]
-    return (f"Vref = V(vrefp) - V(vnsh), {c['runs']} runs seed {c['seed']} ({c['section']}, "
+    return (f"Vref = V(vrefp) - V(vrefn), {c['runs']} runs seed {c['seed']} ({c['section']}, "
             f"{c['temp_c']:g} C): mean {d['mean_v']:.4f} V, sigma {1e3 * d['sigma_v']:.2f} mV, "
             f"3 sigma {100 * d['three_sigma_rel']:.2f} % (limit {100 * d['limit_rel']:g} %)")
 

@@ -10,11 +10,11 @@ equal kit p+ poly resistors (sky130_fd_pr__res_xhigh_po_0p35) from vdd to vss::
 
     vdd ─ R ─ R ─ ... ─ R ─┬─ vrefp   (k2 of N units above vss; gate load + MIM CR)
                            R ... R
-                           ├─ ta      (k1 of N units above vss)
+                           ├─ vrefn   (k1 of N units above vss; the tap "ta" of old)
                            R ... R
     vss ───────────────────┘          N equal units, substrate terminal on vss
 
-  so V(vrefp) = VDD k2/N and V(ta) = VDD k1/N at every corner and temperature (the
+  so V(vrefp) = VDD k2/N and V(vrefn) = VDD k1/N at every corner and temperature (the
   resistor model's corners and tc1 move the string current, not the ratio).  N, k1 and k2
   are chosen from the tile's --vdd/--shift/--vref (tap_plan(): within 1 mV of both); at
   1.2 V, 0.4 V and 0.3 V: N = 12, k1 = 4, k2 = 7, 30 um units drawn as two 15 um
@@ -22,14 +22,25 @@ equal kit p+ poly resistors (sky130_fd_pr__res_xhigh_po_0p35) from vdd to vss::
   error of the user's VDD is a 1 % error of the full scale (measured: 0.2874 / 0.3027 /
   0.3180 V at VDD 1.14 / 1.20 / 1.26 V); the one-point calibration removes it as gain.
 
-Vnsh -- an offset-cancelled flipped voltage follower on the ta tap (its load SINKS into
-it: NMOS sources, the splitter's legs, the packets)::
+vrefn -- the tap itself, an output (issue 32): the modulator's packet resets to it, so its
+Vref = V(vrefp) - V(vrefn) = VDD (k2 - k1)/N is the string's ratio alone (no follower
+offset in it).  The tap settles a packet's charge through the string's Thevenin resistance
+(0.59 MOhm at N = 12, k1 = 4) with its own ~0.1 pF in ~0.1 us; vnsh (below) rang for ~5 us
+after each packet (its flipped-follower loop, under-damped with the packet capacitor on
+it) and stood 1.55 mV lower at the end of the next phi1 after a packet than after none
+(whole tile, tt 27 C, 2.5 nA): a packet that depended on the previous bit, more often
+the more current.  Nothing else loads the tap: the packets' average (<= 3 nA) leaves it
+within the phase, so the tap's level at the packet's reset does not move with the input
+(whole tile, OTA at 4x: 399.76 mV after a packet and after none, at 1 and 2.5 nA).
 
-    vdd ─ MPA (2 pbias units) ─ vgn ─ MRN (LVT 4/4 diode) ─ ta ─ MNA (4 nbias units) ─ vss
+Vnsh -- an offset-cancelled flipped voltage follower on the vrefn tap (its load SINKS into
+it: NMOS sources, the splitter's legs)::
+
+    vdd ─ MPA (2 pbias units) ─ vgn ─ MRN (LVT 4/4 diode) ─ vrefn ─ MNA (4 nbias units) ─ vss
     vdd ─ MPB (2 pbias units) ─ d ─ MFN (LVT 4/4, gate vgn) ─ vnsh ─ MSH (LVT 0.42/20, gate d) ─ vss
 
   MRN and MFN carry the same current at the same source voltage (Vsb equal), so their Vgs
-  cancel and V(vnsh) = V(ta); MNA takes MRN's current back out of the tap (residue 0.5 nA
+  cancel and V(vnsh) = V(vrefn); MNA takes MRN's current back out of the tap (residue 0.5 nA
   at tt 27 C: -0.6 mV on a 1.18 MOhm Thevenin resistance).  LVT, not nvt, for the pair:
   the kit's nvt mismatch gives a 1/0.9 pair sigma of 15 mV, an LVT 4/4 pair 1.9 mV.  The
   shunt MSH is 0.42/20 (the 1/10 one let d fall to 0.38 V at sf 85 C, MFN went triode and
@@ -57,8 +68,8 @@ Vpsh leaking 4 pA at fs 85 C)::
   the NMOS is slow, so the NMOS-Vgs replica is high exactly where it is needed.
 
 Design load (the tile's use): vnsh sinks up to 500 nA (the splitter ladder returns
-IREF <= 130 nA, the modulator's packets average <= 3 nA full scale, the mirror pair's
-signal, margin x3) and sources up to 10 nA (reverse junction leakage at 85 C is pA);
+IREF <= 130 nA, the mirror pair's signal, margin x3; the modulator's packets go to vrefn
+since issue 32) and sources up to 10 nA (reverse junction leakage at 85 C is pA);
 vpsh sources up to 500 nA and sinks up to 10 nA; vrefp drives gates only (CR, a MIM
 to vss, holds it against the comparator's kickback).  Stated
 limits, held by shift_bench over corners, -20..85 C and that load range: V(vnsh) and
@@ -83,8 +94,11 @@ Pins (order of `pins`):
   vnsh   output, ~0.4 V; sinks up to 500 nA, sources up to 10 nA
   vpsh   output, ~VDD - 0.49 V (tt 27 C; 0.36..0.55 V below VDD over corners and
          temperatures); sources up to 500 nA, sinks up to 10 nA
-  vrefp  output, VDD x k2/N (0.700 V at 1.2 V): V(vrefp) - V(vnsh) = Vref; gate load
+  vrefp  output, VDD x k2/N (0.700 V at 1.2 V): V(vrefp) - V(vrefn) = Vref; gate load
          only (modulator OTA and comparator inputs)
+  vrefn  output, VDD x k1/N (0.400 V at 1.2 V): the divider tap Vnsh follows; the
+         modulator's packet resets to it (its charge, <= 3 nA on average, leaves within
+         each phase)
 """
 from __future__ import annotations
 
@@ -160,7 +174,7 @@ def _diode_for(shift_v: float, ref_v: float, model: str,
 @dataclass(frozen=True)
 class ShiftGen(Block):
     name: ClassVar[str] = "shift"
-    directions: ClassVar[dict[str, str]] = {"pbias": "INPUT", "nbias": "INPUT", "vnsh": "OUTPUT", "vpsh": "OUTPUT", "vrefp": "OUTPUT"}
+    directions: ClassVar[dict[str, str]] = {"pbias": "INPUT", "nbias": "INPUT", "vnsh": "OUTPUT", "vpsh": "OUTPUT", "vrefp": "OUTPUT", "vrefn": "OUTPUT"}
 
     shift_v: float = param(0.4, "Vnsh above vss (Vpsh is P_EXTRA_V further below vdd)", "V",
                            0.3, 0.47)
@@ -198,11 +212,11 @@ class ShiftGen(Block):
 
     @property
     def pins(self) -> tuple[str, ...]:
-        return ("vdd", "vss", "pbias", "nbias", "vnsh", "vpsh", "vrefp")
+        return ("vdd", "vss", "pbias", "nbias", "vnsh", "vpsh", "vrefp", "vrefn")
 
     @property
     def plan(self) -> tuple[int, int, int]:
-        """(N units, ta tap k1, vrefp tap k2), counted from vss."""
+        """(N units, vrefn tap k1, vrefp tap k2), counted from vss."""
         return tap_plan(self.vdd_v, self.shift_v, self.vref_v)
 
     @property
@@ -229,18 +243,18 @@ class ShiftGen(Block):
         nb2 = self.nmos_unit.scaled(4 * self.bias_units)
         n, k1, k2 = self.plan
         s = self.segments
-        taps = {k1 * s: "ta", k2 * s: "vrefp"}
+        taps = {k1 * s: "vrefn", k2 * s: "vrefp"}
         node = lambda k: "vss" if k == 0 else "vdd" if k == n * s else taps.get(k, f"r{k}")
-        l = [f"* divider: {n} equal poly units ({s} segments each), ta = {k1}/{n} VDD, "
+        l = [f"* divider: {n} equal poly units ({s} segments each), vrefn = {k1}/{n} VDD, "
              f"vrefp = {k2}/{n} VDD"]
         for k in range(n * s):
             l += self.segment.instance(f"RD_{k}", node(k), node(k + 1), "vss")
         if self.cr_f:
             l += Mim.for_capacitance(self.cr_f).instance("CR", "vrefp", "vss")
-        l += ["* Vnsh: offset-cancelled flipped voltage follower on ta"]
+        l += ["* Vnsh: offset-cancelled flipped voltage follower on vrefn"]
         l += pb.instance("MPA", "vgn", "pbias", "vdd", "vdd")
-        l += self.pair.instance("MRN", "vgn", "vgn", "ta", "vss")
-        l += nb.instance("MNA", "ta", "nbias", "vss", "vss")
+        l += self.pair.instance("MRN", "vgn", "vgn", "vrefn", "vss")
+        l += nb.instance("MNA", "vrefn", "nbias", "vss", "vss")
         l += pb.instance("MPB", "d", "pbias", "vdd", "vdd")
         l += self.pair.instance("MFN", "d", "vgn", "vnsh", "vss")
         l += self.shunt.instance("MSH", "vnsh", "d", "vss", "vss")
@@ -260,10 +274,10 @@ class ShiftGen(Block):
 
     def connect(self, name: str, vdd: str = "vdd", vss: str = "vss", pbias: str = "pbias",
                 nbias: str = "nbias", vnsh: str = "vnsh", vpsh: str = "vpsh",
-                vrefp: str = "vrefp") -> str:
+                vrefp: str = "vrefp", vrefn: str = "vrefn") -> str:
         """The instance line in a parent netlist (vnsh merged into vss under the fault)."""
         return (f"X{name} {vdd} {vss} {pbias} {nbias} {self.vnsh_net(vnsh, vss)} {vpsh} "
-                f"{vrefp} {self.cell}")
+                f"{vrefp} {vrefn} {self.cell}")
 
 
 def from_params(p: TileParams) -> ShiftGen:

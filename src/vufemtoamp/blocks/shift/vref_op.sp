@@ -1,4 +1,4 @@
-* Vref = V(vrefp) - V(vnsh) at the operating point: extractor + ShiftGen, VDD ${vdd} V,
+* Vref = V(vrefp) - V(vrefn) at the operating point: extractor + ShiftGen, VDD ${vdd} V,
 * vnsh sinking ${iload} A (the splitter's IREF returns there in the tile).  Monte Carlo:
 * the runner's <corner>_mm section with a seed per run.
 .lib ${lib} ${section}
@@ -20,5 +20,6 @@ set num_threads=1
 op
 echo "@@ vnsh $$&v(${vnsh})"
 echo "@@ vrefp $$&v(vrefp)"
+echo "@@ vrefn $$&v(vrefn)"
 .endc
 .end

@@ -15,6 +15,10 @@ ENTRY = registry.Entry(
            ("vref_vs_temp", "The tile's own Vref versus temperature, one line per corner"),
            ("full_scale_vs_temp", "Full scale of the whole tile versus temperature per corner "
                                   "(pre-layout lines, post-layout points)"),
+           ("tile_nonlinearity", "Nonlinearity on the whole tile after the one-point "
+                                 "calibration at 1 nA: the behavioural loop on the tile's "
+                                 "packet line per point (lines) and the transistor level's own "
+                                 "reading at 0.9 FS (crosses)"),
            ("power_by_block", "Supply power by block"),
            ("layout", "Layout"),
            ("lef_footprint", "LEF footprint and pinout")),

@@ -38,6 +38,10 @@ class TilePoint:
     floor_a: float         # + = leaving iin
     tap_meter_a: float     # the tap on iout (the user's meter)
     tap_delivered_a: float # into iin, geometric mean of both swap states
+    # the packet line at this point (linearity.py, issue 32): q0 + slope*Iin; without
+    # one (q0_c None) the packet is fs_a/fclk at every input
+    q0_c: float | None = None
+    q_slope_s: float = 0.0
 
 
 def measure(tile, points, root: Path) -> list[TilePoint]:
@@ -58,13 +62,22 @@ def measure(tile, points, root: Path) -> list[TilePoint]:
     return out
 
 
-def points_from(fs_rows, cal_rows) -> list[TilePoint]:
+def points_from(fs_rows, cal_rows, lines=()) -> list[TilePoint]:
     """TilePoints where a bench already measured both the full scale and the calibration
-    path with its floor ramp (bench tile): no simulation of its own."""
+    path with its floor ramp (bench tile): no simulation of its own.  lines: the tile's
+    packet lines (linearity.TileLine) where measured: the packet then grows with the
+    input as measured, not one number."""
     fs = {(f.corner, f.temp_c): f for f in fs_rows}
-    return [TilePoint(r.corner, r.temp_c, fs[(r.corner, r.temp_c)].fs_a, r.floor_a, r.tap_a,
-                      r.delivered_a)
-            for r in cal_rows if (r.corner, r.temp_c) in fs and r.floor_a == r.floor_a]
+    ln = {(x.corner, x.temp_c): x for x in lines}
+    out = []
+    for r in cal_rows:
+        k = (r.corner, r.temp_c)
+        if k not in fs or r.floor_a != r.floor_a:
+            continue
+        line = ln.get(k)
+        out.append(TilePoint(r.corner, r.temp_c, fs[k].fs_a, r.floor_a, r.tap_a, r.delivered_a,
+                             line.q0_c if line else None, line.slope_s if line else 0.0))
+    return out
 
 
 def user_error(tile, tp: TilePoint, currents=CURRENTS_A, cycles: int = N_CONV,
@@ -73,9 +86,15 @@ def user_error(tile, tp: TilePoint, currents=CURRENTS_A, cycles: int = N_CONV,
     mod = _mod(tile)
     # the corner's own MIMs (the R/C corners move them); the measured packet sets Vref
     cint_f, cref_f = mod.cint.c_at(tp.corner), mod.cref.c_at(tp.corner)
-    lp = behavioural.LoopParams(cint_f=cint_f, cref_f=cref_f,
-                                vref_v=tp.fs_a / (cref_f * mod.fclk_hz),
-                                fclk_hz=mod.fclk_hz, i_floor_a=tp.floor_a, cmp_noise_v=1e-3)
+    if tp.q0_c is None:
+        lp = behavioural.LoopParams(cint_f=cint_f, cref_f=cref_f,
+                                    vref_v=tp.fs_a / (cref_f * mod.fclk_hz),
+                                    fclk_hz=mod.fclk_hz, i_floor_a=tp.floor_a, cmp_noise_v=1e-3)
+    else:
+        lp = behavioural.LoopParams(cint_f=cint_f, cref_f=cref_f, vref_v=mod.vref_v,
+                                    fclk_hz=mod.fclk_hz, q_extra_c=tp.q0_c - cref_f * mod.vref_v,
+                                    q_slope_s=tp.q_slope_s, i_floor_a=tp.floor_a,
+                                    cmp_noise_v=1e-3)
     cal = behavioural.calibrate(lp, np.asarray(currents), cycles, tp.tap_delivered_a,
                                 n_zero=cycles, n_cal=cycles, seed=seed)
     # the user's gain uses the meter's tap, not the current that reached iin
@@ -91,7 +110,8 @@ def figures(tile, pts: list[TilePoint]) -> tuple[list[Figure], list[dict]]:
         err = user_error(tile, tp)
         worst = float(np.max(np.abs(err)))
         figs.append(Figure("end_to_end_error", 100 * worst, "%", tp.corner, tp.temp_c,
-                           note="whole-tile packet, floor and calibration path; 2^17-clock "
+                           note="whole-tile packet" + (" line (per current)" if tp.q0_c else "")
+                                + ", floor and calibration path; 2^17-clock "
                                 "conversions in the behavioural loop; readings "
                                 + ", ".join(f"{i * 1e12:g} pA {100 * e:+.3f} %"
                                             if np.isfinite(e) else f"{i * 1e12:g} pA OVER RANGE"

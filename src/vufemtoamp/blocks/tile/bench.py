@@ -71,7 +71,7 @@ class Dut:
         src = [f"V{n} {n} 0 {vdd_v:g}" for n in names]
         meas = []
         for n in names:
-            meas += [f"meas tran i_{n} avg i(V{n}) from=$t0 to=$tstop",
+            meas += [f"meas tran i_{n} avg i(V{n}) from=$t0 to=$tmeas",
                      f'echo "@@ i_{n} $&i_{n}"']
         if not self.split:
             meas += ["let ivdd = i_vdd", 'echo "@@ ivdd $&ivdd"']
@@ -93,24 +93,43 @@ def _job(name: str, deck: str, corner: str, temp_c: float, opts: runner.SimOptio
 
 def tran_job(dut: Dut, params: TileParams, iin_a: float, cycles: int, corner: str = "tt",
              temp_c: float = 27.0, tap: int = 2, en: bool = True, cal: bool = False,
-             name: str | None = None) -> runner.Job:
-    """A clocked transient, timed as the modulator bench's (reset, one settling clock,
-    then `cycles` counted clocks), so modulator_bench.conversion() reads it."""
+             name: str | None = None, skip: int = mb.SKIP_CYCLES) -> runner.Job:
+    """A clocked transient, timed as the modulator bench's (reset, `skip` settling clocks
+    -- SETTLE_CYCLES where the packet is measured -- then `cycles` counted clocks), so
+    modulator_bench.conversion() reads it (the job's tag "skip")."""
     T = 1 / params.fclk_hz
-    treset = mb.T_RESET_CYCLES * T
-    t0 = treset + (mb.SKIP_CYCLES + 0.02) * T
-    tstop = treset + (mb.SKIP_CYCLES + cycles) * T + 0.1 * T
+    tm = mb.conversion_times(T, cycles, skip)
     vdd = params.vdd_v
     supplies, meas = dut.supplies(vdd)
-    meas = [m.replace("$t0", f"{t0:.6g}").replace("$tstop", f"{tstop:.6g}") for m in meas]
+    meas = [m.replace("$t0", f"{tm['t0']:.6g}").replace("$tmeas", f"{tm['tmeas']:.6g}")
+            for m in meas]
     sel = _sel(tap, vdd)
-    return _job(name or f"tile_{iin_a:.3g}A_{corner}_{temp_c:g}C", "tran", corner, temp_c,
-                TRAN_OPTS, netlist=dut.netlist, cell=dut.cell, dutpins=dut.pin_line(),
-                supplies=supplies, measures="\n".join(meas), vdd=vdd, iin=iin_a,
-                cycles=cycles, tstart_hi=T / 2, thigh=T / 2 - 5e-9, tper=T,
-                treset=mb.reset_times(T)[0], treset_off=mb.reset_times(T)[1],
-                tstep=T / 100, tmax=T / 50, t0=t0, tstop=tstop,
-                en=vdd if en else 0, cal=vdd if cal else 0, extra="", **sel, **HOLD_V)
+    j = _job(name or f"tile_{iin_a:.3g}A_{corner}_{temp_c:g}C", "tran", corner, temp_c,
+             TRAN_OPTS, netlist=dut.netlist, cell=dut.cell, dutpins=dut.pin_line(),
+             supplies=supplies, measures="\n".join(meas), vdd=vdd, iin=iin_a,
+             cycles=cycles, tstart_hi=T / 2, thigh=T / 2 - 5e-9, tper=T,
+             treset=mb.reset_times(T)[0], treset_off=mb.reset_times(T)[1],
+             tstep=T / 100, tmax=T / 50, **tm,
+             en=vdd if en else 0, cal=vdd if cal else 0, extra="", **sel, **HOLD_V)
+    return replace(j, tags=j.tags + (("skip", str(skip)),))
+
+
+def cint_of(netlist: Path | None):
+    """corner -> the integrating capacitance of a netlist: an extraction's Cint MIMs at the
+    corner plus the iin-vo wiring beside them (behavioural.caps_from_extraction); None
+    (the schematic): the drawn MIM at the corner.  The charge balance of a packet takes
+    it: the schematic's 179.7 fF on the C extraction (185.4 fF) moved the tile's packet
+    line by +/-0.2 %/nA with where a window's ends fell (issue 32)."""
+    if netlist is None:
+        return None
+    from functools import cache
+    from ..modulator.behavioural import caps_from_extraction
+
+    @cache
+    def at(corner: str) -> float:
+        c = caps_from_extraction(Path(netlist), corner)
+        return c["cint_mim_f"] + c["c_int_wiring_f"]
+    return at
 
 
 def ramp_job(dut: Dut, params: TileParams, corner: str = "tt", temp_c: float = 27.0,
@@ -374,7 +393,7 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     run at the same time (the runner shares the cores between them)."""
     from concurrent.futures import ThreadPoolExecutor
 
-    from . import accuracy, fullscale, overrange
+    from . import accuracy, fullscale, linearity, overrange
     tile = Tile()
     mod, p = _mod(tile), tile.params
     conv_pts = [(c, t) for c in (corners or ["tt"]) for t in (temps or [27.0])]
@@ -418,11 +437,15 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
         f_fs = pool.submit(fs_and_over)
         f_conv = pool.submit(_run, jobs, root / "tran", "tile conversions",
                              timeout_s=max(900.0, 20.0 * cycles))
+        # the packet line's second current (1 nA) at every full-scale point (issue 32)
+        lpts = [pt for pt in fpts if pt in linearity.SHORT_POINTS] if short else fpts
+        f_low = pool.submit(linearity.run_low, tile, lpts, root / "line", dut)
         f_pws = [pool.submit(run_power, tile, [c], ts, 8, root / "power" / c) for c, ts in ppts]
         f_cp = pool.submit(run_cal_path, tile, allpts, root / "cal_path", CAL_TAP)
         res, cp = f_conv.result(), f_cp.result()
         pw = [x for f in f_pws for x in f.result()]
         (fs, ov), rec = f_fs.result(), f_rec.result()
+        low = f_low.result()
 
     n = len(currents)
     conv, cal = [], []
@@ -491,7 +514,17 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     BenchResult("tile_over_range", [], TRAN_OPTS.record(),
                 dict(points=opts, recover_clocks=overrange.RECOVER_CLOCKS),
                 dict(rows=overrange.as_data(ov), recovery=rec)).write()
-    figs, rows = accuracy.figures(tile, accuracy.points_from(fs, cp))
+    # the nonlinearity row on the whole tile: the packet per current (issue 32)
+    floors = {(r.corner, r.temp_c): r.floor_a for r in cp}
+    tl = linearity.combine(tile, fs, low, floors, short=short)
+    print("nonlinearity on the whole tile (packet line per point; the row's procedure in the "
+          "behavioural loop):")
+    print(linearity.table(tl))
+    BenchResult("tile_nonlinearity", linearity.figures(tl), TRAN_OPTS.record(),
+                dict(points=[(r.corner, r.temp_c) for r in tl], cycles=linearity.LINE_CYCLES,
+                     i_cal_a=mb.I_CAL_A, loop_clocks=accuracy.N_CONV),
+                dict(rows=linearity.as_data(tl))).write()
+    figs, rows = accuracy.figures(tile, accuracy.points_from(fs, cp, tl))
     print("the user's accuracy, end to end (error in % of reading after the datasheet's "
           "calibration):")
     print(accuracy.table(rows))
@@ -503,27 +536,34 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
 
 # the power row's worst R/C point (the string's lowest resistance, hot), post-layout too
 RC_POST_POWER_POINT = ("ll", 85.0)
+# the nonlinearity row's post-layout points (issue 32): tt 27 C (the row's) and fs 85 C,
+# where the extracted tile's packet grows fastest (0.32 %/nA against 0.22 at tt 27 C,
+# tt/sf/fs/ll/hh at -20..85 C measured)
+NL_POST_POINTS = (("tt", 27.0), ("fs", 85.0))
 
 
 def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchResult:
-    """Sign-off hook: the floor (input-open ramp, tt 27 C), the tile power and a short
+    """Sign-off hook: the floor (input-open ramp, tt 27 C), the tile power and a
     conversion at 1 nA (tt; post-layout the power also at RC_POST_POWER_POINT), the full
-    scale at `fs_points` (default: fullscale.SHORT_POINTS and its R/C points), on the
-    schematic ("pre") or the extracted tile ("post").  The schematic's R/C points are
-    `bench tile`'s (the same deck on the same netlist): "pre" leaves them out."""
+    scale at `fs_points` (default: fullscale.SHORT_POINTS and its R/C points), and the
+    nonlinearity row at tt 27 C from the 1 nA and the 0.9 FS conversions (the packet per
+    current, linearity.py), on the schematic ("pre") or the extracted tile ("post").
+    The schematic's R/C points are `bench tile`'s (the same deck on the same netlist):
+    "pre" leaves them out."""
     from concurrent.futures import ThreadPoolExecutor
 
     from ...signoff.extract import View
-    from . import fullscale
+    from . import fullscale, linearity
     tile = Tile()
     v = View(view, netlist)
     dut = Dut.from_file(netlist, tile)
     p = tile.params
-    cyc = 8
+    cyc = linearity.LINE_CYCLES      # the 1 nA conversion is also the packet line's low point
     ramp_s = 0.02
     post = view != "pre"
     jobs = [ramp_job(dut, p, "tt", 27.0, ramp_s, name=f"ramp_{view}"),
-            tran_job(dut, p, POWER_IIN_A, cyc, "tt", 27.0, name=f"tran_{view}")]
+            tran_job(dut, p, POWER_IIN_A, cyc, "tt", 27.0, name=f"tran_{view}",
+                     skip=mb.SETTLE_CYCLES)]
     if post:
         jobs.append(tran_job(dut, p, POWER_IIN_A, cyc, *RC_POST_POWER_POINT,
                              name=f"tran_{view}_{RC_POST_POWER_POINT[0]}_"
@@ -531,11 +571,19 @@ def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchRes
     fs_pts = list(fs_points or (fullscale.SHORT_POINTS + fullscale.RC_POST_POINTS))
     if not post:
         fs_pts = [pt for pt in fs_pts if pt[0] not in tech.rc_corners()]
+    # the packet line's 1 nA conversions beyond tt 27 C's (the power's): post only (the
+    # schematic's are bench tile's)
+    nl_more = [pt for pt in NL_POST_POINTS if pt != ("tt", 27.0) and pt in fs_pts] if post else []
+    jobs += [tran_job(dut, p, POWER_IIN_A, cyc, c, t, name=f"line_{view}_{c}_{t:g}C",
+                     skip=mb.SETTLE_CYCLES) for c, t in nl_more]
+    ci = cint_of(netlist) if post else None
     with ThreadPoolExecutor(max_workers=2) as pool:     # the runner shares the cores
-        f_fs = pool.submit(fullscale.run, tile, fs_pts, Path(out) / "fs", dut, view=view)
-        rr, rt, *rt_rc = pool.submit(_run, jobs, Path(out), f"tile {view}").result()
+        f_fs = pool.submit(fullscale.run, tile, fs_pts, Path(out) / "fs", dut, view=view,
+                           cint_of=ci)
+        rr, rt, *rest = pool.submit(_run, jobs, Path(out), f"tile {view}").result()
+        rt_rc, rt_nl = rest[:len(rest) - len(nl_more)], rest[len(rest) - len(nl_more):]
         fs = f_fs.result()
-    cint = _mod(tile).cint.c_f
+    cint = ci("tt") if ci else _mod(tile).cint.c_f
     i_floor = floor_from_ramp(rr, cint, ramp_s)
     tot, _ = power_of(rt, p.vdd_v, False)
     tot_rc = power_of(rt_rc[0], p.vdd_v, False)[0] if post else None
@@ -549,6 +597,15 @@ def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchRes
                            note=f"whole tile, average over {cyc} clocks at 1 nA (the R/C "
                                 "corner where the reference string draws the most)"))
     figs += fullscale.figures(fs, view)
+    low = {("tt", 27.0): conv} | {pt: mb.conversion(_mod(tile), r, POWER_IIN_A, cyc)
+                                   for pt, r in zip(nl_more, rt_nl)}
+    tl = linearity.combine(tile, [f for f in fs if (f.corner, f.temp_c) in low], low,
+                           {("tt", 27.0): i_floor}, view, cint_of=ci)
+    # a fixed note: it pairs the post figure with the pre one in the sign-off table; the
+    # line's numbers are in data["nonlinearity"]
+    figs += [replace(f, note="whole tile: packet line from the 1 nA and 0.9 FS conversions, "
+                             "the row's procedure in the behavioural loop")
+             for f in linearity.figures(tl)]
     return BenchResult(f"tile_{view}", v.label(figs), STATIC_OPTS.record(),
                        dict(view=view, netlist=str(netlist), tran_sim_options=TRAN_OPTS.record()),
                        dict(floor_a=i_floor, vo_ramp=dict(rr.measures), power_w=tot,
@@ -556,7 +613,8 @@ def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchRes
                                           temp_c=RC_POST_POWER_POINT[1], power_w=tot_rc)
                             if post else None,
                             count=conv.count, cycles=cyc, bits=conv.bits,
-                            i_count_a=conv.i_count_a, full_scale=fullscale.as_data(fs)))
+                            i_count_a=conv.i_count_a, full_scale=fullscale.as_data(fs),
+                            nonlinearity=linearity.as_data(tl)))
 
 
 if __name__ == "__main__":

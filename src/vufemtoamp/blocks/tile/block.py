@@ -3,10 +3,15 @@
 Nets (block pin -> tile net)::
 
     Extractor  vdd vss iref->iref  pbias nbias
-    ShiftGen   vdd vss pbias nbias vnsh vpsh [vrefp]      (vrefp when ShiftGen has it)
+    ShiftGen   vdd vss pbias nbias vnsh vpsh vrefp vrefn
     Splitter   iin->iref  iout->sout  dump->vpsh  sel0..2 en vdd vss
     MirrorPair nin->mn_in nout->mn_out pin->mp_in pout->mp_out vnsh vpsh vdd vss
-    Modulator  vdd vss vnsh vrefp ibias clk iin vo bit
+    Modulator  vdd vss vnsh->vrefn vrefp ibias clk iin vo bit
+
+The modulator's packet resets to vrefn, the divider tap itself, not to the Vnsh follower
+(issue 32): vnsh rang for ~5 us after each packet and stood 1.3 .. 1.6 mV low at the end
+of the next phase, so the packet depended on the previous bit; the tap settles in ~0.1 us
+and makes Vref = V(vrefp) - V(vrefn) the string's ratio alone (blocks/shift/block.py).
 
 Glue drawn here (all kit LVT devices, no ideal element):
 
@@ -116,8 +121,10 @@ Pins (order of `pins`):
   mp_out   PMOS mirror output, current out of the pin; hold <= Vpsh - 0.1 V (pout)
   vnsh     source-shift level ~0.4 V (observation / decoupling only; ShiftGen drives it)
   vpsh     source-shift level, 0.66 V at tt 27 C (observation only; ShiftGen drives it)
-  vrefp    the modulator's reference level Vnsh + Vref (observation only; ShiftGen
-           drives it): V(vrefp) - V(vnsh) is the tile's own Vref
+  vrefp    the modulator's reference level Vref above vrefn (observation only;
+           ShiftGen drives it): V(vrefp) - V(vrefn) is the tile's own Vref
+  vrefn    the packet's reset level, the divider tap Vnsh follows, ~0.4 V (observation
+           only; ShiftGen drives it; issue 32)
 """
 from __future__ import annotations
 
@@ -158,10 +165,10 @@ DIRECTIONS = {"clk": "INPUT", "iin": "INPUT", "bit": "OUTPUT", "vo": "OUTPUT",
               "sel0": "INPUT", "sel1": "INPUT", "sel2": "INPUT", "en": "INPUT",
               "cal": "INPUT", "swap": "INPUT", "iout": "OUTPUT", "mn_in": "INPUT", "mn_out": "OUTPUT",
               "mp_in": "INPUT", "mp_out": "OUTPUT", "vnsh": "OUTPUT", "vpsh": "OUTPUT",
-              "vrefp": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"}
+              "vrefp": "OUTPUT", "vrefn": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"}
 USES = {"vdd": "POWER", "vss": "GROUND", "iin": "ANALOG", "vo": "ANALOG", "iout": "ANALOG",
         "mn_in": "ANALOG", "mn_out": "ANALOG", "mp_in": "ANALOG", "mp_out": "ANALOG",
-        "vnsh": "ANALOG", "vpsh": "ANALOG", "vrefp": "ANALOG"}
+        "vnsh": "ANALOG", "vpsh": "ANALOG", "vrefp": "ANALOG", "vrefn": "ANALOG"}
 
 # block key -> instance name and its pins mapped to tile nets (unnamed pins keep theirs)
 WIRING: dict[str, tuple[str, dict[str, str]]] = {
@@ -169,7 +176,7 @@ WIRING: dict[str, tuple[str, dict[str, str]]] = {
     "shift": ("Xsh", {}),
     "splitter": ("Xspl", {"iin": "iref", "iout": "sout", "dump": "vpsh"}),
     "mirror": ("Xmir", {"nin": "mn_in", "nout": "mn_out", "pin": "mp_in", "pout": "mp_out"}),
-    "modulator": ("Xmod", {}),
+    "modulator": ("Xmod", {"vnsh": "vrefn"}),      # the packet resets to the tap (issue 32)
 }
 
 
@@ -192,7 +199,8 @@ class Tile(Block):
     @property
     def pins(self) -> tuple[str, ...]:
         return ("vdd", "vss", "clk", "iin", "bit", "vo", "sel0", "sel1", "sel2", "en", "cal",
-                "swap", "iout", "mn_in", "mn_out", "mp_in", "mp_out", "vnsh", "vpsh", "vrefp")
+                "swap", "iout", "mn_in", "mn_out", "mp_in", "mp_out", "vnsh", "vpsh", "vrefp",
+                "vrefn")
 
     def children(self) -> tuple[Block, ...]:
         bs = self.blocks()

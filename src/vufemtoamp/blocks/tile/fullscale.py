@@ -5,7 +5,7 @@ fclk; the long form also confirms the saturation on both sides (0.97 FS does not
 saturate, 1.03 FS does), as the row's conditions say."""
 from __future__ import annotations
 
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from ...results import Figure
@@ -34,11 +34,13 @@ class FullScale:
     corner: str
     temp_c: float
     fs_a: float               # packet x fclk
-    vref_v: float             # the tile's own V(vrefp) - V(vnsh), averaged over the clocks
+    vref_v: float             # the tile's own V(vrefp) - V(vrefn), averaged over the clocks
     count_est: int
     count_below: int | None = None   # 0.97 FS, CONFIRM_CYCLES clocks
     count_above: int | None = None   # 1.03 FS
     saturated: bool = False          # the estimate saturated: fs_a is an upper bound
+    # the 0.9 FS conversion itself: one point of the packet line (blocks/tile/linearity.py)
+    conv: object = field(default=None, repr=False, compare=False)
 
     @property
     def confirmed(self) -> bool | None:
@@ -49,18 +51,19 @@ class FullScale:
 
 
 def run(tile, points, root: Path, dut: Dut | None = None, confirm: bool = False,
-        view: str = "pre", cycles: int = EST_CYCLES) -> list[FullScale]:
+        view: str = "pre", cycles: int = EST_CYCLES, cint_of=None) -> list[FullScale]:
     """The packet from a `cycles`-clock conversion at 0.9 x the drawn MIM's full scale at
     the point's corner (at ll the typical MIM's 0.9 is above the full scale).  A conversion
     that saturates (count >= N - 1) cannot give the packet: the full scale is then below
-    the test current, and that current is reported as its upper bound."""
+    the test current, and that current is reported as its upper bound.  cint_of(corner):
+    the integrating capacitance of the netlist run (an extraction's: MIM + iin-vo wiring;
+    default the schematic's MIM at the corner)."""
     dut = dut or Dut.schematic(tile)
     p, mod = tile.params, _mod(tile)
-    T = 1 / p.fclk_hz
     # 0.9 of the drawn MIM's share is below the packet pre and post, at every corner
     test_a = {c: mb.near_fs_a(mod, c, 0.9) for c in {c for c, _ in points}}
-    jobs = [tran_job(dut, p, test_a[c], cycles, c, t, name=f"fs_{view}_{c}_{t:g}C")
-            for c, t in points]
+    jobs = [tran_job(dut, p, test_a[c], cycles, c, t, name=f"fs_{view}_{c}_{t:g}C",
+                     skip=mb.SETTLE_CYCLES) for c, t in points]
     res = _run(jobs, root / "est", f"tile full scale ({view})")
     out = []
     for (c, t), r in zip(points, res):
@@ -69,20 +72,21 @@ def run(tile, points, root: Path, dut: Dut | None = None, confirm: bool = False,
             fs = cv.iin_a                 # saturated: an upper bound
         else:
             # the residue on the corner's own Cint (a MIM: it moves with the R/C corner)
-            fs = (cv.iin_a * cycles * T + mod.cint.c_at(c) * (cv.vo_end_v - cv.vo_start_v)) \
-                / cv.count * p.fclk_hz
-        vref = r.measures["vrefp"] - r.measures["vnsh"]
-        out.append(FullScale(c, t, fs, vref, cv.count, saturated=cv.count >= cycles - 1))
+            fs = cv.packet_c(cint_of(c) if cint_of else mod.cint.c_at(c), p.fclk_hz) * p.fclk_hz
+        vref = r.measures["vrefp"] - r.measures["vrefn"]
+        out.append(FullScale(c, t, fs, vref, cv.count, saturated=cv.count >= cycles - 1,
+                             conv=cv))
     if confirm:
         jobs = [tran_job(dut, p, k * f.fs_a, CONFIRM_CYCLES, f.corner, f.temp_c,
-                         name=f"fsc{k:g}_{view}_{f.corner}_{f.temp_c:g}C")
+                         name=f"fsc{k:g}_{view}_{f.corner}_{f.temp_c:g}C", skip=mb.SETTLE_CYCLES)
                 for f in out for k in (0.97, 1.03)]
         res = {r.job.name: r for r in _run(jobs, root / "confirm", f"tile FS confirm ({view})")}
         out = [FullScale(f.corner, f.temp_c, f.fs_a, f.vref_v, f.count_est,
                          mb.conversion(mod, res[f"fsc0.97_{view}_{f.corner}_{f.temp_c:g}C"],
                                        0.0, CONFIRM_CYCLES).count,
                          mb.conversion(mod, res[f"fsc1.03_{view}_{f.corner}_{f.temp_c:g}C"],
-                                       0.0, CONFIRM_CYCLES).count, f.saturated) for f in out]
+                                       0.0, CONFIRM_CYCLES).count, f.saturated, f.conv)
+               for f in out]
     return out
 
 
@@ -113,4 +117,5 @@ def table(rows: list[FullScale]) -> str:
 
 
 def as_data(rows: list[FullScale]) -> list[dict]:
-    return [asdict(f) | {"confirmed": f.confirmed} for f in rows]
+    return [{k: v for k, v in asdict(f).items() if k != "conv"} | {"confirmed": f.confirmed}
+            for f in rows]

@@ -9,7 +9,7 @@ convention), 27 C, operating points only (deck mc.sp beside this module, clock h
                                 the SIO switch on the iout pin (at V(vpsh))  (7.5 .. 12.5)
   calibration path gain         tap 2: into iin (cal = 1, geom. mean swap 0/1) row cal_path_gain
                                 over the iout reading (cal = 0)              (0.99 .. 1.01)
-  Vref = V(vrefp) - V(vnsh)     the tile's own ShiftGen, at tap 2, cal = 0    block limit tile_vref_mc:
+  Vref = V(vrefp) - V(vrefn)    the tile's own ShiftGen, at tap 2, cal = 0    block limit tile_vref_mc:
                                                                              Vref +/- 5 % per run
   mirror gain Iout/Iin (mn, mp) 1 nA and 100 fA into mn_in / out of mp_in,   block limits
                                 outputs 0.2 V from their rails                mirror/derive.py
@@ -62,6 +62,7 @@ class McRun:
     vnsh_v: float                        # at CAL_TAP, cal = 0
     vrefp_v: float
     vpsh_v: float
+    vrefn_v: float                       # the packet's reset level (issue 32)
     into_iin_a: tuple[float, float]      # cal = 1 at CAL_TAP, swap 0 / swap 1
     mirror_in_a: tuple[float, ...]
     n_out_a: tuple[float, ...]
@@ -82,7 +83,7 @@ class McRun:
 
     @property
     def vref_v(self) -> float:
-        return self.vrefp_v - self.vnsh_v
+        return self.vrefp_v - self.vrefn_v
 
     def mirror_gain(self, side: str) -> list[float]:
         out = self.n_out_a if side == "n" else self.p_out_a
@@ -101,7 +102,7 @@ def block_limits(tile: Tile) -> dict[str, dict]:
     """Limits of the figures that have no spec row (flow.block_limits format)."""
     vref = tile.params.vref_v
     lim = {"tile_vref_mc": dict(
-        figure="Vref = V(vrefp) - V(vnsh) of the tile's own ShiftGen, one Monte Carlo sample",
+        figure="Vref = V(vrefp) - V(vrefn) of the tile's own ShiftGen, one Monte Carlo sample",
         unit="V", min=vref * (1 - VREF_REL), max=vref * (1 + VREF_REL),
         reason=f"shift/bench.py MC_VREF_3SIGMA: issue 11 puts the mismatch 3 sigma of Vref "
                f"inside +/- {100 * VREF_REL:g} % of {vref} V; each sample is held there")}
@@ -149,6 +150,7 @@ def parse(r: runner.SimResult) -> McRun:
     nm = len(MIRROR_CURRENTS_A)
     return McRun(r.job.seed, tuple(m[f"iout_{w}"] for w in range(HELD_TAPS)),
                  m[f"vnsh_{CAL_TAP}"], m[f"vrefp_{CAL_TAP}"], m[f"vpsh_{CAL_TAP}"],
+                 m[f"vrefn_{CAL_TAP}"],
                  (m["i_iin0"], m["i_iin1"]), tuple(m[f"min_{k}"] for k in range(nm)),
                  tuple(m[f"mon_{k}"] for k in range(nm)), tuple(m[f"mop_{k}"] for k in range(nm)))
 

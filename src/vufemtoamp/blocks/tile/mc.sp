@@ -2,7 +2,7 @@
 * operating points only, clock held low, every bias from the tile's own blocks.
 *  1. splitter taps 0..${ntaps}-1 as the tile delivers them: cal = 0, the tap through the
 *     tile's decoder and the SIO switch to the iout pin, held at V(vpsh) (as cal.sp);
-*     each op also reads V(vnsh), V(vrefp), V(vpsh): Vref = V(vrefp) - V(vnsh) from the
+*     each op also reads V(vnsh), V(vrefp), V(vpsh), V(vrefn): Vref = V(vrefp) - V(vrefn) from the
 *     tile's own ShiftGen, at every tap.
 *  2. at tap ${caltap} (the tap read on iout in 1.): the calibration path, cal = 1 at swap 0 and swap 1, into iin held at the virtual-ground
 *     level ${viin} V (the OTA holds it there in operation).
@@ -53,10 +53,12 @@ while w < taps
   let vn = v(vnsh)
   let vr = v(vrefp)
   let vp = v(vpsh)
+  let vm = v(vrefn)
   echo "@@ iout_$$&w $$&i"
   echo "@@ vnsh_$$&w $$&vn"
   echo "@@ vrefp_$$&w $$&vr"
   echo "@@ vpsh_$$&w $$&vp"
+  echo "@@ vrefn_$$&w $$&vm"
   let w = w + 1
 end
 alter Vsel0 dc = ${csel0}

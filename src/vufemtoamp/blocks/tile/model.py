@@ -105,4 +105,19 @@ def model_params(params: TileParams, tile) -> dict:
     for k in ("threshold_v", "q_extra_c", "a_ota", "cmp_noise_v"):
         out[k] = fit.get(k) if fit else None
         out["sources"][k] = "bench 'modulator' transistor-level fit (tt)" if fit else "not measured"
+    # the packet's line in the input on the whole tile (issue 32): its own references, the
+    # packet per current; it overrides the modulator's (ideal bench references)
+    line = None
+    p = results.results_dir() / "tile_nonlinearity.json"
+    if p.is_file():
+        line = next((r["params"] for r in json.loads(p.read_text()).get("data", {}).get("rows", [])
+                     if r["corner"] == "tt" and r["temp_c"] == 27.0 and r["view"] == "pre"), None)
+    for k in ("q_extra_c", "q_slope_s"):
+        if line:
+            out[k] = line[k]
+            out["sources"][k] = ("bench 'tile_nonlinearity': the whole tile's packet per current "
+                                 "(1 nA and 0.9 FS conversions, tt 27 C, schematic)")
+        elif k == "q_slope_s":
+            out[k] = None
+            out["sources"][k] = "not measured (bench tile)"
     return out

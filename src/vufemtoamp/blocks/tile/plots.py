@@ -10,6 +10,11 @@ from ... import results, spec, tech
 
 def derived_plots(plots_folder: Path, results_folder: Path | None = None) -> None:
     docs = {d["bench"]: d for d in results.load_all(results_folder)}
+    nl = docs.get("tile_nonlinearity")
+    if nl is not None:
+        from .linearity import plot
+        plots_folder.mkdir(parents=True, exist_ok=True)
+        plot(nl["data"]["rows"], plots_folder / "tile_nonlinearity.png")
     doc = docs.get("tile_full_scale")
     if doc is None:
         return
@@ -22,7 +27,7 @@ def derived_plots(plots_folder: Path, results_folder: Path | None = None) -> Non
     rc = set(tech.rc_corners())
     plots_folder.mkdir(parents=True, exist_ok=True)
     for key, scale, ylabel, band, stem in (
-            ("vref_v", 1.0, "Vref = V(vrefp) - V(vnsh) (V)", (0.294, 0.306), "vref_vs_temp"),
+            ("vref_v", 1.0, "Vref = V(vrefp) - V(vrefn) (V)", (0.294, 0.306), "vref_vs_temp"),
             ("fs_a", 1e9, "full scale (nA)", (fs_row.min * 1e9, fs_row.max * 1e9),
              "full_scale_vs_temp")):
         fig, ax = plt.subplots(figsize=(5.5, 3.4))
@@ -40,7 +45,7 @@ def derived_plots(plots_folder: Path, results_folder: Path | None = None) -> Non
         for y in band:
             ax.axhline(y, color="r", lw=0.6)
         ax.set_xlabel("temperature (C)"), ax.set_ylabel(ylabel)
-        ax.set_title("whole tile, its own Vnsh / vrefp / ibias; dashed: the kit's R/C "
+        ax.set_title("whole tile, its own vrefn / vrefp / ibias; dashed: the kit's R/C "
                      "corners", fontsize=8)
         ax.legend(fontsize=6, ncol=2), ax.grid(True, lw=0.3)
         results.save_plot(fig, plots_folder / f"{stem}.png")

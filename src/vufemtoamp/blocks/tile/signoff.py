@@ -107,10 +107,11 @@ def signoff_tile(out: str | Path | None = None, params: TileParams | None = None
     return 0 if rep.passed else 1
 
 
-# CI's short form of the benches: the post-layout full scale at tt 27 C and the worst R/C
-# point on each side (ll -20 C, hh 85 C; ~1 min of one core each on the C extraction), the
-# power at tt 27 and the two extremes
-SHORT_FS_POINTS = (("tt", 27.0),) + fullscale.RC_POST_POINTS
+# CI's short form of the benches: the post-layout full scale at tt 27 C, the worst R/C
+# point on each side (ll -20 C, hh 85 C; ~1 min of one core each on the C extraction) and
+# fs 85 C (the long form's worst post point; with its 1 nA conversion also the
+# nonlinearity row's worst post point, issue 32), the power at tt 27 and the two extremes
+SHORT_FS_POINTS = (("tt", 27.0),) + fullscale.RC_POST_POINTS + (("fs", 85.0),)
 SHORT_POWER_POINTS = (("tt", 27.0), ("ss", 27.0), ("fs", 85.0))
 
 

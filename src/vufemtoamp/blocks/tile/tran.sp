@@ -37,16 +37,18 @@ Xdut ${dutpins} ${cell}
 set num_threads=1
 tran ${tstep} ${tstop} 0 ${tmax}
 ${measures}
-meas tran viin_min min v(iin) from=${t0} to=${tstop}
-meas tran viin_max max v(iin) from=${t0} to=${tstop}
-meas tran vnsh_avg avg v(vnsh) from=${t0} to=${tstop}
-meas tran vpsh_avg avg v(vpsh) from=${t0} to=${tstop}
-meas tran vrefp_avg avg v(vrefp) from=${t0} to=${tstop}
+meas tran viin_min min v(iin) from=${t0} to=${tmeas}
+meas tran viin_max max v(iin) from=${t0} to=${tmeas}
+meas tran vnsh_avg avg v(vnsh) from=${t0} to=${tmeas}
+meas tran vpsh_avg avg v(vpsh) from=${t0} to=${tmeas}
+meas tran vrefp_avg avg v(vrefp) from=${t0} to=${tmeas}
+meas tran vrefn_avg avg v(vrefn) from=${t0} to=${tmeas}
 echo "@@ viin_min $$&viin_min"
 echo "@@ viin_max $$&viin_max"
 echo "@@ vnsh $$&vnsh_avg"
 echo "@@ vpsh $$&vpsh_avg"
 echo "@@ vrefp $$&vrefp_avg"
+echo "@@ vrefn $$&vrefn_avg"
 wrdata tran.dat v(bit) v(vo) v(iin)
 .endc
 .end

@@ -61,9 +61,11 @@ tile an xschem testbench `tb_vfa_tile.sch` with its `xschemrc`:
 `xschem -n -s -q -x -r -o build --rcfile build/xschemrc build/tb_vfa_tile.sch` netlists it
 and `ngspice -b build/tb_vfa_tile.spice` runs a 16-clock conversion at 1 nA.
 
-The tile's reference is ratiometric: Vref = V(vrefp) - V(vnsh) is a fixed fraction of VDD
-(taps of one poly-resistor string), so the full scale Cref x Vref x fclk follows the
-supply 1:1; the one-point calibration removes it as gain.
+The tile's reference is ratiometric: Vref = V(vrefp) - V(vrefn) is a fixed fraction of VDD
+(two taps of one poly-resistor string; the modulator's packet resets to the tap vrefn
+itself, the Vnsh follower serves the other blocks), so the full scale Cref x Vref x fclk
+follows the supply 1:1; the one-point calibration removes it as gain.  vrefn is the
+tile's last pin (observation, like vnsh, vpsh and vrefp).
 
 ```python
 from vufemtoamp import Mos, Splitter
@@ -101,6 +103,15 @@ fixed offset that does not build up).  ngspice's default gmin of 1e-12 S alone w
 false 0.6 pA on a 0.6 V node. `tests/test_runner.py` proves on the kit's models that a
 reverse-biased junction's current does not move when gmin drops a further decade and does
 move with temperature.
+
+The packet is measured per conversion by charge balance (issue 32): (Iin N T + Cint
+(V(iin) - V(vo)) at the window's two ends) / count, with V read at the end of phi1 (every
+counted packet's switch has opened and split its channel charge), after SETTLE_CYCLES (6)
+clocks past the integrator's reset (the tile is not at its periodic steady state sooner:
+at sf -20 C the first packets read 2.3 .. 0.3 % small), and on an extraction with its own
+Cint (the MIMs and the iin-vo wiring).  The nonlinearity row takes the packet at two
+currents (1 nA and 0.9 FS) as a line in the input: one packet pooled over every current
+cannot see a packet that grows with it.
 
 ## Status
 
