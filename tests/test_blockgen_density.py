@@ -117,8 +117,9 @@ def test_flat_tile_drc_lvs_clean(tmp_path):
     print(f"flat tile: {len(lay.devices)} devices, {area:.0f} um2, generated in {gen_s:.1f} s")
     # 24.4 k um2 since issue 11 (calibration loop, divider string), 25.5 k since issue 17
     # (the vrefp guard's ntap ring and the offset study's OTA: loads 2.3/18.4, six-unit
-    # second stage); the tile's own floorplan draws the same devices in 19.4 k um2
-    assert area < 26000
+    # second stage), 26.2 k since issue 32 (the OTA's 4 x 2/2 um bias sink and the 2 x 4/8 um
+    # vrefp decoupling MOS); the tile's own floorplan draws the same devices in 19.9 k um2
+    assert area < 26500
     res = drc.run_drc(gds, b.cell, tmp_path / "drc", devices=lay.devices, threads=2)
     assert set(res.ran) == set(drc.CHECKERS)
     assert res.clean, res.text()

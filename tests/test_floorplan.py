@@ -91,8 +91,10 @@ def test_tile_hierarchical_meets_the_area_row_and_signs_off(tmp_path):
     # the target was then 2 % under the row (19,600).  Issue 17's guard in the tile (the
     # modulator's n+ tap ring, nwell.1 wide, in its own nwell ring on vrefp, instead of the
     # n+ diffusion ring on vnsh) widens the guarded column by 1.17 um: 19,548 -> 19,809 um2
-    # measured (87.72 -> 88.89 x 222.86 um); the target is now 19,850 (0.75 % under the row)
-    assert area_um2 <= 19850
+    # measured (87.72 -> 88.89 x 222.86 um); the target was 19,850 (0.75 % under the row).
+    # Issue 32 (the OTA's bias sink, the vrefp decoupling MOS, the MIM pair's tracks 1.5 um
+    # off the plates): 19,933 um2 (88.2 x 226.0 um), 0.33 % under the row: target 19,950
+    assert area_um2 <= 19950
     g, v, d = _signoff(tmp_path, t, lay, *t.layout_hints().guard)
     assert t.layout_hints().guard == ("iin", "vrefp")
     assert g.ok, g.why

@@ -120,7 +120,10 @@ def test_vnsh_short_fails_the_packet(tmp_path):
 
 
 def test_transients_model_agreement_and_procedure(tmp_path):
-    conversions = mb.run_transients(MOD, mb.BRIEF_CURRENTS, 64, ["tt"], [27.0], tmp_path)
+    # the brief's currents and one near full scale: the packet line (issue 32) needs two
+    # currents with >= 3 packets each (10 pA and 100 pA carry 0..2 in 64 clocks)
+    conversions = mb.run_transients(MOD, mb.BRIEF_CURRENTS + [mb.near_fs_a(MOD, "tt")], 64,
+                                    ["tt"], [27.0], tmp_path)
     c = {x.iin_a: x for x in conversions}
     # the schematic's packet: the drawn MIM (no wiring on p) plus S2A's channel charge,
     # +3.7..7.6 % (issue 17's long-channel switch): between fs and 1.1 fs
@@ -258,9 +261,11 @@ def test_rc_corners_packet_and_nonlinearity(tmp_path):
         assert q[c] / q["tt"] == pytest.approx(unit[c] / unit["tt"], rel=0.03), (c, q)
         # the extra over Cref(corner)*Vref is S2A's channel charge, as at tt (1.42/1.47/1.48 fC)
         assert p[c].q_extra_c == pytest.approx(p["tt"].q_extra_c, rel=0.15), (c, p[c])
-    # ll's full scale (2.45 nA) is below 2.9 nA: its range ends at 97 % of it
-    fs_ll = q["ll"] * MOD.fclk_hz
-    assert 2.2e-9 < fs_ll < 2.6e-9
+    # ll's full scale (2.45 nA) is below 2.9 nA: its range ends at 97 % of it.  The full
+    # scale is the packet at full scale (the line q0 + s*I at I = FS, issue 32): within a
+    # few tenths of a % of the intercept's q0*fclk (the packet grows ~0.1 %/nA)
+    fs_ll = p["ll"].full_scale_fit_a
+    assert fs_ll == pytest.approx(q["ll"] * MOD.fclk_hz, rel=0.005) and 2.2e-9 < fs_ll < 2.6e-9
     assert mb.span_top_a(p["ll"]) == pytest.approx(0.97 * fs_ll) and mb.span_top_a(p["hh"]) == 2.9e-9
     # the row, with these figures and FET extremes beside them: PASS; without ll/hh: FAIL
     row = next(r for r in spec.load() if r.id == "nonlinearity")

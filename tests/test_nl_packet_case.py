@@ -33,6 +33,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+# one worker runs the module: its fixtures (two 52-clock whole-tile transients) once
+pytestmark = pytest.mark.xdist_group("nl_packet_case")
 CASE = json.loads((Path(__file__).parent / "fixtures" / "c-nl-packet" / "case.json").read_text())
 ROW_MAX_PCT = 0.5                     # the nonlinearity row (the brief's table)
 T_CLK = 10e-6

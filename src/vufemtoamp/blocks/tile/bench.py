@@ -549,7 +549,8 @@ def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchRes
     nonlinearity row at tt 27 C from the 1 nA and the 0.9 FS conversions (the packet per
     current, linearity.py), on the schematic ("pre") or the extracted tile ("post").
     The schematic's R/C points are `bench tile`'s (the same deck on the same netlist):
-    "pre" leaves them out."""
+    "pre" leaves them out; fs_points=() measures no full-scale point (and so no packet
+    line): the short sign-off's schematic half, whose points bench tile measures."""
     from concurrent.futures import ThreadPoolExecutor
 
     from ...signoff.extract import View
@@ -568,7 +569,8 @@ def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchRes
         jobs.append(tran_job(dut, p, POWER_IIN_A, cyc, *RC_POST_POWER_POINT,
                              name=f"tran_{view}_{RC_POST_POWER_POINT[0]}_"
                                   f"{RC_POST_POWER_POINT[1]:g}C"))
-    fs_pts = list(fs_points or (fullscale.SHORT_POINTS + fullscale.RC_POST_POINTS))
+    fs_pts = list(fs_points if fs_points is not None else
+                  fullscale.SHORT_POINTS + fullscale.RC_POST_POINTS)
     if not post:
         fs_pts = [pt for pt in fs_pts if pt[0] not in tech.rc_corners()]
     # the packet line's 1 nA conversions beyond tt 27 C's (the power's): post only (the
@@ -578,11 +580,11 @@ def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchRes
                      skip=mb.SETTLE_CYCLES) for c, t in nl_more]
     ci = cint_of(netlist) if post else None
     with ThreadPoolExecutor(max_workers=2) as pool:     # the runner shares the cores
-        f_fs = pool.submit(fullscale.run, tile, fs_pts, Path(out) / "fs", dut, view=view,
-                           cint_of=ci)
+        f_fs = (pool.submit(fullscale.run, tile, fs_pts, Path(out) / "fs", dut, view=view,
+                            cint_of=ci) if fs_pts else None)
         rr, rt, *rest = pool.submit(_run, jobs, Path(out), f"tile {view}").result()
         rt_rc, rt_nl = rest[:len(rest) - len(nl_more)], rest[len(rest) - len(nl_more):]
-        fs = f_fs.result()
+        fs = f_fs.result() if f_fs else []
     cint = ci("tt") if ci else _mod(tile).cint.c_f
     i_floor = floor_from_ramp(rr, cint, ramp_s)
     tot, _ = power_of(rt, p.vdd_v, False)

@@ -213,7 +213,10 @@ def run(out: str | Path | None = None, params: TileParams | None = None,
     with ThreadPoolExecutor(max_workers=4) as pool:
         f_post = (pool.submit(tb.post_layout, nets["c"], "post", folder / "post",
                               fs_points=fs_pts) if "c" in nets else None)
-        f_pre = pool.submit(tb.post_layout, pre_net, "pre", folder / "pre", fs_points=fs_pts)
+        # short form: the schematic's full-scale and packet-line points are bench tile's
+        # (the same deck on the same netlist), not measured twice
+        f_pre = pool.submit(tb.post_layout, pre_net, "pre", folder / "pre",
+                            fs_points=() if short else None)
         f_op = None
         if "c" in nets and "rc" in nets:
             jobs = [tb.op_job(tb.Dut.from_file(n, tile), params, name=f"op_{k}")

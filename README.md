@@ -124,6 +124,16 @@ See `vufemtoamp check` and the open issues for what is measured and what is not 
   +16 % at hh: 2.45 nA at ll -20 C, 3.32 nA pre / 3.50 nA post at hh 85 C), and with it the
   2.5 nA reading at ll is over range: both in the open list until the full-scale trim
   (issue 27).
+- The nonlinearity row is the whole tile's (issue 32): its packet measured per current on
+  transistor-level conversions of the tile with its own references, a line in the input,
+  in the row's procedure.  On the schematic every point is inside (0.05 .. 0.22 % at tt,
+  sf, fs, ll, hh, 27 and 85 C; the handed-over case c-nl-packet, 48 clocks at 1 and 2.5
+  nA, reads -0.13 % at 2.5 nA after calibration at 1 nA, where it read -1.14 %).  On the
+  C extraction it holds at tt 27 C (0.41 %) but not at fs 85 C (0.60 %), nor in scratch
+  runs at sf -20 C and tt 85 C (0.51 / 0.52 %): vo's wiring carries the input's ramp into
+  the packet, so the post-layout packet grows 0.22 .. 0.32 %/nA against 0.03 .. 0.12 on the
+  schematic.  The modulator block alone on its own layout reads 0.62 % post (0.68 % at
+  ll).  Both are in the open list.
 - Release 2, the log-domain low-pass filter: the block is signed off (`vufemtoamp bench lpf`,
   `mc lpf`, `signoff lpf`); its chain through the tile's own splitter tap is measured
   (`python -m vufemtoamp.blocks.tile.lpf_chain`, `--area`), but the tile with the filter
