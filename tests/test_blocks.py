@@ -2,6 +2,8 @@
 block package under src/vufemtoamp/blocks/ gets these without touching this file."""
 import dataclasses
 import re
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -9,6 +11,9 @@ from vufemtoamp import registry, spec, views
 from vufemtoamp.block import device_lines, ideal_elements
 from vufemtoamp.layout import blockgen
 from vufemtoamp.params import TileParams, describe
+
+sys.path.insert(0, str(Path(__file__).with_name("cases")))
+import tile_cache  # noqa: E402
 
 NAMES = registry.names()
 _MOS = re.compile(r"sky130_fd_pr__[np]fet_")
@@ -49,9 +54,16 @@ def test_every_parameter_is_described(name):
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_gds_is_byte_identical_when_drawn_twice_and_lef_pins_equal_spice_pins(name, tmp_path):
+def test_gds_is_byte_identical_when_drawn_twice_and_lef_pins_equal_spice_pins(
+        name, tmp_path, tmp_path_factory):
     b = _block(name)
-    a = blockgen.generate(b).gds(tmp_path / "a.gds").read_bytes()
+    if name == "tile":
+        # the run's one shared tile draw (tests/cases/tile_cache.py: another worker's
+        # process when it drew first) against a fresh one; lef() below reuses the first
+        tile_cache.prime(tile_cache.shared_dir(tmp_path_factory), b)
+        a = blockgen.layout_of(b).gds(tmp_path / "a.gds").read_bytes()
+    else:
+        a = blockgen.generate(b).gds(tmp_path / "a.gds").read_bytes()
     c = blockgen.generate(b).gds(tmp_path / "b.gds").read_bytes()
     assert a == c
     dirs = b.pin_directions()

@@ -18,11 +18,12 @@ I is off by Q(1 nA)/Q(I) - 1: the row (<= 0.5 % of reading) must hold at 2.5 nA.
 N = 48 after S = 4 (the case: "48 after 4 gives the same growth" as 120 after 30; 48
 clocks cost ~8 minutes of one core per current).
 
-Beside it, the package's own figure at the same point: its packet line (bench tile's
-linearity.py on its own 16-clock conversions at 1 nA and 0.9 FS, relaxed transient
-options) predicts the growth per nA, and the behavioural loop the reading at 2.5 nA;
+Beside it, the package's own figure at the same point: its packet line (make tile's
+bench tile, linearity.py on its own 16-clock conversions at 1 nA and 0.9 FS, relaxed
+transient options) predicts the growth per nA, and the behavioural loop the reading at 2.5 nA;
 both must agree with this deck's (a factor 2 or a sign apart fails).
 """
+import fcntl
 import json
 import os
 import subprocess
@@ -33,8 +34,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-# one worker runs the module: its fixtures (two 52-clock whole-tile transients) once
-pytestmark = pytest.mark.xdist_group("nl_packet_case")
+sys.path.insert(0, str(Path(__file__).with_name("cases")))
+import characterized  # noqa: E402
+
 CASE = json.loads((Path(__file__).parent / "fixtures" / "c-nl-packet" / "case.json").read_text())
 ROW_MAX_PCT = 0.5                     # the nonlinearity row (the brief's table)
 T_CLK = 10e-6
@@ -95,15 +97,31 @@ def _run(folder: Path, netlist: Path, iin_a: float) -> tuple[float, int]:
 GEN = "--vdd 1.2 --shift 0.4 --taps 8 --cint 200f --cref 100f --vref 0.3 --fclk 100k"
 
 
-@pytest.fixture(scope="module")
-def tile_netlist(tmp_path_factory):
-    out = tmp_path_factory.mktemp("case_nl_gen")
+def _gen_netlist(out: Path) -> Path:
     cmd = [sys.executable, "-m", "vufemtoamp.cli", "gen", "tile", *GEN.split(), "-o",
            str(out) + "/"]
     r = subprocess.run(cmd, capture_output=True, text=True,
                        env=os.environ | {"VUFEMTOAMP_BUILD": str(out / "build")})
     assert r.returncode == 0, r.stderr[-2000:]
     return out / "vfa_tile.spice"
+
+
+def _case_packets(tmp_path_factory) -> dict:
+    """The case's two transients, once per test run: the first test to ask (the
+    "nl_packet_case" group, early on its worker) runs them into this run's shared folder
+    under a file lock; the package comparison (in the "make_tile" group, after make tile
+    on the other worker) finds them there or waits for them."""
+    d = characterized.shared_dir(tmp_path_factory).with_name("nl_packet_case")
+    d.mkdir(parents=True, exist_ok=True)
+    done = d / "packets.json"
+    with open(d / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not done.is_file():
+            net = _gen_netlist(d / "gen")
+            with ThreadPoolExecutor(max_workers=len(CURRENTS)) as pool:
+                res = list(pool.map(lambda i: _run(d / f"{i:g}", net, i), CURRENTS))
+            done.write_text(json.dumps([[i, float(q), n] for i, (q, n) in zip(CURRENTS, res)]))
+    return {i: (q, n) for i, q, n in json.loads(done.read_text())}
 
 
 def test_the_case_is_the_one_handed_over():
@@ -119,15 +137,10 @@ def test_the_case_is_the_one_handed_over():
     assert "0.5 %" in CASE["expect"]
 
 
-@pytest.fixture(scope="module")
-def case_packets(tile_netlist, tmp_path_factory):
-    root = tmp_path_factory.mktemp("case_nl_run")
-    with ThreadPoolExecutor(max_workers=len(CURRENTS)) as pool:
-        res = list(pool.map(lambda i: _run(root / f"{i:g}", tile_netlist, i), CURRENTS))
-    return dict(zip(CURRENTS, res))
-
-
-def test_packet_growth_within_the_row(case_packets):
+# early, on the worker that does not run make tile (a mark's groups join: one mark only)
+@pytest.mark.xdist_group("nl_packet_case")
+def test_packet_growth_within_the_row(tmp_path_factory):
+    case_packets = _case_packets(tmp_path_factory)
     (q1, n1), (q25, n25) = case_packets[1e-9], case_packets[2.5e-9]
     # the counts are what the currents give over a ~2.9 nA full scale
     assert abs(n1 - 1e-9 / 2.9e-9 * N) <= 3 and abs(n25 - 2.5e-9 / 2.9e-9 * N) <= 3, (n1, n25)
@@ -138,29 +151,27 @@ def test_packet_growth_within_the_row(case_packets):
     assert abs(err) <= ROW_MAX_PCT, err
 
 
-def test_the_packages_figure_agrees(case_packets, tmp_path):
-    """The package's packet line at tt 27 C (its own 16-clock conversions and analysis,
-    linearity.py) against this deck's: the growth per nA and the loop's reading at 2.5 nA
-    after the calibration at 1 nA, each within a third of this deck's or 0.05 % (one
-    quantisation of the comparison, 48 vs 16 clocks); a factor 2 or a sign fails."""
+@pytest.mark.xdist_group("make_tile")        # reads make tile's results, after it
+def test_the_packages_figure_agrees(tmp_path_factory):
+    """The package's packet line at tt 27 C on the schematic (make tile's bench tile: its
+    own 16-clock conversions and analysis, linearity.py, tile_nonlinearity.json) against
+    this deck's: the growth per nA and the loop's reading at 2.5 nA after the calibration
+    at 1 nA, each within a third of this deck's or 0.05 % (one quantisation of the
+    comparison, 48 vs 16 clocks); a factor 2 or a sign fails."""
     from vufemtoamp.blocks.modulator import behavioural
     from vufemtoamp.blocks.modulator.nonlinearity import N_CONV
-    from vufemtoamp.blocks.tile import fullscale, linearity
-    from vufemtoamp.blocks.tile.block import Tile
-    tile = Tile()
-    os.environ.setdefault("VUFEMTOAMP_BUILD", str(tmp_path / "build"))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        f_fs = pool.submit(fullscale.run, tile, [("tt", 27.0)], tmp_path / "fs")
-        low = pool.submit(linearity.run_low, tile, [("tt", 27.0)], tmp_path / "low").result()
-        fs = f_fs.result()
-    (line,) = linearity.combine(tile, fs, low)
+    made = characterized.get(tmp_path_factory)
+    line = next(r for r in made.result("tile_nonlinearity")["data"]["rows"]
+                if (r["corner"], r["temp_c"], r["view"]) == ("tt", 27.0, "pre"))
+    case_packets = _case_packets(tmp_path_factory)
     (q1, _), (q25, _) = case_packets[1e-9], case_packets[2.5e-9]
     case_growth = 100 * (q25 / q1 - 1) / 1.5             # % per nA
     case_err = 100 * (q1 / q25 - 1)
-    p = behavioural.LoopParams(**line.params)
+    p = behavioural.LoopParams(**line["params"])
     loop_err = 100 * behavioural.calibrate(p, [2.5e-9], N_CONV, 1e-9, n_zero=N_CONV,
                                            n_cal=N_CONV).err[0]
-    print(f"growth: case {case_growth:+.3f} %/nA, package {line.growth_pct_per_na:+.3f} %/nA; "
+    growth = line["growth_pct_per_na"]
+    print(f"growth: case {case_growth:+.3f} %/nA, package {growth:+.3f} %/nA; "
           f"reading at 2.5 nA: case {case_err:+.3f} %, package loop {loop_err:+.3f} %")
-    assert abs(line.growth_pct_per_na - case_growth) <= max(0.05 / 1.5, abs(case_growth) / 3)
+    assert abs(growth - case_growth) <= max(0.05 / 1.5, abs(case_growth) / 3)
     assert abs(loop_err - case_err) <= max(0.05, abs(case_err) / 3)

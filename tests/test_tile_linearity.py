@@ -72,3 +72,24 @@ def test_a_growing_packet_fails_the_row_a_flat_one_passes():
 def test_one_current_cannot_make_a_line():
     with pytest.raises(ValueError, match="two or more currents"):
         linearity.lines(TILE, {("tt", 27.0): [_conv(1e-9, Q1), _conv(1e-9, Q1)]})
+
+
+def test_the_rows_conditions_name_the_points_the_benches_measure():
+    """The row's conditions (spec.toml) name the short form's points as the code runs
+    them: the schematic's (linearity.SHORT_POINTS, bench tile) and the extraction's
+    (bench.NL_POST_POINTS, signoff tile), the line's two currents and clocks."""
+    from collections import defaultdict
+    from vufemtoamp.blocks.modulator.common import SETTLE_CYCLES
+    from vufemtoamp.blocks.tile import bench as tb
+
+    def named(points):
+        by = defaultdict(list)
+        for c, t in points:
+            by[c].append(f"{t:g}")
+        return ", ".join(f"{c} {'/'.join(ts)}" for c, ts in by.items())
+    cond = ROW.conditions
+    assert f"short form: {named(linearity.SHORT_POINTS)} C on the schematic" in cond, cond
+    post = " and ".join(f"{c} {t:g} C" for c, t in tb.NL_POST_POINTS)
+    assert f"post-layout (C extraction) at {post}" in cond, cond
+    assert (f"({linearity.LINE_CYCLES} clocks each after {SETTLE_CYCLES} settling clocks)"
+            in cond and "a 1 nA and a 0.9 FS conversion" in cond), cond

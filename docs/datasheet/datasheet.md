@@ -62,7 +62,7 @@ The project's one list (spec/open.toml; CI prints it last, `make release` refuse
 - **splitter_ratio**: every adjacent tap pair whose current is above 10x the floor; corners tt ss ff, -20, 27, 85 C; MC tt_mm
 - **leakage_floor**: input open, all switches off; held at 27 C at every corner measured (tt + extremes), reported at 85 C
 - **leakage_floor_85c**: input open, clk low (all switches on iin off), the node at the level the OTA holds it (V(vrefp) + Vos): the floor op per corner and the input-open ramp, schematic and C extraction; held at 85 C at every corner measured (tt + extremes); the OTA offset from the 40-run fixed-seed Monte Carlo (tt_mm 85 C) reported beside it
-- **nonlinearity**: the whole tile with its own references (issue 32): at each point a 1 nA and a 0.9 FS conversion (16 clocks each), each one's own packet by charge balance, the packet as a line in the input; the behavioural loop with that line, the tile's floor (input-open ramp where measured), comparator offset and 1 mV noise, Cint and Cref the MIMs at the corner; calibrated at one splitter tap (1 nA); from 10 pA to 2.9 nA, or to 97% of the corner's own full scale where that is lower (the full_scale row allows 2.7..3.3 nA; above it the count saturates), 12 points (short) or 31 (long); beside each figure the transistor level's own reading at 0.9 FS after the calibration at 1 nA; short form: the full-scale points tt 27, sf -20/27, fs 27/85, ll -20/27, hh 27/85 C, post-layout (C extraction) at tt 27 C; long form: every corner of the kit at -20/27/85 C.  The modulator alone on ideal bench references reports the same procedure as modulator_nonlinearity (bench modulator, signoff modulator), held there to this limit
+- **nonlinearity**: the whole tile with its own references (issue 32): at each point a 1 nA and a 0.9 FS conversion (16 clocks each after 6 settling clocks), each one's own packet by charge balance, the packet as a line in the input; the behavioural loop with that line, the tile's floor (input-open ramp where measured), comparator offset and 1 mV noise, Cint and Cref the MIMs at the corner; calibrated at one splitter tap (1 nA); from 10 pA to 2.9 nA, or to 97% of the corner's own full scale where that is lower (the full_scale row allows 2.7..3.3 nA; above it the count saturates), 12 points (short) or 31 (long); beside each figure the transistor level's own reading at 0.9 FS after the calibration at 1 nA; short form: tt 27, sf 27, fs 27/85, ll 27, hh 27 C on the schematic (blocks/tile/linearity.py SHORT_POINTS), post-layout (C extraction) at tt 27 C and fs 85 C; long form: every corner of the kit at -20/27/85 C.  The modulator alone on ideal bench references reports the same procedure as modulator_nonlinearity (bench modulator, signoff modulator), held there to this limit
 - **lpf_cutoff_ratio**: step response (Iin = Ib -> 1.2 Ib, single-exponential fit of Io) at every bench Ib >= 10x the I3-path leakage (27 C: 3.3 fA -> Ib >= 33 fA; bench: 1 pA, 316 fA, 100 fA, 31.6 fA... as held); n_s of the loop device at the corner and temperature (probe.sp), C = the designed C_LPF (100 fF) at every corner; tt ss ff and the R/C corners ll hh (short form: 1 pA, 22.4 fA, 14.1 fA), the long form adds lh hl; 27 C held, -20 and 85 C reported; post-layout (C extraction, signoff lpf) at 1 pA at tt ss ff ll hh; the ratio with the corner's own C is reported beside it (bench data ratio_own_c)
 - **lpf_fc_brief**: step response as lpf_cutoff_ratio at Ib = 22.4 fA, ideal bench sources (the splitter tap's value); tt ss ff and the R/C corners ll hh at 27 C held (the long form adds lh hl), -20 C reported (85 C: below the node leakage)
 - **lpf_dc_gain**: operating point, Iin = Ib = Ib1 = Ib2 at every bench Ib >= 10x the I3-path leakage; output held at 1.0 V; tt ss ff, 27 C held, -20 / 85 C reported; Monte Carlo tt_mm at 1 pA reported (mc lpf)
