@@ -202,12 +202,12 @@ def available_cores() -> int:
 _SLOTS = threading.BoundedSemaphore(available_cores())
 
 
-def _run_one(job: Job, root: Path, timeout_s: float) -> SimResult:
+def _run_one(job: Job, root: Path, timeout_s: float | None) -> SimResult:
     with _SLOTS:
         return _run_one_now(job, root, timeout_s)
 
 
-def _run_one_now(job: Job, root: Path, timeout_s: float) -> SimResult:
+def _run_one_now(job: Job, root: Path, timeout_s: float | None) -> SimResult:
     wd = root / job.name
     wd.mkdir(parents=True, exist_ok=True)
     deck = wd / "deck.sp"
@@ -229,8 +229,12 @@ def _run_one_now(job: Job, root: Path, timeout_s: float) -> SimResult:
 
 
 def run(jobs: list[Job], root: str | Path, parallel: int | None = None,
-        progress: bool = True, timeout_s: float = 900.0, label: str = "sim") -> list[SimResult]:
-    """Run every job (in parallel over all cores by default); results in job order."""
+        progress: bool = True, timeout_s: float | None = None,
+        label: str = "sim") -> list[SimResult]:
+    """Run every job (in parallel over all cores by default); results in job order.
+    A job is bounded by its own length (clocks, steps), not by the wall clock: a 900 s
+    wall limit killed make tile's 60-clock recovery transient on a loaded two-core CI
+    (exit -9 after 900.3 s, issue 32's CI run); timeout_s only where a caller asks."""
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     names = [j.name for j in jobs]

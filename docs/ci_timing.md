@@ -142,3 +142,26 @@ pytest 3210 s, **CI wall 3228 s (53.8 min)**, inside the 60 minutes; `make tile`
 2467 s.  The two runs differ by 548 s for ~150 s of removed work: on this machine a run's
 time varies by several minutes (the xdist scheduling of the other worker's long tests
 against make tile's stages).
+
+
+## Issue 32 (2026-12-17): over the 60 minutes on two cores
+
+Two `HOME=<empty> taskset -c 0,1 bash .ci/run` runs on fresh clones of this work (837a3d1,
+de58b8d) were stopped unfinished: **neither finished within 60 minutes, and the second's
+`make tile` broke at 70 min**.  The runner's 900 s wall limit per ngspice job killed bench
+tile's 60-clock recovery transient (`recover_sf_-20C`, exit -9 after 900.3 s; 840 s in the
+first run). That limit counted seconds where the rules ask for counts; it is gone
+(sim/runner.py: a job is bounded by its own length).  Where the time went, from the
+stage logs of the second run (wall seconds, two cores shared by both xdist workers):
+`make tile`'s signoff tile 2677 s and bench tile 4238 s (bench modulator 934 s, bench
+incremental2 502 s after them).  What issue 32 added, in core seconds on a quiet core:
+- the handed-over case c-nl-packet: two 56-clock whole-tile transients at the case's
+  strict options, ~900 s each (`tests/test_nl_packet_case.py`; tmax 0.2 us or 1 us makes
+  no difference);
+- the nonlinearity row's packet lines: six 22-clock 1 nA conversions in bench tile; the
+  full-scale conversions from 17 to 22 clocks (6 settling clocks, at 9 points pre and 4
+  post); one more 22-clock conversion on the C extraction (fs 85 C).
+The same suite on eight cores: see below.  The next cuts: the tile benches' 1 nA conversions
+at tt 27 C (bench tile runs three, the sign-off's schematic half a fourth), the tile
+sign-off run by test_incremental2 beside make tile's, and shorter settling where no
+packet line is taken.
