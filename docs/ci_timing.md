@@ -161,7 +161,7 @@ incremental2 502 s after them).  What issue 32 added, in core seconds on a quiet
 - the nonlinearity row's packet lines: six 22-clock 1 nA conversions in bench tile; the
   full-scale conversions from 17 to 22 clocks (6 settling clocks, at 9 points pre and 4
   post); one more 22-clock conversion on the C extraction (fs 85 C).
-The same suite on eight cores: see below.  The next cuts: the tile benches' 1 nA conversions
+The same suite unpinned on the 8-core machine (`HOME=<empty> bash .ci/run`, fresh clone of 512acd1, the wall limit gone): **395 passed, 15 xfailed (the open list's fifteen), 0 skipped, open list printed last; pytest 1903 s, CI wall 1929 s (32 min)**; make tile inside it 1664 s, the case's transients 1447 s (on the other workers meanwhile).  A two-core run of this tree was not completed in the session: at the rates above it would take ~100 minutes, inside the CI's 120 but over the brief's 60.  The next cuts: the tile benches' 1 nA conversions
 at tt 27 C (bench tile runs three, the sign-off's schematic half a fourth), the tile
 sign-off run by test_incremental2 beside make tile's, and shorter settling where no
 packet line is taken.
