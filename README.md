@@ -146,4 +146,6 @@ See `vufemtoamp check` and the open issues for what is measured and what is not 
 - Design notes and the designers' reports: `docs/design/`.
 
 The current tile datasheet (generated) is `docs/datasheet/datasheet.md`, its LEF
-`docs/vfa_tile.lef`; the CI time per stage on two cores is in `docs/ci_timing.md`.
+`docs/vfa_tile.lef`; the CI time per stage on two cores is in `docs/ci_timing.md`.  Since
+issue 32 `make test` is over the brief's 60 minutes on two cores (~100 minutes estimated;
+32 minutes on eight): the handed-over case c-nl-packet alone is ~30 core-minutes.
