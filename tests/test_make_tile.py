@@ -221,6 +221,18 @@ def test_nonlinearity_is_the_whole_tiles_packet_per_current(made):
     # the block alone on ideal references reports its own figure beside it
     blk = [f for f in made.result("modulator")["figures"] if f["row"] == "modulator_nonlinearity"]
     assert blk and not [f for f in made.result("modulator")["figures"] if f["row"] == "nonlinearity"]
+    # and its sign-off gate (post.BLOCK_LIMITS, the row's limit) agrees with its post figure
+    # (whether that passes is the open list's: test_modulator_alone_post_nonlinearity_...)
+    import json
+    from vufemtoamp.blocks.modulator.post import BLOCK_LIMITS
+    lim = BLOCK_LIMITS["modulator_nonlinearity"]["max"]
+    assert lim == row.max
+    rep = json.loads((made.build / "signoff" / "modulator" / "report.json").read_text())
+    gates = [r for r in rep["rows"] if r["check"].startswith("post modulator_nonlinearity")]
+    assert {r["check"].split()[2] for r in gates} == {"tt", "ll"}, gates
+    for r in gates:
+        post = float(r["figure"].split("post")[1].split()[0])
+        assert (r["status"] == "PASS") == (post <= lim), r
 
 
 @pytest.mark.xfail(strict=True, reason="open list: nonlinearity_post_fs85 (spec/open.toml)")
@@ -240,19 +252,15 @@ def test_post_layout_nonlinearity_at_fs_85c(made):
 def test_modulator_alone_post_nonlinearity_inside_the_rows_limit(made):
     """The modulator block alone, on its own GDS's C extraction with ideal bench
     references (make tile's signoff modulator): the packet line's nonlinearity at tt and
-    ll 27 C, held to the row's limit (post.BLOCK_LIMITS).  Measured 0.62 / 0.68 %: the
-    block's own layout couples p to vo by 2.06 fF (the tile's floorplan 0.68 fF)."""
+    ll 27 C, held to the row's limit (post.BLOCK_LIMITS; the gate's agreement with its
+    figure is held in test_nonlinearity_is_the_whole_tiles_packet_per_current).  Measured
+    0.62 / 0.68 %: the block's own layout couples p to vo by 2.06 fF (the tile's floorplan
+    0.68 fF)."""
     import json
-    from vufemtoamp.blocks.modulator.post import BLOCK_LIMITS
     rep = json.loads((made.build / "signoff" / "modulator" / "report.json").read_text())
     rows = [r for r in rep["rows"] if r["check"].startswith("post modulator_nonlinearity")]
-    assert {r["check"].split()[2] for r in rows} == {"tt", "ll"}, rows
-    lim = BLOCK_LIMITS["modulator_nonlinearity"]["max"]
-    assert lim == ROWS["nonlinearity"].max
+    assert rows
     for r in rows:
-        # the figure is the post one, and the gate agrees with it
-        post = float(r["figure"].split("post")[1].split()[0])
-        assert (r["status"] == "PASS") == (post <= lim), r
         assert r["status"] == "PASS", r
 
 

@@ -23,7 +23,6 @@ bench tile, linearity.py on its own 16-clock conversions at 1 nA and 0.9 FS, rel
 transient options) predicts the growth per nA, and the behavioural loop the reading at 2.5 nA;
 both must agree with this deck's (a factor 2 or a sign apart fails).
 """
-import fcntl
 import json
 import os
 import subprocess
@@ -107,21 +106,17 @@ def _gen_netlist(out: Path) -> Path:
 
 
 def _case_packets(tmp_path_factory) -> dict:
-    """The case's two transients, once per test run: the first test to ask (the
-    "nl_packet_case" group, early on its worker) runs them into this run's shared folder
-    under a file lock; the package comparison (in the "make_tile" group, after make tile
-    on the other worker) finds them there or waits for them."""
-    d = characterized.shared_dir(tmp_path_factory).with_name("nl_packet_case")
-    d.mkdir(parents=True, exist_ok=True)
-    done = d / "packets.json"
-    with open(d / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not done.is_file():
-            net = _gen_netlist(d / "gen")
-            with ThreadPoolExecutor(max_workers=len(CURRENTS)) as pool:
-                res = list(pool.map(lambda i: _run(d / f"{i:g}", net, i), CURRENTS))
-            done.write_text(json.dumps([[i, float(q), n] for i, (q, n) in zip(CURRENTS, res)]))
-    return {i: (q, n) for i, q, n in json.loads(done.read_text())}
+    """The case's two transients, once per test run (characterized.once): the first test
+    to ask (the "nl_packet_case" group, early on its worker) runs them into this run's
+    shared folder; the package comparison (in the "make_tile" group, after make tile on
+    the other worker) finds them there or waits for them."""
+    def run(d: Path) -> list:
+        net = _gen_netlist(d / "gen")
+        with ThreadPoolExecutor(max_workers=len(CURRENTS)) as pool:
+            res = list(pool.map(lambda i: _run(d / f"{i:g}", net, i), CURRENTS))
+        return [[i, float(q), n] for i, (q, n) in zip(CURRENTS, res)]
+    rows = characterized.once(characterized.shared_dir(tmp_path_factory, "nl_packet_case"), run)
+    return {i: (q, n) for i, q, n in rows}
 
 
 def test_the_case_is_the_one_handed_over():

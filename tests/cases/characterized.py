@@ -30,32 +30,43 @@ class Characterized:
         return json.loads((self.build / "results" / f"{bench}.json").read_text())
 
 
-def shared_dir(tmp_path_factory) -> Path:
+def shared_dir(tmp_path_factory, name: str = "make_tile") -> Path:
+    """This run's folder `name`, shared by its xdist workers (this process's otherwise)."""
     base = tmp_path_factory.getbasetemp()
-    return (base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base) / "make_tile"
+    return (base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base) / name
+
+
+def once(folder: Path, compute):
+    """compute(folder) once per test run, whichever worker asks first: it runs under the
+    folder's file lock and its JSON result is kept (done.json); later callers, on any
+    worker, wait for the lock and read it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    done = folder / "done.json"
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not done.is_file():
+            done.write_text(json.dumps(compute(folder)))
+    return json.loads(done.read_text())
+
+
+def _make_tile(d: Path) -> dict:
+    from vufemtoamp import stages
+    old = os.environ.get("VUFEMTOAMP_BUILD")
+    os.environ["VUFEMTOAMP_BUILD"] = str(d / "build")
+    buf = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(buf):
+            rc = stages.run(False, str(d / "out") + "/")
+    finally:
+        if old is None:
+            os.environ.pop("VUFEMTOAMP_BUILD", None)
+        else:
+            os.environ["VUFEMTOAMP_BUILD"] = old
+    (d / "make_tile.log").write_text(buf.getvalue())
+    return {"rc": rc}
 
 
 def get(tmp_path_factory) -> Characterized:
-    from vufemtoamp import stages
     d = shared_dir(tmp_path_factory)
-    d.mkdir(parents=True, exist_ok=True)
-    build, out = d / "build", d / "out"
-    with open(d / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = d / "done.json"
-        if not done.is_file():
-            old = os.environ.get("VUFEMTOAMP_BUILD")
-            os.environ["VUFEMTOAMP_BUILD"] = str(build)
-            buf = io.StringIO()
-            try:
-                with contextlib.redirect_stdout(buf):
-                    rc = stages.run(False, str(out) + "/")
-            finally:
-                if old is None:
-                    os.environ.pop("VUFEMTOAMP_BUILD", None)
-                else:
-                    os.environ["VUFEMTOAMP_BUILD"] = old
-            (d / "make_tile.log").write_text(buf.getvalue())
-            done.write_text(json.dumps({"rc": rc}))
-    return Characterized(build, out, (d / "make_tile.log").read_text(),
-                         json.loads((d / "done.json").read_text())["rc"])
+    rc = once(d, _make_tile)["rc"]
+    return Characterized(d / "build", d / "out", (d / "make_tile.log").read_text(), rc)
