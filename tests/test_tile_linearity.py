@@ -93,3 +93,19 @@ def test_the_rows_conditions_name_the_points_the_benches_measure():
     assert f"post-layout (C extraction) at {post}" in cond, cond
     assert (f"({linearity.LINE_CYCLES} clocks each after {SETTLE_CYCLES} settling clocks)"
             in cond and "a 1 nA and a 0.9 FS conversion" in cond), cond
+
+
+@pytest.mark.parametrize("rid", ["nonlinearity", "modulator_nonlinearity"])
+def test_the_sign_off_gates_just_past_the_limit(rid):
+    """The sign-off's post rows for the tile's row and the block alone's own limit
+    (modulator post.BLOCK_LIMITS, carried in the hook's data): a figure 1e-4 past 0.5 %
+    FAILS, 1e-4 inside PASSES, at a FET and at an R/C corner."""
+    from vufemtoamp.blocks.modulator.post import BLOCK_LIMITS
+    from vufemtoamp.results import BenchResult, Figure
+    from vufemtoamp.signoff import flow
+    for corner in ("fs", "ll"):
+        for v, ok in ((0.5 * (1 + 1e-4), False), (0.5 * (1 - 1e-4), True)):
+            post = BenchResult("x_post", [Figure(rid, v, "%", corner, 85.0, view="post")],
+                               data={"block_limits": BLOCK_LIMITS})
+            (r,) = flow.post_rows(None, post)
+            assert (r.status == "PASS") == ok, (rid, corner, v, r)
