@@ -115,7 +115,7 @@ echo "@@ c $&i"
 .end
 """)
         out = subprocess.run([tech.tool("ngspice"), "-b", deck.name], cwd=tmp_path,
-                             capture_output=True, text=True, timeout=300).stdout
+                             capture_output=True, text=True).stdout
         i = float(re.search(r"@@ c (\S+)", out).group(1))
         assert -i * 1e-6 == pytest.approx(c_f, rel=2e-3), (c, out[-500:])
 

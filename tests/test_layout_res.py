@@ -53,8 +53,7 @@ echo "@@ r $&r"
 .endc
 .end
 """)
-    p = subprocess.run([tech.tool("ngspice"), "-b", str(deck)], capture_output=True, text=True,
-                       timeout=300)
+    p = subprocess.run([tech.tool("ngspice"), "-b", str(deck)], capture_output=True, text=True)
     r = float(next(l.split()[2] for l in p.stdout.splitlines() if l.startswith("@@ r")))
     assert r == pytest.approx(Res(60).r_ohm, rel=1e-3)
     assert 4.4e5 < r < 4.45e5

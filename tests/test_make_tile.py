@@ -39,6 +39,16 @@ def made(tmp_path_factory):
     return characterized.get(tmp_path_factory)
 
 
+def test_every_stage_ran(made):
+    """No stage stopped make tile (an exception, a killed run): the failing stage's own
+    lines and its log's tail are the message, so that CI says why (the CI run after issue
+    32 showed only the files the stop left missing)."""
+    said = [ln for ln in made.log.splitlines()
+            if "could not run" in ln or ": exit " in ln or ln.startswith("    ")]
+    assert "no datasheet" not in made.log, "\n".join(said) or made.log[-3000:]
+    assert not [ln for ln in said if "could not run" in ln], "\n".join(said)
+
+
 def test_every_row_measured_and_passing_but_the_open_list(made):
     verdicts = {v.id: v for v in check.run_check(made.build / "results")}
     assert set(verdicts) == set(ROWS)

@@ -76,7 +76,7 @@ def test_verilog_tools_accept(tile_views, cmd):
 def _netlist(d: Path) -> str:
     cmd = ["xschem", "-n", "-s", "-q", "-x", "-r", "-o", str(d),
            "--rcfile", str(d / "xschemrc"), str(d / f"tb_{CELL}.sch")]
-    r = subprocess.run(cmd, capture_output=True, text=True, cwd=d, timeout=120)
+    r = subprocess.run(cmd, capture_output=True, text=True, cwd=d)
     assert r.returncode == 0, r.stdout + r.stderr
     return (d / f"tb_{CELL}.spice").read_text()
 
@@ -97,7 +97,7 @@ def test_tile_transient_counts(tile_views):
     d, _ = tile_views
     _netlist(d)
     r = subprocess.run(["ngspice", "-b", f"tb_{CELL}.spice"], capture_output=True,
-                       text=True, cwd=d, timeout=1200)
+                       text=True, cwd=d)
     m = re.search(r"@@ count\s+(\S+)", r.stdout)
     assert m, r.stdout[-3000:] + r.stderr[-3000:]
     count = int(float(m.group(1)))

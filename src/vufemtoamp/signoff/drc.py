@@ -93,25 +93,24 @@ def parse_lyrdb(path: Path) -> Counter:
     return n
 
 
-def _run(cmd: list[str], log: Path, timeout_s: float, cwd: Path | None = None) -> str:
-    try:
-        p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout_s, cwd=cwd)
-    except subprocess.TimeoutExpired as e:
-        raise DrcError(f"{cmd[0]} timed out after {timeout_s} s") from e
+def _run(cmd: list[str], log: Path, cwd: Path | None = None) -> str:
+    # no wall-clock limit (limits by count, never by seconds): each checker ends by itself
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=cwd,
+                       stdin=subprocess.DEVNULL)
     log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if p.returncode != 0:
         raise DrcError(f"{Path(cmd[0]).name} exited {p.returncode}; see {log}")
     return p.stdout
 
 
-def run_klayout_mr(gds: Path, cell: str, out: Path, threads: int, timeout_s: float) -> Counter:
+def run_klayout_mr(gds: Path, cell: str, out: Path, threads: int) -> Counter:
     deck = tech.kit_file("klayout", "drc", "sky130A_mr.drc")
     rep = out / "klayout_mr.lyrdb"
     rep.unlink(missing_ok=True)
     _run([tech.tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={gds}",
           "-rd", f"top_cell={cell}", "-rd", f"report={rep}", "-rd", "feol=true",
           "-rd", "beol=true", "-rd", "offgrid=true", "-rd", f"thr={threads}"],
-         out / "klayout_mr.log", timeout_s)
+         out / "klayout_mr.log")
     return parse_lyrdb(rep)
 
 
@@ -151,13 +150,13 @@ def fe_deck(threads: int) -> Path:
     return deck
 
 
-def run_klayout_fe(gds: Path, cell: str, out: Path, threads: int, timeout_s: float) -> Counter:
+def run_klayout_fe(gds: Path, cell: str, out: Path, threads: int) -> Counter:
     deck = fe_deck(threads)
     rep = out / "klayout_fe.lyrdb"
     rep.unlink(missing_ok=True)
     try:
         _run([tech.tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={gds}",
-              "-rd", f"report={rep}"], out / "klayout_fe.log", timeout_s)
+              "-rd", f"report={rep}"], out / "klayout_fe.log")
     finally:
         deck.unlink(missing_ok=True)
         deck.parent.rmdir()
@@ -167,13 +166,13 @@ def run_klayout_fe(gds: Path, cell: str, out: Path, threads: int, timeout_s: flo
 _WHY = re.compile(r"^@@why (\d+)\t(.*)$")
 
 
-def run_magic(gds: Path, cell: str, out: Path, timeout_s: float) -> Counter:
+def run_magic(gds: Path, cell: str, out: Path) -> Counter:
     script = out / "magic_drc.tcl"
     script.write_text(string.Template((HERE / "magic_drc.tcl").read_text())
                       .substitute(gds=str(gds), cell=cell))
     rc = tech.kit_file("magic", "sky130A.magicrc")
     stdout = _run([tech.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                  out / "magic_drc.log", timeout_s, cwd=out)
+                  out / "magic_drc.log", cwd=out)
     if "@@total" not in stdout:
         raise DrcError(f"Magic DRC printed no total; see {out / 'magic_drc.log'}")
     bb = re.search(r"@@bbox (-?\d+) (-?\d+) (-?\d+) (-?\d+)", stdout)
@@ -194,7 +193,7 @@ def run_magic(gds: Path, cell: str, out: Path, timeout_s: float) -> Counter:
 
 def run_drc(gds: str | Path, cell: str, out: str | Path | None = None,
             checkers: tuple[str, ...] = CHECKERS, threads: int | None = None,
-            devices=None, timeout_s: float = 1800.0) -> DrcResult:
+            devices=None) -> DrcResult:
     """Run the named checkers on cell in gds; reports go to out (default build/drc/<cell>)."""
     from ..layout import checks
     gds = Path(gds).resolve()
@@ -207,9 +206,9 @@ def run_drc(gds: str | Path, cell: str, out: str | Path | None = None,
     if bad:
         raise ValueError(f"unknown checker(s) {sorted(bad)}: expected {CHECKERS}")
     jobs = {
-        "klayout_mr": lambda: run_klayout_mr(gds, cell, out, thr, timeout_s),
-        "klayout_fe": lambda: run_klayout_fe(gds, cell, out, thr, timeout_s),
-        "magic": lambda: run_magic(gds, cell, out, timeout_s),
+        "klayout_mr": lambda: run_klayout_mr(gds, cell, out, thr),
+        "klayout_fe": lambda: run_klayout_fe(gds, cell, out, thr),
+        "magic": lambda: run_magic(gds, cell, out),
         "own": lambda: Counter(checks.implant_check(gds, cell, devices)),
     }
     import time

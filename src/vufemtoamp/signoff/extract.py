@@ -50,8 +50,7 @@ class Extraction:
     log: Path
 
 
-def run_magic(gds: str | Path, cell: str, workdir: str | Path, mode: str,
-              timeout_s: float = 900.0) -> Extraction:
+def run_magic(gds: str | Path, cell: str, workdir: str | Path, mode: str) -> Extraction:
     """Extract `cell` from `gds` with Magic into workdir/<cell>.<mode>.spice."""
     if mode not in MODES:
         raise ValueError(f"extraction mode '{mode}': expected one of {', '.join(MODES)}")
@@ -72,13 +71,12 @@ def run_magic(gds: str | Path, cell: str, workdir: str | Path, mode: str,
     tcl.write_text(script)
     log = wd / f"magic_{mode}.log"
     t0 = time.monotonic()
-    try:
-        p = subprocess.run([tech.tool("magic"), "-dnull", "-noconsole", "-rcfile",
-                            str(magicrc()), tcl.name], cwd=wd, capture_output=True,
-                           text=True, timeout=timeout_s, stdin=subprocess.DEVNULL)
-        rc, text = p.returncode, p.stdout + p.stderr
-    except subprocess.TimeoutExpired as e:
-        rc, text = -9, f"timeout after {timeout_s} s\n{e.stdout or ''}"
+    # no wall-clock limit: Magic in batch on a script ends by itself (a loaded two-core CI
+    # took over 900 s for the whole tile, issue 32's CI run)
+    p = subprocess.run([tech.tool("magic"), "-dnull", "-noconsole", "-rcfile",
+                        str(magicrc()), tcl.name], cwd=wd, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    rc, text = p.returncode, p.stdout + p.stderr
     log.write_text(text)
     secs = time.monotonic() - t0
     if rc != 0 or not out.is_file():

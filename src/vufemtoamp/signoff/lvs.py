@@ -99,8 +99,7 @@ class LvsVerdict:
 
 # --- netgen ------------------------------------------------------------------
 
-def run_netgen(layout: Path, schematic: Path, cell: str, workdir: Path,
-               timeout_s: float = 600.0) -> tuple[Path, Path, float]:
+def run_netgen(layout: Path, schematic: Path, cell: str, workdir: Path) -> tuple[Path, Path, float]:
     """netgen in batch with the kit setup: returns (text report, JSON report, seconds)."""
     report = workdir / f"{cell}.lvs.report"
     rjson = report.with_suffix(".json")
@@ -114,7 +113,7 @@ def run_netgen(layout: Path, schematic: Path, cell: str, workdir: Path,
     tcl.write_text(script)
     t0 = time.monotonic()
     p = subprocess.run([tech.tool("netgen"), "-batch", "source", str(tcl)], cwd=workdir,
-                       capture_output=True, text=True, timeout=timeout_s,
+                       capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
     (workdir / "netgen.log").write_text(p.stdout + p.stderr)
     if not report.is_file() or not rjson.is_file():

@@ -202,12 +202,12 @@ def available_cores() -> int:
 _SLOTS = threading.BoundedSemaphore(available_cores())
 
 
-def _run_one(job: Job, root: Path, timeout_s: float | None) -> SimResult:
+def _run_one(job: Job, root: Path) -> SimResult:
     with _SLOTS:
-        return _run_one_now(job, root, timeout_s)
+        return _run_one_now(job, root)
 
 
-def _run_one_now(job: Job, root: Path, timeout_s: float | None) -> SimResult:
+def _run_one_now(job: Job, root: Path) -> SimResult:
     wd = root / job.name
     wd.mkdir(parents=True, exist_ok=True)
     deck = wd / "deck.sp"
@@ -218,23 +218,21 @@ def _run_one_now(job: Job, root: Path, timeout_s: float | None) -> SimResult:
     # One OpenMP thread per ngspice: the runner already fills every core with jobs, and
     # ngspice's own threads fighting them cost ~50 % more CPU per run.
     env = dict(os.environ, SPICE_ASCIIRAWFILE="0", OMP_NUM_THREADS="1")
-    try:
-        p = subprocess.run([tech.tool("ngspice"), "-b", deck.name], cwd=wd, env=env,
-                           capture_output=True, text=True, timeout=timeout_s)
-        rc, log = p.returncode, p.stdout + p.stderr
-    except subprocess.TimeoutExpired as e:
-        rc, log = -9, f"timeout after {timeout_s} s\n{e.stdout or ''}"
+    p = subprocess.run([tech.tool("ngspice"), "-b", deck.name], cwd=wd, env=env,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    rc, log = p.returncode, p.stdout + p.stderr
     (wd / "ngspice.log").write_text(log)
     return SimResult(job, wd, rc, time.monotonic() - t0, parse_measures(log), log)
 
 
 def run(jobs: list[Job], root: str | Path, parallel: int | None = None,
-        progress: bool = True, timeout_s: float | None = None,
+        progress: bool = True,
         label: str = "sim") -> list[SimResult]:
     """Run every job (in parallel over all cores by default); results in job order.
     A job is bounded by its own length (clocks, steps), not by the wall clock: a 900 s
     wall limit killed make tile's 60-clock recovery transient on a loaded two-core CI
-    (exit -9 after 900.3 s, issue 32's CI run); timeout_s only where a caller asks."""
+    (exit -9 after 900.3 s, issue 32's CI run), and the tile bench's own 900 s limit
+    killed its conversions on the CI run after it: no wall-clock limit anywhere."""
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     names = [j.name for j in jobs]
@@ -244,7 +242,7 @@ def run(jobs: list[Job], root: str | Path, parallel: int | None = None,
     results: dict[str, SimResult] = {}
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=n) as pool:
-        futs = {pool.submit(_run_one, j, root, timeout_s): j for j in jobs}
+        futs = {pool.submit(_run_one, j, root): j for j in jobs}
         for k, f in enumerate(as_completed(futs), 1):
             r = f.result()
             results[r.job.name] = r

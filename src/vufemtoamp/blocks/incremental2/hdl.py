@@ -40,8 +40,7 @@ def run_verilog(convs: list[tuple], k_q: int, frac: int, work: Path,
     p = subprocess.run(cmd, cwd=work, capture_output=True, text=True)
     if p.returncode != 0:
         raise HdlError(f"iverilog: {p.stderr.strip()[:400]}")
-    p = subprocess.run(["vvp", "-n", "tbsim"], cwd=work, capture_output=True, text=True,
-                       timeout=600)
+    p = subprocess.run(["vvp", "-n", "tbsim"], cwd=work, capture_output=True, text=True)
     (work / "vvp.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or "ERROR" in p.stdout:
         raise HdlError(f"vvp: {(p.stdout + p.stderr).strip()[:400]}")

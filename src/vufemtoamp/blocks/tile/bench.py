@@ -151,9 +151,10 @@ def _sel(tap: int, vdd: float) -> dict[str, float]:
     return {f"sel{b}": vdd if (tap >> b) & 1 else 0 for b in range(3)}
 
 
-def _run(jobs: list[runner.Job], root: Path, label: str,
-         timeout_s: float = 900.0) -> list[runner.SimResult]:
-    return runner.run_checked(jobs, root, label=label, timeout_s=timeout_s)
+def _run(jobs: list[runner.Job], root: Path, label: str) -> list[runner.SimResult]:
+    # no wall-clock limit: each run is bounded by its clocks (a 900 s limit killed the
+    # conversions on a loaded two-core CI, the run after issue 32)
+    return runner.run_checked(jobs, root, label=label)
 
 
 # --- power ---------------------------------------------------------------------------
@@ -435,8 +436,7 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
         f_rec = pool.submit(overrange.recovery, tile, *opts[0], mod.full_scale_drawn_a,
                             1e-9, root / "recovery")
         f_fs = pool.submit(fs_and_over)
-        f_conv = pool.submit(_run, jobs, root / "tran", "tile conversions",
-                             timeout_s=max(900.0, 20.0 * cycles))
+        f_conv = pool.submit(_run, jobs, root / "tran", "tile conversions")
         # the packet line's second current (1 nA) at every full-scale point (issue 32)
         lpts = [pt for pt in fpts if pt in linearity.SHORT_POINTS] if short else fpts
         f_low = pool.submit(linearity.run_low, tile, lpts, root / "line", dut)

@@ -216,7 +216,7 @@ def parse(r: runner.SimResult, p: runner.SimResult, lpf: LogLpf | None = None,
 
 def run(tile: Tile | None = None, points=(("tt", 27.0),), root: Path | None = None,
         tap: int = CHAIN_TAP, ib_guess_a: float = 1e-12, lpf: LogLpf | None = None,
-        k: int = STACK_K, strict: bool = True, timeout_s: float = 1800) -> list[Chain]:
+        k: int = STACK_K, strict: bool = True) -> list[Chain]:
     """The chain at each (corner, T); strict: a run that fails raises, else it is named on
     stderr and left out."""
     from . import bench as tb
@@ -226,9 +226,9 @@ def run(tile: Tile | None = None, points=(("tt", 27.0),), root: Path | None = No
     jobs = [job(tile, c, t, tap, ib_guess_a, lpf, k) for c, t in points]
     jobs += [probe_job(c, t, lpf) for c, t in points]
     if strict:
-        res = tb._run(jobs, root, "tile lpf chain", timeout_s=timeout_s)
+        res = tb._run(jobs, root, "tile lpf chain")
     else:
-        res = runner.run(jobs, root, label="tile lpf chain", timeout_s=timeout_s)
+        res = runner.run(jobs, root, label="tile lpf chain")
         for r in res:
             if not r.ok:
                 print(f"{r.job.name}: did not run to the end: {r.error}", file=sys.stderr)
@@ -332,7 +332,6 @@ def main(argv: list[str] | None = None) -> int:
     a.add_argument("--k", type=int, default=STACK_K)
     a.add_argument("--half", action="store_true", help="the filter's C drawn at half area")
     a.add_argument("--area", action="store_true", help="draw the proposal, print its box")
-    a.add_argument("--timeout", type=float, default=900.0, help="s per run")
     a.add_argument("-o", "--out", default=None)
     o = a.parse_args(argv)
     if o.area:
@@ -346,7 +345,7 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     pts = [(c, float(t)) for c in o.corners.split(",") for t in o.temps.split(",")]
     rows = run(Tile(), pts, o.out, o.tap, o.ib_guess, LogLpf(c_half=o.half), o.k,
-               strict=False, timeout_s=o.timeout)
+               strict=False)
     print(table(rows))
     return 0
 

@@ -54,7 +54,7 @@ def kit_density(gds: Path, cell: str, wd: Path) -> tuple[int, str]:
     rep = wd / "density.lyrdb"
     p = subprocess.run([tech.tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={gds}",
                         "-rd", f"top_cell={cell}", "-rd", f"report={rep}"],
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True)
     (wd / "density.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not rep.is_file():
         raise RuntimeError(f"kit density deck failed (exit {p.returncode}); see {wd}/density.log")
