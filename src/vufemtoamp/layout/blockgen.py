@@ -395,18 +395,22 @@ def _order_rows(fixed: list[Item], rows: list[Item], wt: dict[str, int]) -> list
 
     def share(a: set, b: set) -> int:
         return sum(1 + wt.get(n, 0) for n in a & b)
-    left = list(range(len(rows)))
+    # every pair's share once (the reversals below re-read them ~10^5 times per tile)
+    n = len(rows)
+    pair = [[share(nets[a], nets[b]) for b in range(n)] for a in range(n)]
+    from_anchor = [share(anchor, nets[j]) for j in range(n)]
+    left = list(range(n))
     path: list[int] = []
-    prev = anchor
+    prev: int | None = None
     while left:
-        k = max(left, key=lambda j: (share(prev, nets[j]), -j))
+        k = max(left, key=lambda j: (from_anchor[j] if prev is None else pair[prev][j], -j))
         path.append(k)
         left.remove(k)
-        prev = nets[k]
+        prev = k
 
     def total(p: list[int]) -> int:
-        s = share(anchor, nets[p[0]]) if fixed else 0
-        return s + sum(share(nets[a], nets[b]) for a, b in zip(p, p[1:]))
+        s = from_anchor[p[0]] if fixed else 0
+        return s + sum(pair[a][b] for a, b in zip(p, p[1:]))
     best = total(path)
     for _ in range(8):
         improved = False

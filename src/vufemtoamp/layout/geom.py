@@ -49,11 +49,14 @@ class Box:
     y1: int
 
     def __post_init__(self) -> None:
-        if not (self.x0 < self.x1 and self.y0 < self.y1):
+        # the same checks unrolled: ~5 M Boxes per whole-tile draw
+        x0, y0, x1, y1 = self.x0, self.y0, self.x1, self.y1
+        if not (x0 < x1 and y0 < y1):
             raise ValueError(f"empty or inverted box {self}")
-        for v in (self.x0, self.y0, self.x1, self.y1):
-            if not isinstance(v, int) or v % GRID_NM:
-                raise ValueError(f"box {self} off the {GRID_NM} nm grid")
+        if not (isinstance(x0, int) and isinstance(y0, int) and isinstance(x1, int)
+                and isinstance(y1, int)) or x0 % GRID_NM or y0 % GRID_NM or x1 % GRID_NM \
+                or y1 % GRID_NM:
+            raise ValueError(f"box {self} off the {GRID_NM} nm grid")
 
     @property
     def w(self) -> int:
@@ -90,6 +93,16 @@ class Box:
 
     def um(self) -> tuple[float, float, float, float]:
         return (self.x0 / 1000, self.y0 / 1000, self.x1 / 1000, self.y1 / 1000)
+
+
+def _unchecked(x0: int, y0: int, x1: int, y1: int) -> Box:
+    """A Box whose checks its caller has already made (Layout.place)."""
+    b = object.__new__(Box)
+    object.__setattr__(b, "x0", x0)
+    object.__setattr__(b, "y0", y0)
+    object.__setattr__(b, "x1", x1)
+    object.__setattr__(b, "y1", y1)
+    return b
 
 
 @dataclass(frozen=True)
@@ -146,13 +159,13 @@ class Layout:
         return p
 
     def bbox(self, layers: tuple[str, ...] | None = None) -> Box:
+        # min/max over the coordinates directly: the union of Box pairs built one Box per
+        # shape (40 % of a whole-tile draw, ~10 M Box checks); the same box
         boxes = [b for k, v in self.shapes.items() if layers is None or k in layers for b in v]
         if not boxes:
             raise ValueError(f"{self.name}: empty layout")
-        out = boxes[0]
-        for b in boxes[1:]:
-            out = out.union(b)
-        return out
+        return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes),
+                   max(b.x1 for b in boxes), max(b.y1 for b in boxes))
 
     def place(self, other: "Layout", dx: int = 0, dy: int = 0, mirror: bool = False,
               prefix: str | None = None, pins: bool = False) -> None:
@@ -164,9 +177,23 @@ class Layout:
         """
         def tr(b: Box) -> Box:
             return (b.mirrored_x() if mirror else b).moved(dx, dy)
+        on_grid = (isinstance(dx, int) and isinstance(dy, int) and not dx % GRID_NM
+                   and not dy % GRID_NM)
         for layer, boxes in other.shapes.items():
-            for b in boxes:
-                self.rect(layer, tr(b))
+            if not on_grid or not boxes:
+                for b in boxes:
+                    self.rect(layer, tr(b))      # checked: an off-grid move raises here
+                continue
+            # a checked box moved by an on-grid offset (and mirrored) is a checked box:
+            # built without re-checking (~3.6 M per whole-tile draw), in the same order
+            self.rect(layer, tr(boxes[0]))
+            dst = self.shapes[layer]
+            if mirror:
+                dst.extend(_unchecked(dx - b.x1, b.y0 + dy, dx - b.x0, b.y1 + dy)
+                           for b in boxes[1:])
+            else:
+                dst.extend(_unchecked(b.x0 + dx, b.y0 + dy, b.x1 + dx, b.y1 + dy)
+                           for b in boxes[1:])
         for d in other.devices:
             self.devices.append(d.moved(dx, dy, mirror))
         if prefix is not None:
