@@ -165,3 +165,40 @@ The same suite unpinned on the 8-core machine (`HOME=<empty> bash .ci/run`, fres
 at tt 27 C (bench tile runs three, the sign-off's schematic half a fourth), the tile
 sign-off run by test_incremental2 beside make tile's, and shorter settling where no
 packet line is taken.
+
+
+## The CI run after issue 32 failed; measured again on two cores (2026-12-17, evening)
+
+The project's CI (two cores) failed on f932705 after 2326 s: `make tile` stopped at
+`bench tile` and `signoff tile` ("stages with a FAIL or an error"), and every test reading
+make tile's results failed on a missing file.  Cause: the tile bench kept a wall-clock
+limit of its own, 900 s per ngspice run (`blocks/tile/bench.py` `_run`), after the runner's
+was removed; on two loaded cores the whole-tile transients take longer than that.  Every
+wall-clock limit is gone (the tile bench, Magic extraction, the three DRC checkers, netgen,
+KLayout's density deck, vvp, and the tests' ngspice/xschem calls):
+`tests/test_no_wall_clock.py` reads the sources for one, and
+`tests/test_make_tile.py::test_every_stage_ran` prints the stopped stage's log tail, so that
+CI says why next time.
+
+`HOME=<empty> taskset -c 0,1 bash .ci/run` on a fresh clone of c03a957 (the limits gone;
+the machine otherwise quiet for its first hour): **nproc 2; 400 passed, 15 xfailed (the
+open list's fifteen), 0 skipped; pytest 5501 s, CI wall 5533 s (92 min)** -- inside CI's
+120 minutes, over the brief's 60.  `make tile` inside it 4254 s (bench tile 3279 s, signoff
+tile 1659 s, bench modulator 749 s, bench incremental2 452 s, the rest under 330 s each);
+the case c-nl-packet's two transients 1559 s, on the other worker meanwhile.  Slowest
+after those: test_blocks' tile determinism 440 s (waiting on the shared draw), test_cli's
+`gen` 227 s and 143 s, test_floorplan's hierarchical tile 172 s.
+
+A whole-tile layout draw took 92 s (profiled; 10 M `Box` checks in `Layout.bbox` and
+the moves of `Layout.place`, and the row order's pair shares recomputed): c27447c draws
+the same GDS, byte for byte, in 42 s.  CI draws the tile about fifteen times (make tile's
+sign-off and datasheet, the option and size variants, the faults, the floorplan).
+
+The same on a fresh clone of c27447c (the faster draw; the machine quiet after its first
+half hour, when the c03a957 run above ended): **nproc 2; 400 passed, 15 xfailed, 0
+skipped, open list printed last; pytest 4344 s, CI wall 4365 s (73 min)**, inside CI's 120
+minutes, over the brief's 60.  `make tile` inside it 3377 s, the case's transients 1510 s;
+test_blocks' tile determinism 156 s (was 440 s).  The two runs overlapped for 30 minutes
+on the same 8-core machine (cores 0,1 and 2,3), so neither is a clean floor; the brief's
+60 minutes needs about a quarter of the work cut, first where CI simulates the same thing
+twice (the block tests beside make tile's stages of the same blocks).
