@@ -93,20 +93,21 @@ def test_packet_coupling_to_vo_bends_the_transfer():
     assert np.max(np.abs(err)) > 0.5e-2
 
 
-def test_caps_from_extraction_reads_mims_and_wiring():
+def test_params_from_extraction_takes_the_layouts_caps():
+    """Cint = MIM + iin-vo wiring, Cref the MIM, p-vo coupling carried (the capacitors
+    themselves: tests/test_mimcaps.py, the one reader)."""
     from pathlib import Path
-    from vufemtoamp.blocks.modulator.behavioural import caps_from_extraction, params_from_extraction
+    from types import SimpleNamespace
+    from vufemtoamp.blocks.modulator.behavioural import params_from_extraction
     from vufemtoamp.devices import Mim
-    net = Path(__file__).with_name("cases") / "modulator_extracted_caps.spice"
-    c = caps_from_extraction(net)
+    cases = Path(__file__).with_name("cases")
+    sch = SimpleNamespace(cell="vfa_modulator",
+                          pins=("vdd", "vss", "vnsh", "vrefp", "ibias", "clk", "iin", "vo", "bit"),
+                          spice=lambda: (cases / "modulator_extracted_caps_schematic.spice").read_text())
     unit = Mim(4.85, 4.85).c_f
-    assert c["cint_mim_f"] == pytest.approx(2 * unit) and c["cref_mim_f"] == pytest.approx(unit)
-    assert c["c_int_wiring_f"] == pytest.approx(5e-15)
-    assert c["c_p_fixed_f"] == pytest.approx(3e-15)      # p-vss 2f, p-vnsh 1f (R+C .t/.n)
-    assert c["c_p_vo_f"] == pytest.approx(4e-15)
-    assert c["c_p_other_f"] == pytest.approx(0.5e-15)
-    p, _ = params_from_extraction(net, LoopParams())
+    p, c = params_from_extraction(cases / "modulator_extracted_caps.spice", sch, LoopParams())
     assert p.cint_f == pytest.approx(2 * unit + 5e-15) and p.c_p_vo_f == pytest.approx(4e-15)
+    assert p.cref_f == pytest.approx(unit) and c["cref_units"] == 1
 
 
 # --- the packet's growth with the input (issue 32) ---------------------------------------

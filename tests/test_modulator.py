@@ -282,12 +282,16 @@ def test_rc_extracted_caps_and_hand_analysis():
     analysis names the R/C corners (the range to 97 % of ll's own full scale) and stays
     inside the row."""
     from pathlib import Path
+    from types import SimpleNamespace
     from vufemtoamp import tech
     from vufemtoamp.blocks.modulator import derive
-    from vufemtoamp.blocks.modulator.behavioural import caps_from_extraction
     from vufemtoamp.blocks.modulator.post import POST_RC
-    net = Path(__file__).with_name("cases") / "modulator_extracted_caps.spice"
-    tt, ll = caps_from_extraction(net), caps_from_extraction(net, "ll")
+    from vufemtoamp.signoff.mimcaps import caps
+    cases = Path(__file__).with_name("cases")
+    net = cases / "modulator_extracted_caps.spice"
+    sch = SimpleNamespace(cell="vfa_modulator", pins=Modulator().pins,
+                          spice=lambda: (cases / "modulator_extracted_caps_schematic.spice").read_text())
+    tt, ll = caps(net, sch), caps(net, sch, "ll")
     assert ll["cint_mim_f"] == pytest.approx(2 * tech.mim_c_f(4.85, 4.85, "ll"))
     assert ll["cref_mim_f"] == pytest.approx(tech.mim_c_f(4.85, 4.85, "ll"))
     assert ll["cint_mim_f"] / tt["cint_mim_f"] == pytest.approx(0.855, abs=0.01)

@@ -18,7 +18,6 @@ threshold, OTA gain) and from schematic Cint/Cref until the layout is extracted.
 """
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -198,75 +197,20 @@ def with_corner(p: LoopParams, **kw) -> LoopParams:
 
 
 # --- extracted capacitors ------------------------------------------------------------
-
-MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
-
-
-def caps_from_extraction(netlist: Path, corner: str = "tt") -> dict[str, float]:
-    """Cint and Cref of an extracted modulator (Magic C or R+C netlist), in farads.
-
-    cint_mim_f: MIM units between iin and vo; cref_mim_f: MIM units with a plate on vss
-    (their other plate is the packet node p); each from its drawn w/l and the kit's C
-    per area at `corner` (tech.mim_c_f: the R/C corners move the MIMs, not the wiring).  Wiring capacitance from Magic's C lines beside them:
-    c_int_wiring_f (iin-vo, adds to Cint), c_p_fixed_f (p to the dc nets vss, vdd,
-    vnsh, vrefp, iin: adds to the packet like Cref), c_p_vo_f (p to vo: carries a
-    share of vo's step into the packet), c_p_other_f (p to switching internal nets),
-    c_iin_f (everything else on iin: loads the virtual ground, not the packet).
-    """
-    from ... import tech
-    from ...signoff.extract import parse_device, parse_subckts, spice_number
-
-    def base(n: str) -> str:          # R+C netlists split a net into n.t1, n.t2, ...
-        return re.sub(r"\.[tn]\d+$", "", n).rstrip("#")
-
-    text = Path(netlist).read_text()
-    subs = parse_subckts(text)
-    out = dict(cint_mim_f=0.0, cref_mim_f=0.0, c_int_wiring_f=0.0, c_p_fixed_f=0.0,
-               c_p_vo_f=0.0, c_p_other_f=0.0, c_iin_f=0.0)
-    p_nets: set[str] = set()
-    caps = []
-    for sub in subs.values():
-        for line in sub.lines:
-            if line[:1].upper() == "C":
-                tok = line.split()
-                caps.append((base(tok[1]), base(tok[2]), spice_number(tok[3])))
-                continue
-            d = parse_device(line, subs)
-            if d is None or d.model != MIM_MODEL:
-                continue
-            nets = [base(n) for n in d.nodes]
-            c = tech.mim_c_f(d.p["w"], d.p["l"], corner)
-            if set(nets) == {"iin", "vo"}:
-                out["cint_mim_f"] += c
-            elif "vss" in nets:
-                out["cref_mim_f"] += c
-                p_nets |= set(nets) - {"vss"}
-    fixed = {"vss", "vdd", "vnsh", "vrefp", "iin"}
-    for a, b, c in caps:
-        pair = {a, b}
-        if pair == {"iin", "vo"}:
-            out["c_int_wiring_f"] += c
-        elif pair & p_nets:
-            other = (pair - p_nets) or {""}
-            o = other.pop()
-            key = "c_p_fixed_f" if o in fixed else "c_p_vo_f" if o == "vo" else "c_p_other_f"
-            out[key] += c
-            if o == "iin":
-                out["c_iin_f"] += c
-        elif "iin" in pair:
-            out["c_iin_f"] += c
-    out["p_nets"] = sorted(p_nets)
-    return out
+# One reader of an extraction's capacitors for every bench and model:
+# signoff.mimcaps.caps (the schematic's CINT/CREF groups found by their neighbourhood).
 
 
-def params_from_extraction(netlist: Path, base: LoopParams) -> tuple[LoopParams, dict]:
-    """`base` (the schematic transistor-level fit) with the layout's capacitors: Cint =
+def params_from_extraction(netlist: Path, block, base: LoopParams) -> tuple[LoopParams, dict]:
+    """`base` (the schematic transistor-level fit) with the layout's capacitors
+    (signoff.mimcaps.caps of `block`'s extracted `netlist`): Cint =
     MIM + iin-vo wiring; Cref = MIM; the packet node p's wiring adds, per packet, its
     dc-net share c_p_fixed*Vref and its vo share c_p_vo*(Vref - Q/Cint) to q_extra_c
     (p swings Vnsh -> V(iin) while vo steps up by the packet), and c_p_vo_f carries the
     input-dependent part.  Caps on p to switching nets are left out (injection, not
     charge balance).  Returns the parameters and the extracted capacitors."""
-    c = caps_from_extraction(netlist)
+    from ...signoff.mimcaps import caps
+    c = caps(netlist, block)
     cint = c["cint_mim_f"] + c["c_int_wiring_f"]
     q = base.cref_f * base.vref_v
     q_extra = (base.q_extra_c + c["c_p_fixed_f"] * base.vref_v

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ...results import BenchResult, Figure
+from ...signoff import mimcaps
 from . import behavioural
 from .block import Modulator
 from .common import SETTLE_CYCLES, STATIC_OPTS, TRAN_OPTS, Bias, _common, _job, _run
@@ -52,8 +53,8 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
     OTA's own level V(vrefp) + Vos beside it), a 1 nA and a 0.9 FS conversion at tt
     27 C for the packet (full scale), and the behavioural nonlinearity (spec procedure)
     with the loop fitted on these two conversions.  On "post", the extracted Cint/Cref
-    (behavioural.caps_from_extraction) go into the data and into the model: Cint, and
-    p's coupling to vo as the input-dependent packet.  The same two conversions, fit and
+    (signoff.mimcaps.caps: the schematic's CINT and CREF found in it) go into the data
+    and into the model: Cint, and p's coupling to vo as the input-dependent packet.  The same two conversions, fit and
     nonlinearity at the R/C corners `rc` (ll: the smaller packet), 27 C, on "post" only,
     with the MIMs at that corner and the tt floor op; 0.9 FS there is 0.9 of ll's
     drawn-MIM packet.
@@ -111,7 +112,7 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
             for k, i in currents.items()}
     data = dict(view=view, netlist=str(netlist), floors=floors, block_limits=BLOCK_LIMITS,
                 conversions={k: asdict(c) for k, c in conv.items()})
-    caps = behavioural.caps_from_extraction(Path(netlist)) if view == "post" else None
+    caps = mimcaps.caps(Path(netlist), mod) if view == "post" else None
     data["extracted_caps"] = caps
     if conv:
         tt = conv["fs"].corner          # the transients' corner (tran_job's default, tt)
@@ -120,7 +121,7 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
                                                      POST_CYCLES)
                                        for k, i in rc_currents[c].items()}
             p, fig_fs, fig_nl, rec = _fit(mod, view, c, cv, floors_tt,
-                                          behavioural.caps_from_extraction(Path(netlist), c)
+                                          mimcaps.caps(Path(netlist), mod, c)
                                           if view == "post" else None)
             figs += [fig_fs, fig_nl]
             if c == tt:

@@ -114,20 +114,21 @@ def tran_job(dut: Dut, params: TileParams, iin_a: float, cycles: int, corner: st
     return replace(j, tags=j.tags + (("skip", str(skip)),))
 
 
-def cint_of(netlist: Path | None):
-    """corner -> the integrating capacitance of a netlist: an extraction's Cint MIMs at the
-    corner plus the iin-vo wiring beside them (behavioural.caps_from_extraction); None
+def cint_of(netlist: Path | None, tile=None):
+    """corner -> the integrating capacitance of `tile`'s netlist: an extraction's Cint
+    MIMs at the corner plus the iin-vo wiring beside them (signoff.mimcaps.caps); None
     (the schematic): the drawn MIM at the corner.  The charge balance of a packet takes
     it: the schematic's 179.7 fF on the C extraction (185.4 fF) moved the tile's packet
     line by +/-0.2 %/nA with where a window's ends fell (issue 32)."""
     if netlist is None:
         return None
     from functools import cache
-    from ..modulator.behavioural import caps_from_extraction
+    from ...signoff.mimcaps import caps
+    tile = tile or Tile()
 
     @cache
     def at(corner: str) -> float:
-        c = caps_from_extraction(Path(netlist), corner)
+        c = caps(Path(netlist), tile, corner)
         return c["cint_mim_f"] + c["c_int_wiring_f"]
     return at
 
@@ -578,7 +579,7 @@ def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchRes
     nl_more = [pt for pt in NL_POST_POINTS if pt != ("tt", 27.0) and pt in fs_pts] if post else []
     jobs += [tran_job(dut, p, POWER_IIN_A, cyc, c, t, name=f"line_{view}_{c}_{t:g}C",
                      skip=mb.SETTLE_CYCLES) for c, t in nl_more]
-    ci = cint_of(netlist) if post else None
+    ci = cint_of(netlist, tile) if post else None
     with ThreadPoolExecutor(max_workers=2) as pool:     # the runner shares the cores
         f_fs = (pool.submit(fullscale.run, tile, fs_pts, Path(out) / "fs", dut, view=view,
                             cint_of=ci) if fs_pts else None)

@@ -8,52 +8,33 @@ else null ("not measured"), never a guess.
 from __future__ import annotations
 
 import json
-import re
 from dataclasses import asdict
 from pathlib import Path
 
 from ... import results
 from ...params import TileParams
 
-MIM = "sky130_fd_pr__cap_mim_m3_1"
+# An LVS-clean tile has the schematic's MIM units unit for unit: an extracted Cint or Cref
+# further than this from the drawn one is not the tile that was signed off.
+DRAWN_TOL = 0.005
 
 
-def _base(net: str) -> str:
-    return re.sub(r"\.t\d+$", "", net)
-
-
-def mim_from_extraction(netlist: Path) -> dict[str, float]:
-    """Cint (MIMs between iin and vo) and Cref (MIMs with a plate on vss) in an
-    extracted tile netlist, from each device's drawn w/l and the kit's C per area."""
-    from ...devices import Mim
-    from ...signoff.extract import parse_device, parse_subckts
-    subs = parse_subckts(netlist.read_text())
-    out = {"cint_f": 0.0, "cref_f": 0.0}
-    devs = [d for s in subs.values() for line in s.lines
-            if (d := parse_device(line, subs)) is not None]
-    # the packet node p: the other channel terminal of a MOS with one on iin (S2); the
-    # calibration capacitor CX (sout, also on vss) is not on any such device
-    on_iin = {_base(n) for d in devs if d.model != MIM and len(d.nodes) >= 3
-              and "iin" in {_base(d.nodes[0]), _base(d.nodes[2])}
-              for n in (d.nodes[0], d.nodes[2])} - {"iin"}
-    for d in devs:
-        if d.model != MIM:
-            continue
-        nets = {_base(n) for n in d.nodes}
-        c = Mim(d.p["w"], d.p["l"]).c_f
-        if nets == {"iin", "vo"}:
-            out["cint_f"] += c
-        elif "vss" in nets and nets & on_iin:
-            out["cref_f"] += c
-    # parasitic capacitance on the integrator node (adds to the input node, not to Cint)
-    from ...signoff.extract import spice_number
-    cpar = 0.0
-    for line in netlist.read_text().splitlines():
-        tok = line.split()
-        if tok and tok[0][:1] == "C" and len(tok) >= 4 and "iin" in map(_base, tok[1:3]):
-            cpar += spice_number(tok[3])
-    out["c_iin_parasitic_f"] = cpar
-    return out
+def extracted_caps(netlist: Path, tile) -> dict[str, float]:
+    """Cint and Cref of the tile's extraction at tt: the schematic's CINT (iin-vo) and
+    CREF (the packet node p to vss) groups found in it by their neighbourhood
+    (signoff.mimcaps, the one reader the benches use too), each checked against the
+    drawn units; c_iin_parasitic_f: every wiring capacitance on iin (C lines).  Raises
+    MimError rather than return a capacitor it could not find or that is not the drawn
+    one (issue 33: a rule of the input switch's day wrote Cref = 0)."""
+    from ...signoff.mimcaps import MimError, caps
+    c = caps(netlist, tile)
+    for k in ("cint", "cref"):
+        got, drawn = c[f"{k}_mim_f"], c[f"{k}_drawn_f"]
+        if not (got > 0 and abs(got / drawn - 1) <= DRAWN_TOL):
+            raise MimError(f"{k}: {got * 1e15:.2f} fF in {netlist} "
+                           f"({c[f'{k}_units']} units), drawn {drawn * 1e15:.2f} fF")
+    return {"cint_f": c["cint_mim_f"], "cref_f": c["cref_mim_f"],
+            "c_iin_parasitic_f": c["c_int_wiring_f"] + c["c_iin_f"]}
 
 
 def _signoff_extraction(params: TileParams) -> Path | None:
@@ -83,9 +64,11 @@ def model_params(params: TileParams, tile) -> dict:
                  "full_scale_a": params.full_scale_a, "sources": {}}
     net = _signoff_extraction(params)
     if net is not None:
-        c = mim_from_extraction(net)
-        out |= c
-        out["sources"]["cint_f"] = out["sources"]["cref_f"] = f"Magic extraction ({net})"
+        out |= extracted_caps(net, tile)
+        where = f"build/{net.relative_to(results.build_dir())}"
+        out["sources"]["cint_f"] = f"Magic extraction ({where}): the schematic's CINT units"
+        out["sources"]["cref_f"] = f"Magic extraction ({where}): the schematic's CREF units"
+        out["sources"]["c_iin_parasitic_f"] = f"Magic extraction ({where}): wiring C on iin"
     else:
         out["cint_f"], out["cref_f"] = mod.cint.c_f, mod.cref.c_f
         out["sources"]["cint_f"] = out["sources"]["cref_f"] = (

@@ -134,6 +134,18 @@ See `vufemtoamp check` and the open issues for what is measured and what is not 
   the packet, so the post-layout packet grows 0.22 .. 0.32 %/nA against 0.03 .. 0.12 on the
   schematic.  The modulator block alone on its own layout reads 0.62 % post (0.68 % at
   ll).  Both are in the open list.
+- The behavioural model `tile_model.json` (issue 33): Cint and Cref are the schematic's CINT
+  and CREF units found in the sign-off's C extraction by their neighbourhood
+  (`signoff/mimcaps.py`, the one reader of an extraction's capacitors, the benches' too; a
+  capacitor it cannot tell from another, or one that is not the drawn one, stops `make
+  tile` instead of writing a number): 179.7 and 89.9 fF.  Its packet line (`q_extra_c`,
+  `q_slope_s`) is the schematic tile's (bench tile, tt 27 C), so the loop's full scale is the
+  schematic tile's 2.82 nA; the packet node's wiring gives the extracted tile 3.17 nA (the
+  full-scale row's post figure), which the model does not carry: on the layout's tile it
+  counts ~12 % more than the tile before the one-point calibration.  The handed-over case
+  c-model-cref expects 348 and 697 of 1000 at 1 and 2 nA (a 2.87 nA full scale); the model
+  counts 355 and 709 (+2.0 %, +1.7 %); CI holds them to 1000 x I / the full scale this run
+  measured, within 2 % (`tests/test_model_cref_case.py`).
 - Release 2, the log-domain low-pass filter: the block is signed off (`vufemtoamp bench lpf`,
   `mc lpf`, `signoff lpf`); its chain through the tile's own splitter tap is measured
   (`python -m vufemtoamp.blocks.tile.lpf_chain`, `--area`), but the tile with the filter

@@ -23,7 +23,9 @@ src/vufemtoamp/
   sim/runner.py                     ngspice runner: decks -> parallel jobs -> measures
   layout/                           own layout primitives and the netlist-driven generator
   signoff/                          DRC (KLayout mr + lydrc + Magic), LVS (Magic + netgen),
-                                    extraction, the generic sign-off flow
+                                    extraction, the generic sign-off flow; mimcaps.py: the
+                                    one reader of an extraction's MIMs and wiring C (the
+                                    schematic's groups found by their neighbourhood)
   spec/                             spec loader (every block's spec.toml) and shared helpers
                                     of the hand analysis
   check.py                          the one checker: results JSON against the spec rows
