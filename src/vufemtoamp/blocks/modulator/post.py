@@ -54,10 +54,10 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
     27 C for the packet (full scale), and the behavioural nonlinearity (spec procedure)
     with the loop fitted on these two conversions.  On "post", the extracted Cint/Cref
     (signoff.mimcaps.caps: the schematic's CINT and CREF found in it) go into the data
-    and into the model: Cint, and p's coupling to vo as the input-dependent packet.  The same two conversions, fit and
-    nonlinearity at the R/C corners `rc` (ll: the smaller packet), 27 C, on "post" only,
-    with the MIMs at that corner and the tt floor op; 0.9 FS there is 0.9 of ll's
-    drawn-MIM packet.
+    and into the model: Cint, and p's coupling to vo as the input-dependent packet.  The
+    same two conversions, fit and nonlinearity at the R/C corners `rc` (ll: the smaller
+    packet), 27 C, on "post" only, with the MIMs at that corner and the tt floor op; 0.9 FS
+    there is 0.9 of ll's drawn-MIM packet.
     corners/temps/transients/ramp/rc: lighter forms (the test: the op at tt 85 C only)."""
     from ...signoff.extract import View
     mod, bias, v = Modulator(), Bias(), View(view, netlist)

@@ -114,7 +114,7 @@ def tran_job(dut: Dut, params: TileParams, iin_a: float, cycles: int, corner: st
     return replace(j, tags=j.tags + (("skip", str(skip)),))
 
 
-def cint_of(netlist: Path | None, tile=None):
+def cint_of(netlist: Path | None, tile: Tile):
     """corner -> the integrating capacitance of `tile`'s netlist: an extraction's Cint
     MIMs at the corner plus the iin-vo wiring beside them (signoff.mimcaps.caps); None
     (the schematic): the drawn MIM at the corner.  The charge balance of a packet takes
@@ -124,7 +124,6 @@ def cint_of(netlist: Path | None, tile=None):
         return None
     from functools import cache
     from ...signoff.mimcaps import caps
-    tile = tile or Tile()
 
     @cache
     def at(corner: str) -> float:
