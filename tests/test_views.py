@@ -1,16 +1,16 @@
 """Front-end views of the tile (issue 16 items 3, 4): the LEF, the SPICE subcircuit, the
 Verilog blackbox and the xschem symbol agree on pins (and directions); iverilog and
-verilator accept the Verilog; xschem netlists the tile's testbench and ngspice runs it.
+verilator accept the Verilog; xschem netlists the tile's testbench.
 
-The views are made from the tile the package generates (registry, pin_directions()); the
-xschem-netlisted testbench runs a 16-clock whole-tile transient (~1.5 min) in ngspice.
+The views are made from the tile the package generates (registry, pin_directions()).  The
+testbench's ngspice run (16 clocks counted at 1 nA) is run on `gen`'s own output, with the
+README's commands, in tests/test_xschem_tb_case.py.
 """
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from vufemtoamp import views
@@ -18,9 +18,6 @@ from vufemtoamp import views
 from vufemtoamp.blocks.tile import testbench as tbench
 
 CELL = "vfa_tile"
-FCLK = 100e3
-T = 1 / FCLK
-CYCLES, LAST = tbench.CYCLES, tbench.LAST
 
 
 @pytest.fixture(scope="module")
@@ -86,24 +83,8 @@ def test_xschem_netlists_testbench(tile_views):
     net = _netlist(d)
     assert re.search(rf"^x1 {' '.join(pins)} {CELL}$", net, re.M)   # @pinlist = SPICE
     assert re.search(r"^Iiin GND iin 1n$", net, re.M)                  # 1 nA INTO iin
-    assert f".include {d / f'{CELL}.spice'}" in net and "sky130.lib.spice tt" in net
-    assert 'echo "@@ count $&count"' in net and ".endc" in net
+    assert re.findall(r"^\.include .*$", net, re.M) == [f'.include "{d / f"{CELL}.spice"}"']
+    assert "sky130.lib.spice tt" in net
+    assert f'echo "@@ count $&count of {tbench.LAST}"' in net and ".endc" in net
+    assert "wrdata $inputdir/tran.dat" in net
     assert not re.search(rf"^\.subckt {CELL}", net, re.M)   # no empty subckt from xschem
-
-
-def test_tile_transient_counts(tile_views):
-    """1 nA of the schematic's 2.77 nA packet (the drawn Cref*Vref*fclk; the layout's
-    wiring brings it to 3 nA): 4.3 +- 1 ones in the last 12 clocks."""
-    d, _ = tile_views
-    _netlist(d)
-    r = subprocess.run(["ngspice", "-b", f"tb_{CELL}.spice"], capture_output=True,
-                       text=True, cwd=d)
-    m = re.search(r"@@ count\s+(\S+)", r.stdout)
-    assert m, r.stdout[-3000:] + r.stderr[-3000:]
-    count = int(float(m.group(1)))
-    data = np.loadtxt(d / "tran.dat")             # columns: t bit t vo
-    ks = np.arange(CYCLES - LAST, CYCLES)
-    bits = np.interp((ks + 0.75) * T, data[:, 0], data[:, 1]) > 0.6
-    assert count == int(bits.sum())
-    from vufemtoamp.blocks.modulator.block import Modulator
-    assert abs(count - 1e-9 / Modulator().full_scale_drawn_a * LAST) <= 1, f"count {count}"

@@ -12,8 +12,12 @@ SPICE order) and ``directions`` (pin -> "INPUT" | "OUTPUT" | "INOUT", as in the 
                   real subcircuit comes from the testbench's .include.
 * verilog()       ``(* blackbox *)`` module, ANSI ports in SPICE order, plain wires.
 * testbench_sch() xschem .sch: one instance of the symbol, a devices/vsource.sym or
-                  devices/isource.sym on each driven pin, a label on every pin net, and a
-                  devices/code_shown.sym block with .lib, .include, options and .control.
+                  devices/isource.sym on each driven pin, a label on every pin net, and
+                  two devices/code_shown.sym blocks: the .include of the cell's SPICE
+                  (``tcleval``: the folder the .sch lies in when xschem netlists it) and
+                  .lib, options and .control.  Nothing in it names the folder it was
+                  written to: the folder can be moved, and netlisted with any -o.
+* xschemrc()      library path = the rc file's own folder + xschem's own library.
 * pins_of_*()     pin -> direction readers for LEF, .sym, Verilog and SPICE (order only).
 
 Sources for testbench_sch: ``{pin: ("V", "1.2")}`` or ``("V", "PULSE(...)")`` for a
@@ -24,7 +28,6 @@ isource's first pin ``p`` is n+, so p goes to ground and m to the pin.)
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
 from . import tech
@@ -117,11 +120,15 @@ def verilog(cell: str, pins, directions) -> str:
             "`default_nettype wire\n")
 
 
-def testbench_sch(cell: str, pins, directions, spice_path: str, sources: dict,
+def testbench_sch(cell: str, pins, directions, spice_name: str, sources: dict,
                   control: str, options: str = STRICT_OPTIONS, extra: str = "",
                   lib: str | None = None, corner: str = "tt") -> str:
     """xschem testbench: the symbol `cell`.sym once, sources on the pins in `sources`,
-    a label on every pin net, and a code block (models, netlist, options, control)."""
+    a label on every pin net, and two code blocks: the .include of `spice_name` (a file
+    name in the .sch's own folder, made absolute by xschem at netlisting: `xschem get
+    current_dirname`), and the models, options and control."""
+    if "/" in spice_name or '"' in spice_name:
+        raise ValueError(f"spice_name '{spice_name}': a file name beside the .sch, not a path")
     lib = lib or str(tech.model_lib())
     unknown = set(sources) - set(pins)
     if unknown:
@@ -147,29 +154,23 @@ def testbench_sch(cell: str, pins, directions, spice_path: str, sources: dict,
             else:
                 out.append(f"C {{devices/lab_pin.sym}} {x} {yy} 0 0 "
                            f"{{name=s_{kind}{p} sig_type=std_logic lab={lab}}}\n")
-    code = "\n".join([f".lib {lib} {corner}", f".include {spice_path}", options,
-                      extra, ".control", "set num_threads=1", control.strip(),
-                      ".endc"])
+    include = f'tcleval(.include "[xschem get current_dirname]/{spice_name}")'
+    out.append(f"C {{devices/code_shown.sym}} {xs} {y0 - 520} 0 0 "
+               f"{{name=s0 only_toplevel=false value=\"{_esc(include)}\"}}\n")
+    code = "\n".join([f".lib {lib} {corner}", options, extra, ".control",
+                      "set num_threads=1", control.strip(), ".endc"])
     out.append(f"C {{devices/code_shown.sym}} {xs} {y0 - 400} 0 0 "
                f"{{name=s1 only_toplevel=false value=\"{_esc(code)}\"}}\n")
     return "".join(out)
 
 
-def xschem_library() -> str:
-    """xschem's own symbol library (devices/...), beside the installed binary."""
-    exe = shutil.which("xschem")
-    if exe is None:
-        raise tech.KitError("xschem not found on PATH (looked for the xschem binary)")
-    lib = Path(exe).resolve().parent.parent / "share" / "xschem" / "xschem_library"
-    if not (lib / "devices" / "vsource.sym").is_file():
-        raise tech.KitError(f"xschem's device library not found at {lib}")
-    return str(lib)
-
-
-def xschemrc(sym_dir: str, devices_parent: str | None = None) -> str:
-    """A minimal xschemrc: library path = the symbol folder + xschem's own library."""
-    lib = devices_parent or xschem_library()
-    return f"set XSCHEM_LIBRARY_PATH {{{sym_dir}:{lib}}}\nset netlist_type spice\n"
+def xschemrc() -> str:
+    """A minimal xschemrc: library path = the folder this rc file lies in (Tcl's `info
+    script` while xschem sources it, so the folder may be moved) + xschem's own library
+    (${XSCHEM_SHAREDIR}/xschem_library, set by xschem before it sources the rc)."""
+    return ("set XSCHEM_LIBRARY_PATH "
+            "[file dirname [file normalize [info script]]]:${XSCHEM_SHAREDIR}/xschem_library\n"
+            "set netlist_type spice\n")
 
 
 # --- readers: pin -> direction ---------------------------------------------------

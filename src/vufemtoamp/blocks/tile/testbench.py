@@ -1,14 +1,22 @@
 """The tile's xschem testbench (`tb_vfa_tile.sch`, written by `gen tile` beside the tile's
-symbol): the tile once, a source on every pin, a 16-clock transient at 1 nA.  A designer
-opens it in xschem, or netlists it (`xschem -n -s -q -x -r -o DIR --rcfile xschemrc
-tb_vfa_tile.sch`) and runs `ngspice -b tb_vfa_tile.spice`; tests/test_views.py does both."""
+symbol and SPICE, with an `xschemrc`): the tile once, a source on every pin, a 16-clock
+conversion at 1 nA.  A designer opens it in xschem, or netlists it (`xschem -n -s -q -x -r
+-o DIR --rcfile OUT/xschemrc OUT/tb_vfa_tile.sch`) and runs `ngspice -b
+DIR/tb_vfa_tile.spice`, from any folder; the run prints `@@ count N of 16`.
+
+Neither file names the folder gen wrote them to (gen builds in a temporary folder and then
+moves the files): the rc finds the symbol beside itself, and xschem writes the .include of
+vfa_tile.spice from the folder the .sch lies in when it netlists.  tran.dat (bit, vo) is
+written beside the netlist ($inputdir).  tests/test_xschem_tb_case.py runs the README's
+commands on gen's own output and holds the count; tests/test_views.py the netlist."""
 from __future__ import annotations
 
 from pathlib import Path
 
 from ... import views
 
-CYCLES, LAST = 16, 12          # clocks simulated; the last LAST are counted
+CYCLES, LAST = 20, 16          # clocks simulated; the last LAST are counted (the first
+                               # four let the integrator leave its start, below)
 # Integrator start: at the DC point the input current has nowhere to go (vo railed); the
 # bench starts iin and vo at ~V(vrefp), as the benches' reset switch does (bench only).
 EXTRA = ".option method=gear\n.ic v(iin)=0.7 v(vo)=0.7"
@@ -27,10 +35,11 @@ def sources(fclk_hz: float, iin: str = "1n", sel=(0, 0, 0), vdd: float = 1.2) ->
 
 
 def control(fclk_hz: float, cycles: int = CYCLES, last: int = LAST) -> str:
-    """`cycles` clocks; bits read at 3/4 of each clock (clk high); count of the last ones."""
+    """`cycles` clocks; bits read at 3/4 of each clock (clk high); count of the last
+    `last` ones.  tran.dat goes beside the netlist (ngspice's $inputdir)."""
     T = 1 / fclk_hz
     return f"""tran 0.5u {(cycles + 2) * T:g}
-wrdata tran.dat v(bit) v(vo)
+wrdata $inputdir/tran.dat v(bit) v(vo)
 let count = 0
 let k = {cycles - last}
 while k < {cycles}
@@ -41,17 +50,18 @@ while k < {cycles}
   end
   let k = k + 1
 end
-echo "@@ count $&count"
+echo "@@ count $&count of {last}"
 """
 
 
 def write(tile, out: Path) -> list[str]:
-    """tb_<cell>.sch and an xschemrc in `out` (the symbol and SPICE are written there too)."""
+    """tb_<cell>.sch and an xschemrc in `out` (the symbol and SPICE are written there too).
+    `out` may be a temporary folder: nothing written names it."""
     pins, dirs = list(tile.pins), tile.pin_directions()
     f = tile.params.fclk_hz
-    sch = views.testbench_sch(tile.cell, pins, dirs, str((out / f"{tile.cell}.spice").resolve()),
+    sch = views.testbench_sch(tile.cell, pins, dirs, f"{tile.cell}.spice",
                               sources(f, vdd=tile.params.vdd_v), control(f),
                               options=views.TRAN_OPTIONS, extra=EXTRA)
     (out / f"tb_{tile.cell}.sch").write_text(sch)
-    (out / "xschemrc").write_text(views.xschemrc(str(out.resolve())))
+    (out / "xschemrc").write_text(views.xschemrc())
     return [f"tb_{tile.cell}.sch", "xschemrc"]

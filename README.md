@@ -59,7 +59,14 @@ spec.toml, with its `rc` reason); the mismatch sections `*_mm` and `mc` are the 
 blackbox (`.v`), GDS and LEF (their pins and directions agree; a test holds it), and for the
 tile an xschem testbench `tb_vfa_tile.sch` with its `xschemrc`:
 `xschem -n -s -q -x -r -o build --rcfile build/xschemrc build/tb_vfa_tile.sch` netlists it
-and `ngspice -b build/tb_vfa_tile.spice` runs a 16-clock conversion at 1 nA.
+and `ngspice -b build/tb_vfa_tile.spice` runs a 16-clock conversion at 1 nA: it simulates
+20 clocks from the integrator's start and prints `@@ count N of 16`, the ones of the last
+16 (16 x 1 nA / full scale: 5 or 6; ~2 min on one core), and writes `tran.dat` (bit, vo)
+beside the netlist.  Neither file names the folder gen wrote it to: the rc file finds the
+symbol in its own folder, and xschem writes the `.include` of `vfa_tile.spice` from the
+folder the `.sch` lies in when it netlists, so the folder may be moved and netlisted from
+anywhere into any `-o`.  CI runs these three commands as written (case c-xschem-tb,
+`tests/test_xschem_tb_case.py`).
 
 The tile's reference is ratiometric: Vref = V(vrefp) - V(vrefn) is a fixed fraction of VDD
 (two taps of one poly-resistor string; the modulator's packet resets to the tap vrefn
