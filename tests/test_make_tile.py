@@ -81,7 +81,7 @@ def test_signoff_every_check_and_post_row(made):
     checks = {r["check"]: r for r in rep["rows"]}
     for need in ("area", "guard ring iin/vrefp", "well potential iin/vrefp",
                  "density kit deck", "DRC klayout_mr", "DRC klayout_fe", "DRC magic", "DRC own", "LVS netgen", "LVS properties",
-                 "LVS pins", "LVS devices", "LVS ad/as/pd/ps", "extract C", "extract R+C",
+                 "LVS unit sizes", "LVS pins", "LVS devices", "LVS ad/as/pd/ps", "extract C", "extract R+C",
                  "post op C vs schematic", "post op R+C vs schematic"):
         assert need in checks, need
     assert any(c.startswith("post leakage_floor") for c in checks)

@@ -200,8 +200,8 @@ def test_signoff_drc_lvs_guard_and_post_floor(tmp_path):
     rep.rows += guard_rows(Path(rep.files["gds"]), MOD)
     assert rep.passed, rep.table()
     checks = [r.check for r in rep.rows]
-    assert {"DRC klayout_mr", "DRC magic", "LVS netgen", "LVS properties",
-            "guard ring iin/vrefp", "well potential iin/vrefp"} <= set(checks)
+    assert {"DRC klayout_mr", "DRC magic", "LVS netgen", "LVS properties", "LVS unit sizes",
+            "LVS pins", "guard ring iin/vrefp", "well potential iin/vrefp"} <= set(checks)
     assert any(c.startswith("post leakage_floor_85c tt") for c in checks), checks
     bad = Modulator(well_net="vss")
     w = well_potential_check(bad.gds(tmp_path / "vss.gds"), bad.cell, "iin", "vrefp")

@@ -24,7 +24,7 @@ def _signoff(tmp_path, monkeypatch, name, block=None):
 def _common(rep, rows):
     assert rep.passed, rep.table()
     for c in ("DRC magic", "DRC klayout_mr", "DRC klayout_fe", "DRC own", "LVS netgen",
-              "LVS properties", "LVS pins", "LVS devices", "LVS ad/as/pd/ps",
+              "LVS properties", "LVS unit sizes", "LVS pins", "LVS devices", "LVS ad/as/pd/ps",
               "extract C", "extract R+C"):
         assert rows[c].status == "PASS", rows[c]
     assert (rep.folder / f"{rep.cell}.png").stat().st_size > 1000

@@ -74,3 +74,46 @@ def test_own_cell_as_black_box_is_a_problem():
     assert not lvs.parse_report(ok, doc, "c").problems
     bad = ok + "Warning: Equate pins:  cell vfa_unit is a placeholder, treated as a black box.\n"
     assert any("vfa_unit" in p for p in lvs.parse_report(bad, doc, "c").problems)
+
+
+def test_port_order_swap_in_subckt_line_fails(tmp_path):
+    """d and s exchanged in the .subckt line only: netgen (pins by name, d/s permutable)
+    matches; the line no longer lists the pins in their order (issue 35)."""
+    gds = tiny_cells.nfet_cell(tmp_path / "c.gds")
+    sch = tiny_cells.nfet_schematic().replace(".subckt tiny_nfet d g s b",
+                                              ".subckt tiny_nfet s g d b")
+    v = lvs.run_lvs(gds, "tiny_nfet", sch, PINS, tmp_path / "swap")
+    assert not v.passed and not v.port_order_ok and not v.pins_match
+    assert v.unique_match and not v.property_errors and v.units_ok
+    assert v.ports_schematic == ("s", "g", "d", "b")
+    assert any(r.startswith("port order") for r in v.reasons())
+
+
+def test_unit_schematic_writes_fingers_and_copies():
+    sch = "\n".join([
+        ".subckt top a b g",
+        "XM1 a g b b sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=1.12 as=1.72",
+        "+ pd=9.12 ps=13.72",
+        "XM2 a g b b sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 m=2",
+        "XM3 a g b b sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29",
+        "XC a b sky130_fd_pr__cap_mim_m3_1 w=4 l=4",
+        "Xs a b g sub",
+        ".ends top",
+        ".subckt sub a b g",
+        "XM4 a g b b sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=3",
+        ".ends sub", ""])
+    out = lvs.unit_schematic(sch)
+    from vufemtoamp.signoff import extract
+    top = extract.flat_devices(out, "top")
+    by = {}
+    for d in top:
+        by.setdefault(d.name.split("_u")[0], []).append(d)
+    assert [d.p["w"] for d in by["XM1"]] == [2.0] * 4
+    assert all(d.p["nf"] == 1 and "ad" not in d.p and d.p["l"] == 2 for d in by["XM1"])
+    assert [d.p["w"] for d in by["XM2"]] == [3.0, 3.0] and "m" not in by["XM2"][0].p
+    assert len(by["XM3"]) == 1 and by["XM3"][0].p["ad"] == 0.29     # kept as it is
+    assert len(by["XC"]) == 1
+    assert [round(d.p["w"], 6) for d in by["Xs/XM4"]] == [1.666667] * 3
+    assert sum(d.p["w"] for d in by["Xs/XM4"]) == pytest.approx(5.0)
+    # as many devices as the schematic counts in Magic's terms (fingers x copies)
+    assert lvs._fingers(extract.flat_devices(sch, "top")) == len(top) == 11

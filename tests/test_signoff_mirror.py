@@ -67,7 +67,7 @@ def test_cli_signoff_clean_mirror_passes_everything(cli, tmp_path, monkeypatch, 
     out = capsys.readouterr().out
     assert rc == 0, out
     for c in ("DRC magic", "DRC klayout_mr", "DRC klayout_fe", "DRC own", "LVS netgen",
-              "LVS properties", "LVS pins", "LVS ad/as/pd/ps", "extract C", "extract R+C",
+              "LVS properties", "LVS unit sizes", "LVS pins", "LVS ad/as/pd/ps", "extract C", "extract R+C",
               "post splitter_ratio"):
         assert c in out
     assert "result: PASS" in out

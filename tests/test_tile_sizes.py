@@ -76,7 +76,8 @@ def test_size_signs_off_and_meets_its_own_derived_figure(name, tmp_path, tmp_pat
     rep = tile_flow.run(tmp_path / "so", params=p, benches=False, write_results=False)
     checks = {r.check for r in rep.rows}
     for need in ("area", "guard ring iin/vrefp", "well potential iin/vrefp", "DRC klayout_mr",
-                 "DRC klayout_fe", "DRC magic", "LVS netgen", "LVS properties", "LVS pins", "extract C"):
+                 "DRC klayout_fe", "DRC magic", "LVS netgen", "LVS properties", "LVS unit sizes", "LVS pins",
+                 "extract C"):
         assert need in checks, (name, need)
     assert rep.passed, rep.table()
     # the whole tile's GDS is another one than the default tile's

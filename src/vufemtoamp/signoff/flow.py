@@ -118,9 +118,13 @@ def lvs_rows(v: lvs.LvsVerdict) -> list[Row]:
              "unique match", "; ".join(v.problems)[:200]),
         _row("LVS properties", not v.property_errors, f"{len(v.property_errors)} errors",
              "0 errors", "; ".join(v.property_errors)[:200]),
+        _row("LVS unit sizes", v.units_ok,
+             f"{len(v.unit_property_errors)} errors" if v.units_match else "no unique match",
+             "0 errors, each device unmerged",
+             "; ".join(r for r in reasons if r.startswith("per device"))[:200]),
         _row("LVS pins", v.pins_match, f"{len(v.pins_layout)} of {len(v.pins_schematic)}",
-             "all, by name", "" if v.pins_match else
-             f"layout {sorted(v.pins_layout)} vs {sorted(v.pins_schematic)}"),
+             "all, by name; .subckt in pin order", "" if v.pins_match else
+             "; ".join(r for r in reasons if r.startswith(("pins", "port order")))[:200]),
         _row("LVS devices", v.devices_layout == v.devices_schematic,
              f"{v.devices_layout} drawn", f"{v.devices_schematic} (schematic)"),
         _row("LVS ad/as/pd/ps", v.junctions_ok,

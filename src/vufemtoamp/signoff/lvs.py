@@ -6,7 +6,18 @@ A pass needs all of:
     the whole report is read, text and JSON);
   - no property errors (w, l, device count after parallel merging: a unit missing
     from a parallel array shows up here);
+  - the same with no merging (netgen run a second time, the kit's setup with
+    parallel and series merging of the kit's devices turned off, the schematic's
+    multi-finger devices written as the fingers Magic extracts): every drawn device
+    against one schematic device at the kit's tolerances.  Merged, one unit of nine
+    in parallel 1.5 % wide is 0.17 % of the sum, inside the kit's 1 %: only this
+    comparison sees it (issue 35);
   - the layout's ports are exactly the schematic's pins, and netgen matched them;
+  - the schematic's top `.subckt` line lists them in the order of `pins` (the order
+    of the block's .sym, .v and instance lines).  netgen matches a top cell's pins
+    by name, and a GDS has no pin order, so a swap of two ports in that line
+    changes no connection netgen sees; a user instantiating the netlist by position
+    would wire the wrong pins (issue 35);
   - the drawn junctions equal the schematic's: netgen's kit setup ignores
     ad/as/pd/ps, so they are compared here as totals per net and device model
     (Magic gives a shared diffusion's whole area to one of the devices on it, so
@@ -36,6 +47,48 @@ def netgen_setup() -> Path:
     return tech.kit_file("netgen", "sky130A_setup.tcl")
 
 
+def units_setup(workdir: Path) -> Path:
+    """The kit's netgen setup followed by: no parallel or series merging of the kit's
+    devices (signoff/netgen_setup_units.tcl), written into workdir."""
+    text = string.Template((HERE / "netgen_setup_units.tcl").read_text()).substitute(
+        kit_setup=str(netgen_setup()), prefix=KIT_PREFIX)
+    path = workdir / "netgen_setup_units.tcl"
+    path.write_text(text)
+    return path
+
+
+def unit_schematic(text: str) -> str:
+    """The schematic with each kit device written as the devices Magic extracts from
+    its drawing: a device of nf fingers (w the total width, as the kit's models take
+    it) as nf devices of w/nf, and one of m (or mult) copies as that many devices.
+    Lines of subcircuits, instances of own cells and single devices are kept
+    (continuation lines joined).  The expanded devices lose ad/as/pd/ps: netgen's kit
+    setup ignores them, and the junctions are compared on the schematic as it is."""
+    subs = extract.parse_subckts(text)
+    out: list[str] = []
+    for line in extract._logical_lines(text):
+        d = extract.parse_device(line, subs)
+        p = d.p if d is not None else {}
+        nf = max(1, round(p.get("nf", 1)))
+        copies = max(1, round(p.get("m", p.get("mult", 1))))
+        if d is None or nf * copies == 1:
+            out.append(line)
+            continue
+        tok = line.split()
+        rest = []
+        for t in tok[1:]:
+            k = t.split("=", 1)[0].lower() if "=" in t else ""
+            if k in ("m", "mult", "ad", "as", "pd", "ps"):
+                continue
+            if k == "nf":
+                t = "nf=1"
+            elif k == "w":
+                t = f"w={p['w'] / nf:.9g}"
+            rest.append(t)
+        out += [f"{tok[0]}_u{k} " + " ".join(rest) for k in range(nf * copies)]
+    return "\n".join(out) + "\n"
+
+
 @dataclass(frozen=True)
 class Junction:
     """Total drawn junction of one model's devices on one net, schematic vs layout."""
@@ -61,7 +114,8 @@ class LvsVerdict:
     property_errors: tuple[str, ...]
     pins_match: bool
     pins_layout: tuple[str, ...]
-    pins_schematic: tuple[str, ...]
+    pins_schematic: tuple[str, ...]      # the pins asked for, in their order
+    ports_schematic: tuple[str, ...]     # the schematic's top .subckt line, in its order
     devices_layout: int
     devices_schematic: int               # counted per finger, as Magic extracts
     junctions: tuple[Junction, ...]
@@ -71,24 +125,47 @@ class LvsVerdict:
     netlist: Path
     seconds_extract: float
     seconds_netgen: float
+    # the per-device comparison (no parallel or series merging)
+    units_match: bool = False            # unique match, no bad nets or devices
+    unit_property_errors: tuple[str, ...] = ()
+    unit_problems: tuple[str, ...] = ()
+    unit_report: Path | None = None
 
     @property
     def junctions_ok(self) -> bool:
         return not self.junction_notes and all(j.ok for j in self.junctions)
 
     @property
+    def port_order_ok(self) -> bool:
+        return self.ports_schematic == self.pins_schematic
+
+    @property
+    def units_ok(self) -> bool:
+        return self.units_match and not self.unit_property_errors
+
+    @property
     def passed(self) -> bool:
         return (self.unique_match and not self.property_errors and self.pins_match
-                and self.junctions_ok and not self.problems)
+                and self.junctions_ok and not self.problems and self.units_ok)
 
     def reasons(self) -> list[str]:
         out = []
         if not self.unique_match:
             out.append("netlists do not match uniquely")
         out += [f"property error: {p}" for p in self.property_errors]
-        if not self.pins_match:
+        if not self.pins_match and (self.port_order_ok or
+                                    sorted(self.pins_layout) != sorted(self.pins_schematic)):
             out.append(f"pins: layout {list(self.pins_layout)} vs schematic "
                        f"{list(self.pins_schematic)}")
+        if not self.port_order_ok:
+            out.append(f"port order: the schematic's .subckt {self.cell} line lists "
+                       f"{list(self.ports_schematic)}, the pins are "
+                       f"{list(self.pins_schematic)}")
+        if not self.units_match:
+            out.append("per device (no merging): netlists do not match uniquely")
+        out += [f"per device (no merging): property error: {p}"
+                for p in self.unit_property_errors]
+        out += [f"per device (no merging): {p}" for p in self.unit_problems]
         out += list(self.problems)
         out += list(self.junction_notes)
         out += [f"junction {j.net} {j.model}: area {j.area_lay_um2:g} vs {j.area_sch_um2:g} um2, "
@@ -99,27 +176,30 @@ class LvsVerdict:
 
 # --- netgen ------------------------------------------------------------------
 
-def run_netgen(layout: Path, schematic: Path, cell: str, workdir: Path) -> tuple[Path, Path, float]:
-    """netgen in batch with the kit setup: returns (text report, JSON report, seconds)."""
-    report = workdir / f"{cell}.lvs.report"
+def run_netgen(layout: Path, schematic: Path, cell: str, workdir: Path,
+               setup: Path | None = None, tag: str = "lvs") -> tuple[Path, Path, Path, float]:
+    """netgen in batch with `setup` (the kit's by default): returns (text report, JSON
+    report, log, seconds).  `tag` names the files, so two runs share a workdir."""
+    report = workdir / f"{cell}.{tag}.report"
     rjson = report.with_suffix(".json")
+    log = workdir / ("netgen.log" if tag == "lvs" else f"netgen_{tag}.log")
     for p in (report, rjson):
         if p.exists():
             p.unlink()
     script = string.Template((HERE / "netgen_lvs.tcl").read_text()).substitute(
-        layout=str(layout), schematic=str(schematic), cell=cell, setup=str(netgen_setup()),
-        report=str(report))
-    tcl = workdir / "netgen_lvs.tcl"
+        layout=str(layout), schematic=str(schematic), cell=cell,
+        setup=str(setup or netgen_setup()), report=str(report))
+    tcl = workdir / f"netgen_{tag}.tcl"
     tcl.write_text(script)
     t0 = time.monotonic()
     p = subprocess.run([tech.tool("netgen"), "-batch", "source", str(tcl)], cwd=workdir,
                        capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
-    (workdir / "netgen.log").write_text(p.stdout + p.stderr)
+    log.write_text(p.stdout + p.stderr)
     if not report.is_file() or not rjson.is_file():
         raise RuntimeError(f"netgen wrote no report for {cell} (exit {p.returncode}); "
-                           f"see {workdir / 'netgen.log'}")
-    return report, rjson, time.monotonic() - t0
+                           f"see {log}")
+    return report, rjson, log, time.monotonic() - t0
 
 
 @dataclass
@@ -219,8 +299,9 @@ def compare_junctions(sch: list[extract.Device], lay: list[extract.Device],
 
 
 def _fingers(devices: list[extract.Device]) -> int:
-    """Devices as Magic counts them: one per finger."""
-    return sum(max(1, round(d.p.get("nf", 1))) for d in devices)
+    """Devices as Magic counts them: one per finger, and per copy (m)."""
+    return sum(max(1, round(d.p.get("nf", 1))) * max(1, round(d.p.get("m", d.p.get("mult", 1))))
+               for d in devices)
 
 
 # --- the whole LVS -----------------------------------------------------------
@@ -228,26 +309,40 @@ def _fingers(devices: list[extract.Device]) -> int:
 def run_lvs(gds: str | Path, cell: str, schematic: str, pins: tuple[str, ...] | list[str],
             workdir: str | Path) -> LvsVerdict:
     """Extract `cell` from `gds`, compare with `schematic` (SPICE text whose top
-    subcircuit is `cell`) and return the verdict.  Files land in workdir."""
+    subcircuit is `cell`) and return the verdict.  `pins` are the cell's pins in the
+    order of its views (.sym, .v, instance lines): the top .subckt line must list them
+    so.  Files land in workdir."""
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     pins = tuple(pins)
     ext = extract.run_magic(gds, cell, wd, "lvs")
     sch = extract.schematic_netlist(schematic, wd / f"{cell}.schematic.spice")
-    report, rjson, t_ng = run_netgen(ext.netlist, sch, cell, wd)
-    nr = parse_report(report.read_text() + (wd / "netgen.log").read_text(),
+    report, rjson, log, t_ng = run_netgen(ext.netlist, sch, cell, wd)
+    nr = parse_report(report.read_text() + log.read_text(),
                       json.loads(rjson.read_text()), cell)
+    sch_u = extract.schematic_netlist(unit_schematic(schematic),
+                                      wd / f"{cell}.schematic.units.spice")
+    report_u, rjson_u, log_u, t_u = run_netgen(ext.netlist, sch_u, cell, wd,
+                                               setup=units_setup(wd), tag="lvs_units")
+    nu = parse_report(report_u.read_text() + log_u.read_text(),
+                      json.loads(rjson_u.read_text()), cell)
+    sch_subs = extract.parse_subckts(schematic)
+    sch_ports = sch_subs[cell].ports if cell in sch_subs else ()
     lay_subs = extract.parse_subckts(ext.netlist.read_text())
     lay_ports = lay_subs[cell].ports if cell in lay_subs else ()
-    ports_ok = sorted(lay_ports) == sorted(pins)
+    ports_ok = sorted(lay_ports) == sorted(pins) == sorted(sch_ports)
     problems = list(nr.problems)
     if not ports_ok:
-        problems.append(f"layout ports {sorted(lay_ports)} are not the schematic pins "
-                        f"{sorted(pins)}")
+        problems.append(f"layout ports {sorted(lay_ports)}, schematic ports "
+                        f"{sorted(sch_ports)} and pins {sorted(pins)} are not the same set")
     sch_devs = extract.flat_devices(schematic, cell)
     lay_devs = extract.flat_devices(ext.flat.read_text(), cell)
     junctions, notes = compare_junctions(sch_devs, lay_devs, pins)
     return LvsVerdict(cell, nr.unique_match, tuple(nr.property_errors),
-                      nr.pins_match and ports_ok, tuple(lay_ports), pins,
+                      nr.pins_match and ports_ok and sch_ports == pins, tuple(lay_ports),
+                      pins, tuple(sch_ports),
                       len(lay_devs), _fingers(sch_devs), tuple(junctions), tuple(notes),
-                      tuple(problems), report, ext.netlist, ext.seconds, t_ng)
+                      tuple(problems), report, ext.netlist, ext.seconds, t_ng + t_u,
+                      units_match=nu.unique_match and not nu.problems,
+                      unit_property_errors=tuple(nu.property_errors),
+                      unit_problems=tuple(nu.problems), unit_report=report_u)

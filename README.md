@@ -162,6 +162,19 @@ See `vufemtoamp check` and the open issues for what is measured and what is not 
   bit-exact against its Python model on transistor-level bitstreams under Icarus): built,
   with its area, post-layout nonlinearity and whole-conversion figures still open; the
   variant tile is not built.
+- LVS (`signoff/lvs.py`, issue 35) is Magic's extraction against `block.spice()` in netgen
+  twice: once with the kit's setup (parallel devices merged, w added; resistor chains
+  merged, l added), and once with that merging turned off and the schematic's nf-finger
+  devices written as the fingers Magic extracts, so each drawn device is held to one
+  schematic device at the kit's 1 % (merged, one unit of the splitter's nine, 1.5 % wide,
+  is 0.17 % of the sum and passed).  netgen matches a top cell's pins by name and a GDS
+  has no pin order, so LVS also holds the top `.subckt` line to the block's pin order,
+  the order of its `.sym`, `.v` and instance lines (a swap there passed).  The handed-over
+  case c-lvs-damage and the same damages on other devices and blocks run in CI
+  (`tests/test_lvs_damage_case.py`).  What LVS does not see: a schematic that lists a
+  device as one where the layout draws several in series or parallel (or the reverse)
+  fails the unmerged comparison by design; the order of pins below the top cell is held
+  by connectivity (each instance line is positional), not by this check.
 - Design notes and the designers' reports: `docs/design/`.
 
 The current tile datasheet (generated) is `docs/datasheet/datasheet.md`, its LEF

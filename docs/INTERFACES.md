@@ -21,7 +21,11 @@
   `.layout()` returning the `layout.geom.Layout`, its device list feeds the own implant check.
 - The schematic for LVS is `block.spice()` as it is: dummies drawn in the layout must be in it
   (all terminals on the body net), and every kit device keeps ad/as/pd/ps from
-  `devices.Mos` (LVS compares their totals per net with the drawn ones).
+  `devices.Mos` (LVS compares their totals per net with the drawn ones).  Its top
+  `.subckt` line lists `block.pins` in their order (the order of the `.sym`, `.v` and
+  instance lines; LVS fails another order).  Every drawn device is one schematic device,
+  or one finger of a device with `nf` fingers (w the total, each finger w/nf): LVS also
+  compares the two unmerged, each device at the kit's tolerance.
 - **Post-layout hook.** The block's registry entry (`ENTRY.post_layout` in
   `blocks/<block>/__init__.py`) names
 
@@ -37,7 +41,7 @@
   It does not write the result; the flow writes the "post" one to `build/results/`.
   `signoff.extract.View(view, netlist)` gives `.include()` and `.label(figures)`.
 - The flow prints one table (check, figure, limit, PASS/FAIL): DRC per checker, LVS
-  (unique match, properties, pins, devices, ad/as/pd/ps), extraction C and R+C, and every
+  (unique match, properties, unit sizes unmerged, pins and their order, devices, ad/as/pd/ps), extraction C and R+C, and every
   post figure held against its spec row with the pre figure beside it; it exits 1 on any
   FAIL. Reports, GDS, PNG and netlists go to `build/signoff/<block>/`.
 - **Blocks without a spec row** (shift, mirror): the hook's figures carry their own row ids
