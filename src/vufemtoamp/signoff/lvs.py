@@ -77,15 +77,15 @@ def unit_schematic(text: str) -> str:
         tok = line.split()
         rest = []
         for t in tok[1:]:
-            k = t.split("=", 1)[0].lower() if "=" in t else ""
-            if k in ("m", "mult", "ad", "as", "pd", "ps"):
+            key = t.split("=", 1)[0].lower() if "=" in t else ""
+            if key in ("m", "mult", "ad", "as", "pd", "ps"):
                 continue
-            if k == "nf":
+            if key == "nf":
                 t = "nf=1"
-            elif k == "w":
+            elif key == "w":
                 t = f"w={p['w'] / nf:.9g}"
             rest.append(t)
-        out += [f"{tok[0]}_u{k} " + " ".join(rest) for k in range(nf * copies)]
+        out += [f"{tok[0]}_u{i} " + " ".join(rest) for i in range(nf * copies)]
     return "\n".join(out) + "\n"
 
 
