@@ -180,6 +180,8 @@ See `vufemtoamp check` and the open issues for what is measured and what is not 
 The current tile datasheet (generated) is `docs/datasheet/datasheet.md`, its LEF
 `docs/vfa_tile.lef`; the CI time per stage on two cores is in `docs/ci_timing.md`.  Since
 issue 32 `make test` is over the brief's 60 minutes on two cores: measured 73 minutes
-(`taskset -c 0,1 bash .ci/run`, a fresh clone, 2026-12-17), inside CI's 120; the brief's
-"CI ends within 60 minutes" does not hold.  The handed-over case c-nl-packet alone is ~30
+(`taskset -c 0,1 bash .ci/run`, a fresh clone, 2026-12-17), then 120 and 123 minutes on
+the same machine (2026-12-17 and 18, issues 34 and 35), at and past CI's 120; the CI
+machine's own runs of issues 33 and 34 took 26 and 40 minutes.  The brief's "CI ends
+within 60 minutes" does not hold on two cores here.  The handed-over case c-nl-packet alone is ~30
 core-minutes, `make tile` inside the run 56 minutes.
