@@ -69,8 +69,7 @@ def unit_schematic(text: str) -> str:
     for line in extract._logical_lines(text):
         d = extract.parse_device(line, subs)
         p = d.p if d is not None else {}
-        nf = max(1, round(p.get("nf", 1)))
-        copies = max(1, round(p.get("m", p.get("mult", 1))))
+        nf, copies = _multiplicity(p)
         if d is None or nf * copies == 1:
             out.append(line)
             continue
@@ -177,12 +176,13 @@ class LvsVerdict:
 # --- netgen ------------------------------------------------------------------
 
 def run_netgen(layout: Path, schematic: Path, cell: str, workdir: Path,
-               setup: Path | None = None, tag: str = "lvs") -> tuple[Path, Path, Path, float]:
-    """netgen in batch with `setup` (the kit's by default): returns (text report, JSON
-    report, log, seconds).  `tag` names the files, so two runs share a workdir."""
+               setup: Path | None = None, tag: str = "lvs") -> tuple[NetgenReport, Path, float]:
+    """netgen in batch with `setup` (the kit's by default), its reports read: returns
+    (the reading, the text report, seconds).  `tag` names the files, so two runs share
+    a workdir."""
     report = workdir / f"{cell}.{tag}.report"
     rjson = report.with_suffix(".json")
-    log = workdir / ("netgen.log" if tag == "lvs" else f"netgen_{tag}.log")
+    log = workdir / f"netgen_{tag}.log"
     for p in (report, rjson):
         if p.exists():
             p.unlink()
@@ -199,7 +199,9 @@ def run_netgen(layout: Path, schematic: Path, cell: str, workdir: Path,
     if not report.is_file() or not rjson.is_file():
         raise RuntimeError(f"netgen wrote no report for {cell} (exit {p.returncode}); "
                            f"see {log}")
-    return report, rjson, log, time.monotonic() - t0
+    seconds = time.monotonic() - t0
+    return (parse_report(report.read_text() + log.read_text(), json.loads(rjson.read_text()),
+                         cell), report, seconds)
 
 
 @dataclass
@@ -298,10 +300,14 @@ def compare_junctions(sch: list[extract.Device], lay: list[extract.Device],
     return rows, notes
 
 
+def _multiplicity(p: dict[str, float]) -> tuple[int, int]:
+    """A device's (fingers, copies): its nf and its m (or mult), 1 when absent."""
+    return (max(1, round(p.get("nf", 1))), max(1, round(p.get("m", p.get("mult", 1)))))
+
+
 def _fingers(devices: list[extract.Device]) -> int:
     """Devices as Magic counts them: one per finger, and per copy (m)."""
-    return sum(max(1, round(d.p.get("nf", 1))) * max(1, round(d.p.get("m", d.p.get("mult", 1))))
-               for d in devices)
+    return sum(nf * copies for nf, copies in (_multiplicity(d.p) for d in devices))
 
 
 # --- the whole LVS -----------------------------------------------------------
@@ -317,15 +323,11 @@ def run_lvs(gds: str | Path, cell: str, schematic: str, pins: tuple[str, ...] | 
     pins = tuple(pins)
     ext = extract.run_magic(gds, cell, wd, "lvs")
     sch = extract.schematic_netlist(schematic, wd / f"{cell}.schematic.spice")
-    report, rjson, log, t_ng = run_netgen(ext.netlist, sch, cell, wd)
-    nr = parse_report(report.read_text() + log.read_text(),
-                      json.loads(rjson.read_text()), cell)
+    nr, report, t_ng = run_netgen(ext.netlist, sch, cell, wd)
     sch_u = extract.schematic_netlist(unit_schematic(schematic),
                                       wd / f"{cell}.schematic.units.spice")
-    report_u, rjson_u, log_u, t_u = run_netgen(ext.netlist, sch_u, cell, wd,
-                                               setup=units_setup(wd), tag="lvs_units")
-    nu = parse_report(report_u.read_text() + log_u.read_text(),
-                      json.loads(rjson_u.read_text()), cell)
+    nu, report_u, t_u = run_netgen(ext.netlist, sch_u, cell, wd,
+                                   setup=units_setup(wd), tag="lvs_units")
     sch_subs = extract.parse_subckts(schematic)
     sch_ports = sch_subs[cell].ports if cell in sch_subs else ()
     lay_subs = extract.parse_subckts(ext.netlist.read_text())
