@@ -147,7 +147,8 @@ def test_case_damage_fails_lvs(genout, tmp_path, did):
 
 # other inputs than the case's: (line start, key, old, new, fails, the kit's merged
 # comparison sees it too).  The splitter's Ma units are nine in parallel (w adds, l must
-# be equal to merge); the shifter's RD segments are eight in series (l adds).
+# be equal to merge); the shifter's RD segments are eight in series (l adds); the
+# modulator's CC units are two MIMs in parallel.
 OTHER = {
     "unit_w_minus_1p5pct": ("XMa1_3 ", "w", "1", "0.985", True, False),
     "unit_w_plus_0p5pct": ("XMa1_3 ", "w", "1", "1.005", False, False),
@@ -155,6 +156,7 @@ OTHER = {
     "series_r_l_plus_1p7pct": ("XRD_3 ", "l", "15", "15.25", True, False),
     "series_r_l_minus_1p7pct": ("XRD_3 ", "l", "15", "14.75", True, False),
     "series_r_l_plus_0p5pct": ("XRD_3 ", "l", "15", "15.07", False, False),
+    "mim_unit_w_plus_1p6pct": ("XCC_0 ", "w", "4.85", "4.93", True, True),
 }
 
 
