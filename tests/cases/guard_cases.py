@@ -3,6 +3,7 @@
 node 'int': an n+ diffusion pad (the junction of a switch drain) with contacts and a
 met1 wire; ring: guard_ring(..., 'vnsh'); outside: a p+ substrate tap on 'vss'.
 Variants: intact, opened ring, ring on vss, ring strapped to vss (short).
+kind: the ring's kind (guard_ring's: "ndiff", or "ntap" with its nwell ring).
 """
 from vufemtoamp.layout.geom import Box, Layout
 from vufemtoamp.layout.guard import guard_ring
@@ -23,14 +24,15 @@ def _contacted(lay, layer, imp, box, net=None):
     return m1
 
 
-def build(variant: str = "intact") -> Layout:
+def build(variant: str = "intact", kind: str = "ndiff") -> Layout:
     lay = Layout("guard_case")
     node = Box(0, 0, 1000, 1000)
     _contacted(lay, "diff", "nsdm", node, "int")
     inner = node.grow(1000)
     ring_net = "vss" if variant == "tied_vss" else "vnsh"
     gap = 600 if variant == "opened" else 0
-    lay.place(guard_ring(inner, ring_net, open_gap_nm=gap), pins=True, prefix="g.")
+    lay.place(guard_ring(inner, ring_net, kind=kind, open_gap_nm=gap), pins=True,
+              prefix="g.")
     tap = Box(inner.x1 + 2000, 0, inner.x1 + 3000, 1000)
     tm1 = _contacted(lay, "tap", "psdm", tap, "vss")
     if variant == "strapped_vss":

@@ -64,6 +64,12 @@ def kit_density(gds: Path, cell: str, wd: Path) -> tuple[int, str]:
     return n, "; ".join(l.split()[0] + "=" + f"{float(l.split()[-1]):.2f}" for l in lines)
 
 
+def density_rows(levels: list[fill.Density]) -> list[Row]:
+    """One row per level of tech.DENSITY, each held against its own two limits."""
+    return [_row(f"density {d.level}", d.ok, f"{100 * d.value:.1f}%",
+                 f"{100 * d.lo:.0f}..{100 * d.hi:.0f}%") for d in levels]
+
+
 def guard_rows(gds: Path, tile: Tile) -> list[Row]:
     """The tile's guard (issue 17, the modulator's): iin inside a closed tap ring on the
     hints' ring net (vrefp), and every nwell at iin -- S2's and SX's T-switch wells and
@@ -97,6 +103,15 @@ def op_rows(pre: runner.SimResult, post_c: runner.SimResult,
                          f"I(vdd) {-b['ivdd'] * 1e9:.0f} nA (schematic {-a['ivdd'] * 1e9:.0f} nA,"
                          " latch state, not held)"))
     return rows
+
+
+def power_rows(points, row: spec.Row) -> list[Row]:
+    """One row per power point (corner, temperature), each held against the power row on
+    its own: one point past the limit fails its row and no other."""
+    return [_row(f"power {p.corner} {p.temp_c:g}C", row.passes(p.total_w),
+                 f"{p.total_w * 1e6:.3f} uW", row.limit_text(),
+                 ", ".join(f"{k} {w * 1e6:.3f}" for k, w in p.by_block_w.items()))
+            for p in points]
 
 
 def signoff_tile(out: str | Path | None = None, params: TileParams | None = None,
@@ -158,9 +173,7 @@ def run(out: str | Path | None = None, params: TileParams | None = None,
     done("fill")
 
     step("density")
-    for d in fill.density(gds, tile.cell):
-        rep.rows.append(_row(f"density {d.level}", d.ok, f"{100 * d.value:.1f}%",
-                             f"{100 * d.lo:.0f}..{100 * d.hi:.0f}%"))
+    rep.rows += density_rows(fill.density(gds, tile.cell))
     try:
         n, text = kit_density(gds, tile.cell, folder)
         rep.rows.append(_row("density kit deck", n == 0, f"{n} errors", "0 errors", text))
@@ -248,11 +261,7 @@ def run(out: str | Path | None = None, params: TileParams | None = None,
         shown = [p for p in pw if p.temp_c == 27.0 and p.corner in ("tt", "ss", "ff")]
         shown += [max(pw, key=lambda p: p.total_w)]
         tb.plot_power(shown, results.build_dir() / "plots" / "power_by_block.png")
-        row = rows_by_id["power"]
-        for p in pw:
-            rep.rows.append(_row(f"power {p.corner} {p.temp_c:g}C", row.passes(p.total_w),
-                                 f"{p.total_w * 1e6:.3f} uW", row.limit_text(),
-                                 ", ".join(f"{k} {w * 1e6:.3f}" for k, w in p.by_block_w.items())))
+        rep.rows += power_rows(pw, rows_by_id["power"])
         if write_results:
             BenchResult("tile_power", [Figure("power", p.total_w, "W", p.corner, p.temp_c,
                                               note="whole tile, average over 8 clocks at 1 nA")

@@ -1,0 +1,276 @@
+"""The DRC gate, per layer and per kind of rule (issue 36).
+
+tests/cases/drc_rule_cases.py draws, for poly, li1 and met1 .. met5, a width item (one
+rectangle at the minimum width) and a spacing item (two wide rectangles at the minimum
+spacing), each either exactly at its rule or one grid step (5 nm) past it.
+
+  * all items at the rule: clean on every checker (klayout_mr, klayout_fe, magic and
+    own, which runs without a device list);
+  * all items past the rule, one DRC run per checker for all of them: for each
+    (checker, layer, kind) the checker reports that layer's rule of that kind (KLayout:
+    every violation located inside that item; Magic: its rule id, which it prints in
+    parentheses), and nothing else -- a checker blind to one layer or one kind fails
+    here;
+  * one item past (met3 spacing), all others at the rule: every external checker
+    reports that rule and no other, and signoff.flow.drc_rows FAILs each external
+    checker's row with the rule in the note (own's row PASSes: own holds implants,
+    NPC and markers, not widths or spacings);
+  * drc_rows by hand: one checker with one error FAILs that row only.
+The rule values are held against the kit's decks themselves (no DRC run).
+"""
+import re
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from vufemtoamp import tech
+from vufemtoamp.signoff import drc, flow
+
+sys.path.insert(0, str(Path(__file__).with_name("cases")))
+import drc_rule_cases as cases  # noqa: E402
+
+pytestmark = pytest.mark.xdist_group("drc_gate")
+
+EXTERNAL = ("klayout_mr", "klayout_fe", "magic")
+KLAYOUT = ("klayout_mr", "klayout_fe")
+THREADS = 1          # per KLayout run; run_drc runs the three external checkers at once
+PLANTED = ("met3", "spacing")
+
+
+def _ids(item):
+    return f"{item[0]}-{item[1]}"
+
+
+# --- the rule table against the kit's own decks (no DRC run) --------------------------------
+
+def _join(text: str) -> str:
+    return re.sub(r"\\\s*\n", " ", text)
+
+
+@pytest.mark.parametrize("deck", ["sky130A_mr.drc", "sky130A.lydrc"])
+@pytest.mark.parametrize("item", cases.ITEMS, ids=_ids)
+def test_rule_value_is_the_klayout_decks(deck, item):
+    layer, kind = item
+    r = cases.RULES[layer]
+    text = tech.kit_file("klayout", "drc", deck).read_text()
+    rid = re.escape(r.rule_id(kind))
+    found = re.findall(r"\.(width|space|isolated)\(\s*([0-9.]+)\s*,\s*euclidian\s*\)"
+                       rf"\s*\.output\(\s*\"{rid}\"", text)
+    assert found, f"{deck}: no width/space check outputs '{r.rule_id(kind)}'"
+    want = "width" if kind == "width" else ("space", "isolated")
+    assert all(op in want for op, _ in found), found
+    assert {float(v) for _, v in found} == {r.value_um(kind)}, found
+
+
+@pytest.mark.parametrize("item", cases.ITEMS, ids=_ids)
+def test_rule_value_is_the_magic_deck(item):
+    layer, kind = item
+    r = cases.RULES[layer]
+    text = _join(tech.kit_file("magic", "sky130A.tech").read_text())
+    mid = re.escape(r.rule_id(kind, "magic"))
+    op = "width" if kind == "width" else "spacing"
+    # width <types> <nm> "..."  /  spacing <types> <types> <nm> <adjacency> "..."
+    found = re.findall(rf"^\s*{op}\s+(?:\S+\s+){{{1 if op == 'width' else 2}}}(\d+)\s+"
+                       rf"(?:\w+\s+)?\"[^\"]*\({mid}\)\"", text, flags=re.M)
+    assert found, f"sky130A.tech: no {op} rule printing '({r.rule_id(kind, 'magic')})'"
+    assert {int(v) for v in found} == {cases.nm(r.value_um(kind))}, found
+
+
+# --- the drawn cases themselves ---------------------------------------------------------------
+
+@pytest.mark.parametrize("past", [frozenset(), cases.ALL_PAST], ids=["at_rule", "past"])
+def test_cases_measure_as_drawn(tmp_path, past):
+    """Read the GDS back: each item's width (or gap) is its rule, or 5 nm under it, and the
+    items are far apart; every vertex on the 5 nm grid."""
+    gds = cases.draw(tmp_path / "c.gds", past)
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cases.CELL)
+    for (layer, kind), want in cases.item_boxes(past).items():
+        reg = kdb.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS[layer])))
+        got = sorted((reg & kdb.Region(cases.item_bbox(layer, kind, past))).each(),
+                     key=lambda p: p.bbox().left)
+        assert [p.bbox() for p in got] == want
+        rule = cases.nm(cases.RULES[layer].value_um(kind))
+        drawn = (got[0].bbox().width() if kind == "width"
+                 else got[1].bbox().left - got[0].bbox().right)
+        assert drawn == rule - (5 if (layer, kind) in past else 0)
+        if kind == "spacing":     # both rectangles comfortably wide, under the 3 um wide rules
+            assert all(rule <= p.bbox().width() < 3000 for p in got)
+        assert all(p.bbox().area() * 1e-6 >= 0.5 for p in got)     # far over every min area
+        assert all(v % 5 == 0 for p in got for v in (p.bbox().left, p.bbox().right,
+                                                     p.bbox().bottom, p.bbox().top))
+    boxes = [cases.item_bbox(l, k, past) for l, k in cases.ITEMS]
+    for i, a in enumerate(boxes):
+        for b in boxes[i + 1:]:
+            assert not a.enlarged(kdb.Vector(3000, 3000)).overlaps(b)
+
+
+# --- DRC runs: one per GDS, all checkers ------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    """run_drc's temporary lydrc copy goes under $VUFEMTOAMP_BUILD/tmp: keep it out of the repo."""
+    with pytest.MonkeyPatch.context() as mp:
+        d = tmp_path_factory.mktemp("drc_gate_build")
+        mp.setenv("VUFEMTOAMP_BUILD", str(d))
+        yield d
+
+
+def _run(folder: Path, past) -> drc.DrcResult:
+    gds = cases.draw(folder / f"{cases.CELL}.gds", past)
+    return drc.run_drc(gds, cases.CELL, folder / "drc", checkers=drc.CHECKERS,
+                       threads=THREADS, devices=None)
+
+
+@pytest.fixture(scope="module")
+def at_rule(build, tmp_path_factory):
+    return _run(tmp_path_factory.mktemp("at_rule"), frozenset())
+
+
+@pytest.fixture(scope="module")
+def all_past(build, tmp_path_factory):
+    return _run(tmp_path_factory.mktemp("all_past"), cases.ALL_PAST)
+
+
+def count_of(res: drc.DrcResult, checker: str, layer: str, kind: str) -> int:
+    """The checker's count of that layer's rule of that kind.  KLayout names the rule by its
+    id; Magic prints a message ending in the id in parentheses, with the limit in its
+    internal units, e.g. 'Metal3 spacing < 60 (met3.2)'."""
+    rid = cases.RULES[layer].rule_id(kind, checker)
+    if checker == "magic":
+        pat = re.compile(rf"\({re.escape(rid)}\)\s*$")
+        return sum(r.count for r in res.rows if r.checker == "magic" and pat.search(r.rule))
+    return res.count(checker, rid)
+
+
+def expected_rules(res: drc.DrcResult, checker: str, items) -> set[str]:
+    """The reported rule names of `checker` that belong to `items`."""
+    return {r.rule for r in res.rows if r.checker == checker
+            and any(count_of(drc.DrcResult(res.gds, res.cell, (r,), res.ran), checker, l, k)
+                    for l, k in items)}
+
+
+def lyrdb_locations(res: drc.DrcResult, checker: str) -> dict[str, list[list[kdb.Point]]]:
+    """Each KLayout violation's points (DBU), by rule id, from the checker's report."""
+    rep = Path(res.reports[checker]) / f"{checker}.lyrdb"
+    out: dict[str, list] = {}
+    for item in ET.parse(rep).getroot().iter("item"):
+        cat = (item.findtext("category") or "?").strip().strip("'")
+        for v in item.iter("value"):
+            pts = [kdb.Point(round(float(x) * 1000), round(float(y) * 1000))
+                   for x, y in re.findall(r"(-?[0-9.]+),(-?[0-9.]+)", v.text or "")]
+            assert pts, f"{rep}: no location in {v.text!r}"
+            out.setdefault(cat, []).append(pts)
+    return out
+
+
+@pytest.mark.parametrize("checker", drc.CHECKERS)
+def test_all_at_rule_clean(at_rule, checker):
+    assert checker in at_rule.ran
+    assert at_rule.count(checker) == 0, at_rule.text()
+
+
+@pytest.mark.parametrize("item", cases.ITEMS, ids=_ids)
+@pytest.mark.parametrize("checker", EXTERNAL)
+def test_just_past_caught(all_past, checker, item):
+    """Every external checker reports each layer's rule of each kind 5 nm past it (all
+    fourteen items drawn past at once, one run per checker)."""
+    layer, kind = item
+    assert count_of(all_past, checker, layer, kind) >= 1, all_past.text()
+    if checker in KLAYOUT:
+        # where: every violation of that rule lies on that item, none elsewhere
+        locs = lyrdb_locations(all_past, checker)[cases.RULES[layer].rule_id(kind)]
+        box = cases.item_bbox(layer, kind, cases.ALL_PAST)
+        assert locs and all(box.contains(p) for pts in locs for p in pts), (box, locs)
+
+
+@pytest.mark.parametrize("checker", drc.CHECKERS)
+def test_just_past_reports_nothing_else(all_past, checker):
+    """No rule outside the fourteen (no area, offgrid or wide-metal rule trips): each
+    violation is the width or spacing rule it was drawn for.  own checks implants, NPC
+    and markers, none of which is drawn here: it stays at zero."""
+    assert checker in all_past.ran
+    got = {r.rule for r in all_past.rows if r.checker == checker}
+    if checker == "own":
+        assert not got, all_past.text()
+        return
+    assert got == expected_rules(all_past, checker, cases.ITEMS), all_past.text()
+    assert len(got) == len(cases.ITEMS)
+
+
+# --- one planted item, through the sign-off flow's DRC rows ----------------------------------
+
+def _rule_named(note: str, rid: str, checker: str) -> bool:
+    if checker == "magic":
+        return re.search(rf"\({re.escape(rid)}\) x\d+", note) is not None
+    return re.search(rf"(^|, ){re.escape(rid)} x\d+", note) is not None
+
+
+def test_planted_single_item_fails_every_checker(tmp_path, monkeypatch):
+    """All items at the rule but met3 spacing, 5 nm under: every external checker finds it,
+    and nothing else; drc_rows FAILs each external row, naming the rule."""
+    monkeypatch.setenv("VUFEMTOAMP_BUILD", str(tmp_path / "build"))
+    layer, kind = PLANTED
+    gds = cases.draw(tmp_path / f"{cases.CELL}.gds", {PLANTED})
+    seen = []
+    real = drc.run_drc
+
+    def run_drc(*a, **k):                  # the real runner, one thread per KLayout run
+        k.setdefault("threads", THREADS)
+        seen.append(real(*a, **k))
+        return seen[-1]
+    monkeypatch.setattr(drc, "run_drc", run_drc)
+    rows = flow.drc_rows(gds, cases.CELL, tmp_path / "drc", devices=None)
+    (res,) = seen
+    assert set(res.ran) == set(drc.CHECKERS)
+    by = {r.check: r for r in rows}
+    assert set(by) == {f"DRC {c}" for c in drc.CHECKERS}, rows
+    for c in EXTERNAL:
+        n = count_of(res, c, layer, kind)
+        assert n >= 1 and res.count(c) == n, res.text()       # this rule only
+        row = by[f"DRC {c}"]
+        assert row.status == "FAIL" and row.figure == f"{n} errors", row
+        assert _rule_named(row.note, cases.RULES[layer].rule_id(kind, c), c), row
+    assert res.count("own") == 0 and by["DRC own"].status == "PASS", res.text()
+    locs = lyrdb_locations(res, "klayout_mr")
+    box = cases.item_bbox(layer, kind, {PLANTED})
+    assert all(box.contains(p) for v in locs.values() for pts in v for p in pts), locs
+
+
+# --- drc_rows logic on results made by hand (no DRC run) -------------------------------------
+
+def _fake(monkeypatch, rows, ran=drc.CHECKERS):
+    res = drc.DrcResult(Path("fake.gds"), "fake", tuple(rows), tuple(ran))
+    monkeypatch.setattr(drc, "run_drc", lambda *a, **k: res)
+    return res
+
+
+@pytest.mark.parametrize("checker", drc.CHECKERS)
+def test_drc_rows_one_error_fails_that_row_only(tmp_path, monkeypatch, checker):
+    rule = "Metal3 spacing < 60 (met3.2)" if checker == "magic" else "m3.2"
+    _fake(monkeypatch, [drc.DrcRow(checker, rule, 1)])
+    rows = flow.drc_rows(tmp_path / "x.gds", "fake", tmp_path)
+    assert [r.check for r in rows] == [f"DRC {c}" for c in drc.CHECKERS]
+    for r in rows:
+        if r.check == f"DRC {checker}":
+            assert (r.status, r.figure, r.note) == ("FAIL", "1 errors", f"{rule} x1"), r
+        else:
+            assert (r.status, r.figure, r.note) == ("PASS", "0 errors", ""), r
+
+
+def test_drc_rows_all_zero_pass_and_no_run_fails(tmp_path, monkeypatch):
+    _fake(monkeypatch, [])
+    rows = flow.drc_rows(tmp_path / "x.gds", "fake", tmp_path)
+    assert len(rows) == len(drc.CHECKERS) and all(r.status == "PASS" for r in rows), rows
+    _fake(monkeypatch, [], ran=())
+    assert [r.status for r in flow.drc_rows(tmp_path / "x.gds", "fake", tmp_path)] == ["FAIL"]
+
+    def broken(*a, **k):
+        raise drc.DrcError("magic exited 1")
+    monkeypatch.setattr(drc, "run_drc", broken)
+    (row,) = flow.drc_rows(tmp_path / "x.gds", "fake", tmp_path)
+    assert (row.status, row.figure) == ("FAIL", "did not run") and "magic" in row.note
