@@ -79,22 +79,19 @@ class LayerRules:
 M5_WIDTH_UM = 1.6    # sky130A_mr.drc m5.1; sky130A.tech "width allm5,m5fill 1600"
 M5_SPACE_UM = 1.6    # sky130A_mr.drc m5.2; sky130A.tech "spacing allm5 ... 1600"
 
-RULES: dict[str, LayerRules] = {r.layer: r for r in (
-    LayerRules("poly", "poly.1a", tech.rule("poly.1a"), "poly.2", tech.rule("poly.2"),
-               "poly.1a", "poly.2", 1.0),
-    LayerRules("li1", "li.1", tech.rule("li.1"), "li.3", tech.rule("li.3"),
-               "li.1", "li.3", 1.0),
-    LayerRules("met1", "m1.1", tech.rule("m1.1"), "m1.2", tech.rule("m1.2"),
-               "met1.1", "met1.2", 1.0),
-    LayerRules("met2", "m2.1", tech.rule("m2.1"), "m2.2", tech.rule("m2.2"),
-               "met2.1", "met2.2", 1.0),
-    LayerRules("met3", "m3.1", tech.rule("m3.1"), "m3.2", tech.rule("m3.2"),
-               "met3.1", "met3.2", 1.0),
-    LayerRules("met4", "m4.1", tech.rule("m4.1"), "m4.2", tech.rule("m4.2"),
-               "met4.1", "met4.2", 1.0),
-    LayerRules("met5", "m5.1", M5_WIDTH_UM, "m5.2", M5_SPACE_UM,
-               "met5.1", "met5.2", 2.0),
-)}
+# (layer, KLayout width id, spacing id, Magic width id, spacing id, `wide` um); the
+# values are tech.rule()'s of the KLayout ids, met5's the decks' own (above)
+_TABLE = (("poly", "poly.1a", "poly.2", "poly.1a", "poly.2", 1.0),
+          ("li1", "li.1", "li.3", "li.1", "li.3", 1.0),
+          ("met1", "m1.1", "m1.2", "met1.1", "met1.2", 1.0),
+          ("met2", "m2.1", "m2.2", "met2.1", "met2.2", 1.0),
+          ("met3", "m3.1", "m3.2", "met3.1", "met3.2", 1.0),
+          ("met4", "m4.1", "m4.2", "met4.1", "met4.2", 1.0))
+RULES: dict[str, LayerRules] = {
+    layer: LayerRules(layer, wid, tech.rule(wid), sid, tech.rule(sid), mw, ms, wide)
+    for layer, wid, sid, mw, ms, wide in _TABLE}
+RULES["met5"] = LayerRules("met5", "m5.1", M5_WIDTH_UM, "m5.2", M5_SPACE_UM,
+                           "met5.1", "met5.2", 2.0)
 LAYERS = tuple(RULES)
 ITEMS: tuple[tuple[str, str], ...] = tuple((l, k) for l in LAYERS for k in KINDS)
 ALL_PAST = frozenset(ITEMS)
