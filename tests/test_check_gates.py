@@ -8,6 +8,7 @@ here without a new line.  The gates:
   * the checker's verdict (check.judge, the one `vufemtoamp check` calls per row);
   * the sign-off's post-layout rows (flow.post_rows), spec rows and a block's own limits;
   * the tile sign-off's power rows (blocks/tile/signoff.power_rows);
+  * the tile sign-off's operating-point rows (each bias level of each extraction);
   * the datasheet's per-corner pass column.
 """
 from __future__ import annotations
@@ -252,3 +253,30 @@ def test_datasheet_pass_column_marks_the_one_point_past(row, monkeypatch):
                     (bad,) = [ln for ln in lines if ln.endswith("| NO |")]
                     tcol = "-" if t is None else f"{t:g}"
                     assert bad.startswith(f"| pre | {c}") and f"| {tcol} |" in bad, bad
+
+
+# --- the tile sign-off's operating-point rows (C and R+C against the schematic) -----------
+
+def test_tile_op_rows_one_node_just_past_fails_that_extraction_only():
+    """Each bias level of each extraction, on each side, alone OP_V_ABS x (1 +- 1e-3) off
+    the schematic's: FAIL past, PASS inside, the other extraction's row untouched."""
+    from types import SimpleNamespace as NS
+    lim = tile_signoff.OP_V_ABS
+    pre = {"viin": 0.6, "vnsh": 0.3, "vpsh": 0.9, "ivdd": -1e-6}
+    nodes = ("viin", "vnsh", "vpsh")
+    for which, name in enumerate(("C", "R+C")):
+        for node in nodes:
+            for sign in (1, -1):
+                for f, ok in ((1 + 1e-3, False), (1 - 1e-3, True)):
+                    posts = [dict(pre), dict(pre)]
+                    for k, n in enumerate(nodes):       # the others well inside
+                        for p in posts:
+                            p[n] += (-1) ** k * lim / 4
+                    posts[which][node] = pre[node] + sign * lim * f
+                    rows = tile_signoff.op_rows(NS(measures=pre), NS(measures=posts[0]),
+                                                NS(measures=posts[1]))
+                    assert [r.check for r in rows] == [f"post op {x} vs schematic"
+                                                       for x in ("C", "R+C")]
+                    want = ["PASS", "PASS"]
+                    want[which] = "PASS" if ok else "FAIL"
+                    assert [r.status for r in rows] == want, (name, node, sign, f)
