@@ -9,7 +9,8 @@ here without a new line.  The gates:
   * the sign-off's post-layout rows (flow.post_rows), spec rows and a block's own limits;
   * the tile sign-off's power rows (blocks/tile/signoff.power_rows);
   * the tile sign-off's operating-point rows (each bias level of each extraction);
-  * the datasheet's per-corner pass column.
+  * the datasheet's per-corner pass column;
+  * the release gate (one row's one point just past refuses, naming that row).
 """
 from __future__ import annotations
 
@@ -280,3 +281,25 @@ def test_tile_op_rows_one_node_just_past_fails_that_extraction_only():
                     want = ["PASS", "PASS"]
                     want[which] = "PASS" if ok else "FAIL"
                     assert [r.status for r in rows] == want, (name, node, sign, f)
+
+
+# --- the release gate ----------------------------------------------------------------------
+
+def test_release_refused_for_one_point_just_past_of_any_row(tmp_path, monkeypatch):
+    """With the open list empty, the release gate lets every row inside through and refuses,
+    naming that row alone, when one point of one row is just past a limit."""
+    from vufemtoamp import release
+    from vufemtoamp.spec import open as open_list
+    monkeypatch.setattr(open_list, "load", lambda: [])
+    inside = [f for r in ROWS for f in _one_past(r, -1, 0.0)]
+    BenchResult("fake", inside).write(tmp_path / "all_inside")
+    assert release.refusal(tmp_path / "all_inside") is None
+    for row in ROWS:
+        for side, past, _ in _edges(row):
+            k = len(_held_points(row)) - 1               # the last held point
+            figs = [f for r in ROWS for f in (_one_past(r, k, past) if r is row
+                                              else _one_past(r, -1, 0.0))]
+            folder = tmp_path / f"{row.id}_{side}"
+            BenchResult("fake", figs).write(folder)
+            msg = release.refusal(folder)
+            assert msg == f"release refused: check rows FAIL: {row.id}", (row.id, side, msg)

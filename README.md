@@ -179,7 +179,7 @@ See `vufemtoamp check` and the open issues for what is measured and what is not 
   walked from the package's own data so a row, corner or layer added later is held too:
   every spec row at every kit corner and held temperature, one point 1e-4 past each
   limit (FAIL) and 1e-4 inside (PASS), through the checker, the sign-off's post rows, the
-  tile's power rows and the datasheet's pass column (`tests/test_check_gates.py`; the
+  tile's power and operating-point rows, the datasheet's pass column and the release gate (`tests/test_check_gates.py`; the
   handed-over case c-gate-single-corner in `tests/test_gate_single_corner_case.py`); DRC
   width and spacing 5 nm under the rule on poly, li1 and met1..met5, caught by each of the
   three external checkers at that item (`tests/test_drc_gate.py`; diff, tap and capm
