@@ -1,14 +1,16 @@
 """The DRC gate, per layer and per kind of rule (issue 36).
 
-tests/cases/drc_rule_cases.py draws, for poly, li1 and met1 .. met5, a width item (one
-rectangle at the minimum width) and a spacing item (two wide rectangles at the minimum
-spacing), each either exactly at its rule or one grid step (5 nm) past it.
+tests/cases/drc_rule_cases.py draws, for diff and tap (each in its implant, every tap
+piece contacted) and poly, li1 and met1 .. met5, a width item (one rectangle at the
+minimum width; a tap finger on a contacted pad) and a spacing item (two wide rectangles
+at the minimum spacing), each either exactly at its rule or one grid step (5 nm) past it.
 
   * all items at the rule: clean on every checker (klayout_mr, klayout_fe, magic and
     own, which runs without a device list);
-  * all items past the rule, one DRC run per checker for all of them: for each
-    (checker, layer, kind) the checker reports that layer's rule of that kind (KLayout:
-    every violation located inside that item; Magic: its rule id, which it prints in
+  * all items past the rule, one DRC run per checker for each group of them (diff and
+    tap share their rule ids, so they are past in different runs): for each (checker,
+    layer, kind) the checker reports that layer's rule of that kind (KLayout: every
+    violation located inside that item; Magic: its rule id, which it prints in
     parentheses), and nothing else -- a checker blind to one layer or one kind fails
     here;
   * one item past (met3 spacing), all others at the rule: every external checker
@@ -38,6 +40,7 @@ EXTERNAL = ("klayout_mr", "klayout_fe", "magic")
 KLAYOUT = ("klayout_mr", "klayout_fe")
 THREADS = 1          # per KLayout run; run_drc runs the three external checkers at once
 PLANTED = ("met3", "spacing")
+DECK_CHECKER = {"sky130A_mr.drc": "klayout_mr", "sky130A.lydrc": "klayout_fe"}
 
 
 def _ids(item):
@@ -56,10 +59,10 @@ def test_rule_value_is_the_klayout_decks(deck, item):
     layer, kind = item
     r = cases.RULES[layer]
     text = tech.kit_file("klayout", "drc", deck).read_text()
-    rid = re.escape(r.rule_id(kind))
+    rid = re.escape(r.rule_id(kind, DECK_CHECKER[deck]))
     found = re.findall(r"\.(width|space|isolated)\(\s*([0-9.]+)\s*,\s*euclidian\s*\)"
                        rf"\s*\.output\(\s*\"{rid}\"", text)
-    assert found, f"{deck}: no width/space check outputs '{r.rule_id(kind)}'"
+    assert found, f"{deck}: no width/space check outputs '{r.rule_id(kind, DECK_CHECKER[deck])}'"
     want = "width" if kind == "width" else ("space", "isolated")
     assert all(op in want for op, _ in found), found
     assert {float(v) for _, v in found} == {r.value_um(kind)}, found
@@ -84,25 +87,31 @@ def test_rule_value_is_the_magic_deck(item):
 @pytest.mark.parametrize("past", [frozenset(), cases.ALL_PAST], ids=["at_rule", "past"])
 def test_cases_measure_as_drawn(tmp_path, past):
     """Read the GDS back: each item's width (or gap) is its rule, or 5 nm under it, and the
-    items are far apart; every vertex on the 5 nm grid."""
+    items are far apart; every vertex on the 5 nm grid; each tap piece holds a licon."""
     gds = cases.draw(tmp_path / "c.gds", past)
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(cases.CELL)
+    licon = kdb.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS["licon1"])))
     for (layer, kind), want in cases.item_boxes(past).items():
         reg = kdb.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS[layer])))
-        got = sorted((reg & kdb.Region(cases.item_bbox(layer, kind, past))).each(),
-                     key=lambda p: p.bbox().left)
-        assert [p.bbox() for p in got] == want
+        got = reg & kdb.Region(cases.item_bbox(layer, kind, past))
+        assert (got ^ kdb.Region(want).merged()).is_empty(), (layer, kind)
         rule = cases.nm(cases.RULES[layer].value_um(kind))
-        drawn = (got[0].bbox().width() if kind == "width"
-                 else got[1].bbox().left - got[0].bbox().right)
+        pieces = sorted(got.merged().each(), key=lambda p: p.bbox().left)
+        if kind == "width":
+            # the narrow part: the item less its pad (a contacted layer's), one rectangle
+            (narrow,) = (got - kdb.Region(want[1:])).merged().each() if want[1:] else pieces
+            drawn = narrow.bbox().width()
+        else:
+            drawn = pieces[1].bbox().left - pieces[0].bbox().right
+            # both rectangles comfortably wide, under the 3 um wide rules
+            assert all(rule <= p.bbox().width() < 3000 for p in pieces)
         assert drawn == rule - (5 if (layer, kind) in past else 0)
-        if kind == "spacing":     # both rectangles comfortably wide, under the 3 um wide rules
-            assert all(rule <= p.bbox().width() < 3000 for p in got)
-        assert all(p.bbox().area() * 1e-6 >= 0.5 for p in got)     # far over every min area
-        assert all(v % 5 == 0 for p in got for v in (p.bbox().left, p.bbox().right,
-                                                     p.bbox().bottom, p.bbox().top))
+        assert all(p.area() * 1e-6 >= 0.5 for p in pieces)          # far over every min area
+        assert all(pt.x % 5 == 0 and pt.y % 5 == 0 for p in pieces for pt in p.each_point_hull())
+        if cases.RULES[layer].contacted:
+            assert all(not (licon & kdb.Region(p)).is_empty() for p in pieces), (layer, kind)
     boxes = [cases.item_bbox(l, k, past) for l, k in cases.ITEMS]
     for i, a in enumerate(boxes):
         for b in boxes[i + 1:]:
@@ -132,8 +141,16 @@ def at_rule(build, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def all_past(build, tmp_path_factory):
-    return _run(tmp_path_factory.mktemp("all_past"), cases.ALL_PAST)
+def past_runs(build, tmp_path_factory):
+    """One run per group of cases.GROUPS, its items all drawn past (diff and tap share
+    their rule ids, so they are past in different runs)."""
+    return [(g, _run(tmp_path_factory.mktemp(f"past{k}"), g))
+            for k, g in enumerate(cases.GROUPS)]
+
+
+def _run_of(past_runs, item):
+    (run,) = [(g, r) for g, r in past_runs if item in g]
+    return run
 
 
 def count_of(res: drc.DrcResult, checker: str, layer: str, kind: str) -> int:
@@ -174,32 +191,42 @@ def test_all_at_rule_clean(at_rule, checker):
     assert at_rule.count(checker) == 0, at_rule.text()
 
 
+def test_groups_cover_every_item_once_and_share_no_rule_id():
+    assert sorted(i for g in cases.GROUPS for i in g) == sorted(cases.ITEMS)
+    for g in cases.GROUPS:
+        for c in EXTERNAL:
+            ids = [cases.RULES[l].rule_id(k, c) for l, k in g]
+            assert len(ids) == len(set(ids)), (c, ids)
+
+
 @pytest.mark.parametrize("item", cases.ITEMS, ids=_ids)
 @pytest.mark.parametrize("checker", EXTERNAL)
-def test_just_past_caught(all_past, checker, item):
-    """Every external checker reports each layer's rule of each kind 5 nm past it (all
-    fourteen items drawn past at once, one run per checker)."""
+def test_just_past_caught(past_runs, checker, item):
+    """Every external checker reports each layer's rule of each kind 5 nm past it (the
+    items drawn past at once, one run per checker and group)."""
     layer, kind = item
-    assert count_of(all_past, checker, layer, kind) >= 1, all_past.text()
+    group, res = _run_of(past_runs, item)
+    assert count_of(res, checker, layer, kind) >= 1, res.text()
     if checker in KLAYOUT:
         # where: every violation of that rule lies on that item, none elsewhere
-        locs = lyrdb_locations(all_past, checker)[cases.RULES[layer].rule_id(kind)]
-        box = cases.item_bbox(layer, kind, cases.ALL_PAST)
+        locs = lyrdb_locations(res, checker)[cases.RULES[layer].rule_id(kind, checker)]
+        box = cases.item_bbox(layer, kind, group)
         assert locs and all(box.contains(p) for pts in locs for p in pts), (box, locs)
 
 
 @pytest.mark.parametrize("checker", drc.CHECKERS)
-def test_just_past_reports_nothing_else(all_past, checker):
-    """No rule outside the fourteen (no area, offgrid or wide-metal rule trips): each
+def test_just_past_reports_nothing_else(past_runs, checker):
+    """No rule outside the items' own (no area, offgrid or wide-metal rule trips): each
     violation is the width or spacing rule it was drawn for.  own checks implants, NPC
-    and markers, none of which is drawn here: it stays at zero."""
-    assert checker in all_past.ran
-    got = {r.rule for r in all_past.rows if r.checker == checker}
-    if checker == "own":
-        assert not got, all_past.text()
-        return
-    assert got == expected_rules(all_past, checker, cases.ITEMS), all_past.text()
-    assert len(got) == len(cases.ITEMS)
+    and markers, all drawn right here: it stays at zero."""
+    for group, res in past_runs:
+        assert checker in res.ran
+        got = {r.rule for r in res.rows if r.checker == checker}
+        if checker == "own":
+            assert not got, res.text()
+            continue
+        assert got == expected_rules(res, checker, group), res.text()
+        assert len(got) == len(group)
 
 
 # --- one planted item, through the sign-off flow's DRC rows ----------------------------------

@@ -182,11 +182,11 @@ See `vufemtoamp check` and the open issues for what is measured and what is not 
   power and operating-point rows, the datasheet's pass column and the release gate
   (`tests/test_check_gates.py`; the handed-over case c-gate-single-corner in
   `tests/test_gate_single_corner_case.py`); DRC width and spacing 5 nm under the rule on
-  poly, li1 and met1..met5, caught by each of the three external checkers at that item
-  (`tests/test_drc_gate.py`; diff, tap and capm have their cuts in the layout and fault
-  tests, not here); every density level 0.05 % past either limit, and the kit deck's
-  maxima (`tests/test_density_gate.py`); a 5 nm slot across each side of a guard ring and
-  of its nwell ring (a 5 nm neck passes), a node 5 nm over the ring
+  diff, tap, poly, li1 and met1..met5, caught by each of the three external checkers at
+  that item (`tests/test_drc_gate.py`; capm's spacing cut is in `tests/test_layout_mim.py`
+  and `tests/test_tile_faults.py`); every density level 0.05 % past either limit, and the
+  kit deck's maxima (`tests/test_density_gate.py`); a 5 nm slot across each side of a
+  guard ring and of its nwell ring (a 5 nm neck passes), a node 5 nm over the ring
   (`tests/test_guard_gate.py`); each port of a cell dropped, renamed, left out of the
   `.subckt` line or of the pins, and an extra port (`tests/test_lvs_ports_gate.py`).
 - Design notes and the designers' reports: `docs/design/`.
