@@ -67,9 +67,28 @@ def _judge(row: spec.Row, figs: list[Figure]) -> check.RowVerdict:
 
 
 def _one_past(row: spec.Row, k: int, value: float, view: str = "pre") -> list[Figure]:
+    """The row's held points, all well inside but the k-th, which reads `value`."""
     pts = _held_points(row)
     return [_fig(row, c, t, value if i == k else _inside(row), view)
             for i, (c, t) in enumerate(pts)]
+
+
+def _all_inside(row: spec.Row) -> list[Figure]:
+    return _one_past(row, -1, 0.0)
+
+
+def _every_row(row: spec.Row, k: int, value: float) -> list[Figure]:
+    """Every row's held points well inside, but `row`'s k-th point, which reads `value`."""
+    return [f for r in ROWS for f in (_one_past(r, k, value) if r is row else _all_inside(r))]
+
+
+def _single_point_cases(row: spec.Row, n_points: int):
+    """(side, k, value, ok): the k-th of n points alone just past a limit (ok False) or
+    just inside it (ok True), for each limit of the row."""
+    for side, past, inside in _edges(row):
+        for k in range(n_points):
+            for v, ok in ((past, False), (inside, True)):
+                yield side, k, v, ok
 
 
 def test_every_row_has_a_limit_and_every_held_corner_is_a_kit_corner():
@@ -91,7 +110,7 @@ def test_checker_one_point_just_past_fails_just_inside_passes(row):
     the point named as the worst; just inside PASSes.  A checker that skips a corner, a
     temperature or a side, or swaps min and max, fails here."""
     pts = _held_points(row)
-    base = _judge(row, _one_past(row, -1, 0.0))
+    base = _judge(row, _all_inside(row))
     assert base.status == "PASS", base.why
     tt = tech.typical_corner()
     for side, past, inside in _edges(row):
@@ -133,7 +152,7 @@ def test_checker_point_at_a_temperature_not_held_is_reported_not_held(row):
     for side, past, _ in _edges(row):
         far = past + (past - _inside(row)) * 10
         for c in tech.corners():
-            figs = _one_past(row, -1, 0.0) + [_fig(row, c, t, far) for t in other]
+            figs = _all_inside(row) + [_fig(row, c, t, far) for t in other]
             assert _judge(row, figs).status == "PASS", (row.id, side, c)
             figs.append(_fig(row, c, row.hold_temps[0], past))
             assert _judge(row, figs).status == "FAIL", (row.id, side, c)
@@ -179,9 +198,7 @@ def test_run_check_reads_one_point_past_from_the_results(tmp_path):
             k = len(_held_points(row)) // 2          # a point in the middle of the list
             for v, status in ((past, "FAIL"), (inside, "PASS")):
                 folder = tmp_path / f"{row.id}_{side}_{status}"
-                figs = [f for r in ROWS for f in (_one_past(r, k, v) if r is row
-                                                  else _one_past(r, -1, 0.0))]
-                BenchResult("fake", figs).write(folder)
+                BenchResult("fake", _every_row(row, k, v)).write(folder)
                 verdicts = {x.id: x.status for x in check.run_check(folder)}
                 assert verdicts[row.id] == status, (row.id, side)
                 assert all(s == "PASS" for i, s in verdicts.items() if i != row.id)
@@ -192,19 +209,17 @@ def test_run_check_reads_one_point_past_from_the_results(tmp_path):
 @pytest.mark.parametrize("row", ROWS, ids=[r.id for r in ROWS])
 def test_post_rows_one_point_just_past_fails_that_row_only(row):
     pts = _held_points(row)
-    for side, past, inside in _edges(row):
-        for k, (c, t) in enumerate(pts):
-            for v, ok in ((past, False), (inside, True)):
-                post = BenchResult("x_post", _one_past(row, k, v, view="post"))
-                out = flow.post_rows(None, post)
-                assert len(out) == len(pts)
-                bad = [r for r in out if r.status == "FAIL"]
-                if ok:
-                    assert not bad, (row.id, side, c, t)
-                else:
-                    assert len(bad) == 1, (row.id, side, c, t)
-                    where = f"{c} {'' if t is None else f'{t:g}C'}".strip()
-                    assert bad[0].check == f"post {row.id} {where}", bad[0]
+    for side, k, v, ok in _single_point_cases(row, len(pts)):
+        c, t = pts[k]
+        out = flow.post_rows(None, BenchResult("x_post", _one_past(row, k, v, view="post")))
+        assert len(out) == len(pts)
+        bad = [r for r in out if r.status == "FAIL"]
+        if ok:
+            assert not bad, (row.id, side, c, t)
+        else:
+            assert len(bad) == 1, (row.id, side, c, t)
+            where = f"{c} {'' if t is None else f'{t:g}C'}".strip()
+            assert bad[0].check == f"post {row.id} {where}", bad[0]
 
 
 def test_post_rows_block_limits_each_side():
@@ -225,15 +240,13 @@ def test_post_rows_block_limits_each_side():
 def test_tile_power_rows_one_point_just_past_fails_that_row_only():
     row = {r.id: r for r in ROWS}["power"]
     pts = [(c, t) for c in tech.corners() for t in tile_signoff.tb.POWER_TEMPS]
-    for side, past, inside in _edges(row):
-        for k, (c, t) in enumerate(pts):
-            for v, ok in ((past, False), (inside, True)):
-                pw = [Power(cc, tt, v if i == k else _inside(row), {"a": 0.0}, 0, 8)
-                      for i, (cc, tt) in enumerate(pts)]
-                st = [r.status for r in tile_signoff.power_rows(pw, row)]
-                want = ["PASS"] * len(pts)
-                want[k] = "PASS" if ok else "FAIL"
-                assert st == want, (side, c, t, v)
+    for side, k, v, ok in _single_point_cases(row, len(pts)):
+        pw = [Power(c, t, v if i == k else _inside(row), {"a": 0.0}, 0, 8)
+              for i, (c, t) in enumerate(pts)]
+        st = [r.status for r in tile_signoff.power_rows(pw, row)]
+        want = ["PASS"] * len(pts)
+        want[k] = "PASS" if ok else "FAIL"
+        assert st == want, (side, pts[k], v)
 
 
 # --- the datasheet's per-corner pass column ----------------------------------------------
@@ -241,19 +254,18 @@ def test_tile_power_rows_one_point_just_past_fails_that_row_only():
 @pytest.mark.parametrize("row", ROWS, ids=[r.id for r in ROWS])
 def test_datasheet_pass_column_marks_the_one_point_past(row, monkeypatch):
     pts = _held_points(row)
-    for side, past, inside in _edges(row):
-        for k, (c, t) in enumerate(pts):
-            for v, ok in ((past, False), (inside, True)):
-                doc = {"bench": "fake", "figures": [asdict(f) for f in _one_past(row, k, v)]}
-                monkeypatch.setattr(results, "load_all", lambda folder=None, d=doc: [d])
-                lines = [ln for ln in datasheet._per_corner([row], None) if ln.startswith("| pre")]
-                assert len(lines) == len(pts)
-                marks = [ln.rstrip(" |").rsplit("| ", 1)[1] for ln in lines]
-                assert marks.count("NO") == (0 if ok else 1), (row.id, side, c, t, marks)
-                if not ok:
-                    (bad,) = [ln for ln in lines if ln.endswith("| NO |")]
-                    tcol = "-" if t is None else f"{t:g}"
-                    assert bad.startswith(f"| pre | {c}") and f"| {tcol} |" in bad, bad
+    for side, k, v, ok in _single_point_cases(row, len(pts)):
+        c, t = pts[k]
+        doc = {"bench": "fake", "figures": [asdict(f) for f in _one_past(row, k, v)]}
+        monkeypatch.setattr(results, "load_all", lambda folder=None, d=doc: [d])
+        lines = [ln for ln in datasheet._per_corner([row], None) if ln.startswith("| pre")]
+        assert len(lines) == len(pts)
+        marks = [ln.rstrip(" |").rsplit("| ", 1)[1] for ln in lines]
+        assert marks.count("NO") == (0 if ok else 1), (row.id, side, c, t, marks)
+        if not ok:
+            (bad,) = [ln for ln in lines if ln.endswith("| NO |")]
+            tcol = "-" if t is None else f"{t:g}"
+            assert bad.startswith(f"| pre | {c}") and f"| {tcol} |" in bad, bad
 
 
 # --- the tile sign-off's operating-point rows (C and R+C against the schematic) -----------
@@ -291,15 +303,13 @@ def test_release_refused_for_one_point_just_past_of_any_row(tmp_path, monkeypatc
     from vufemtoamp import release
     from vufemtoamp.spec import open as open_list
     monkeypatch.setattr(open_list, "load", lambda: [])
-    inside = [f for r in ROWS for f in _one_past(r, -1, 0.0)]
+    inside = [f for r in ROWS for f in _all_inside(r)]
     BenchResult("fake", inside).write(tmp_path / "all_inside")
     assert release.refusal(tmp_path / "all_inside") is None
     for row in ROWS:
         for side, past, _ in _edges(row):
             k = len(_held_points(row)) - 1               # the last held point
-            figs = [f for r in ROWS for f in (_one_past(r, k, past) if r is row
-                                              else _one_past(r, -1, 0.0))]
             folder = tmp_path / f"{row.id}_{side}"
-            BenchResult("fake", figs).write(folder)
+            BenchResult("fake", _every_row(row, k, past)).write(folder)
             msg = release.refusal(folder)
             assert msg == f"release refused: check rows FAIL: {row.id}", (row.id, side, msg)

@@ -28,18 +28,22 @@ LEVELS = list(tech.DENSITY)
 MID = {lv: (lo + hi) / 2 for lv, (lo, hi, _) in tech.DENSITY.items()}
 
 
-def _rows(tmp_path, dens, name):
+def _levels(tmp_path, dens, name) -> list[fill.Density]:
     gds = density_cases.draw(tmp_path / f"{name}.gds", dens, outside=True)
-    return {r.check: r for r in tile_signoff.density_rows(fill.density(gds, "dens"))}
+    return fill.density(gds, "dens")
+
+
+def _rows(levels: list[fill.Density]):
+    return {r.check: r for r in tile_signoff.density_rows(levels)}
 
 
 def test_every_level_inside_passes(tmp_path):
-    rows = _rows(tmp_path, MID, "mid")
+    levels = _levels(tmp_path, MID, "mid")
+    rows = _rows(levels)
     assert list(rows) == [f"density {lv}" for lv in LEVELS]
     assert all(r.status == "PASS" for r in rows.values()), rows
     # what is measured: the drawn + fill area over the prBoundary, nothing outside it
-    got = {d.level: d.value for d in fill.density(tmp_path / "mid.gds", "dens")}
-    assert got == pytest.approx(MID, abs=1e-5)
+    assert {d.level: d.value for d in levels} == pytest.approx(MID, abs=1e-5)
 
 
 @pytest.mark.parametrize("level", LEVELS)
@@ -47,7 +51,7 @@ def test_one_level_just_past_each_limit_fails_that_row_only(tmp_path, level):
     lo, hi, _ = tech.DENSITY[level]
     for side, past, inside in (("min", lo - STEP, lo + STEP), ("max", hi + STEP, hi - STEP)):
         for v, ok in ((past, False), (inside, True)):
-            rows = _rows(tmp_path, MID | {level: v}, f"{level}_{side}_{ok}")
+            rows = _rows(_levels(tmp_path, MID | {level: v}, f"{level}_{side}_{ok}"))
             st = {k: r.status for k, r in rows.items()}
             want = {k: "PASS" for k in st} | {f"density {level}": "PASS" if ok else "FAIL"}
             assert st == want, (level, side, v)

@@ -153,22 +153,26 @@ def _run_of(past_runs, item):
     return run
 
 
-def count_of(res: drc.DrcResult, checker: str, layer: str, kind: str) -> int:
-    """The checker's count of that layer's rule of that kind.  KLayout names the rule by its
-    id; Magic prints a message ending in the id in parentheses, with the limit in its
-    internal units, e.g. 'Metal3 spacing < 60 (met3.2)'."""
+def _is_rule(name: str, checker: str, layer: str, kind: str) -> bool:
+    """Is `name`, as the checker reports it, that layer's rule of that kind?  KLayout names
+    the rule by its id; Magic prints a message ending in the id in parentheses, with the
+    limit in its internal units, e.g. 'Metal3 spacing < 60 (met3.2)'."""
     rid = cases.RULES[layer].rule_id(kind, checker)
     if checker == "magic":
-        pat = re.compile(rf"\({re.escape(rid)}\)\s*$")
-        return sum(r.count for r in res.rows if r.checker == "magic" and pat.search(r.rule))
-    return res.count(checker, rid)
+        return re.search(rf"\({re.escape(rid)}\)\s*$", name) is not None
+    return name == rid
+
+
+def count_of(res: drc.DrcResult, checker: str, layer: str, kind: str) -> int:
+    """The checker's count of that layer's rule of that kind."""
+    return sum(r.count for r in res.rows
+               if r.checker == checker and _is_rule(r.rule, checker, layer, kind))
 
 
 def expected_rules(res: drc.DrcResult, checker: str, items) -> set[str]:
     """The reported rule names of `checker` that belong to `items`."""
     return {r.rule for r in res.rows if r.checker == checker
-            and any(count_of(drc.DrcResult(res.gds, res.cell, (r,), res.ran), checker, l, k)
-                    for l, k in items)}
+            and any(_is_rule(r.rule, checker, l, k) for l, k in items)}
 
 
 def lyrdb_locations(res: drc.DrcResult, checker: str) -> dict[str, list[list[kdb.Point]]]:
