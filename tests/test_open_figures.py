@@ -25,8 +25,20 @@ def _decorated(kind: str) -> set[str]:
 
 
 def test_every_expected_failure_has_an_entry_and_every_entry_its_test():
-    entries = {e.test for e in open_list.load()}
+    entries = {e.test for e in open_list.load() if e.test != open_list.CI_HOLDER}
     assert _decorated("xfail") == entries
+
+
+def test_only_the_ci_time_entry_is_held_by_the_ci_run_and_the_run_judges_it():
+    """CI's own time cannot be a pytest test inside the run it times: its entry is held by
+    .ci/run, which judges its wall time (ci_time_verdict) and fails when it is over and not
+    listed, or within on two cores and still listed."""
+    held = [e.id for e in open_list.load() if e.test == open_list.CI_HOLDER]
+    assert held in ([], [open_list.CI_TIME_ID])
+    run = (TESTS.parent / ".ci" / "run").read_text()
+    judge = '-m vufemtoamp.spec.open --ci-time "$wall" --cores "$(nproc)" || status=1'
+    assert judge in run
+    assert run.index("make test") < run.index(judge) < run.index("make -s open")
 
 
 def test_expected_failures_are_strict():
@@ -55,3 +67,35 @@ def test_the_list_prints_one_line_per_entry():
     assert t.splitlines()[0] == (f"figures not yet met: {len(items)}" if items
                                  else "figures not yet met: none")
     assert len(t.splitlines()) == 1 + len(items)
+
+
+def test_ci_time_verdict_just_past_and_inside_the_limit():
+    lim, cores, tid = open_list.CI_LIMIT_S, open_list.CI_CORES, open_list.CI_TIME_ID
+    v = open_list.ci_time_verdict
+    # on two cores and on one: judged on both sides
+    for n in (cores, 1):
+        assert v(lim + 1, n, set())[1] is False                  # over, not listed: FAIL
+        assert "FAIL" in v(lim + 1, n, set())[0]
+        assert v(lim + 1, n, {tid})[1] is True                   # over, listed
+        assert v(lim, n, set()) == (v(lim, n, set())[0], True)   # at the limit: PASS
+        assert v(lim, n, set())[0].endswith("PASS")
+        assert v(lim - 1, n, {tid})[1] is False                  # within, still listed
+    # on more cores: over is over (two cores are not faster); within proves nothing
+    assert v(lim + 1, 8, set())[1] is False
+    assert v(lim + 1, 8, {tid})[1] is True
+    assert v(lim - 1, 8, set())[1] is True and "not judged" in v(lim - 1, 8, set())[0]
+    assert v(lim - 1, 8, {tid})[1] is True
+    # the figure and the cores are in the line
+    assert v(3024, 8, {tid})[0].startswith("CI wall time 3024 s on 8 core(s)")
+
+
+def test_ci_time_command_exit_codes(capsys):
+    lim, tid = open_list.CI_LIMIT_S, open_list.CI_TIME_ID
+    listed = tid in {e.id for e in open_list.load()}
+    rc_over = open_list.main(["--ci-time", str(lim + 1), "--cores", "2"])
+    rc_in = open_list.main(["--ci-time", str(lim), "--cores", "2"])
+    assert (rc_over, rc_in) == ((0, 1) if listed else (1, 0))
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 2 and all(line.startswith("CI wall time") for line in out)
+    assert open_list.main([]) == 0
+    assert capsys.readouterr().out.startswith("figures not yet met")

@@ -1,12 +1,19 @@
 """The one list of figures not yet met (open.toml): loaded, printed by CI, read by the
-release gate."""
+release gate; and CI's own time against the brief's 60 minutes (`ci_time_verdict`)."""
 from __future__ import annotations
 
+import argparse
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 OPEN = Path(__file__).with_name("open.toml")
+# The brief: CI "ends within 60 minutes"; the guide: on two cores (`taskset -c 0,1`).
+CI_LIMIT_S = 3600
+CI_CORES = 2
+CI_TIME_ID = "ci_time"          # the open entry while that does not hold
+CI_HOLDER = ".ci/run"           # its holder: the run's own clock, not a pytest test
 
 
 @dataclass(frozen=True)
@@ -36,5 +43,44 @@ def text(items: list[OpenFigure] | None = None) -> str:
     return "\n".join(out)
 
 
+def ci_time_verdict(wall_s: float, cores: int, open_ids: set[str]) -> tuple[str, bool]:
+    """(line, ok) for one CI run of `wall_s` seconds on `cores` cores.
+
+    Judged on CI_CORES cores or fewer, and on more when already over (fewer cores are
+    not faster).  Over the limit is ok only while the open list holds CI_TIME_ID; within
+    it on CI_CORES cores with the entry still open is not ok either (the entry is met:
+    take it out), as a strict expected failure that passes."""
+    head = f"CI wall time {wall_s:.0f} s on {cores} core(s), the brief's limit {CI_LIMIT_S} s " \
+           f"on {CI_CORES}"
+    listed = CI_TIME_ID in open_ids
+    if wall_s > CI_LIMIT_S:
+        if listed:
+            return f"{head}: over (open list: {CI_TIME_ID})", True
+        return f"{head}: FAIL, over the limit and not in the open list", False
+    if cores > CI_CORES:
+        return f"{head}: within on {cores} cores, not judged (the limit is on {CI_CORES})", True
+    if listed:
+        return (f"{head}: within, yet the open list holds {CI_TIME_ID}: the entry is met, "
+                "take it out"), False
+    return f"{head}: PASS", True
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m vufemtoamp.spec.open",
+                                 description="print the open list; with --ci-time, judge "
+                                             "one CI run's wall time against the brief")
+    ap.add_argument("--ci-time", type=float, metavar="S", help="the run's wall time, s")
+    ap.add_argument("--cores", type=int, help="the cores it ran on (nproc)")
+    a = ap.parse_args(argv)
+    if a.ci_time is None:
+        print(text())
+        return 0
+    if a.cores is None or a.cores < 1:
+        ap.error("--ci-time needs --cores N (N >= 1)")
+    line, ok = ci_time_verdict(a.ci_time, a.cores, {e.id for e in load()})
+    print(line)
+    return 0 if ok else 1
+
+
 if __name__ == "__main__":
-    print(text())
+    sys.exit(main())
