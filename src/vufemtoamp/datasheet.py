@@ -11,6 +11,20 @@ from pathlib import Path
 from . import check, registry, results, spec, tech
 from .units import fmt_eng
 
+
+def open_section(items=None) -> list[str]:
+    """The datasheet's "Figures not yet met": every entry of the one list (spec/open.toml).
+    The list's own text of what was measured stays in the list: the datasheet shows only
+    measurements read from results, in the rows above."""
+    from .spec import open as open_list
+    items = open_list.load() if items is None else items
+    lines = ["### Figures not yet met", "",
+             "The project's one list (spec/open.toml; CI prints it last, `make release` "
+             "refuses while it holds a row):" if items else "None (spec/open.toml is empty).", ""]
+    return lines + [f"- **{e.figure}**, limit {e.limit}: measured by `{e.command}`, held by "
+                    f"`{e.test}`" for e in items]
+
+
 def plots() -> tuple[tuple[str, str], ...]:
     """(file stem, caption) of every block's plots, in the blocks' order."""
     return tuple(p for e in registry.entries() for p in e.plots)
@@ -137,15 +151,7 @@ def render(results_folder: Path | None = None, plots_folder: Path | None = None,
             status += f" (measured by `{r.measured_by}`)"
         lines.append(f"| {r.figure} | {r.brief} | {r.limit_text()} | {_v(v.typ, r.unit)} | {ext} "
                      f"| {margin} | {'/'.join(v.views) or '-'} | {status} |")
-    from .spec import open as open_list
-    items = open_list.load()
-    lines += ["", "### Figures not yet met", "",
-              "The project's one list (spec/open.toml; CI prints it last, `make release` "
-              "refuses while it holds a row):" if items else "None (spec/open.toml is empty).", ""]
-    # (the list's own text of what was measured stays in the list: the datasheet shows
-    # only measurements read from results, in the rows above)
-    lines += [f"- **{e.figure}**, limit {e.limit}: measured by `{e.command}`, held by "
-              f"`{e.test}`" for e in items]
+    lines += ["", *open_section()]
     lines += ["", "### Limits revised at the first milestone", ""]
     for r in rows:
         if r.status == "revised":
