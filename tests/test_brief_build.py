@@ -14,6 +14,9 @@ the expected failure fails) and can fail (the landed tile).
             (both ends of a row).
   Layout    "a common-centroid splitter": the tile's splitter draws every ladder unit on
             one common-centroid grid (its layout hints; blockgen draws the grid from them).
+  Layout    "The integrator node is enclosed by a guard ring held at the shift voltage":
+            the tile's guard ring around iin is on a shift generator's output, vnsh or
+            vpsh (the tile draws it on vrefp, the level the OTA holds iin at).
 
 The tile is taken at the issue's options and at others (other taps, another shift), so
 a change made for one parameter set alone does not pass.
@@ -38,6 +41,7 @@ PARAMS = {
     "shift350": TileParams(shift_v=0.35),
 }
 NVT = "nfet_03v3_nvt"
+SHIFT_OUTPUTS = ("vnsh", "vpsh")        # the source-shift generators' outputs
 
 
 def _tile_devices(p: TileParams):
@@ -45,7 +49,7 @@ def _tile_devices(p: TileParams):
     return flat_devices(t.spice(), t.cell)
 
 
-def _followers(devs, outputs=("vnsh", "vpsh"), prefix=""):
+def _followers(devs, outputs=SHIFT_OUTPUTS, prefix=""):
     """output -> the MOS devices that follow onto it (source on it, drain elsewhere)."""
     out = {o: [] for o in outputs}
     for d in devs:
@@ -133,6 +137,15 @@ def test_the_tiles_splitter_is_common_centroid(case):
     assert not bad, bad
 
 
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="open list guard_ring_shift_voltage: the ring is on vrefp")
+@pytest.mark.parametrize("case", list(PARAMS))
+def test_the_integrator_guard_ring_is_held_at_the_shift_voltage(case):
+    node, ring = Tile(params=PARAMS[case]).layout_hints().guard
+    assert node == "iin"
+    assert ring in SHIFT_OUTPUTS, f"the ring around iin is on {ring}"
+
+
 # --- the checks themselves: each passes on a block built as the brief states, and names
 # what the landed tile lacks ---
 
@@ -164,3 +177,15 @@ def test_the_centroid_check_passes_the_centroid_splitter_and_names_the_plain_one
     assert _centroid_faults(Splitter(centroid=True)) == []
     assert _centroid_faults(Splitter()) == ["vfa_splitter_r10t8: no common-centroid grid "
                                             "(plain rows)"]
+
+
+def test_the_guard_ring_net_is_a_tile_net_the_shift_generator_drives():
+    """The ring's net is vrefp, an output of the shift generator block (its divider tap),
+    not one of its two shift outputs: what the expected failure above names."""
+    for p in PARAMS.values():
+        t = Tile(params=p)
+        node, ring = t.layout_hints().guard
+        assert (node, ring) == ("iin", "vrefp")
+        sh = t.blocks()["shift"]
+        assert ring in sh.pins and ring not in SHIFT_OUTPUTS
+        assert sh.directions[ring] == "OUTPUT"

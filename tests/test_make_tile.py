@@ -258,6 +258,22 @@ def test_post_layout_nonlinearity_at_fs_85c(made):
     assert ROWS["nonlinearity"].passes(r["worst_pct"]), r
 
 
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="open list: nonlinearity_range_3na (the sweep stops short of 3 nA)")
+def test_nonlinearity_is_held_from_10pa_to_3na(made):
+    """The brief's row: "Nonlinearity after one-point calibration, 10 pA to 3 nA".  The
+    row's sweep stops at 2.9 nA, or at 97 % of the corner's own full scale where that is
+    lower (above the full scale the count saturates): at tt 27 C on the schematic the
+    tile's full scale is 2.82 nA, at ll 2.43 nA.  Every point, pre and post, is to reach
+    3 nA."""
+    rows = (made.result("tile_nonlinearity")["data"]["rows"]
+            + made.result("tile_post")["data"]["nonlinearity"])
+    assert rows
+    for r in rows:
+        assert r["currents_a"] and min(r["currents_a"]) > 0, r    # a measured line
+        assert r["top_a"] >= 3e-9, (r["corner"], r["temp_c"], r["view"], r["top_a"])
+
+
 @pytest.mark.xfail(strict=True, reason="open list: modulator_alone_post_nonlinearity (spec/open.toml)")
 def test_modulator_alone_post_nonlinearity_inside_the_rows_limit(made):
     """The modulator block alone, on its own GDS's C extraction with ideal bench

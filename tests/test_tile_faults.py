@@ -1,11 +1,12 @@
 """Planted layout faults on the whole tile (issue 7), each caught for its own reason,
 each beside the clean tile passing the same check:
 
-  * Vnsh shorted to ground in the layout: LVS fails (vnsh merged into vss).  Since
-    issue 17 the floor no longer sees vnsh (every switch on iin is a PMOS T-switch whose
-    middle node is parked at vrefp, in a well at vrefp): the floor measured on the
-    extracted layout stays under its row -- the guard holds -- and the fault's spec
-    symptom is the packet (Cref*V(vrefp), 2.3x; tests/test_modulator.py);
+  * Vnsh shorted to ground in the layout: LVS fails (vnsh merged into vss).  The brief's
+    other symptom, the floor rising past its row, is held as an expected failure (open
+    list vnsh_short_floor): since issue 17 the floor no longer sees vnsh (every switch on
+    iin is a PMOS T-switch whose middle node is parked at vrefp, in a well at vrefp), so
+    the floor on the faulted layout's extraction stays under its row; the fault's other
+    spec symptom is the modulator's packet (Cref*V(vrefp), 2.3x; tests/test_modulator.py);
   * Ma drawn as 5 units instead of 9 (one splitter leg): LVS fails;
   * a spacing cut in the tile's own MIM array: DRC fails on capm spacing;
   * the guard ring opened (a 1 um gap in the drawn n+ tap ring): the guard-ring check
@@ -63,17 +64,30 @@ def test_vnsh_short_in_layout_fails_lvs_floor_guarded(tmp_path, shared, fault):
            else TILE.layout())
     gds = lay.gds(tmp_path / "t.gds")
     v = lvs.run_lvs(gds, TILE.cell, TILE.spice(), TILE.pins, tmp_path / "lvs")
-    i_floor, net = _floor_a(tmp_path, gds, "f" if fault else "ok")
-    verdict = _verdict(i_floor)
     if fault:
         assert not v.passed and not v.pins_match, v.reasons()
-        assert "Rshort_vnsh vnsh vss" in net.read_text() or "Rshort_vss vss vnsh" in net.read_text()
-        # the guarded input does not depend on vnsh (issue 17): the floor stays in its row
-        assert i_floor < FLOOR.max, i_floor
+        ext = extract.run_magic(gds, TILE.cell, tmp_path / "x_f", "c")
+        net = extract.bench_netlist(ext, TILE.pins, allow_shorts=True).read_text()
+        assert "Rshort_vnsh vnsh vss" in net or "Rshort_vss vss vnsh" in net
     else:
         assert v.passed, v.reasons()
+        i_floor, _ = _floor_a(tmp_path, gds, "ok")
         assert i_floor < FLOOR.max, i_floor
-        assert verdict.status == "PASS", verdict.why
+        assert _verdict(i_floor).status == "PASS"
+
+
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="open list vnsh_short_floor: the guarded input does not see vnsh")
+def test_vnsh_short_in_layout_raises_the_floor_past_its_row(tmp_path, shared):
+    """The brief: "Vnsh shorted to ground in the layout: the floor rises past its limit,
+    and LVS fails."  LVS fails (above); the floor, measured on the faulted layout's C
+    extraction as on the clean one, does not rise: since issue 17 every junction and
+    channel on iin has its other side at vrefp, not vnsh."""
+    gds = blockgen.generate(TILE, faults=blockgen.Faults(short=("vnsh", "vss"))).gds(
+        tmp_path / "t.gds")
+    i_floor, _ = _floor_a(tmp_path, gds, "f")
+    assert _verdict(i_floor).status == "FAIL", i_floor
+    assert i_floor > FLOOR.max, i_floor
 
 
 def test_ma_drawn_as_five_units_fails_lvs(tmp_path):

@@ -49,10 +49,13 @@ The project's one list (spec/open.toml; CI prints it last, `make release` refuse
 - **Incremental second-order modulator: conversion clocks M for <= 0.5 % of reading (spec procedure, three seeds) at the kit's R/C corner hh, 27 C (issue 21)**, limit M <= 1024 (row inc2_clocks): measured by `vufemtoamp bench incremental2 --short`, held by `tests/test_incremental2.py::test_rc_clocks_hh_within_the_goal`
 - **Nonlinearity after one-point calibration on the C-extracted tile at fs 85 C (issue 32: the whole tile's packet measured per current, a line in the input, in the row's procedure)**, limit ≤ 0.5 % of reading, 10 pA .. 3 nA (row nonlinearity): measured by `vufemtoamp signoff tile --short (post: tile_post.json data.nonlinearity); vufemtoamp bench tile --short (pre: tile_nonlinearity.json)`, held by `tests/test_make_tile.py::test_post_layout_nonlinearity_at_fs_85c`
 - **The modulator block alone (its own GDS, ideal bench references vnsh 0.4 V / vrefp 0.7 V / ibias 25 nA) on its C extraction: nonlinearity after one-point calibration, the packet measured per current (issue 32); the block's figure beside the tile's row, held to the row's limit**, limit ≤ 0.5 % of reading (the nonlinearity row's limit, post.BLOCK_LIMITS modulator_nonlinearity): measured by `vufemtoamp signoff modulator --short`, held by `tests/test_make_tile.py::test_modulator_alone_post_nonlinearity_inside_the_rows_limit`
-- **Brief, Blocks 2: "Vnsh and Vpsh source-shift generators, built on nfet_03v3_nvt followers". Vpsh is (MFP, replica MRP); Vnsh is not: an offset-cancelled flipped voltage follower whose follower MFN and replica MRN are nfet_01v8_lvt 4/4 (blocks/shift/block.py)**, limit every follower of vnsh and vpsh (source on the output) is nfet_03v3_nvt, at every tile parameter set: measured by `pytest tests/test_brief_build.py -k nvt`, held by `tests/test_brief_build.py::test_vnsh_and_vpsh_are_built_on_nvt_followers`
+- **Brief, Blocks 2: "Vnsh and Vpsh source-shift generators, built on nfet_03v3_nvt followers". Vpsh is (MFP, replica MRP); Vnsh is not: an offset-cancelled flipped voltage follower whose follower MFN and replica MRN are nfet_01v8_lvt 4/4 (blocks/shift/block.py)**, limit every follower of vnsh and vpsh (source on the output) is nfet_03v3_nvt, at every tile parameter set: measured by `pytest tests/test_brief_build.py -k nvt; the study, on a source copy whose ShiftGen has pair = Mos("nfet_03v3_nvt", 4.5, 0.9, m=4): blocks/shift/bench.bench(short=True) at tt ss ff ll hh sf fs, bench.mc(40, 11, short=True)`, held by `tests/test_brief_build.py::test_vnsh_and_vpsh_are_built_on_nvt_followers`
 - **Brief, Layout: "Layout comes from own primitives: unit-transistor arrays with dummies". The generator can draw tied-off dummies (a netlist MOS with every terminal on one net, at both ends of a common-centroid row), but no block of the tile writes any: the tile netlist has no dummy device**, limit every unit array of every block (a device written as m > 1 equal units) has >= 2 tied-off dummies of its unit in its block: measured by `pytest tests/test_brief_build.py -k dummies; vufemtoamp gen splitter -p centroid=True -p dummies=True -o build/spl`, held by `tests/test_brief_build.py::test_every_unit_array_has_dummies`
 - **Brief, Layout: "a common-centroid splitter and capacitor pair". The Cint/Cref MIM pair is common-centroid (layout/mim.py); the tile's splitter is drawn in plain rows: Splitter(centroid=False) is the tile's default, the centroid grid only on request**, limit the tile's splitter draws every ladder unit on one common-centroid grid, at every tile parameter set: measured by `pytest tests/test_brief_build.py -k centroid; vufemtoamp gen splitter -p centroid=True -o build/spl`, held by `tests/test_brief_build.py::test_the_tiles_splitter_is_common_centroid`
 - **Brief, CI: "... and ends within 60 minutes" (on two cores, taskset -c 0,1)**, limit <= 3600 s wall for `.ci/run` on 2 cores: measured by `taskset -c 0,1 bash .ci/run (a fresh clone, HOME empty)`, held by `.ci/run`
+- **Brief, Layout: "The integrator node is enclosed by a guard ring held at the shift voltage". The tile's ring around iin (an n+ tap ring in a closed nwell ring, layout.guard's checks prove it present) is held at vrefp = Vnsh + Vref, not at a shift generator's output (Vnsh or Vpsh)**, limit the guard ring around iin on vnsh or vpsh, at every tile parameter set: measured by `pytest tests/test_brief_build.py -k guard_ring`, held by `tests/test_brief_build.py::test_the_integrator_guard_ring_is_held_at_the_shift_voltage`
+- **Brief's table: "Nonlinearity after one-point calibration, 10 pA to 3 nA". The row's sweep stops at 2.9 nA, or at 97 % of the corner's own full scale where that is lower (since 586d3ee, after the first milestone): above the full scale the count saturates, and the tile's full scale is below 3 nA at tt**, limit <= 0.5 % of reading at every point from 10 pA to 3 nA: measured by `vufemtoamp bench tile --short; vufemtoamp signoff tile --short`, held by `tests/test_make_tile.py::test_nonlinearity_is_held_from_10pa_to_3na`
+- **Brief, Faults: "Vnsh shorted to ground in the layout: the floor rises past its limit, and LVS fails." LVS fails (tests/test_tile_faults.py); the floor does not rise: since issue 17 every junction and channel on iin has its other side at vrefp, so the guarded input does not see vnsh**, limit with vnsh shorted to vss in the tile's layout, the floor on its C extraction > 100 fA (row leakage_floor), tt 27 C: measured by `pytest tests/test_tile_faults.py -k vnsh_short`, held by `tests/test_tile_faults.py::test_vnsh_short_in_layout_raises_the_floor_past_its_row`
 
 ### Limits revised at the first milestone
 
