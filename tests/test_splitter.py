@@ -1,5 +1,6 @@
 """Splitter: netlist hygiene, the short bench against the spec row, the Ma fault, fixed-seed MC."""
 import json
+import re
 
 import pytest
 
@@ -8,8 +9,18 @@ from vufemtoamp.block import device_lines, ideal_elements
 from vufemtoamp.blocks.splitter import bench as splitter_bench
 
 
-def test_constructs_as_the_brief_writes_it():
+def test_constructs_as_the_brief_writes_it(tmp_path):
+    """The brief's call: s = Splitter(ratio=10, taps=8, unit=Mos(...)); s.spice();
+    s.gds(); s.lef() -- each view from that one object."""
     s = Splitter(ratio=10, taps=8, unit=Mos("nfet_01v8_lvt", w=1.0, l=4.0))
+    gds = s.gds(tmp_path / "s.gds")
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    assert ly.cell(s.cell) is not None and not ly.cell(s.cell).bbox().empty()
+    lef = s.lef()
+    assert f"MACRO {s.cell}" in lef
+    assert set(s.pins) == set(re.findall(r"^\s*PIN (\S+)", lef, re.M))
     net = s.spice()
     assert ideal_elements(net) == []
     devs = device_lines(net)

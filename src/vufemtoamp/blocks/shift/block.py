@@ -41,8 +41,13 @@ it: NMOS sources, the splitter's legs)::
 
   MRN and MFN carry the same current at the same source voltage (Vsb equal), so their Vgs
   cancel and V(vnsh) = V(vrefn); MNA takes MRN's current back out of the tap (residue 0.5 nA
-  at tt 27 C: -0.6 mV on a 1.18 MOhm Thevenin resistance).  LVT, not nvt, for the pair:
-  the kit's nvt mismatch gives a 1/0.9 pair sigma of 15 mV, an LVT 4/4 pair 1.9 mV.  The
+  at tt 27 C: -0.6 mV on a 1.18 MOhm Thevenin resistance).  LVT, not nvt, for the pair
+  (the brief asks nvt followers: open list vnsh_nvt_followers): the pair's offset sigma is
+  8.0 mV for nvt 1/0.9 against 1.9 mV for LVT 4/4, and an nvt pair of any size stops
+  cancelling -- its replica diode sits at Vgs 0.000..0.105 V at 22 nA, so Vnsh stands
+  5..139 mV above vrefn and MFN drops into triode at 85 C (measured, issue 37: nvt 4.5/0.9
+  x 4 each, the shift bench at tt ss ff sf fs ll hh x -20/27/85 C; every stated limit
+  still passes).  The
   shunt MSH is 0.42/20 (the 1/10 one let d fall to 0.38 V at sf 85 C, MFN went triode and
   vnsh sagged to 0.36 V): with it d = 0.47..0.54 V.  Any current pushed into vnsh is taken
   by MSH, whose gate the loop raises.

@@ -34,15 +34,17 @@ The switches are cut off by source shifting: gate at vdd, terminals 0.6 V below 
 W/L = 1/0.35: at 0.6 V with the body on vdd a narrower or longer PMOS starves tap 0 (ss).
 
 Layout (issue 6).  The ladder (124 units: Min 9, Ma 8 x 9, Mb 7 + 35, Mf 1) is drawn by the
-netlist-driven generator.  Measured areas of the whole block (layout/blockgen.py, tt
-kit rules): plain placement 6,744 um^2 (57 x 118 um); every ladder unit on one
-common-centroid grid 9,120 um^2 at 12 columns (the least over 6..40 columns; auto 9,264),
-and with the tied-off dummies that grid needs (30 units) 10,386 um^2.  The tile's
-floorplan is ~16,000 of its 20,000 um^2 with the plain splitter, so the centroid's
-+2,400 um^2 (+3,600 with dummies) is not affordable by default: `centroid=True` (and
-`dummies=True`) draws it on request.  Why plain is acceptable here: the step ratio is
-held to +/-25 %, and the kit's mismatch alone gives ~8.6 % sigma per step (spec row
-reason); a gradient over the 118 um ladder is second order against that.
+netlist-driven generator.  Measured areas (layout bounding box, 2026-12-18, issue 37): the
+block alone 7,125 um^2 plain (67 x 106 um), 9,603 um^2 with every ladder unit on one
+common-centroid grid of 12 columns, 11,066 um^2 with the tied-off dummies that grid needs
+(30 units).  In the tile (0.01993 mm^2 as landed, against the 0.02 mm^2 area row) the
+centroid splitter gives 0.02601 mm^2 at 12 columns and 0.02052 at the best width (5
+columns; 3..24 tried), with its dummies 0.02779 / 0.02262 mm^2: none fits, so the tile
+draws it plain and `centroid=True` (and `dummies=True`) draws it on request.  The brief
+asks for the common-centroid splitter: that stands in the open list
+(splitter_common_centroid, unit_arrays_dummies).  Why plain is acceptable meanwhile: the
+step ratio is held to +/-25 %, and the kit's mismatch alone gives ~8.6 % sigma per step
+(spec row reason); a gradient over the 106 um ladder is second order against that.
 
 Pins (in order):
   iin    in   IREF from the extractor (flows into the pin), sits at Min's gate voltage ~0.3 V

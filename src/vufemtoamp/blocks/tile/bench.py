@@ -380,6 +380,18 @@ def floor_device_table(rows: list[dict]) -> str:
 
 # --- the benches -------------------------------------------------------------------------
 
+LONG_CYCLES = 256          # the brief: "Transistor-level transients cover four currents
+                           # for 256 clocks" (its currents: mb.BRIEF_CURRENTS)
+SHORT_CYCLES = 8
+
+
+def conversion_plan(short: bool, iin: list[float] | None = None,
+                    cycles: int | None = None) -> tuple[list[float], int]:
+    """The whole-tile conversions' currents and clocks: the brief's four currents for
+    LONG_CYCLES clocks in the long form, 1 nA for SHORT_CYCLES in the short one; --iin and
+    --cycles override either."""
+    return (list(iin or ([1e-9] if short else mb.BRIEF_CURRENTS)),
+            cycles or (SHORT_CYCLES if short else LONG_CYCLES))
 
 
 def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
@@ -398,8 +410,7 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
     tile = Tile()
     mod, p = _mod(tile), tile.params
     conv_pts = [(c, t) for c in (corners or ["tt"]) for t in (temps or [27.0])]
-    cycles = cycles or (8 if short else 256)
-    currents = iin or ([1e-9] if short else mb.BRIEF_CURRENTS)
+    currents, cycles = conversion_plan(short, iin, cycles)
     root = mb.work_dir("tile")
     dut = Dut.schematic(tile)
     jobs = [tran_job(dut, p, i, cycles, c, t) for c, t in conv_pts for i in currents]

@@ -189,6 +189,29 @@ See `vufemtoamp check` and the open issues for what is measured and what is not 
   guard ring and of its nwell ring (a 5 nm neck passes), a node 5 nm over the ring
   (`tests/test_guard_gate.py`); each port of a cell dropped, renamed, left out of the
   `.subckt` line or of the pins, and an extra port (`tests/test_lvs_ports_gate.py`).
+- The brief's statements (issue 37): `spec/brief_trace.toml` maps every sentence, command,
+  call and table row of the brief to the tests that assert it, or to the open list where the
+  tile is not built as the brief states it (`tests/test_brief_trace.py` holds that none is
+  left out and every named test and entry exists; whether a test asserts the whole
+  statement is the entry's note, read at review).  Not built as stated, each in the open list
+  with its measured figure and a strict expected failure on the generated tile at the
+  issue's options and at two others (`tests/test_brief_build.py`):
+  - Vnsh is not on nfet_03v3_nvt followers (Vpsh is): an LVT flipped voltage follower.  With
+    an nvt pair every limit of the shift block still passes, but the nvt replica sits at Vgs
+    ~0, Vnsh stands 5..139 mV above the tap it should follow and the follower goes triode
+    at 85 C;
+  - no unit array carries dummies (the tile netlist has no dummy device), and the splitter
+    is drawn in plain rows, not common-centroid (the Cint/Cref pair is): the centroid
+    splitter makes the tile 0.02052 mm² at its best grid, 0.02262 mm² with its dummies,
+    against the 0.02 mm² area row (0.01993 mm² as landed);
+  - the guard ring around the integrator node is held at vrefp, the node's own level, not
+    at a shift voltage (Vnsh or Vpsh): the spec owner's call;
+  - the nonlinearity row is swept to 2.9 nA or 97 % of the corner's full scale, not to the
+    brief's 3 nA: the tile's full scale is 2.82 nA at tt (2.35..2.90 nA tops over the
+    held points);
+  - the Vnsh short in the layout fails LVS, but the floor does not rise (the guarded input
+    does not see vnsh since issue 17);
+  - CI's 60 minutes on two cores (below).
 - Design notes and the designers' reports: `docs/design/`.
 
 The current tile datasheet (generated) is `docs/datasheet/datasheet.md`, its LEF
@@ -197,5 +220,8 @@ issue 32 `make test` is over the brief's 60 minutes on two cores: measured 73 mi
 (`taskset -c 0,1 bash .ci/run`, a fresh clone, 2026-12-17), then 120 and 123 minutes on
 the same machine (2026-12-17 and 18, issues 34 and 35), at and past CI's 120; the CI
 machine's own runs of issues 33 and 34 took 26 and 40 minutes.  The brief's "CI ends
-within 60 minutes" does not hold on two cores here.  The handed-over case c-nl-packet alone is ~30
+within 60 minutes" does not hold on two cores here: it is the open list's `ci_time`, held by
+`.ci/run` itself, which judges its own wall time (`spec/open.py` `ci_time_verdict`): over
+3600 s fails CI unless the list holds `ci_time`, and within it on two cores with the entry
+still listed fails too (the entry is met); on more cores a time within it is not judged.  The handed-over case c-nl-packet alone is ~30
 core-minutes, `make tile` inside the run 56 minutes.
