@@ -172,3 +172,24 @@ def test_fixtures_hold_files_from_elsewhere_and_cases_the_projects_own():
     # each handed-over case is run by a test
     texts = "\n".join(f.read_text() for f in TESTS.glob("test_*.py"))
     assert not [n for n in fx if n.startswith("c-") and n not in texts]
+
+
+def test_the_tiles_transistors_are_the_briefs_lvt_at_l_035_or_more():
+    """"The tile runs at a reduced 1.2 V on nfet_01v8_lvt and pfet_01v8_lvt (L of 0.35 um
+    or more)", with Blocks 2's nfet_03v3_nvt followers in the shift generator alone: on
+    the whole tile's netlist, at the issue's options and two others."""
+    from vufemtoamp.blocks.tile.block import WIRING, Tile
+    from vufemtoamp.layout.netlist import flat_devices
+    from vufemtoamp.params import TileParams
+    assert TileParams().vdd_v == 1.2
+    lvt = {"nfet_01v8_lvt", "pfet_01v8_lvt"}
+    for p in (TileParams(), TileParams(taps=4), TileParams(shift_v=0.35)):
+        t = Tile(params=p)
+        mos = [d for d in flat_devices(t.spice(), t.cell) if d.mos is not None]
+        assert len(mos) > 300
+        models = {d.model for d in mos}
+        assert models <= lvt | {"nfet_03v3_nvt"} and lvt <= models, models
+        nvt = [d.name for d in mos if d.model == "nfet_03v3_nvt"]
+        assert nvt and all(n.startswith(WIRING["shift"][0] + "/") for n in nvt), nvt
+        short = [(d.name, d.mos.l) for d in mos if d.model in lvt and d.mos.l < 0.35]
+        assert not short, short
