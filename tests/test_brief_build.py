@@ -69,34 +69,34 @@ def _nvt_follower_faults(devs, prefix="") -> list[str]:
     return bad
 
 
-def _arrays_without_dummies(devs) -> list[str]:
-    """Unit arrays (a group of >= 2 equal units, not dummies) whose block has fewer than
-    two tied-off dummies of the same unit."""
-    units = defaultdict(list)                       # (block, group) -> its units
-    dummies = defaultdict(int)                      # (block, model, w, l, nf) -> count
-    for d in devs:
-        if d.mos is None:
-            continue
-        blk = d.name.split("/")[0] if "/" in d.name else ""
-        key = (blk, d.model, d.mos.w, d.mos.l, d.mos.nf)
-        if d.dummy:
-            dummies[key] += 1
-        else:
-            units[(blk, d.group, key)].append(d)
-    bad = []
-    for (blk, group, key), ds in sorted(units.items(), key=lambda kv: kv[0][:2]):
-        if len(ds) >= 2 and dummies[key] < 2:
-            bad.append(f"{group}: {len(ds)} units of {key[1]} {key[2]}/{key[3]}, "
-                       f"{dummies[key]} dummies")
-    return bad
-
-
-def _unit_arrays(devs) -> int:
-    groups = defaultdict(int)
+def _unit_arrays(devs) -> dict[tuple, list]:
+    """(block, group, unit) -> its units, for every group of >= 2 equal units that are not
+    dummies (unit: block, model, w, l, nf)."""
+    units = defaultdict(list)
     for d in devs:
         if d.mos is not None and not d.dummy:
-            groups[d.group] += 1
-    return sum(1 for n in groups.values() if n >= 2)
+            units[(_block(d), d.group, _unit(d))].append(d)
+    return {k: ds for k, ds in units.items() if len(ds) >= 2}
+
+
+def _block(d) -> str:
+    return d.name.split("/")[0] if "/" in d.name else ""
+
+
+def _unit(d) -> tuple:
+    return (_block(d), d.model, d.mos.w, d.mos.l, d.mos.nf)
+
+
+def _arrays_without_dummies(devs) -> list[str]:
+    """Unit arrays whose block has fewer than two tied-off dummies of the same unit."""
+    dummies = defaultdict(int)
+    for d in devs:
+        if d.mos is not None and d.dummy:
+            dummies[_unit(d)] += 1
+    return [f"{group}: {len(ds)} units of {key[1]} {key[2]}/{key[3]}, {dummies[key]} dummies"
+            for (blk, group, key), ds in sorted(_unit_arrays(devs).items(),
+                                                key=lambda kv: kv[0][:2])
+            if dummies[key] < 2]
 
 
 def _centroid_faults(spl: Splitter) -> list[str]:
@@ -123,7 +123,7 @@ def test_vnsh_and_vpsh_are_built_on_nvt_followers(case):
 @pytest.mark.parametrize("case", list(PARAMS))
 def test_every_unit_array_has_dummies(case):
     devs = _tile_devices(PARAMS[case])
-    assert _unit_arrays(devs) >= 10          # the check has arrays to hold
+    assert len(_unit_arrays(devs)) >= 10     # the check has arrays to hold
     bad = _arrays_without_dummies(devs)
     assert not bad, bad
 

@@ -20,6 +20,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from test_open_figures import _decorated   # tests/ is on the path (pytest rootdir)
 from vufemtoamp.spec import open as open_list
 
 TESTS = Path(__file__).parent
@@ -33,13 +34,9 @@ def _entries() -> list[dict]:
     return tomllib.loads(TRACE.read_text())["req"]
 
 
-def _functions(path: Path) -> dict[str, ast.FunctionDef]:
+def _functions(path: Path) -> set[str]:
     tree = ast.parse(path.read_text())
-    return {n.name: n for n in tree.body if isinstance(n, ast.FunctionDef)}
-
-
-def _is_xfail(fn: ast.FunctionDef) -> bool:
-    return any(re.search(r"\bmark\.xfail\b", ast.unparse(d)) for d in fn.decorator_list)
+    return {n.name for n in tree.body if isinstance(n, ast.FunctionDef)}
 
 
 def test_every_entry_quotes_the_brief_and_has_a_known_status():
@@ -69,14 +66,14 @@ def test_no_statement_of_the_brief_is_left_out():
 
 
 def test_built_entries_name_tests_that_exist_and_are_not_expected_failures():
+    xfails = _decorated("xfail")
     for e in _entries():
         if e["status"] == "built":
-            assert e["held_by"] or e.get("untested"), e["text"][:80]
+            assert e["held_by"], e["text"][:80]
         for ref in e["held_by"]:
             file, name = ref.split("::")
-            fns = _functions(ROOT / file)
-            assert name in fns, ref
-            assert not _is_xfail(fns[name]), f"{ref} is an expected failure"
+            assert name in _functions(ROOT / file), ref
+            assert ref not in xfails, f"{ref} is an expected failure"
 
 
 def test_open_entries_name_entries_of_the_one_list():

@@ -77,8 +77,8 @@ def test_ci_time_verdict_just_past_and_inside_the_limit():
         assert v(lim + 1, n, set())[1] is False                  # over, not listed: FAIL
         assert "FAIL" in v(lim + 1, n, set())[0]
         assert v(lim + 1, n, {tid})[1] is True                   # over, listed
-        assert v(lim, n, set()) == (v(lim, n, set())[0], True)   # at the limit: PASS
-        assert v(lim, n, set())[0].endswith("PASS")
+        line, ok = v(lim, n, set())                             # at the limit: PASS
+        assert ok is True and line.endswith("PASS")
         assert v(lim - 1, n, {tid})[1] is False                  # within, still listed
     # on more cores: over is over (two cores are not faster); within proves nothing
     assert v(lim + 1, 8, set())[1] is False

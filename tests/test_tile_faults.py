@@ -73,7 +73,8 @@ def test_vnsh_short_in_layout_fails_lvs_floor_guarded(tmp_path, shared, fault):
         assert v.passed, v.reasons()
         i_floor, _ = _floor_a(tmp_path, gds, "ok")
         assert i_floor < FLOOR.max, i_floor
-        assert _verdict(i_floor).status == "PASS"
+        verdict = _verdict(i_floor)
+        assert verdict.status == "PASS", verdict.why
 
 
 @pytest.mark.xfail(raises=AssertionError, strict=True,
