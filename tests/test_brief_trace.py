@@ -14,6 +14,8 @@ A few statements are checked here directly, where no other test did.
 from __future__ import annotations
 
 import ast
+import copy
+import functools
 import re
 import subprocess
 import sys
@@ -34,56 +36,92 @@ def _entries() -> list[dict]:
     return tomllib.loads(TRACE.read_text())["req"]
 
 
+@functools.cache
 def _functions(path: Path) -> set[str]:
     tree = ast.parse(path.read_text())
     return {n.name for n in tree.body if isinstance(n, ast.FunctionDef)}
 
 
-def test_every_entry_quotes_the_brief_and_has_a_known_status():
-    for e in _entries():
-        assert e["text"] in BRIEF, e["text"][:80]
-        assert e["status"] in STATUSES, e
-        assert e.get("note"), e["text"][:80]
-
-
-def test_no_statement_of_the_brief_is_left_out():
-    """Every non-blank character after the brief's opening sentence lies inside some
-    entry's quote (table rules and pipes excepted)."""
-    covered = [False] * len(BRIEF)
-    for e in _entries():
+def _left_out(entries: list[dict], brief: str) -> list[str]:
+    """Lines of the brief with a non-blank character (after its opening sentence; table
+    rules and pipes excepted) inside no entry's quote."""
+    covered = [False] * len(brief)
+    for e in entries:
         start = 0
-        while (i := BRIEF.find(e["text"], start)) >= 0:
+        while (i := brief.find(e["text"], start)) >= 0:
             covered[i:i + len(e["text"])] = [True] * len(e["text"])
             start = i + 1
-    first = BRIEF.index(".") + 1                     # "I read electrode ... every day."
+    first = brief.index(".") + 1                     # "I read electrode ... every day."
     left = []
-    for i, ch in enumerate(BRIEF[first:], first):
+    for i, ch in enumerate(brief[first:], first):
         if not covered[i] and not ch.isspace() and ch not in "|-":
-            line = BRIEF[BRIEF.rfind("\n", 0, i) + 1:BRIEF.find("\n", i)]
+            line = brief[brief.rfind("\n", 0, i) + 1:brief.find("\n", i)]
             if not left or left[-1] != line:
                 left.append(line)
-    assert not left, left
+    return left
 
 
-def test_built_entries_name_tests_that_exist_and_are_not_expected_failures():
-    xfails = _decorated("xfail")
-    for e in _entries():
-        if e["status"] == "built":
-            assert e["held_by"], e["text"][:80]
+def _faults(entries: list[dict], brief: str = BRIEF) -> list[str]:
+    """Everything wrong with a trace: a statement left out, a quote not in the brief, an
+    unknown status or no note, a built entry with no test, a named test that does not
+    exist or is an expected failure, an open entry with no id or an id not in the list,
+    a context entry naming tests or ids."""
+    xfails, ids = _decorated("xfail"), {o.id for o in open_list.load()}
+    out = [f"left out: {line}" for line in _left_out(entries, brief)]
+    for e in entries:
+        t = e["text"][:60]
+        if e["text"] not in brief:
+            out.append(f"not the brief's words: {t}")
+        if e["status"] not in STATUSES or not e.get("note"):
+            out.append(f"status or note: {t}")
+        if e["status"] == "built" and not e["held_by"]:
+            out.append(f"built, no test: {t}")
+        if e["status"] == "open" and not e["open"]:
+            out.append(f"open, no entry: {t}")
+        if e["status"] == "context" and (e["held_by"] or e["open"]):
+            out.append(f"context naming tests or entries: {t}")
         for ref in e["held_by"]:
             file, name = ref.split("::")
-            assert name in _functions(ROOT / file), ref
-            assert ref not in xfails, f"{ref} is an expected failure"
+            if not (ROOT / file).is_file() or name not in _functions(ROOT / file):
+                out.append(f"no such test: {ref}")
+            elif ref in xfails:
+                out.append(f"an expected failure: {ref}")
+        out += [f"not in the list: {i}" for i in e["open"] if i not in ids]
+    return out
 
 
-def test_open_entries_name_entries_of_the_one_list():
-    ids = {o.id for o in open_list.load()}
-    for e in _entries():
-        if e["status"] == "open":
-            assert e["open"], e["text"][:80]
-        assert set(e["open"]) <= ids, (e["text"][:80], set(e["open"]) - ids)
-        if e["status"] == "context":
-            assert not e["held_by"] and not e["open"], e["text"][:80]
+def test_the_trace_holds_every_statement_soundly():
+    assert _faults(_entries()) == []
+
+
+def test_each_fault_of_a_trace_is_caught():
+    """One thing wrong at a time, the rest right: each is named, and nothing else."""
+    good = _entries()
+    k = next(i for i, e in enumerate(good) if e["status"] == "built" and "\n" not in e["text"])
+    o = next(i for i, e in enumerate(good) if e["status"] == "open")
+    c = next(i for i, e in enumerate(good) if e["status"] == "context" and "**" in e["text"])
+    t = good[k]["text"]
+
+    def one(i, **change):
+        es = copy.deepcopy(good)
+        es[i].update(change)
+        return _faults(es)
+
+    (left,) = _faults(good[:k] + good[k + 1:])          # one statement dropped
+    assert left.startswith("left out: ") and t in left
+    # one character of a quote changed: not the brief's words, and that character uncovered
+    assert one(k, text=t[:-1] + "!") == [left, f"not the brief's words: {(t[:-1] + '!')[:60]}"]
+    assert one(k, status="done") == [f"status or note: {t[:60]}"]
+    assert one(k, note="") == [f"status or note: {t[:60]}"]
+    assert one(k, held_by=[]) == [f"built, no test: {t[:60]}"]
+    ref = good[k]["held_by"][0]
+    assert one(k, held_by=[ref + "X"]) == [f"no such test: {ref}X"]
+    xf = "tests/test_lpf.py::test_fc_brief_at_ll"
+    assert one(k, held_by=[xf]) == [f"an expected failure: {xf}"]
+    to = good[o]["text"][:60]
+    assert one(o, open=[]) == [f"open, no entry: {to}"]
+    assert one(o, open=["nokit_entry"]) == ["not in the list: nokit_entry"]
+    assert one(c, held_by=[ref]) == [f"context naming tests or entries: {good[c]['text'][:60]}"]
 
 
 def test_the_brief_build_entries_of_the_list_are_traced():
