@@ -193,13 +193,16 @@ def signed(tmp_path_factory, conversions):
     from vufemtoamp.blocks.modulator.signoff import guard_rows
     from vufemtoamp.results import BenchResult
     from vufemtoamp.signoff import flow
+    from vufemtoamp.signoff.extract import View
     root = tmp_path_factory.mktemp("inc2_signoff")
     pre, post = {}, {}
     conv = [c for c in conversions[0] if c.iin_a in (1e-9, 2.5e-9)]
 
     def hook(netlist, view, out):
         if view == "pre":
+            # the schematic's conversions (the fixture's), recorded as the schematic's
             r = BenchResult("incremental2_pre", bench.swing_figures(conv, 0.7, "pre"),
+                            conditions=View("pre", netlist).conditions(),
                             data={"conversions": [asdict(c) for c in conv]})
         else:
             r = bench.post_layout(netlist, view, out, currents=(1e-9, 2.5e-9), cycles=CYCLES)

@@ -50,12 +50,20 @@ def test_every_stage_ran(made):
 
 
 def test_every_row_measured_and_passing_but_the_open_list(made):
+    """Every row PASSes but those the open list holds, and those FAIL only at the points
+    its entries name (fails_at): a point the list does not name (issue 38: post ll -20 C,
+    had the post benches run the schematic) is a failure, open row or not."""
+    from vufemtoamp import results
     verdicts = {v.id: v for v in check.run_check(made.build / "results")}
     assert set(verdicts) == set(ROWS)
     open_rows = {e.row for e in open_list.load() if e.row}
+    figs = [f for d in results.load_all(made.build / "results") for f in d.get("figures", [])]
     for rid, v in verdicts.items():
         assert v.typ is not None, (rid, "not measured")
-        if rid in open_rows:
+        if rid in open_rows and v.status == "FAIL":
+            assert not v.why.startswith("coverage"), (rid, v.why)
+            assert not open_list.unnamed_failures(ROWS[rid], figs), \
+                open_list.unnamed_failures(ROWS[rid], figs)
             continue
         assert v.status == "PASS", (rid, v.why)
 
@@ -89,28 +97,101 @@ def test_signoff_every_check_and_post_row(made):
     for c in tech.rc_extremes():           # the worst R/C points, post-layout (issue 21)
         assert any(k.startswith(f"post full_scale {c} ") for k in checks), c
         assert any(k.startswith(f"post power {c} ") for k in checks) or c != "ll", c
-    # every row FAILS only where the open list names its figure: the full scale at the
-    # R/C corners (test_full_scale_at_the_rc_corners) and the nonlinearity on the
-    # extraction at fs 85 C (test_post_layout_nonlinearity_at_fs_85c); nothing else
-    open_rows = {e.row for e in open_list.load() if e.row}
+    assert checks["view netlists"]["status"] == "PASS", checks["view netlists"]
+    # every row FAILS only at a point the open list names (fails_at): today the full scale
+    # at hh 85 C (test_full_scale_at_the_rc_corners) and the nonlinearity at fs 85 C
+    # (test_post_layout_nonlinearity_at_fs_85c) on the extraction; nothing else -- not a
+    # passing R/C point that moved (issue 38: post ll -20 C read 2.448 nA, the schematic's)
     bad = [r for r in rep["rows"] if r["status"] != "PASS"]
     for r in bad:
-        kind, row, corner = (r["check"].split() + ["", "", ""])[:3]
-        assert kind == "post" and row in open_rows, r
-        assert (row == "full_scale" and corner in RC) or (row, corner) == ("nonlinearity", "fs"), r
+        kind, row, corner, temp = (r["check"].split() + ["", "", "", ""])[:4]
+        assert kind == "post" and temp.endswith("C"), r
+        where = open_list.point("post", corner, float(temp[:-1]))
+        assert where in open_list.named(row), (where, r)
     assert rep["passed"] == (not bad)
 
 
 def test_post_layout_full_scale_on_the_tile(made):
-    """The extracted tile's own full scale (C extraction) inside the row at the FET
-    corners; the R/C corners' post points exist (their verdict: the open list's test)."""
+    """The extracted tile's own full scale (C extraction) inside the row at every point
+    but those the open list names (fails_at of full_scale_rc: hh 85 C); the R/C corners'
+    post points exist (the named ones' verdict: the open list's test).  ll -20 C passes
+    on the extraction (2.742 nA) where the schematic reads 2.395 nA: with the schematic
+    run as "post" (issue 38) it fails here."""
     post = made.result("tile_post")
     fs = [f for f in post["figures"] if f["row"] == "full_scale"]
     assert fs and all(f["view"] == "post" for f in fs)
     assert {f["corner"] for f in fs} >= {"tt", *tech.rc_extremes()}
+    named = open_list.named("full_scale")
     for f in fs:
-        if f["corner"] not in RC:
+        if open_list.point("post", f["corner"], f["temp_c"]) not in named:
             assert ROWS["full_scale"].passes(f["value"]), f
+
+
+def _extraction(made) -> Path:
+    return made.build / "signoff" / "tile" / "extract_c" / f"{TILE.cell}.c.bench.spice"
+
+
+def test_post_result_ran_the_sign_offs_c_extraction(made):
+    """Issue 38: the figures labelled post are the C extraction's.  The post result's
+    record of the netlist it ran (the bench's View) against the file make tile's sign-off
+    extracted, read here on its own: the same bytes, the devices and parasitic capacitors
+    this test counts in it, a netlist Magic wrote -- and the sign-off's own row on the
+    pair (post: that extraction, pre: the schematic) PASSes."""
+    import hashlib
+    net = _extraction(made)
+    rec = made.result("tile_post")["conditions"]
+    text = net.read_text()
+    body = [ln for ln in text.splitlines() if ln[:1] in "XCR"]
+    assert (rec["view"], rec["netlist_kind"], Path(rec["netlist"])) == \
+        ("post", "extraction", net.resolve()), rec
+    assert rec["netlist_sha256"] == hashlib.sha256(net.read_bytes()).hexdigest()
+    n_x, n_c = sum(ln[0] == "X" for ln in body), sum(ln[0] == "C" for ln in body)
+    assert (rec["netlist_devices"], rec["netlist_c"]) == (n_x, n_c), rec
+    assert n_c > 1000 and "* NGSPICE file created from vfa_tile.ext" in text
+    # the schematic the pre benches ran has the hierarchy and not one parasitic element
+    sch = TILE.spice()
+    assert "NGSPICE file created from" not in sch
+    assert not [ln for ln in sch.splitlines() if ln[:1] in "CR"]
+    (row,) = [r for r in _signoff(made)["rows"] if r["check"] == "view netlists"]
+    assert row["status"] == "PASS", row
+    assert row["figure"].startswith(f"post: extraction, {n_x} devices, {n_c} C"), row
+    assert "pre: schematic" in row["figure"], row
+
+
+# The post full scale against the pre one plus the extraction's wiring on the packet node
+# (mimcaps.caps: p to the fixed nets, to vo, to the switching nets), each charged through
+# Vref once a clock: measured (make tile, C extraction) post - pre = 0.353 / 0.347 /
+# 0.348 / 0.349 nA at tt 27, ll -20, hh 85, fs 85 C against 0.330 nA from 11.0 fF of
+# wiring; held within a quarter, so post = pre (issue 38's break: 0) or a factor 2 fails.
+WIRING_TOL = 0.25
+
+
+def test_post_full_scale_is_the_pre_one_plus_the_extractions_wiring(made):
+    from vufemtoamp.signoff.mimcaps import caps
+    rows = {(r["corner"], r["temp_c"], v): r
+            for bench, v in (("tile_full_scale", "pre"), ("tile_post", "post"))
+            for r in (made.result(bench)["data"].get("full_scale")
+                      or made.result(bench)["data"]["rows"])}
+    posts = [k for k in rows if k[2] == "post"]
+    assert {(c, t) for c, t, _ in posts} >= {("tt", 27.0), *fullscale_rc_post()}, posts
+    fclk = TILE.params.fclk_hz
+    for c, t, _ in posts:
+        pre, post = rows[(c, t, "pre")], rows[(c, t, "post")]
+        x = caps(_extraction(made), TILE, c)
+        wiring = x["c_p_fixed_f"] + x["c_p_vo_f"] + x["c_p_other_f"] + \
+            x["cref_mim_f"] - x["cref_drawn_f"]
+        added = post["fs_a"] - pre["fs_a"] * post["vref_v"] / pre["vref_v"]
+        predicted = wiring * post["vref_v"] * fclk
+        print(f"{c} {t:g} C: post {post['fs_a'] * 1e9:.4f} nA, pre {pre['fs_a'] * 1e9:.4f} "
+              f"nA, added {added * 1e9:.4f} nA; wiring {wiring * 1e15:.2f} fF -> "
+              f"{predicted * 1e9:.4f} nA ({added / predicted:.3f})")
+        assert wiring > 5e-15, x
+        assert abs(added / predicted - 1) <= WIRING_TOL, (c, t, added, predicted)
+
+
+def fullscale_rc_post():
+    from vufemtoamp.blocks.tile import fullscale
+    return fullscale.RC_POST_POINTS
 
 
 def test_conversion_and_the_tap_through_the_calibration_path(made):

@@ -61,6 +61,40 @@ def test_entries_are_complete():
         assert all((e.id, e.figure, e.limit, e.measured, e.command, e.test)), e
 
 
+def test_named_points_are_points_of_their_row():
+    """fails_at (issue 38) names real points of the entry's own row: a view, a kit corner
+    (or "-" on a corner-free row), a temperature the row holds (or "-")."""
+    from vufemtoamp import spec, tech
+    rows = {r.id: r for r in spec.load()}
+    for e in open_list.load():
+        assert not e.fails_at or e.row, e.id           # points only on a row's entry
+        for p in e.fails_at:
+            view, corner, temp = p.split(" ")
+            row = rows[e.row]
+            assert view in ("pre", "post"), (e.id, p)
+            if row.hold_corners == "none":
+                assert (corner, temp) == ("-", "-"), (e.id, p)
+                continue
+            assert corner in tech.corners(), (e.id, p)
+            assert float(temp) in (row.hold_temps or tech.TEMPS_C), (e.id, p)
+            assert p == open_list.point(view, corner, float(temp)), (e.id, p)
+
+
+def test_unnamed_failures_just_past_and_inside():
+    """A figure out of its row at a named point is excused, at any other point (another
+    view, corner or temperature) it is not; inside the limit nothing is reported."""
+    from vufemtoamp import spec
+    row = next(r for r in spec.load() if r.id == "full_scale")
+    item = open_list.OpenFigure("x", "f", "l", "m", "c", "t", row="full_scale",
+                                fails_at=("post hh 85",))
+    out_ = dict(row="full_scale", value=3.4e-9, corner="hh", temp_c=85.0, view="post")
+    assert open_list.unnamed_failures(row, [out_], [item]) == []
+    for other in (dict(view="pre"), dict(corner="ll"), dict(temp_c=27.0)):
+        assert len(open_list.unnamed_failures(row, [out_ | other], [item])) == 1, other
+    inside = out_ | dict(value=3.0e-9, view="pre", corner="ll")
+    assert open_list.unnamed_failures(row, [inside], [item]) == []
+
+
 def test_the_list_prints_one_line_per_entry():
     items = open_list.load()
     t = open_list.text(items)

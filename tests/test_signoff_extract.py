@@ -53,10 +53,12 @@ def test_missing_cell_is_an_error(tmp_path):
         extract.run_magic(gds, "no_such_cell", tmp_path, "lvs")
 
 
-def test_view_labels_figures():
+def test_view_labels_figures(tmp_path):
     from vufemtoamp.results import Figure
-    v = extract.View("post", Path("x.spice"))
+    net = tmp_path / "x.spice"          # a netlist Magic wrote (its mark), for view post
+    net.write_text(f"{extract.MAGIC_MARK}x.ext - technology: sky130A\n.subckt x a\n.ends\n")
+    v = extract.View("post", net)
     (f,) = v.label([Figure(row="leakage_floor", value=1e-15)])
     assert f.view == "post"
     with pytest.raises(ValueError):
-        extract.View("postlayout", Path("x.spice"))
+        extract.View("postlayout", net)

@@ -145,10 +145,13 @@ def mirror_op(netlist: Path, out: Path, iin_a: float = 100e-12, name: str = "op"
 
 def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
     """The hook: the mirror ratio Iout/Iin at 100 pA, held as a splitter step."""
+    from vufemtoamp.signoff.extract import View
+    v = View(view, netlist)          # the netlist is what the view says (issue 38)
     m = mirror_op(netlist, out, name=f"tst_mirror_{view}")
     fig = Figure(row="splitter_ratio", value=m["iout"] / m["iin"], view=view,
                  note="test mirror 1:10 at 100 pA")
-    return BenchResult(f"tst_mirror_{view}", [fig], sim_options=m["sim_options"])
+    return BenchResult(f"tst_mirror_{view}", [fig], sim_options=m["sim_options"],
+                       conditions=v.conditions())
 
 
 def from_params(params) -> MirrorBlock:

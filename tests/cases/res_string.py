@@ -69,7 +69,9 @@ def post_layout(netlist, view: str, out):
     from pathlib import Path
 
     from vufemtoamp.results import BenchResult, Figure
+    from vufemtoamp.signoff.extract import View
     from vufemtoamp.sim import runner
+    v = View(view, netlist)          # the netlist is what the view says (issue 38)
     opts = runner.SimOptions()
     vals = runner.common_values("tt", 27.0, opts) | {
         "dut": str(Path(netlist).resolve()), "vdd": f"{VDD:g}", "cell": ResString().cell}
@@ -85,7 +87,8 @@ def post_layout(netlist, view: str, out):
                            corner="tt", temp_c=27.0))
         limits[rid] = {"figure": f"tap {tap}", "unit": "V", "min": ideal * (1 - TAP_TOL),
                        "max": ideal * (1 + TAP_TOL), "reason": "uniform string: k/12 of vdd"}
-    res = BenchResult(f"res_string_{view}", figs, sim_options=opts.record())
+    res = BenchResult(f"res_string_{view}", figs, sim_options=opts.record(),
+                      conditions=v.conditions())
     res.data["block_limits"] = limits
     res.data["idd_a"] = r.measures["idd"]
     return res

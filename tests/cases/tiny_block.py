@@ -14,6 +14,7 @@ from typing import ClassVar
 from vufemtoamp.block import Block
 from vufemtoamp.devices import Mos
 from vufemtoamp.results import BenchResult, Figure
+from vufemtoamp.signoff.extract import View
 from vufemtoamp.sim import runner
 
 import tiny_cells
@@ -45,6 +46,7 @@ class TinyNfet(Block):
 
 def make_hook(vg: float):
     def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
+        v = View(view, netlist)          # refuses a view the netlist is not (issue 38)
         opts = runner.SimOptions()
         vals = runner.common_values("tt", 27.0, opts) | {"dut": str(Path(netlist).resolve()),
                                                          "vg": f"{vg:g}"}
@@ -54,5 +56,6 @@ def make_hook(vg: float):
             raise RuntimeError(r.error)
         fig = Figure(row="leakage_floor", value=r.measures["id"], unit="A", view=view,
                      note="tiny nfet off current")
-        return BenchResult(f"tiny_{view}", [fig], sim_options=opts.record())
+        return BenchResult(f"tiny_{view}", [fig], sim_options=opts.record(),
+                           conditions=v.conditions())
     return post_layout

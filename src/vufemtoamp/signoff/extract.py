@@ -8,10 +8,16 @@ runs it only after LVS is clean.
 
 `bench_netlist()` turns an extraction into a drop-in replacement for the block's
 schematic subcircuit (same name, same pin order), and `View` labels the figures a
-bench measures on it ("pre" = schematic, "post" = extracted layout).
+bench measures on it ("pre" = schematic, "post" = extracted layout).  The label is
+not taken on trust (issue 38: a sign-off that handed the schematic to its "post"
+benches printed post = pre to every digit and passed): a View reads its netlist and
+refuses "post" on anything Magic did not write and "pre" on anything it did, and its
+`conditions()` record which file the bench ran (sha256, devices, parasitic C and R), so
+a sign-off can hold the post figures to its own extraction (flow.netlist_rows).
 """
 from __future__ import annotations
 
+import hashlib
 import re
 import string
 import subprocess
@@ -285,15 +291,66 @@ def schematic_netlist(spice_text: str, path: str | Path) -> Path:
     return path
 
 
+# Magic's ext2spice opens every netlist it writes with this comment (bench_netlist keeps
+# it): the one mark of an extraction that no schematic this package writes carries.
+MAGIC_MARK = "* NGSPICE file created from "
+
+
+class ViewError(ValueError):
+    """A bench was asked to call a netlist's figures what the netlist is not."""
+
+
+def netlist_facts(path: str | Path) -> dict:
+    """What a netlist file is, read from its content: sha256 of its bytes; kind
+    "extraction" (Magic wrote it: MAGIC_MARK in its comments) or "schematic"; its top
+    subcircuit (the last one defined); the kit devices of the top, hierarchy expanded;
+    the parasitic elements (C, and R other than bench_netlist's Rshort_ ties) in every
+    subcircuit."""
+    path = Path(path)
+    raw = path.read_bytes()
+    text = raw.decode()
+    subs = parse_subckts(text)
+    top = list(subs)[-1] if subs else ""
+    lines = [ln for s in subs.values() for ln in s.lines]
+    kind = ("extraction" if any(ln.startswith(MAGIC_MARK) for ln in text.splitlines())
+            else "schematic")
+    return dict(netlist=str(path.resolve()), netlist_sha256=hashlib.sha256(raw).hexdigest(),
+                netlist_kind=kind, netlist_top=top,
+                netlist_devices=len(flat_devices(text, top)) if top else 0,
+                netlist_c=sum(1 for ln in lines if ln[:1].upper() == "C"),
+                netlist_r=sum(1 for ln in lines if ln[:1].upper() == "R"
+                              and not ln.startswith("Rshort_")))
+
+
 @dataclass(frozen=True)
 class View:
-    """Which netlist a bench runs: "pre" (schematic) or "post" (extracted layout)."""
+    """Which netlist a bench runs: "pre" (schematic) or "post" (extracted layout).
+
+    The name must be what the netlist is (ViewError otherwise): "post" only on a netlist
+    Magic wrote (MAGIC_MARK), "pre" only on one it did not."""
     name: str
     netlist: Path
 
     def __post_init__(self) -> None:
         if self.name not in ("pre", "post"):
             raise ValueError(f"view '{self.name}': expected 'pre' or 'post'")
+        kind = self.facts()["netlist_kind"]
+        want = "extraction" if self.name == "post" else "schematic"
+        if kind != want:
+            what = ("an extraction (Magic wrote it)" if kind == "extraction" else
+                    "a schematic (Magic did not write it)")
+            raise ViewError(f"view '{self.name}' asked on {self.netlist}, which is {what}: "
+                            f"a '{self.name}' figure is measured on the "
+                            f"{'extracted layout' if self.name == 'post' else 'schematic'}")
+
+    def facts(self) -> dict:
+        """netlist_facts of this view's netlist."""
+        return netlist_facts(self.netlist)
+
+    def conditions(self) -> dict:
+        """The view and the netlist the bench ran, for its BenchResult's conditions:
+        what flow.netlist_rows holds the post figures to."""
+        return dict(view=self.name) | self.facts()
 
     def include(self) -> str:
         """The deck line that brings the DUT subcircuit in."""

@@ -21,8 +21,12 @@ names it (Entry.post_layout, with Entry.extraction the netlist it wants, "c" or 
 its children for view "pre", the extracted layout for "post"); the hook
 .includes it in place of block.spice(), runs its short bench (tt at least) with
 runner.SimOptions, writes work files under `out`, and returns its figures with
-Figure.view == view and a bench name that ends in "_<view>".  The flow writes the
-"post" result to build/results/ so `vufemtoamp check` sees it.
+Figure.view == view and a bench name that ends in "_<view>", and in its conditions
+what extract.View(view, netlist).conditions() records of the netlist it ran (a View
+refuses "post" on a netlist Magic did not write).  The flow writes the "post" result
+to build/results/ so `vufemtoamp check` sees it, and holds the two results to their
+netlists (netlist_rows): the post figures are this sign-off's extraction's, byte for
+byte, and the pre figures the schematic's (issue 38).
 """
 from __future__ import annotations
 
@@ -186,6 +190,51 @@ def post_rows(pre: results.BenchResult | None, post: results.BenchResult) -> lis
     return out
 
 
+def _sha256(path: Path) -> str:
+    import hashlib
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def netlist_rows(pre: results.BenchResult | None, post: results.BenchResult,
+                 schematic: Path | None, extraction: Path) -> list[Row]:
+    """The figures labelled post are the extraction's (issue 38): one row, PASS only if
+    the post result records (its hook's View.conditions) that it ran `extraction` -- the
+    same bytes, a netlist Magic wrote, with parasitic capacitors -- and, when a pre
+    result is given, that it ran `schematic` and not the extraction.  A sign-off that
+    hands its post benches the schematic (post = pre to every digit), the other
+    extraction, a stale one, or a result that does not say what it ran, FAILs here."""
+    why = []
+
+    def ran(res: results.BenchResult, view: str, want: Path, kind: str) -> dict:
+        c = res.conditions
+        if "netlist_sha256" not in c:
+            why.append(f"{view}: the result does not record the netlist it ran")
+            return c
+        if c.get("netlist_kind") != kind:
+            why.append(f"{view}: ran the {c.get('netlist_kind')} {c.get('netlist')}, not the {kind}")
+        if c["netlist_sha256"] != _sha256(want):
+            why.append(f"{view}: ran {c.get('netlist')} (sha256 {c['netlist_sha256'][:12]}), "
+                       f"not {want} (sha256 {_sha256(want)[:12]})")
+        return c
+
+    c = ran(post, "post", Path(extraction), "extraction")
+    if "netlist_sha256" in c and not c.get("netlist_c"):
+        why.append("post: the netlist it ran has no parasitic capacitor")
+    fig = (f"post: {c.get('netlist_kind', '?')}, {c.get('netlist_devices', '?')} devices, "
+           f"{c.get('netlist_c', '?')} C, {c.get('netlist_r', '?')} R")
+    if pre is not None:
+        if schematic is None:
+            why.append("pre: no schematic to hold it to")
+        else:
+            cp = ran(pre, "pre", Path(schematic), "schematic")
+            fig += (f"; pre: {cp.get('netlist_kind', '?')}, "
+                    f"{cp.get('netlist_devices', '?')} devices")
+            if cp.get("netlist_sha256") and cp.get("netlist_sha256") == c.get("netlist_sha256"):
+                why.append("pre and post ran the same netlist")
+    return [_row("view netlists", not why, fig,
+                 "post: this sign-off's extraction; pre: the schematic", "; ".join(why))]
+
+
 # --- the flow ---------------------------------------------------------------------
 
 def signoff(block: Block, out: str | Path | None = None, *, hook: Hook | None = None,
@@ -266,11 +315,16 @@ def signoff(block: Block, out: str | Path | None = None, *, hook: Hook | None = 
         post_net = Path(rep.files.get(f"netlist_{want}", post_net))
         rep.files["post_netlist"] = str(post_net)
         pre_net = extract.schematic_netlist(block.spice(), folder / "pre" / f"{block.cell}.spice")
-        pre = hook(pre_net, "pre", folder / "pre")
-        post = hook(post_net, "post", folder / "post")
-        rep.rows += post_rows(pre, post)
-        if write_results:
-            rep.files["post_result"] = str(post.write())
+        try:
+            pre = hook(pre_net, "pre", folder / "pre")
+            post = hook(post_net, "post", folder / "post")
+        except extract.ViewError as e:
+            rep.rows.append(_row("post-layout", False, "not run", "spec rows", str(e)))
+        else:
+            rep.rows += netlist_rows(pre, post, pre_net, post_net)
+            rep.rows += post_rows(pre, post)
+            if write_results:
+                rep.files["post_result"] = str(post.write())
         rep.seconds["post"] = time.monotonic() - t0
     rep.write()
     return rep

@@ -25,11 +25,44 @@ class OpenFigure:
     command: str
     test: str
     row: str = ""         # the spec row it keeps from passing, if it is one
+    # the points ("<view> <corner> <temp C>", "-" for none: "post hh 85", "pre - -") where
+    # this entry lets its row's figure be out of limit; anywhere else a FAIL of the row is
+    # not this entry's (issue 38: a post point the schematic's figure moved out of the row
+    # was accepted because the row was open)
+    fails_at: tuple[str, ...] = ()
 
 
 def load(path: Path = OPEN) -> list[OpenFigure]:
     doc = tomllib.loads(path.read_text())
-    return [OpenFigure(**e) for e in doc.get("open", [])]
+    return [OpenFigure(**(e | {"fails_at": tuple(e.get("fails_at", ()))}))
+            for e in doc.get("open", [])]
+
+
+def point(view: str | None, corner: str | None, temp_c: float | None) -> str:
+    """A figure's point as fails_at names it: view, corner, temperature ("-" for none)."""
+    t = "-" if temp_c is None else f"{temp_c:g}"
+    return f"{view or 'pre'} {corner or '-'} {t}"
+
+
+def named(row: str, items: list[OpenFigure] | None = None) -> set[str]:
+    """The points where the open list lets `row` be out of limit."""
+    items = load() if items is None else items
+    return {p for e in items if e.row == row for p in e.fails_at}
+
+
+def unnamed_failures(row, figures, items: list[OpenFigure] | None = None) -> list[str]:
+    """The figures (results' figure dicts) of spec row `row` that are out of its limit
+    at a point no open entry names: each one a failure the open list does not excuse."""
+    from ..check import _held
+    ok = named(row.id, items)
+    out = []
+    for f in figures:
+        if f["row"] != row.id or not _held(row, f) or row.passes(f["value"]):
+            continue
+        k = point(f.get("view"), f.get("corner"), f.get("temp_c"))
+        if k not in ok:
+            out.append(f"{row.id} {k}: {f['value']:.4g} ({f.get('note', '')})")
+    return out
 
 
 def text(items: list[OpenFigure] | None = None) -> str:

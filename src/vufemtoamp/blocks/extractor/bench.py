@@ -223,7 +223,7 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
                  temp_c=None, corners=tuple(SHORT_CORNERS),
                  note=f"IREF max/min over {len(pts)} points")
     return BenchResult(f"extractor_{view}", v.label([fig]), options.record(),
-                       dict(view=view, netlist=str(netlist), corners=SHORT_CORNERS,
+                       v.conditions() | dict(corners=SHORT_CORNERS,
                             temps_c=SHORT_TEMPS, vdd_v=tech.VDD_V, viref_v=VIREF_V),
                        dict(points=pts))
 

@@ -442,7 +442,8 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = ("tt",),
     conversions (the top point moved with the corner's MIM)."""
     from ...signoff.extract import View
     blk, bias = Incremental2(), Bias()
-    inc = View(view, netlist).include()
+    v = View(view, netlist)
+    inc = v.include()
     rc_here = [c for c in rc_corners if c not in corners] if view in rc_views else []
     pts = [(i, c, 27.0, None) for c in corners for i in currents]
     pts += [(at_corner(i, blk, c), c, 27.0, None) for c in rc_here for i in RC_CURRENTS]
@@ -466,7 +467,7 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = ("tt",),
                            corner, 27.0, view=view, note=f"M = {blk.m_clocks}"))
         data[f"model {corner}"]["k_trim"] = nl["k_q"] / 2 ** blk.k_frac_bits
     return BenchResult(f"incremental2_{view}", figs, TRAN_OPTS.record(),
-                       dict(view=view, netlist=str(netlist), rc_corners=list(rc_here)), data)
+                       v.conditions() | dict(rc_corners=list(rc_here)), data)
 
 
 def packet_growth(convs: list[Conversion], blk: Incremental2, i_lo: float = 1e-9,

@@ -62,4 +62,4 @@ def fault_half_cint2(out: Path, currents: tuple = bench.POST_SHORT_CURRENTS,
     ext = extract.run_magic(gds, blk.cell, out / "extract_c", "c")
     net = extract.bench_netlist(ext, blk.pins, allow_shorts=True)
     post = bench.post_layout(net, "post", out / "post", currents=currents, cycles=cycles)
-    return rows + flow.post_rows(None, post)
+    return rows + flow.netlist_rows(None, post, None, net) + flow.post_rows(None, post)

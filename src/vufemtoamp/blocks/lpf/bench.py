@@ -621,7 +621,7 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
                    + [Figure("lpf_area", area_um2(b.layout()) / 1e6, "mm2", corner="-",
                              temp_c=None, view=view, note="bounding box of the block GDS")])
     return BenchResult(f"lpf_{view}", figs, runner.SimOptions().record(),
-                       {"view": view, "netlist": str(netlist), "cell": cell,
+                       v.conditions() | {"cell": cell,
                         "vout_v": VOUT_V, "ibs_a": list(POST_IBS), "corners": corners,
                         "c_corner_f": {c: c_corner_f(b, c) for c in corners}},
                        {"rows": [{k: x for k, x in r.items() if k != "wave"} for r in rows]})

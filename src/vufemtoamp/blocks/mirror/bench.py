@@ -294,7 +294,7 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
             figs.append(Figure("mirror_gain", r[key], "", r["corner"], r["temp_c"],
                                note=f"{name} at {at}"))
     return BenchResult(f"mirror_{view}", v.label(figs), runner.SimOptions().record(),
-                       {"view": view, "netlist": str(netlist), "vdd_v": VDD_V,
+                       v.conditions() | {"vdd_v": VDD_V,
                         "vnsh_v": VNSH_V, "vpsh_v": VPSH_V, "vout_v": VOUT_V,
                         "points_per_decade": ppd},
                        {"curves": curves, "block_limits": BLOCK_LIMITS})

@@ -131,7 +131,7 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
                 data.setdefault("conversions_rc", {})[c] = {k: asdict(x) for k, x in cv.items()}
                 data.setdefault("model_rc", {})[c] = rec
     return BenchResult(f"modulator_{view}", v.label(figs), STATIC_OPTS.record(),
-                       dict(view=view, cycles=POST_CYCLES, corners=list(corners), temps=list(temps),
+                       v.conditions() | dict(cycles=POST_CYCLES, corners=list(corners), temps=list(temps),
                             rc_corners=list(rc),
                             tran_sim_options=TRAN_OPTS.record(),
                             bias="bench sources: vnsh 0.4 V, vrefp 0.7 V, ibias 25 nA"), data)

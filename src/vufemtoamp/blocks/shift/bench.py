@@ -330,7 +330,7 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
                                ("shift_settle", settle_s(p), "s")):
             figs.append(Figure(rid, val, unit, c, t))
     return BenchResult(f"shift_{view}", v.label(figs), options.record(),
-                       dict(view=view, netlist=str(netlist), corners=POST_CORNERS,
+                       v.conditions() | dict(corners=POST_CORNERS,
                             temps_c=POST_TEMPS, vdd_v=tech.VDD_V, block=repr(shift)),
                        dict(points=[{k: x for k, x in p.items() if not k.startswith("curve")}
                                     for p in pts], block_limits=BLOCK_LIMITS))

@@ -248,7 +248,7 @@ def post_layout(netlist: Path, view: str, out: Path) -> BenchResult:
     res.bench = f"splitter_{view}"
     res.conditions["cell"] = cell
     res.figures = v.label(res.figures)
-    res.conditions |= {"view": view, "netlist": str(netlist)}
+    res.conditions |= v.conditions()
     return res
 
 

@@ -620,7 +620,7 @@ def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchRes
                              "the row's procedure in the behavioural loop")
              for f in linearity.figures(tl)]
     return BenchResult(f"tile_{view}", v.label(figs), STATIC_OPTS.record(),
-                       dict(view=view, netlist=str(netlist), tran_sim_options=TRAN_OPTS.record()),
+                       v.conditions() | dict(tran_sim_options=TRAN_OPTS.record()),
                        dict(floor_a=i_floor, vo_ramp=dict(rr.measures), power_w=tot,
                             power_rc=dict(corner=RC_POST_POWER_POINT[0],
                                           temp_c=RC_POST_POWER_POINT[1], power_w=tot_rc)

@@ -114,6 +114,62 @@ def power_rows(points, row: spec.Row) -> list[Row]:
             for p in points]
 
 
+def post_benches(tile: Tile, folder: Path, nets: dict[str, Path], pre_net: Path, *,
+                 short: bool = False, power: bool = True, write_results: bool = True,
+                 area: Figure | None = None, fill_squares: dict | None = None
+                 ) -> tuple[list[Row], list]:
+    """The sign-off's benches: the tile's post_layout on the schematic `pre_net` ("pre")
+    and on the C extraction nets["c"] ("post"), held to their netlists (flow.netlist_rows)
+    and the post figures to their rows (flow.post_rows); the op of the schematic, C and
+    R+C (when nets has "rc"); the power points (power=True).  Returns the rows and the
+    power points."""
+    rows: list[Row] = []
+    params = tile.params
+    fs_pts = SHORT_FS_POINTS if short else None
+    # every bench at once (the runner shares the cores between them), the slowest first:
+    # the post-layout full scale on the C extraction is the longest single job
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        f_post = (pool.submit(tb.post_layout, nets["c"], "post", folder / "post",
+                              fs_points=fs_pts) if "c" in nets else None)
+        # short form: the schematic's full-scale and packet-line points are bench tile's
+        # (the same deck on the same netlist), not measured twice
+        f_pre = pool.submit(tb.post_layout, pre_net, "pre", folder / "pre",
+                            fs_points=() if short else None)
+        f_op = None
+        if "c" in nets and "rc" in nets:
+            jobs = [tb.op_job(tb.Dut.from_file(n, tile), params, name=f"op_{k}")
+                    for k, n in (("pre", pre_net), ("c", nets["c"]), ("rc", nets["rc"]))]
+            f_op = pool.submit(tb._run, jobs, folder / "op", "op")
+        f_pw = None
+        if power:
+            pts = ([(c, [tc]) for c, tc in SHORT_POWER_POINTS] if short else
+                   [(c, list(tb.POWER_TEMPS)) for c in tech.corners()])
+            f_pw = [pool.submit(tb.run_power, tile, [c], tcs, 8,
+                                folder / "power" / f"{c}_{'_'.join(f'{t:g}' for t in tcs)}")
+                    for c, tcs in pts]
+        post = None
+        try:
+            pre, post = f_pre.result(), (f_post.result() if f_post is not None else None)
+        except extract.ViewError as e:      # a bench asked to call a netlist what it is not
+            rows.append(_row("post-layout", False, "not run", "spec rows", str(e)))
+        if post is not None:
+            if area is not None:
+                post.figures.append(area)
+            post.data["fill_squares"] = fill_squares
+            # the post figures are the C extraction's and the pre the schematic's (issue 38)
+            rows += flow.netlist_rows(pre, post, pre_net, nets["c"])
+            rows += flow.post_rows(pre, post)
+            if write_results:
+                post.write()
+            if f_op is not None:
+                rows += op_rows(*f_op.result())
+        elif f_post is None:
+            rows.append(_row("post-layout", False, "not run", "spec rows", "no extraction"))
+        pw = [x for f in (f_pw or []) for x in f.result()]
+    return rows, pw
+
+
 def signoff_tile(out: str | Path | None = None, params: TileParams | None = None,
                  write_results: bool = True, short: bool = False) -> int:
     # the short form (make tile) leaves the power to `bench tile --short`, which ran before
@@ -219,42 +275,9 @@ def run(out: str | Path | None = None, params: TileParams | None = None,
         return rep
     step("post-layout benches (pre: schematic, post: C extraction; R+C op) and power")
     pre_net = extract.schematic_netlist(tile.spice(), folder / "pre" / f"{tile.cell}.spice")
-    fs_pts = SHORT_FS_POINTS if short else None
-    # every bench at once (the runner shares the cores between them), the slowest first:
-    # the post-layout full scale on the C extraction is the longest single job
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        f_post = (pool.submit(tb.post_layout, nets["c"], "post", folder / "post",
-                              fs_points=fs_pts) if "c" in nets else None)
-        # short form: the schematic's full-scale and packet-line points are bench tile's
-        # (the same deck on the same netlist), not measured twice
-        f_pre = pool.submit(tb.post_layout, pre_net, "pre", folder / "pre",
-                            fs_points=() if short else None)
-        f_op = None
-        if "c" in nets and "rc" in nets:
-            jobs = [tb.op_job(tb.Dut.from_file(n, tile), params, name=f"op_{k}")
-                    for k, n in (("pre", pre_net), ("c", nets["c"]), ("rc", nets["rc"]))]
-            f_op = pool.submit(tb._run, jobs, folder / "op", "op")
-        f_pw = None
-        if power:
-            pts = ([(c, [tc]) for c, tc in SHORT_POWER_POINTS] if short else
-                   [(c, list(tb.POWER_TEMPS)) for c in tech.corners()])
-            f_pw = [pool.submit(tb.run_power, tile, [c], tcs, 8,
-                                folder / "power" / f"{c}_{'_'.join(f'{t:g}' for t in tcs)}")
-                    for c, tcs in pts]
-        if f_post is not None:
-            pre, post = f_pre.result(), f_post.result()
-            post.figures.append(area)
-            post.data["fill_squares"] = counts
-            rep.rows += [r for r in flow.post_rows(pre, post)]
-            if write_results:
-                rep.files["post_result"] = str(post.write())
-            if f_op is not None:
-                rep.rows += op_rows(*f_op.result())
-        else:
-            f_pre.result()
-            rep.rows.append(_row("post-layout", False, "not run", "spec rows", "no extraction"))
-        pw = [x for f in (f_pw or []) for x in f.result()]
+    rows, pw = post_benches(tile, folder, nets, pre_net, short=short, power=power,
+                            write_results=write_results, area=area, fill_squares=counts)
+    rep.rows += rows
     done("post")
     if pw:
         # the plot: typical and the two process extremes at 27 C, and the worst point
