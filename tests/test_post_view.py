@@ -102,3 +102,18 @@ def test_netlist_rows_just_past_each_side(tmp_path):
         assert r.status == "FAIL" and "does not record" in r.note, r
     # a pre result with no schematic to hold it to
     assert _row(pre, post, None, e).status == "FAIL"
+
+
+def test_tile_op_rows_take_the_schematic_a_c_and_an_rc_extraction(tmp_path):
+    """The tile's op rows (post op C / R+C vs schematic) on their three netlists: each
+    one swapped for another is refused before anything runs."""
+    from vufemtoamp.blocks.tile.signoff import op_views
+    s, c = _files(tmp_path)
+    rc = tmp_path / "extract_rc" / "cell.rc.bench.spice"
+    rc.parent.mkdir()
+    rc.write_text(EXTRACTION.replace("C0 a 0 0.21f", "C0 a.t1 0 0.21f\nR0 a a.t1 12.5"))
+    ops, why = op_views(s, c, rc)
+    assert not why and [k for k, _ in ops] == ["pre", "c", "rc"]
+    for swapped in ((c, c, rc), (s, s, rc), (s, c, s), (s, rc, rc), (s, c, c)):
+        ops, why = op_views(*swapped)
+        assert not ops and why, swapped

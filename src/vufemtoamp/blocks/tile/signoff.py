@@ -114,6 +114,21 @@ def power_rows(points, row: spec.Row) -> list[Row]:
             for p in points]
 
 
+def op_views(pre_net: Path, c_net: Path, rc_net: Path) -> tuple[list, str]:
+    """The op rows' three netlists as Views ("pre", "c", "rc"), and why not ("" if they
+    are): the schematic, a C extraction (no parasitic R) and an R+C one (issue 38)."""
+    try:
+        ops = [("pre", extract.View("pre", pre_net)), ("c", extract.View("post", c_net)),
+               ("rc", extract.View("post", rc_net))]
+    except extract.ViewError as e:
+        return [], str(e)
+    r = {k: v.facts()["netlist_r"] for k, v in ops}
+    if r["c"] or not r["rc"]:
+        return [], (f"the C extraction {c_net} has {r['c']} R, the R+C one {rc_net} "
+                    f"{r['rc']}: expected none and some")
+    return ops, ""
+
+
 def post_benches(tile: Tile, folder: Path, nets: dict[str, Path], pre_net: Path, *,
                  short: bool = False, power: bool = True, write_results: bool = True,
                  area: Figure | None = None, fill_squares: dict | None = None
@@ -138,9 +153,13 @@ def post_benches(tile: Tile, folder: Path, nets: dict[str, Path], pre_net: Path,
                             fs_points=() if short else None)
         f_op = None
         if "c" in nets and "rc" in nets:
-            jobs = [tb.op_job(tb.Dut.from_file(n, tile), params, name=f"op_{k}")
-                    for k, n in (("pre", pre_net), ("c", nets["c"]), ("rc", nets["rc"]))]
-            f_op = pool.submit(tb._run, jobs, folder / "op", "op")
+            ops, why = op_views(pre_net, nets["c"], nets["rc"])
+            if why:
+                rows.append(_row("post op netlists", False, "not run", "bias levels", why))
+            else:
+                jobs = [tb.op_job(tb.Dut.from_file(v.netlist, tile), params, name=f"op_{k}")
+                        for k, v in ops]
+                f_op = pool.submit(tb._run, jobs, folder / "op", "op")
         f_pw = None
         if power:
             pts = ([(c, [tc]) for c, tc in SHORT_POWER_POINTS] if short else

@@ -212,6 +212,25 @@ See `vufemtoamp check` and the open issues for what is measured and what is not 
   - the Vnsh short in the layout fails LVS, but the floor does not rise (the guarded input
     does not see vnsh since issue 17);
   - CI's 60 minutes on two cores (below).
+- Post-layout figures are the extraction's (issue 38).  A bench's view is not a label it
+  is given: `signoff.extract.View` refuses "post" on a netlist Magic did not write and "pre"
+  on one it did, and records in the result the netlist the bench ran (sha256, devices,
+  parasitic C and R).  Every sign-off (the generic flow, the tile's, the second-order
+  modulator's fault path) then holds the post result to its own extraction, byte for byte,
+  and the pre result to the schematic: the row `view netlists`.  On make tile's run the
+  tile's post full scale is also held against the pre one plus what the extraction puts on
+  the packet node (11.0 fF of wiring: +0.330 nA predicted, +0.347 .. +0.353 nA measured at
+  tt 27, ll -20, hh 85 and fs 85 C, within 25 %), so figures from the schematic (+0) or
+  from a bench that ignores its netlist fail.  An open entry names the points where its
+  row may fail (`fails_at` in `spec/open.toml`); a FAIL anywhere else is not excused
+  because the row is open (the break moved post ll -20 C from 2.742 to the schematic's
+  2.395 nA and was accepted).  The handed-over case c-post-view patches a copy of the
+  package as it says and runs its sign-off benches on make tile's extraction
+  (`tests/test_post_view_case.py`).  What is not held: a hook that records one netlist
+  and simulates another is caught only where a physical check ties its figure to the
+  extraction (the tile's full scale), not on every figure.  The tile's operating-point
+  rows take their three netlists through Views too (the schematic, a C extraction with
+  no parasitic R, an R+C one with some).
 - Design notes and the designers' reports: `docs/design/`.
 
 The current tile datasheet (generated) is `docs/datasheet/datasheet.md`, its LEF

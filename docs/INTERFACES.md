@@ -39,7 +39,14 @@
   deck(s) (tt at least, runner `SimOptions`), writes work files under `out`, and returns a
   `BenchResult` named `<bench>_<view>` whose every `Figure` has `view=view` and a spec `row`.
   It does not write the result; the flow writes the "post" one to `build/results/`.
-  `signoff.extract.View(view, netlist)` gives `.include()` and `.label(figures)`.
+  `signoff.extract.View(view, netlist)` gives `.include()` and `.label(figures)`, and
+  refuses (`ViewError`) a view its netlist is not: "post" on a netlist Magic's ext2spice
+  did not write (its `* NGSPICE file created from` line), "pre" on one it did. The result's
+  `conditions` carry `View.conditions()` (the netlist's path, sha256, kind, devices and
+  parasitic C and R): the flow's row `view netlists` (`flow.netlist_rows`) FAILs unless the
+  post result ran the sign-off's own extraction, byte for byte, and the pre result the
+  schematic (issue 38: a sign-off that gave its post benches the schematic printed
+  post = pre to every digit and passed).
 - The flow prints one table (check, figure, limit, PASS/FAIL): DRC per checker, LVS
   (unique match, properties, unit sizes unmerged, pins and their order, devices, ad/as/pd/ps), extraction C and R+C, and every
   post figure held against its spec row with the pre figure beside it; it exits 1 on any
