@@ -141,7 +141,7 @@ def test_post_result_ran_the_sign_offs_c_extraction(made):
     net = _extraction(made)
     rec = made.result("tile_post")["conditions"]
     text = net.read_text()
-    body = [ln for ln in text.splitlines() if ln[:1] in "XCR"]
+    body = [ln for ln in text.splitlines() if ln[:1] in ("X", "C", "R")]
     assert (rec["view"], rec["netlist_kind"], Path(rec["netlist"])) == \
         ("post", "extraction", net.resolve()), rec
     assert rec["netlist_sha256"] == hashlib.sha256(net.read_bytes()).hexdigest()
@@ -151,7 +151,7 @@ def test_post_result_ran_the_sign_offs_c_extraction(made):
     # the schematic the pre benches ran has the hierarchy and not one parasitic element
     sch = TILE.spice()
     assert "NGSPICE file created from" not in sch
-    assert not [ln for ln in sch.splitlines() if ln[:1] in "CR"]
+    assert not [ln for ln in sch.splitlines() if ln[:1] in ("C", "R")]
     (row,) = [r for r in _signoff(made)["rows"] if r["check"] == "view netlists"]
     assert row["status"] == "PASS", row
     assert row["figure"].startswith(f"post: extraction, {n_x} devices, {n_c} C"), row
