@@ -13,7 +13,9 @@ Steps (each timed, progress on stderr), reports under build/signoff/tile/:
   7. extract   Magic C, and R+C after a clean LVS
   8. post      the tile benches on the schematic ("pre") and the C extraction ("post"):
                floor (input-open ramp), power and an 8-clock conversion (tt 27 C);
-               the C and R+C extractions' operating points against the schematic's
+               the C and R+C extractions' operating points against the schematic's;
+               each result held to the netlist it ran ("view netlists": the post one
+               to this extraction byte for byte, the pre one to the schematic)
   9. power     the tile's power at every corner, 27 and 85 C (schematic, split by
                block), bar plot
 One table (check, figure, limit, PASS/FAIL); exit status 1 on any FAIL.
