@@ -300,6 +300,11 @@ class ViewError(ValueError):
     """A bench was asked to call a netlist's figures what the netlist is not."""
 
 
+def sha256(path: str | Path) -> str:
+    """The sha256 of a file's bytes (hex): what a View records of the netlist it ran."""
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
 def netlist_facts(path: str | Path) -> dict:
     """What a netlist file is, read from its content: sha256 of its bytes; kind
     "extraction" (Magic wrote it: MAGIC_MARK in its comments) or "schematic"; its top

@@ -190,11 +190,6 @@ def post_rows(pre: results.BenchResult | None, post: results.BenchResult) -> lis
     return out
 
 
-def _sha256(path: Path) -> str:
-    import hashlib
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
 def netlist_rows(pre: results.BenchResult | None, post: results.BenchResult,
                  schematic: Path | None, extraction: Path) -> list[Row]:
     """The figures labelled post are the extraction's (issue 38): one row, PASS only if
@@ -212,9 +207,10 @@ def netlist_rows(pre: results.BenchResult | None, post: results.BenchResult,
             return c
         if c.get("netlist_kind") != kind:
             why.append(f"{view}: ran the {c.get('netlist_kind')} {c.get('netlist')}, not the {kind}")
-        if c["netlist_sha256"] != _sha256(want):
+        sha = extract.sha256(want)
+        if c["netlist_sha256"] != sha:
             why.append(f"{view}: ran {c.get('netlist')} (sha256 {c['netlist_sha256'][:12]}), "
-                       f"not {want} (sha256 {_sha256(want)[:12]})")
+                       f"not {want} (sha256 {sha[:12]})")
         return c
 
     c = ran(post, "post", Path(extraction), "extraction")
