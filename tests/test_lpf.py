@@ -9,6 +9,7 @@ at the R/C extremes ll hh).  The long forms (Ib down to 5 fA, -20/85 C, ll hh lh
 40-run MC) are `vufemtoamp bench lpf` / `mc lpf`."""
 import json
 
+import numpy as np
 import pytest
 
 from vufemtoamp import check, spec, tech
@@ -17,9 +18,43 @@ from vufemtoamp.blocks.lpf import LogLpf
 from vufemtoamp.blocks.lpf import bench as lpf_bench
 
 ROWS = {r.id: r for r in spec.load()}
-# the tests sharing the module fixtures (short, ll_low) run on one worker under CI's
+# the tests sharing the module fixtures (short, low) run on one worker under CI's
 # --dist loadgroup, so each fixture is simulated once, not once per worker
 SHARED = pytest.mark.xdist_group("lpf_short")
+
+
+def _crowded(t0: float, t1: float, n: int) -> np.ndarray:
+    """Time points as a solver lays them after an edge at t0: geometric from 1e-4 of the
+    span, then even."""
+    head = t0 + np.geomspace(1e-4, 0.05, n // 2) * (t1 - t0)
+    return np.concatenate([head, np.linspace(head[-1], t1, n - n // 2)[1:]])
+
+
+def test_step_fit_is_the_waveforms_not_the_solvers_points():
+    """fit_step fits over time, not over the solver's points (issue 38's CI: the same
+    extraction read 0.843..0.876 as ngspice's steps followed Magic's element order).  A
+    single exponential gives its tau back on any points (a factor 2 or a swapped sense
+    shows); a two-pole step (not one exponential, as the extraction's) gives one tau on
+    even and on edge-crowded points, where a fit on the raw points moves by > 3 %."""
+    from scipy.optimize import curve_fit
+    tau, t0 = 3e-3, 1e-3
+    t1 = t0 + 7 * tau
+    even, crowded = np.linspace(0, t1, 1500), np.concatenate([[0.0], _crowded(t0, t1, 1500)])
+    one = lambda t: 1e-12 * (1.2 - 0.2 * np.exp(-np.maximum(t - t0, 0) / tau))
+    two = lambda t: 1e-12 * (1.2 - 0.15 * np.exp(-np.maximum(t - t0, 0) / tau)
+                             - 0.05 * np.exp(-np.maximum(t - t0, 0) / (0.1 * tau)))
+    for t in (even, crowded):
+        got, rms = lpf_bench.fit_step(t, one(t), t0, 2 * tau)
+        assert got == pytest.approx(tau, rel=1e-4) and rms < 1e-4
+    a, rms_a = lpf_bench.fit_step(even, two(even), t0, tau)
+    b, rms_b = lpf_bench.fit_step(crowded, two(crowded), t0, tau)
+    assert a == pytest.approx(b, rel=2e-4) and rms_a == pytest.approx(rms_b, rel=1e-2)
+    assert 0.01 < rms_a < 0.05 and 0.8 * tau < a < tau          # a fit, not one exponential
+    # the raw-point fit of the same crowded points: what fit_step no longer does
+    m = crowded > t0
+    f = lambda x, c, d, k: c + d * np.exp(-(x - t0) / k)
+    p, _ = curve_fit(f, crowded[m], two(crowded[m]), p0=(1.2e-12, -0.2e-12, tau))
+    assert abs(p[2] / a - 1) > 0.03
 
 
 def test_netlist_is_signable_and_the_fault_halves_the_capacitor():
@@ -145,42 +180,46 @@ def test_derive_c_at_the_rc_corners():
 
 
 @pytest.fixture(scope="module")
-def ll_low(tmp_path_factory):
-    """ll 27 C at 22.4 fA and 14.1 fA (the short form's other two currents)."""
-    tmp = tmp_path_factory.mktemp("lpf_ll")
+def low(tmp_path_factory):
+    """tt and ll 27 C at 22.4 fA and 14.1 fA (the short form's other two currents)."""
+    tmp = tmp_path_factory.mktemp("lpf_low")
     mp = pytest.MonkeyPatch()
     mp.setenv("VUFEMTOAMP_BUILD", str(tmp / "build"))
-    rows = lpf_bench.measure(LogLpf(), ["ll"], [27.0], (22.4e-15, 14.1e-15), tmp / "sim")
+    rows = lpf_bench.measure(LogLpf(), ["tt", "ll"], [27.0], (22.4e-15, 14.1e-15),
+                             tmp / "sim")
     mp.undo()
     return rows
 
 
-def _ll_sweep(short, ll_low) -> list[dict]:
-    return [r for r in short[0]["data"]["rows"] if r["corner"] == "ll"] + ll_low
+def _sweep(short, low, corner: str) -> list[dict]:
+    """The short form's sweep at one corner: 1 pA from `short`, 22.4 / 14.1 fA from `low`."""
+    return [r for r in short[0]["data"]["rows"] + low if r["corner"] == corner]
 
 
 @SHARED
-def test_ll_low_currents_measured_and_the_physics_holds(short, ll_low):
+def test_ll_low_currents_measured_and_the_physics_holds(short, low):
     """The points the open list holds are measured (fits good); with the corner's own C
-    they read as tt does (the leakage's rise toward low Ib), i.e. it is the capacitor's
-    spread that moves them, not the loop."""
-    rows = _ll_sweep(short, ll_low)
-    assert [r["ib_a"] for r in rows] == [1e-12, 22.4e-15, 14.1e-15]
-    for r in rows:
-        assert r["corner"] == "ll" and r["fit_ok"] and r["fit_rms"] < 0.02
-    own = [r["ratio_own_c"] for r in rows]
+    the ll sweep reads as tt's at each Ib (the leakage's rise toward low Ib included), i.e.
+    it is the capacitor's spread that moves ll, not the loop."""
+    ll, tt = _sweep(short, low, "ll"), _sweep(short, low, "tt")
+    for rows in (ll, tt):
+        assert [r["ib_a"] for r in rows] == [1e-12, 22.4e-15, 14.1e-15]
+        for r in rows:
+            assert r["fit_ok"] and r["fit_rms"] < 0.02
+    own = [r["ratio_own_c"] for r in ll]
     assert own[0] < own[1] < own[2]                  # the leakage adds to Ib in 1/tau
-    assert all(lpf_bench.BAND[0] <= x <= lpf_bench.BAND[1] for x in own)
-    assert rows[1]["ratio"] > lpf_bench.BAND[1]      # the held ratio leaves the band
-    figs = {f.row: f for f in lpf_bench.figures(rows)}
+    for x, t in zip(own, tt):
+        assert x == pytest.approx(t["ratio"], rel=0.015)
+    assert ll[1]["ratio"] > lpf_bench.BAND[1]        # the held ratio leaves the band
+    figs = {f.row: f for f in lpf_bench.figures(ll)}
     assert figs["lpf_fc_brief"].corner == "ll" and figs["lpf_lowest_ib"].corner == "ll"
 
 
 @SHARED
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="open: lpf_fc_brief_ll (spec/open.toml)")
-def test_fc_brief_at_ll(ll_low):
-    (r,) = [x for x in ll_low if x["ib_a"] == lpf_bench.IB_BRIEF_A]
+def test_fc_brief_at_ll(low):
+    (r,) = [x for x in low if x["ib_a"] == lpf_bench.IB_BRIEF_A and x["corner"] == "ll"]
     (f,) = [f for f in lpf_bench.figures([r]) if f.row == "lpf_fc_brief"]
     assert ROWS["lpf_fc_brief"].passes(f.value), f.value
 
@@ -188,8 +227,19 @@ def test_fc_brief_at_ll(ll_low):
 @SHARED
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="open: lpf_lowest_ib_ll (spec/open.toml)")
-def test_lowest_ib_at_ll(short, ll_low):
-    (f,) = [f for f in lpf_bench.figures(_ll_sweep(short, ll_low)) if f.row == "lpf_lowest_ib"]
+def test_lowest_ib_at_ll(short, low):
+    (f,) = [f for f in lpf_bench.figures(_sweep(short, low, "ll")) if f.row == "lpf_lowest_ib"]
+    assert ROWS["lpf_lowest_ib"].passes(f.value), f.value
+
+
+@SHARED
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="open: lpf_lowest_ib_tt (spec/open.toml)")
+def test_lowest_ib_at_tt(short, low):
+    """tt's sweep (ss and ff read within 0.3 % of it): 14.1 fA reads above the band."""
+    rows = _sweep(short, low, "tt")
+    assert all(r["fit_ok"] for r in rows)
+    (f,) = [f for f in lpf_bench.figures(rows) if f.row == "lpf_lowest_ib"]
     assert ROWS["lpf_lowest_ib"].passes(f.value), f.value
 
 
@@ -265,10 +315,12 @@ def test_signoff_drc_lvs_extraction_guard_and_post_figures(tmp_path, monkeypatch
         assert post and all(r.status == "PASS" for r in post), rep.table()
     # The post-layout cut-off is held against its row: the drawn MIM is C_LPF less the
     # loop's wiring (c_wiring_f), so the extraction (silicon) meets the row and the
-    # schematic reads a known amount fast (pre ~1.04, post ~0.85 at tt 27 C, 1 pA); at the
-    # R/C extremes (hh reads low, ll high: pre 0.91 / 1.19, post 0.76 / 0.94..0.97: the
-    # extraction's step is not one exponential (rms 2.8 %), and the raw-point fit moves
-    # ~3 % with ngspice's time steps, which follow Magic's capacitor order)
+    # schematic reads a known amount fast (pre 1.053, post 0.874 at tt 27 C, 1 pA); at the
+    # R/C extremes hh reads low, ll high (pre 0.921 / 1.211, post 0.786 / 0.972).  The
+    # extraction's step is not one exponential (rms 2.4..2.7 %): fit over time
+    # (bench.fit_step), not on ngspice's points, whose placement follows Magic's element
+    # order (issue 38's CI: fit on them, one circuit read tt 0.843 .. 0.876 and ll / tt
+    # fell to 1.072)
     cuts = {r.check.split()[2]: r for r in rep.rows
             if r.check.startswith("post lpf_cutoff_ratio")}
     assert set(cuts) == {"tt", *RC}, rep.table()
@@ -280,8 +332,8 @@ def test_signoff_drc_lvs_extraction_guard_and_post_figures(tmp_path, monkeypatch
         assert ROWS["lpf_cutoff_ratio"].passes(pre[c]) and ROWS["lpf_cutoff_ratio"].passes(post[c])
         assert post[c] < pre[c]            # the extracted wiring slows the loop
     assert post["ll"] > 1.08 * post["tt"] and post["hh"] < 0.93 * post["tt"]
-    # with the corner's own C the extraction reads near tt (its ~34 fF that the corners do
-    # not move keeps ll up to 3 % low, hh 2 % high)
+    # with the corner's own C the extraction reads near tt (its ~30 fF that the corners do
+    # not move keeps ll 2.4 % low, hh 2.1 % high)
     rows = {r["corner"]: r for r in
             json.loads(open(rep.files["post_result"]).read())["data"]["rows"]}
     assert rows["tt"]["ratio"] == pytest.approx(post["tt"], rel=1e-3)

@@ -64,6 +64,8 @@ SINE_IB_A = 1e-12
 # max time step tau/STEPS_PER_TAU: at tau/60 the fitted tau of the 1 pA step came out 2.6 %
 # long against tau/240 (tt 27 C, schematic); tau/200 is within 0.3 % of tau/240
 STEPS_PER_TAU = 200
+# the step fit's even time grid (fit_step): 2000 points over 6.5 tau, ~tau/300 apart
+FIT_POINTS = 2000
 N_S_NOMINAL = 1.05           # only to place the bench's time window (derive: 1.035..1.059)
 PARALLEL = 2                 # the machine's rule: at most two ngspice jobs at once
 # the paper's measured points (Sec. 6): Ib inferred by the saw-tooth method, f3dB
@@ -165,20 +167,31 @@ def jobs(b: LogLpf, corners, temps, ibs, nsink: float = 2.0, dotran: int = 1,
 
 
 def fit_step(t: np.ndarray, io: np.ndarray, t0: float, tau0: float) -> tuple[float, float]:
-    """(tau, rms residual / step size) of a + b*exp(-(t - t0)/tau) fit from t0 on."""
+    """(tau, rms residual / step size) of a + b*exp(-(t - t0)/tau) fit from t0 on, by least
+    squares over time: on FIT_POINTS points evenly spaced from t0 to the run's end (both included), Io read
+    off the solver's points by linear interpolation (they are <= tau/STEPS_PER_TAU apart).
+
+    Not on the solver's own points: where ngspice puts them follows the netlist's element
+    order, not the circuit, and a step that is not one exponential (the extraction's: rms
+    2.4..2.7 % of the step) fits a tau that moves with their density.  The same C
+    extraction of the LPF (the same elements in the three orders three Magic runs wrote),
+    1 pA, tt 27 C: raw-point fits tau/tau0 1.1293 (77,027 points: the solver kept steps of
+    ~tau0/13,000), 1.1683 and 1.1729 (~1,520 points, crowded at the edge), i.e. post
+    cut-off ratios 0.876 / 0.846 / 0.843; on the even grid 1.13128..1.13129 in all three
+    (the waveforms agree to 6e-5 of the step)."""
     from scipy.optimize import curve_fit
-    m = t > t0
-    tt, y = t[m], io[m]
-    i0 = float(np.interp(t0, t, io))
+    if not t[0] <= t0 < t[-1]:
+        return float("nan"), float("inf")
+    g = np.linspace(t0, t[-1], FIT_POINTS)
+    y = np.interp(g, t, io)
+    i0 = y[0]
     f = lambda x, a, b, tau: a + b * np.exp(-(x - t0) / tau)
     try:
-        p, _ = curve_fit(f, tt, y, p0=(y[-1], i0 - y[-1], tau0), maxfev=4000)
-    except (RuntimeError, ValueError):
+        p, _ = curve_fit(f, g, y, p0=(y[-1], i0 - y[-1], tau0), maxfev=4000)
+    except (RuntimeError, ValueError, TypeError):
         return float("nan"), float("inf")
     step = abs(p[1]) or 1e-30
-    # residual on a uniform time grid (the solver's points crowd at the edge)
-    g = np.linspace(tt[0], tt[-1], 400)
-    res = np.interp(g, tt, y) - f(g, *p)
+    res = y - f(g, *p)
     return float(p[2]), float(np.sqrt(np.mean(res ** 2)) / step)
 
 

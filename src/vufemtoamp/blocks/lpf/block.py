@@ -73,22 +73,27 @@ net puts that on ibc and ib1, the rest on iin (scratch study, report).  Drawn at
 the schematic reads a known ~4 % fast.  The remaining ~6 fF equivalent (ib1's second
 order, iin's pole) is left in the silicon's figure: taking it off too would put the
 schematic's lowest tracking Ib above its row (the ratio rises toward low Ib with the
-node's leakage).  Same rule as the modulator's packet node (cref_wiring_f).
+node's leakage).  Same rule as the modulator's packet node (cref_wiring_f).  Those
+figures were fit on ngspice's own points; fit over time (issue 38, bench.fit_step) the
+same drawing reads 1.053 schematic / 0.874 extracted, and the schematic's lowest
+tracking Ib is above its row at tt ss ff after all (14.1 fA reads 1.266: open list
+lpf_lowest_ib_tt), while the extraction tracks to 5 fA.
 
 The kit's R/C corners (issue 21).  ll/hh (and hl/lh) keep the FETs at tt and move the MIM:
 the drawn 2 x 4.43 um pair is 71.6 fF at ll and 97.5 fF at hh against 83.9 fF at tt
 (tech.mim_c_f: area capacitance and edge growth together, -14.7 / +16.2 %); the filter has
 no resistor, and n_s, the leakage and the DC gain (0.995 at 1 pA) do not move.  The rows
 keep the designed 100 fF in their theory, so the cut-off ratio moves as C_design/C_corner:
-at 1 pA, 27 C it reads 1.192 (ll) / 0.911 (hh) on the schematic against 1.040 at tt, and
-0.939 / 0.763 on the C extraction against 0.846 (signoff lpf; hh is 1.7 % inside the
-row).  The step sees the MIM at the corner plus the same rest at every corner (12.3 fF
-schematic, 34 +/- 0.7 fF extracted: MOS capacitors, junctions, wiring), so with the
-corner's own C the ratio falls back onto tt's (1.046 / 1.035 schematic, 0.823 / 0.866
-extracted): the loop holds tau = n_s*Ut*C/Ib and what moves is the capacitor.  At ll the
-schematic, already ~4 % fast by design and now 15 % more, leaves the band at 22.4 fA
-(fc 1.80 Hz, row 1.7 Hz) and below 100 fA (lowest tracking Ib): both in the open list;
-the extraction tracks to 7.1 fA and reads 1.35 Hz at ll (scratch sweep).
+at 1 pA, 27 C it reads 1.211 (ll) / 0.921 (hh) on the schematic against 1.053 at tt, and
+0.972 / 0.786 on the C extraction against 0.874 (signoff lpf, fit over time; hh is 4.8 %
+inside the row).  The step sees the MIM at the corner plus the same rest at every
+corner (11.0 +/- 0.1 fF schematic, 30.5 +/- 0.7 fF extracted: MOS capacitors, junctions,
+wiring), so with the corner's own C the ratio falls back onto tt's (1.062 / 1.046
+schematic, 0.853 / 0.892 extracted): the loop holds tau = n_s*Ut*C/Ib and what moves is
+the capacitor.  At ll the
+schematic, already ~5 % fast by design and now 15 % more, leaves the band at 22.4 fA
+(fc 1.84 Hz, row 1.7 Hz) and below 100 fA (lowest tracking Ib): both in the open list;
+the extraction tracks to 7.1 fA and reads 1.39 Hz at ll (scratch sweep).
 
 Operating range (ideal bench sources): Ib 10 fA .. 1 pA (the paper's 3.5 fA .. 1.24 pA).
 Above ~1 pA iin and ib1 reach vdd (the follower's Vgs plus the loop's).

@@ -156,7 +156,12 @@ See `vufemtoamp check` and the open issues for what is measured and what is not 
 - Release 2, the log-domain low-pass filter: the block is signed off (`vufemtoamp bench lpf`,
   `mc lpf`, `signoff lpf`); its chain through the tile's own splitter tap is measured
   (`python -m vufemtoamp.blocks.tile.lpf_chain`, `--area`), but the tile with the filter
-  and its bias copier does not yet fit the 0.02 mm² area row (open list).
+  and its bias copier does not yet fit the 0.02 mm² area row (open list).  Its cut-off
+  is a one-exponential fit of the step over time (an even grid), not over ngspice's own
+  points: those follow the netlist's element order, and on them one extraction read
+  0.843 .. 0.876 in three runs (issue 38's CI).  So fit, the schematic's lowest tracking
+  Ib at tt ss ff is 22.4 fA (14.1 fA reads 1.266, band 1.25), above its 15 fA row: open
+  list, beside ll's.
 - Release 3, the incremental second-order modulator (`blocks/incremental2/`: `bench`, `mc`,
   `signoff incremental2`; the decimator as Verilog in `blocks/incremental2/hdl/`, checked
   bit-exact against its Python model on transistor-level bitstreams under Icarus): built,
