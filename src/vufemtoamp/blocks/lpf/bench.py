@@ -168,8 +168,9 @@ def jobs(b: LogLpf, corners, temps, ibs, nsink: float = 2.0, dotran: int = 1,
 
 def fit_step(t: np.ndarray, io: np.ndarray, t0: float, tau0: float) -> tuple[float, float]:
     """(tau, rms residual / step size) of a + b*exp(-(t - t0)/tau) fit from t0 on, by least
-    squares over time: on FIT_POINTS points evenly spaced from t0 to the run's end (both included), Io read
-    off the solver's points by linear interpolation (they are <= tau/STEPS_PER_TAU apart).
+    squares over time: on FIT_POINTS points evenly spaced from t0 to the run's end (both
+    included), Io read off the solver's points by linear interpolation (they are <=
+    tau/STEPS_PER_TAU apart).
 
     Not on the solver's own points: where ngspice puts them follows the netlist's element
     order, not the circuit, and a step that is not one exponential (the extraction's: rms
@@ -188,7 +189,7 @@ def fit_step(t: np.ndarray, io: np.ndarray, t0: float, tau0: float) -> tuple[flo
     f = lambda x, a, b, tau: a + b * np.exp(-(x - t0) / tau)
     try:
         p, _ = curve_fit(f, g, y, p0=(y[-1], i0 - y[-1], tau0), maxfev=4000)
-    except (RuntimeError, ValueError, TypeError):
+    except (RuntimeError, ValueError):
         return float("nan"), float("inf")
     step = abs(p[1]) or 1e-30
     res = y - f(g, *p)

@@ -90,10 +90,10 @@ inside the row).  The step sees the MIM at the corner plus the same rest at ever
 corner (11.0 +/- 0.1 fF schematic, 30.5 +/- 0.7 fF extracted: MOS capacitors, junctions,
 wiring), so with the corner's own C the ratio falls back onto tt's (1.062 / 1.046
 schematic, 0.853 / 0.892 extracted): the loop holds tau = n_s*Ut*C/Ib and what moves is
-the capacitor.  At ll the
-schematic, already ~5 % fast by design and now 15 % more, leaves the band at 22.4 fA
-(fc 1.84 Hz, row 1.7 Hz) and below 100 fA (lowest tracking Ib): both in the open list;
-the extraction tracks to 7.1 fA and reads 1.39 Hz at ll (scratch sweep).
+the capacitor.  At ll the schematic, already ~5 % fast by design and now 15 % more,
+leaves the band at 22.4 fA (fc 1.84 Hz, row 1.7 Hz) and below 100 fA (lowest tracking
+Ib): both in the open list; the extraction tracks to 7.1 fA and reads 1.39 Hz at ll
+(scratch sweep).
 
 Operating range (ideal bench sources): Ib 10 fA .. 1 pA (the paper's 3.5 fA .. 1.24 pA).
 Above ~1 pA iin and ib1 reach vdd (the follower's Vgs plus the loop's).
