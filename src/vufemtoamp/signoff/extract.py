@@ -239,7 +239,8 @@ def bench_netlist(ext: Extraction, pins: tuple[str, ...] | list[str],
     The layout's ports must be exactly the block's pins: a missing or extra port is
     an error, except, with allow_shorts, a pin the layout shorted to another port,
     which is tied to it by SHORT_OHM (the drawn short) so the fault can be simulated.
-    Magic's trailing '$ **FLOATING' remarks are dropped.
+    Magic's trailing '$ **FLOATING' remarks are dropped, and a C extraction's capacitors
+    are put in one order (canonical_caps).
     """
     text = ext.netlist.read_text()
     subs = parse_subckts(text)
@@ -278,9 +279,42 @@ def bench_netlist(ext: Extraction, pins: tuple[str, ...] | list[str],
                 line += "\n* pins shorted in the layout (Magic equiv), tied by the drawn metal\n"
                 line += "\n".join(ties)
         lines.append(line)
+    lines = canonical_caps(lines) if ext.mode == "c" else lines
     path = Path(out) if out else ext.netlist.with_name(f"{ext.cell}.{ext.mode}.bench.spice")
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+_CAP_RE = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)$")
+
+
+def canonical_caps(lines: list[str]) -> list[str]:
+    """The parasitic capacitors of a C extraction in one order, whatever order Magic wrote.
+
+    Magic lists the same layout's coupling capacitors in a different order, and under
+    different names, on each run (its .ext `cap` records follow a table kept in memory
+    order; four extractions of one GDS: four orders, the same 517 capacitors).  ngspice's
+    round-off follows the element order, and so did a post bench's outcome: the
+    modulator's input-open ramp (post, tt 27 C, released over 1 ns) stopped with
+    "Timestep too small" in 3 of 24 orders of one extraction, and once in the project's CI
+    (issue 38's submission); the LPF's cut-off moved 4 % with it (issue 38).  Here each
+    capacitor is written `Ck a b value` with its nodes in sorted order, the lines sorted by
+    (a, b, value) and numbered in that order, in the places Magic's capacitor lines held:
+    one layout, one netlist, byte for byte, so a post figure is the same on every run and
+    every machine.  Devices keep Magic's order and names (those are already the same run to
+    run).  The R+C extraction is not touched: its internal node names (vo.t19) are
+    numbered in Magic's traversal order, which no sort undoes."""
+    at = [i for i, ln in enumerate(lines) if _CAP_RE.match(ln)]
+    caps = []
+    for i in at:
+        a, b, v = _CAP_RE.match(lines[i]).groups()
+        a, b = sorted((a, b))
+        caps.append((a, b, spice_number(v), v))
+    caps.sort(key=lambda c: c[:3])
+    out = list(lines)
+    for k, (i, (a, b, _, v)) in enumerate(zip(at, caps)):
+        out[i] = f"C{k} {a} {b} {v}"
+    return out
 
 
 def schematic_netlist(spice_text: str, path: str | Path) -> Path:

@@ -22,6 +22,13 @@ TRAN_OPTS = runner.SimOptions(reltol=1e-3, abstol=1e-15, chgtol=1e-17)
 STATIC_OPTS = runner.SimOptions()
 
 Q_E = 1.602176634e-19
+# The quiet benches (input-open ramp, noise ramp) release the bench reset over 1 us, as the
+# tile's ramp does: released over 1 ns, the breakpoint forced ~0.1 ns steps on a circuit
+# at rest, whose round-off at chgtol 1e-20 then failed the truncation-error test step after
+# step -- "Timestep too small" on the post ramp (tt 27 C) in 2 of 24 orders of the
+# modulator's C extraction and once in the project's CI; over 1 us, 0 of 96 (the ramp is
+# read from 2 ms on, so its figure does not move: tests/test_extraction_order.py).
+QUIET_RELEASE_S = 1e-6
 T_RESET_CYCLES = 2     # bench integrator reset held for the first two clocks
 SKIP_CYCLES = 1        # one settling clock after the reset before counting
 # Conversions that measure the packet (the fits, the full scale, the tile's packet line):

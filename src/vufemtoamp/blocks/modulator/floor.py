@@ -10,7 +10,7 @@ import numpy as np
 from ...sim import runner
 from ...units import fmt_eng
 from .block import Modulator
-from .common import DECK, STATIC_OPTS, Bias, _common, _job, _run
+from .common import DECK, QUIET_RELEASE_S, STATIC_OPTS, Bias, _common, _job, _run
 
 DECK_FLOOR = DECK["floor"]
 
@@ -68,7 +68,7 @@ def ramp_jobs(mod: Modulator, corners: list[str], temps: list[float], tstop_s: f
               bias: Bias = Bias(), tag: str = "") -> list[runner.Job]:
     treset = 20e-6
     return [_job(f"ramp{tag}_{c}_{t:g}C", "ramp", c, t, STATIC_OPTS, **_common(mod, bias),
-                 treset=treset, treset_off=treset + 1e-9, t1=treset + 0.1 * tstop_s,
+                 treset=treset, treset_off=treset + QUIET_RELEASE_S, t1=treset + 0.1 * tstop_s,
                  tstop=tstop_s, tstep=tstop_s / 200, tmax=tstop_s / 200)
             for c in corners for t in temps]
 

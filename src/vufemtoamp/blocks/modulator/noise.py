@@ -12,7 +12,7 @@ from scipy import signal
 from ... import results
 from ...units import fmt_eng
 from .block import Modulator
-from .common import Q_E, STATIC_OPTS, Bias, _common, _job, _run
+from .common import Q_E, QUIET_RELEASE_S, STATIC_OPTS, Bias, _common, _job, _run
 
 
 @dataclass(frozen=True)
@@ -45,7 +45,7 @@ def run_noise(mod: Modulator, iin_a: float, tstop_s: float, root: Path, corner: 
     treset = 20e-6
     j_tr = _job(f"noise_tran_{corner}", "noise_tran", corner, temp_c, STATIC_OPTS,
                 **_common(mod, Bias()), iin=iin_a, na=f"{na:.6g}", nt=nt, rndseed=seed,
-                treset=treset, treset_off=treset + 1e-9, tstop=tstop_s, tmax=nt)
+                treset=treset, treset_off=treset + QUIET_RELEASE_S, tstop=tstop_s, tmax=nt)
     (r_tr,) = _run([j_tr], root, "noise")
     w = r_tr.wrdata("noise_tran.dat")
     t, vo = w[:, 0], w[:, 1]

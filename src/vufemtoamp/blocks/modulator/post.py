@@ -12,7 +12,7 @@ from ...results import BenchResult, Figure
 from ...signoff import mimcaps
 from . import behavioural
 from .block import Modulator
-from .common import SETTLE_CYCLES, STATIC_OPTS, TRAN_OPTS, Bias, _common, _job, _run
+from .common import QUIET_RELEASE_S, SETTLE_CYCLES, STATIC_OPTS, TRAN_OPTS, Bias, _common, _job, _run
 from .conversion import conversion, loop_params, near_fs_a, tran_job
 from .nonlinearity import _cal_dict, nonlinearity, nonlinearity_figure
 
@@ -45,6 +45,20 @@ POST_TEMPS = (27.0, 85.0)  # the brief's floor row (27 C) and the 85 C row (issu
 POST_RAMP_S = 0.02        # input-open ramp length (the 85 C floor moves vo ~0.1 mV per fA)
 
 
+RAMP_RESET_S = 20e-6      # the bench reset opens here (over QUIET_RELEASE_S)
+
+
+def ramp_job(mod: Modulator, bias: Bias, include: str, view: str, corner: str,
+             temp_c: float):
+    """The input-open ramp on `include` (a View's include line): released from the bench
+    reset at RAMP_RESET_S, read from t1 = RAMP_RESET_S + 0.1 POST_RAMP_S to POST_RAMP_S."""
+    t1 = RAMP_RESET_S + 0.1 * POST_RAMP_S
+    return _job(f"ramp_{view}_{corner}_{temp_c:g}C", "post_ramp", corner, temp_c, STATIC_OPTS,
+                **_common(mod, bias, include), treset=RAMP_RESET_S,
+                treset_off=RAMP_RESET_S + QUIET_RELEASE_S, t1=t1, tstop=POST_RAMP_S,
+                tstep=POST_RAMP_S / 200, tmax=POST_RAMP_S / 200)
+
+
 def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNERS,
                 transients: bool = True, temps: tuple = POST_TEMPS,
                 ramp: bool = True, rc: tuple = POST_RC) -> BenchResult:
@@ -63,18 +77,14 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
     mod, bias, v = Modulator(), Bias(), View(view, netlist)
     inc = v.include()
     vr = bias.vrefp_v(mod)
-    treset = 20e-6
-    t1 = treset + 0.1 * POST_RAMP_S
+    t1 = RAMP_RESET_S + 0.1 * POST_RAMP_S
     jobs = []
     for c in corners:
         for t in temps:
             jobs.append(_job(f"floor_{view}_{c}_{t:g}C", "post_floor", c, t, STATIC_OPTS,
                              **_common(mod, bias, inc), vlo=vr - 15e-3, vhi=vr + 15e-3))
             if ramp:
-                jobs.append(_job(f"ramp_{view}_{c}_{t:g}C", "post_ramp", c, t, STATIC_OPTS,
-                                 **_common(mod, bias, inc), treset=treset,
-                                 treset_off=treset + 1e-9, t1=t1, tstop=POST_RAMP_S,
-                                 tstep=POST_RAMP_S / 200, tmax=POST_RAMP_S / 200))
+                jobs.append(ramp_job(mod, bias, inc, view, c, t))
     currents = {"i1n": 1e-9, "fs": 0.9 * mod.full_scale_a} if transients else {}
     jobs += [tran_job(mod, i, POST_CYCLES, name=f"tran_{view}_{k}", deck="post_tran",
                       netlist=inc, skip=SETTLE_CYCLES) for k, i in currents.items()]

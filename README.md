@@ -111,6 +111,19 @@ false 0.6 pA on a 0.6 V node. `tests/test_runner.py` proves on the kit's models 
 reverse-biased junction's current does not move when gmin drops a further decade and does
 move with temperature.
 
+One layout gives one post netlist: Magic writes a C extraction's coupling capacitors in a
+different order, under different names, on each run, and ngspice's round-off follows the
+element order (issue 38's submission failed the project's CI on it: the modulator's post
+input-open ramp at tt 27 C stopped with "Timestep too small" in that run's order, and in 2
+of 24 orders of one extraction here).  `signoff.extract.bench_netlist` writes the
+capacitors in one sorted order (`canonical_caps`), so a post figure is the same on every
+run and machine, and the quiet benches (input-open ramps, noise ramp) release their reset
+over 1 us (`QUIET_RELEASE_S`), over which the ramp ran in all 96 orders tried
+(`tests/test_extraction_order.py`).  Not held: the R+C extraction's internal node names
+follow Magic's traversal and stay as it writes them (only the tile's operating points use
+it), and a switching bench's outcome in an order other than the canonical one is not
+tested.
+
 The packet is measured per conversion by charge balance (issue 32): (Iin N T + Cint
 (V(iin) - V(vo)) at the window's two ends) / count, with V read at the end of phi1 (every
 counted packet's switch has opened and split its channel charge), after SETTLE_CYCLES (6)
