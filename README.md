@@ -122,7 +122,9 @@ over 1 us (`QUIET_RELEASE_S`), over which the ramp ran in all 96 orders tried
 (`tests/test_extraction_order.py`).  Not held: the R+C extraction's internal node names
 follow Magic's traversal and stay as it writes them (only the tile's operating points use
 it), and a switching bench's outcome in an order other than the canonical one is not
-tested.
+tested (a scratch survey ran the modulator's 1 nA post conversion and the second-order
+modulator's 10 pA one in 5 orders each, the tile's post ramp and the modulator's post
+ramps at 85 C in 9 each: all ran, the figures within their last printed digit or two).
 
 The packet is measured per conversion by charge balance (issue 32): (Iin N T + Cint
 (V(iin) - V(vo)) at the window's two ends) / count, with V read at the end of phi1 (every
