@@ -293,10 +293,10 @@ def canonical_caps(lines: list[str]) -> list[str]:
 
     Magic lists the same layout's coupling capacitors in a different order, and under
     different names, on each run (its .ext `cap` records follow a table kept in memory
-    order; four extractions of one GDS: four orders, the same 517 capacitors).  ngspice's
+    order; four extractions of one GDS: four orders, the same 607 capacitors).  ngspice's
     round-off follows the element order, and so did a post bench's outcome: the
     modulator's input-open ramp (post, tt 27 C, released over 1 ns) stopped with
-    "Timestep too small" in 3 of 24 orders of one extraction, and once in the project's CI
+    "Timestep too small" in 3 of 24 orders of one run's extraction, and once in the project's CI
     (issue 38's submission); the LPF's cut-off moved 4 % with it (issue 38).  Here each
     capacitor is written `Ck a b value` with its nodes in sorted order, the lines sorted by
     (a, b, value) and numbered in that order, in the places Magic's capacitor lines held:

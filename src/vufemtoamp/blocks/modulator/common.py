@@ -29,6 +29,12 @@ Q_E = 1.602176634e-19
 # modulator's C extraction and once in the project's CI; over 1 us, 0 of 96 (the ramp is
 # read from 2 ms on, so its figure does not move: tests/test_extraction_order.py).
 QUIET_RELEASE_S = 1e-6
+QUIET_RESET_S = 20e-6  # the quiet benches hold the bench reset closed until here
+
+
+def quiet_reset() -> dict[str, float]:
+    """The quiet benches' rst PWL: held to QUIET_RESET_S, open QUIET_RELEASE_S later."""
+    return dict(treset=QUIET_RESET_S, treset_off=QUIET_RESET_S + QUIET_RELEASE_S)
 T_RESET_CYCLES = 2     # bench integrator reset held for the first two clocks
 SKIP_CYCLES = 1        # one settling clock after the reset before counting
 # Conversions that measure the packet (the fits, the full scale, the tile's packet line):

@@ -10,7 +10,7 @@ import numpy as np
 from ...sim import runner
 from ...units import fmt_eng
 from .block import Modulator
-from .common import DECK, QUIET_RELEASE_S, STATIC_OPTS, Bias, _common, _job, _run
+from .common import DECK, QUIET_RESET_S, STATIC_OPTS, Bias, _common, _job, _run, quiet_reset
 
 DECK_FLOOR = DECK["floor"]
 
@@ -66,9 +66,8 @@ def floor_jobs(mod: Modulator, corners: list[str], temps: list[float],
 
 def ramp_jobs(mod: Modulator, corners: list[str], temps: list[float], tstop_s: float,
               bias: Bias = Bias(), tag: str = "") -> list[runner.Job]:
-    treset = 20e-6
     return [_job(f"ramp{tag}_{c}_{t:g}C", "ramp", c, t, STATIC_OPTS, **_common(mod, bias),
-                 treset=treset, treset_off=treset + QUIET_RELEASE_S, t1=treset + 0.1 * tstop_s,
+                 **quiet_reset(), t1=QUIET_RESET_S + 0.1 * tstop_s,
                  tstop=tstop_s, tstep=tstop_s / 200, tmax=tstop_s / 200)
             for c in corners for t in temps]
 
@@ -87,7 +86,7 @@ def run_floor(mod: Modulator, corners: list[str], temps: list[float], root: Path
             i_ramp = None
             if ramp_s:
                 rm = res[f"ramp{tag}_{c}_{t:g}C"].measures
-                dt = ramp_s - (20e-6 + 0.1 * ramp_s)
+                dt = ramp_s - (QUIET_RESET_S + 0.1 * ramp_s)
                 # vo rises when current leaves iin: I_out = Cint*dvo/dt (Cint at the corner)
                 i_ramp = mod.cint.c_at(c) * rm["dvo_uv"] * 1e-6 / dt
             out.append(replace(fl, i_ramp_a=i_ramp))

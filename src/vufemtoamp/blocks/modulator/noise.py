@@ -12,7 +12,7 @@ from scipy import signal
 from ... import results
 from ...units import fmt_eng
 from .block import Modulator
-from .common import Q_E, QUIET_RELEASE_S, STATIC_OPTS, Bias, _common, _job, _run
+from .common import Q_E, QUIET_RESET_S, STATIC_OPTS, Bias, _common, _job, _run, quiet_reset
 
 
 @dataclass(frozen=True)
@@ -42,14 +42,13 @@ def run_noise(mod: Modulator, iin_a: float, tstop_s: float, root: Path, corner: 
     sel = (f_ac >= white_hz[0]) & (f_ac <= white_hz[1])
     si = float(np.median(in_ac[sel] ** 2))           # A^2/Hz, white part
     na = np.sqrt(si / (2 * nt))                       # trnoise rms for that density
-    treset = 20e-6
     j_tr = _job(f"noise_tran_{corner}", "noise_tran", corner, temp_c, STATIC_OPTS,
                 **_common(mod, Bias()), iin=iin_a, na=f"{na:.6g}", nt=nt, rndseed=seed,
-                treset=treset, treset_off=treset + QUIET_RELEASE_S, tstop=tstop_s, tmax=nt)
+                **quiet_reset(), tstop=tstop_s, tmax=nt)
     (r_tr,) = _run([j_tr], root, "noise")
     w = r_tr.wrdata("noise_tran.dat")
     t, vo = w[:, 0], w[:, 1]
-    keep = t > treset + 50e-6
+    keep = t > QUIET_RESET_S + 50e-6
     vo = vo[keep]
     fs = 1 / nt
     # detrended ramp -> Welch (linear detrend per segment, as the paper fits lines)

@@ -12,7 +12,8 @@ from ...results import BenchResult, Figure
 from ...signoff import mimcaps
 from . import behavioural
 from .block import Modulator
-from .common import QUIET_RELEASE_S, SETTLE_CYCLES, STATIC_OPTS, TRAN_OPTS, Bias, _common, _job, _run
+from .common import (QUIET_RESET_S, SETTLE_CYCLES, STATIC_OPTS, TRAN_OPTS, Bias, _common, _job,
+                     _run, quiet_reset)
 from .conversion import conversion, loop_params, near_fs_a, tran_job
 from .nonlinearity import _cal_dict, nonlinearity, nonlinearity_figure
 
@@ -45,17 +46,16 @@ POST_TEMPS = (27.0, 85.0)  # the brief's floor row (27 C) and the 85 C row (issu
 POST_RAMP_S = 0.02        # input-open ramp length (the 85 C floor moves vo ~0.1 mV per fA)
 
 
-RAMP_RESET_S = 20e-6      # the bench reset opens here (over QUIET_RELEASE_S)
+POST_RAMP_T1_S = QUIET_RESET_S + 0.1 * POST_RAMP_S   # the ramp is read from here on
 
 
 def ramp_job(mod: Modulator, bias: Bias, include: str, view: str, corner: str,
              temp_c: float):
     """The input-open ramp on `include` (a View's include line): released from the bench
-    reset at RAMP_RESET_S, read from t1 = RAMP_RESET_S + 0.1 POST_RAMP_S to POST_RAMP_S."""
-    t1 = RAMP_RESET_S + 0.1 * POST_RAMP_S
+    reset (quiet_reset), read from POST_RAMP_T1_S to POST_RAMP_S."""
     return _job(f"ramp_{view}_{corner}_{temp_c:g}C", "post_ramp", corner, temp_c, STATIC_OPTS,
-                **_common(mod, bias, include), treset=RAMP_RESET_S,
-                treset_off=RAMP_RESET_S + QUIET_RELEASE_S, t1=t1, tstop=POST_RAMP_S,
+                **_common(mod, bias, include), **quiet_reset(), t1=POST_RAMP_T1_S,
+                tstop=POST_RAMP_S,
                 tstep=POST_RAMP_S / 200, tmax=POST_RAMP_S / 200)
 
 
@@ -77,7 +77,6 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
     mod, bias, v = Modulator(), Bias(), View(view, netlist)
     inc = v.include()
     vr = bias.vrefp_v(mod)
-    t1 = RAMP_RESET_S + 0.1 * POST_RAMP_S
     jobs = []
     for c in corners:
         for t in temps:
@@ -107,7 +106,7 @@ def post_layout(netlist: Path, view: str, out: Path, corners: tuple = POST_CORNE
                       ivdd_a=-r.measures["ivdd"], ivrefp_a=-r.measures["ivrefp"])
             if ramp:
                 rm = res[f"ramp_{view}_{c}_{t:g}C"].measures
-                fl["i_ramp_a"] = mod.cint.c_at(c) * rm["dvo_uv"] * 1e-6 / (POST_RAMP_S - t1)
+                fl["i_ramp_a"] = mod.cint.c_at(c) * rm["dvo_uv"] * 1e-6 / (POST_RAMP_S - POST_RAMP_T1_S)
             floors[f"{c} {t:g}"] = fl
             value = abs(fl["i_ramp_a"]) if ramp else abs(fl["i_net_a"])
             # a fixed note (it keys the pre figure beside the post one); the signed op
