@@ -1,6 +1,6 @@
 """The netlist-driven block layout generator (layout/blockgen.py): GDS and LEF from
-block.spice(); DRC zero on every checker, LVS clean, guard ring proven, planted
-layout faults caught by LVS; the real blocks that exist are drawn and signed off."""
+block.spice(); DRC zero on every checker, LVS clean, guard ring proven, layout faults
+planted in a copy of the GDS (tests/cases/plant.py) caught by LVS; the real blocks that exist are drawn and signed off."""
 import sys
 from pathlib import Path
 
@@ -14,10 +14,11 @@ from vufemtoamp.signoff import drc, lvs
 
 sys.path.insert(0, str(Path(__file__).with_name("cases")))
 import blockgen_cases as bc  # noqa: E402
+import plant  # noqa: E402
 
 
-def _gds(tmp_path, block, hints=None, faults=None, name="b"):
-    lay = blockgen.generate(block, hints, faults)
+def _gds(tmp_path, block, hints=None, name="b"):
+    lay = blockgen.generate(block, hints)
     return lay, lay.gds(tmp_path / f"{name}.gds")
 
 
@@ -136,16 +137,22 @@ def test_ladder_with_dummies_drc_clean_and_matches(tmp_path):
 
 
 def test_fault_vnsh_shorted_to_vss_fails_lvs(tmp_path):
+    """A metal bridge from vnsh to vss added to a copy of the block's GDS."""
     b = bc.LadderBlock(dummies=False)
-    _, gds = _gds(tmp_path, b, faults=blockgen.Faults(short=("vnsh", "vss")))
+    _, clean = _gds(tmp_path, b)
+    gds = plant.short_nets(clean, b.cell, "vnsh", "vss", tmp_path / "short.gds")
     v = _lvs(tmp_path, b, gds)
     assert not v.passed
     assert not v.pins_match and not ({"vnsh", "vss"} <= set(v.pins_layout))
 
 
 def test_fault_ma_drawn_as_5_units_fails_lvs(tmp_path):
+    """Ma's 9 parallel units found in a copy of the GDS; 4 channels cut out of diff."""
     b = bc.LadderBlock(dummies=False)
-    _, gds = _gds(tmp_path, b, faults=blockgen.Faults(drawn=(("Ma", 5),)))
+    _, clean = _gds(tmp_path, b)
+    (ma,) = plant.parallel_units(plant.mos_gates(clean, b.cell), b.ma_units)
+    assert set(ma[0].labels) >= {"iin", "dump", "vss"}, ma[0]
+    gds = plant.remove_channels(clean, b.cell, ma[:4], tmp_path / "ma5.gds")
     v = _lvs(tmp_path, b, gds)
     assert not v.passed
     assert v.property_errors or not v.unique_match

@@ -96,12 +96,14 @@ def test_no_module_outside_blocks_names_a_block_as_a_key():
 
 
 def test_gen_block_writes_its_views_with_overrides(tmp_path, cli):
-    assert cli("gen", "splitter", "-p", "ma_units=5", "-o", str(tmp_path)) == 0
+    assert cli("gen", "splitter", "-p", "taps=4", "-o", str(tmp_path)) == 0
     for ext in ("spice", "gds", "lef"):
-        assert (tmp_path / f"vfa_splitter_r10t8_ma5.{ext}").is_file()
-    assert "XMa0_4 " in (tmp_path / "vfa_splitter_r10t8_ma5.spice").read_text()
-    assert "XMa0_5 " not in (tmp_path / "vfa_splitter_r10t8_ma5.spice").read_text()
+        assert (tmp_path / f"vfa_splitter_r10t4.{ext}").is_file()
+    assert "XMa3_8 " in (tmp_path / "vfa_splitter_r10t4.spice").read_text()
+    assert "XMa4_0 " not in (tmp_path / "vfa_splitter_r10t4.spice").read_text()
     assert cli("gen", "splitter", "-p", "nothere=1", "-o", str(tmp_path)) == 2
+    # the former fault switch is gone: faults are planted by the tests on copies
+    assert cli("gen", "splitter", "-p", "ma_units=5", "-o", str(tmp_path)) == 2
     assert cli("gen", "splitter", "-p", "ratio=x", "-o", str(tmp_path)) == 2
 
 

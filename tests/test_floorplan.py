@@ -1,8 +1,8 @@
 """Hierarchical layout (layout/floorplan.py): sub-blocks drawn each by itself, placed
 in a two-row floorplan and routed in the channel between; the guarded node and the
 top-level devices on it stay inside the guard ring.  A small two-part case signed
-off (DRC on all four checkers, LVS with pins and properties, guard ring), a planted
-short caught, and the tile under its area row, signed off once."""
+off (DRC on all four checkers, LVS with pins and properties, guard ring), a short
+planted in a copy of its GDS caught, and the tile under its area row, signed off once."""
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -16,6 +16,7 @@ from vufemtoamp.signoff import drc, lvs
 
 sys.path.insert(0, str(Path(__file__).with_name("cases")))
 import floorplan_cases as fc  # noqa: E402
+import plant  # noqa: E402
 
 
 def _prbndry_um2(lay) -> float:
@@ -71,9 +72,10 @@ def test_small_hierarchical_block_signs_off(tmp_path):
 
 
 def test_small_hierarchical_short_fails_lvs(tmp_path):
+    """vnsh bridged to vss on metal in a copy of the floorplanned block's GDS."""
     b = fc.TwoPartBlock()
-    lay = blockgen.generate(b, faults=blockgen.Faults(short=("vnsh", "vss")))
-    gds = lay.gds(tmp_path / "short.gds")
+    gds = plant.short_nets(blockgen.generate(b).gds(tmp_path / "clean.gds"), b.cell,
+                           "vnsh", "vss", tmp_path / "short.gds")
     v = lvs.run_lvs(gds, b.cell, b.spice(), b.pins, tmp_path / "lvs")
     assert not v.passed and not v.pins_match
 

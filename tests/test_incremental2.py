@@ -213,13 +213,41 @@ def signed(tmp_path_factory, conversions):
     return rep, pre["r"], post["r"], root
 
 
+def _half_cint2_rows(clean: Path, out: Path) -> list:
+    """Cint2 drawn at half its units: half of its capm plates (the unit's size, one plate
+    on vo2, the other side unlabelled: iin2) and their via3 removed from a copy of the
+    GDS; then LVS against the unchanged netlist, and the C extraction's conversions held
+    against the rows as the good block's are (the post view only)."""
+    from vufemtoamp.signoff import extract, flow, lvs
+    sys.path.insert(0, str(Path(__file__).with_name("cases")))
+    import plant
+    out.mkdir(parents=True, exist_ok=True)
+    side = round(BLK.cint2.w * 1000)
+    groups: dict = {}
+    for pl in plant.mim_plates(clean, BLK.cell):
+        if pl.box[2] - pl.box[0] == side and pl.labels == ("vo2",):
+            groups.setdefault((pl.top, pl.bottom), []).append(pl)
+    (cint2,) = groups.values()
+    assert len(cint2) == BLK.cint2_units, groups
+    gds = plant.remove_plates(clean, BLK.cell, cint2[: BLK.cint2_units // 2], out / "half.gds")
+    rows = flow.lvs_rows(lvs.run_lvs(gds, BLK.cell, BLK.spice(), BLK.pins, out / "lvs"))
+    ext = extract.run_magic(gds, BLK.cell, out / "extract_c", "c")
+    net = extract.bench_netlist(ext, BLK.pins, allow_shorts=True)
+    post = bench.post_layout(net, "post", out / "post", currents=bench.POST_SHORT_CURRENTS,
+                             cycles=bench.SHORT_CYCLES)
+    return rows + flow.netlist_rows(None, post, None, net) + flow.post_rows(None, post)
+
+
 def test_signoff_guard_and_the_half_cint2_fault(signed):
     """DRC zero on every checker, LVS unique with properties, pins and junctions, both
     extractions, the guard ring and the wells on vrefp, and the post-layout swing and full
     scale inside their rows (the nonlinearity on the extraction is open: the next test).
-    The planted fault, Cint2 drawn at half its units, fails LVS and the post-layout swing
-    row (vo2's excursion doubles)."""
-    from vufemtoamp.blocks.incremental2.signoff import fault_half_cint2
+    The planted fault, Cint2 drawn at half its units (two of its four plates removed from
+    a copy of the signed GDS), fails LVS (2 devices short, their property errors).  The
+    swing row does not catch it: on the damaged copy's extraction vo2 swings 275 mV at
+    10 pA (24 clocks) against 204 mV on the good block, under the row's 350 mV (measured
+    2026-12-20; the generator-drawn fault of issue 14 read 396 mV, but it redrew the whole
+    layout and moved vo1 too, 156 -> 242 mV)."""
     rep, _, post, root = signed
     rows = {r.check: r for r in rep.rows}
     for k in ("DRC klayout_mr", "DRC klayout_fe", "DRC magic", "DRC own", "LVS netgen",
@@ -229,12 +257,16 @@ def test_signoff_guard_and_the_half_cint2_fault(signed):
     for rid in ("inc2_swing", "inc2_full_scale"):
         r = [r for r in rep.rows if r.check.startswith(f"post {rid}")]
         assert len(r) == 1 and r[0].status == "PASS", rep.table()
-    bad = {r.check: r for r in fault_half_cint2(root / "half")}
+    bad = {r.check: r for r in _half_cint2_rows(Path(rep.files["gds"]), root / "half")}
+    good_n = int(rows["LVS devices"].figure.split()[0])
     assert bad["LVS devices"].status == "FAIL", bad
+    assert bad["LVS devices"].figure == f"{good_n - BLK.cint2_units // 2} drawn", bad
+    assert bad["LVS properties"].status == "FAIL", bad
     swing = [r for k, r in bad.items() if k.startswith("post inc2_swing")]
-    assert len(swing) == 1 and swing[0].status == "FAIL", bad
+    assert len(swing) == 1, bad
     good_swing = next(f.value for f in post.figures if f.row == "inc2_swing")
-    assert float(swing[0].figure.split()[-2]) > 1.4 * good_swing, (swing, good_swing)
+    # vo2's excursion grows by half its part that scales with 1/Cint2 (1.35x measured)
+    assert float(swing[0].figure.split()[-2]) > 1.2 * good_swing, (swing, good_swing)
 
 
 def test_packet_growth_schematic(signed):

@@ -2,7 +2,7 @@
 12-unit divider string drawn by blockgen and signed off end to end (tests/cases/
 res_string.py): DRC zero on every checker, LVS with properties and pins, C and R+C
 extraction, the taps of the extracted layout within 0.1 % of the schematic's; a unit
-drawn shorter fails LVS."""
+cut shorter in a copy of the GDS fails LVS."""
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +17,7 @@ from vufemtoamp.layout.netlist import flat_devices
 from vufemtoamp.signoff import drc, flow, lvs
 
 sys.path.insert(0, str(Path(__file__).with_name("cases")))
+import plant  # noqa: E402
 import res_string as rs  # noqa: E402
 
 
@@ -146,10 +147,19 @@ def test_string_signoff_end_to_end(tmp_path):
 
 
 def test_fault_one_unit_drawn_shorter_fails_lvs(tmp_path):
+    """A copy of the string's GDS with one unit's POLYRES body cut short at one end
+    (60 -> 30 um; the poly beyond it stays, a plain poly wire): LVS fails on l."""
+    import klayout.db as kdb
     b = rs.ResString()
-    lay = blockgen.generate(b, faults=blockgen.Faults(res_l=(("XRs_5", 30.0),)))
-    assert sorted(d.l_um for d in lay.devices if d.model.startswith("res"))[0] == 30.0
-    gds = lay.gds(tmp_path / "f.gds")
+    clean = blockgen.generate(b).gds(tmp_path / "clean.gds")
+    ly = kdb.Layout()
+    ly.read(str(clean))
+    bodies = sorted((p.bbox() for p in kdb.Region(ly.cell(b.cell).begin_shapes_rec(
+        ly.layer(*tech.LAYERS["poly_res"]))).merged().each()), key=lambda x: x.left)
+    assert len(bodies) == rs.UNITS + 2 and {x.height() for x in bodies} == {60000}
+    x = bodies[len(bodies) // 2]                 # a unit of the string, not a row-end dummy
+    gds = plant.cut_box(clean, b.cell, "poly_res", (x.left, x.top - 30000, x.right, x.top),
+                        tmp_path / "f.gds")
     v = lvs.run_lvs(gds, b.cell, b.spice(), b.pins, tmp_path / "lvs")
     assert not v.passed
     assert v.property_errors, v.reasons()

@@ -7,7 +7,10 @@ Monte Carlo repeat, and the sign-off (DRC on the three checkers, LVS, C and R+C
 extraction, guard ring, post-layout cut-off and DC gain held against their rows at tt and
 at the R/C extremes ll hh).  The long forms (Ib down to 5 fA, -20/85 C, ll hh lh hl,
 40-run MC) are `vufemtoamp bench lpf` / `mc lpf`."""
+import dataclasses
 import json
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -16,8 +19,49 @@ from vufemtoamp import check, spec, tech
 from vufemtoamp.block import device_lines, ideal_elements
 from vufemtoamp.blocks.lpf import LogLpf
 from vufemtoamp.blocks.lpf import bench as lpf_bench
+from vufemtoamp.devices import Mim
+
+sys.path.insert(0, str(Path(__file__).with_name("cases")))
+import plant  # noqa: E402
 
 ROWS = {r.id: r for r in spec.load()}
+
+
+def _c_lpf_units(text: str) -> list[list[str]]:
+    """The MIM instance lines on the capacitor node (capm on ibc, met3 on vss), split."""
+    return [t for t in (ln.split() for ln in text.splitlines())
+            if len(t) > 3 and t[3].endswith("cap_mim_m3_1") and t[1:3] == ["ibc", "vss"]]
+
+
+def _c_lpf_f(text: str) -> float:
+    """C_LPF as the netlist draws it: the sum of its MIM units' w x l (devices.Mim.c_f)."""
+    geo = lambda t, k: float(next(x for x in t if x.startswith(f"{k}="))[len(k) + 1:])
+    return sum(Mim(geo(t, "w"), geo(t, "l")).c_f for t in _c_lpf_units(text))
+
+
+def half_c(text: str) -> str:
+    """Planted fault (issue 39): a copy of the filter's netlist with C_LPF drawn at half its
+    area -- half of the equal MIM units on ibc removed (the block draws C_LPF as a pair)."""
+    units = _c_lpf_units(text)
+    assert len(units) % 2 == 0 and len({tuple(t[4:]) for t in units}) == 1, units
+    out = plant.drop_instances(text, [t[0] for t in units[len(units) // 2:]])
+    assert _c_lpf_f(out) == pytest.approx(0.5 * _c_lpf_f(text), rel=1e-12)
+    return out
+
+
+def ib2_opened(deck: str) -> str:
+    """Planted fault (issue 39): a copy of the rendered step deck with Ib2's wire opened --
+    the sink out of ibc, Ib1 + Ib2 = 2*Ib, carries Ib1 (the source into ib1) only."""
+    lines = deck.splitlines()
+    find = lambda pos, net: [i for i, ln in enumerate(lines) if ln[:1].upper() == "I"
+                             and ln.split()[1:3] == ([net, "0"] if pos else ["0", net])]
+    (sink,), (ib1,) = find(True, "ibc"), find(False, "ib1")
+    tok, ib = lines[sink].split(), lines[ib1].split()[3]
+    assert tok[3] == f"{{2*{ib}}}", (lines[sink], ib)
+    lines[sink] = " ".join(tok[:3] + [ib])
+    return "\n".join(lines) + "\n"
+
+
 # the tests sharing the module fixtures (short, low) run on one worker under CI's
 # --dist loadgroup, so each fixture is simulated once, not once per worker
 SHARED = pytest.mark.xdist_group("lpf_short")
@@ -70,9 +114,12 @@ def test_netlist_is_signable_and_the_fault_halves_the_capacitor():
     assert b.c_lpf_f == 100e-15 and b.c_wiring_f == 16e-15
     assert b.c_drawn_f == pytest.approx(b.c_lpf_f - b.c_wiring_f, rel=0.01)
     assert LogLpf(c_wiring_f=0.0).c_drawn_f == pytest.approx(100e-15, rel=0.01)
-    h = LogLpf(c_half=True)
-    assert h.c_drawn_f / b.c_drawn_f == pytest.approx(0.5, abs=0.02)
-    assert h.cell != b.cell
+    # the netlist draws what the block says (c_drawn_f); the planted half-area C_LPF is a
+    # copy of it with one of the two MIM units gone: 42 of the drawn 84 fF
+    assert _c_lpf_f(net) == pytest.approx(b.c_drawn_f, rel=1e-12)
+    h = half_c(net)
+    assert len(_c_lpf_units(h)) == 1 and _c_lpf_f(h) == pytest.approx(b.c_drawn_f / 2)
+    assert set(device_lines(h)) < set(devs) and len(device_lines(h)) == len(devs) - 1
     with pytest.raises(ValueError):
         LogLpf(c_lpf_f=1e-9)
     with pytest.raises(ValueError):
@@ -248,18 +295,22 @@ def _one(tmp_path, monkeypatch, block, **kw):
     return lpf_bench.measure(block, ["tt"], [27.0], (1e-12,), tmp_path / "sim", **kw)[0]
 
 
-def _gain(folder, block, nsink=2.0):
-    """DC gain alone (the op of step.sp, no transient, no probe)."""
+def _gain(folder, block, edit=None):
+    """DC gain alone (the op of step.sp, no transient, no probe); edit: applied to a copy
+    of each rendered deck (a planted fault)."""
     from vufemtoamp.sim import runner
     js = runner.grid_jobs("lpf_i0", lpf_bench.DECK, ["tt"], [27.0],
-                          **lpf_bench._vals(block, 1e-12, 27.0, nsink=nsink, dotran=0))
+                          **lpf_bench._vals(block, 1e-12, 27.0, dotran=0))
+    if edit:
+        js = [dataclasses.replace(j, deck=edit(j.deck)) for j in js]
     return lpf_bench.pair(runner.run(js, folder, parallel=2, progress=False), (1e-12,), block.c_lpf_f,
                           dotran=0, probed=False)[0]["gain"]
 
 
 @SHARED
 def test_fault_half_area_capacitor_fails_the_cutoff_row(tmp_path, monkeypatch, short):
-    r = _one(tmp_path, monkeypatch, LogLpf(c_half=True))
+    b = LogLpf()
+    r = _one(tmp_path, monkeypatch, b, subckt=half_c(b.spice()))   # the netlist's copy
     good = next(x for x in short[0]["data"]["rows"] if x["corner"] == "tt")
     # half the drawn MIM (84 -> 42 fF); the schematic's other slow-node capacitance
     # (MOS capacitors, junctions: ~14 fF equivalent) stays, so fc rises ~1.75x, not 2x
@@ -273,7 +324,7 @@ def test_fault_half_area_capacitor_fails_the_cutoff_row(tmp_path, monkeypatch, s
 
 @SHARED
 def test_fault_ib2_opened_fails_the_dc_gain_row(tmp_path, short):
-    g = _gain(tmp_path / "open", LogLpf(), nsink=1.0)      # ibc sinks Ib1 only
+    g = _gain(tmp_path / "open", LogLpf(), ib2_opened)     # ibc sinks Ib1 only
     assert g > 2 and not ROWS["lpf_dc_gain"].passes(g)
     # the same op with Ib2 in place (the shared short run) passes
     assert all(ROWS["lpf_dc_gain"].passes(r["gain"]) for r in short[0]["data"]["rows"])

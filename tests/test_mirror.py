@@ -1,5 +1,12 @@
-"""Mirror pair: netlist hygiene, the floor check with and without the opened shifter, fixed-seed MC."""
+"""Mirror pair: netlist hygiene, the floor check with and without the opened shifter, fixed-seed MC.
+
+The fault "mirror voltage shifter opened" is planted here on a copy of the emitted netlist
+(plant.set_node): the sinks M4n and M4p have their drains moved off the gate nodes ng / pg
+to nets of their own, and the real mirror bench runs on that copy."""
 import json
+import sys
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -7,13 +14,40 @@ from vufemtoamp import MirrorPair
 from vufemtoamp.block import device_lines, ideal_elements
 from vufemtoamp.blocks.mirror import bench as mirror_bench
 
+sys.path.insert(0, str(Path(__file__).with_name("cases")))
+import plant  # noqa: E402
+
+
+@dataclass(frozen=True)
+class Damaged(MirrorPair):
+    """The pair whose emitted netlist is a damaged copy (the bench reads spice())."""
+    text: str = ""
+
+    def spice(self) -> str:
+        return self.text
+
+
+def shifter_opened() -> Damaged:
+    """M4n's and M4p's drains (terminal 0) cut from ng / pg onto nets nopen / popen."""
+    text = plant.set_node(MirrorPair().spice(), "XM4n", 0, "nopen")
+    return Damaged(text=plant.set_node(text, "XM4p", 0, "popen"))
+
 
 def test_netlists_have_only_kit_devices():
-    for m in (MirrorPair(), MirrorPair(topology="conventional"), MirrorPair(shifter_open=True)):
+    for m in (MirrorPair(), MirrorPair(topology="conventional"), shifter_opened()):
         net = m.spice()
         assert ideal_elements(net) == []
         assert all(" ad=" in d and " ps=" in d for d in device_lines(net))
-    assert "nopen" in MirrorPair(shifter_open=True).spice()
+
+
+def test_planted_shifter_fault_moves_only_the_sink_drains():
+    clean = MirrorPair().spice().splitlines()
+    bad = shifter_opened().spice().splitlines()
+    diff = [(a.split(), b.split()) for a, b in zip(clean, bad) if a != b]
+    assert len(clean) == len(bad) and len(diff) == 2
+    for (a, b), (name, gate, opened) in zip(diff, (("XM4n", "ng", "nopen"),
+                                                   ("XM4p", "pg", "popen"))):
+        assert a[0] == b[0] == name and (a[1], b[1]) == (gate, opened) and a[2:] == b[2:]
 
 
 def _floor(tmp_path, monkeypatch, m):
@@ -38,7 +72,7 @@ def test_shifted_mirror_floor_passes(tmp_path, monkeypatch):
 
 
 def test_fault_shifter_opened_fails_floor(tmp_path, monkeypatch):
-    rc, doc = _floor(tmp_path, monkeypatch, MirrorPair(shifter_open=True))
+    rc, doc = _floor(tmp_path, monkeypatch, shifter_opened())
     fc = doc["data"]["floor_check"]
     assert rc == 1 and fc["status"] == "FAIL", fc
     assert abs(fc["worst_a"]) > mirror_bench.FLOOR_LIMIT_A

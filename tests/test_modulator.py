@@ -58,11 +58,22 @@ FLOOR_85_LIMIT_A = 20e-15
 def test_floor_rows_guarded_input_and_well_fault_fails(tmp_path):
     """Issue 17: both floor rows PASS at tt/ss/ff (the op at the OTA's own level), the
     85 C ramp agrees with the op; the planted fault -- S2's nwell (the guard's well) on
-    vss instead of vrefp -- FAILS the 85 C row (and the 27 C one)."""
+    vss instead of vrefp -- FAILS the 85 C row (and the 27 C one).  The fault is planted
+    on a copy of the emitted netlist (issue 39): the body of S2A, S2B and SP moved from
+    vrefp to vss, run on the floor bench's own jobs (floor_jobs' netlist)."""
+    import sys
+    from pathlib import Path
+    from vufemtoamp.blocks.modulator.floor import floor_jobs, floor_of
+    from vufemtoamp.sim import runner
+    sys.path.insert(0, str(Path(__file__).with_name("cases")))
+    import plant
     good = mb.run_floor(MOD, ["tt", "ss", "ff"], [27.0, 85.0], tmp_path)
     (ramp,) = mb.run_floor(MOD, ["tt"], [85.0], tmp_path, ramp_s=0.02, tag="r")
-    fault = mb.run_floor(Modulator(well_net="vss"), ["tt", "ss", "ff"], [85.0], tmp_path,
-                         tag="vss")
+    bad = MOD.spice()
+    for inst in ("XS2A", "XS2B", "XSP"):
+        bad = plant.set_node(bad, inst, 3, "vss")           # the body: S2's nwell
+    jobs = floor_jobs(MOD, ["tt", "ss", "ff"], [85.0], tag="vss", netlist=bad)
+    fault = [floor_of(r, MOD) for r in runner.run_checked(jobs, tmp_path, label="floor vss")]
     for f in good:
         # the floor is G*Vos: S2A (drain junction + channel) is the whole of it, of Vos's sign
         s2a = f.per_device_a["S2A drain junction"] + f.per_device_a["S2A channel"]
@@ -188,7 +199,8 @@ def test_signoff_drc_lvs_guard_and_post_floor(tmp_path):
     """Short sign-off: DRC on every checker, LVS, extraction, the guard ring, and the
     post-layout floor op at tt 85 C (the CLI's sign-off adds ss/ff, 27 C, the ramps and
     the transients); the guard ring and the wells proven on vrefp, and the planted
-    fault (S2's well on vss) failing the well check."""
+    fault (the wells' net vrefp shorted to vss, on a copy of the GDS) failing the well
+    check."""
     from functools import partial
     from pathlib import Path
     from vufemtoamp.blocks.modulator.signoff import guard_rows
@@ -203,8 +215,15 @@ def test_signoff_drc_lvs_guard_and_post_floor(tmp_path):
     assert {"DRC klayout_mr", "DRC magic", "LVS netgen", "LVS properties", "LVS unit sizes",
             "LVS pins", "guard ring iin/vrefp", "well potential iin/vrefp"} <= set(checks)
     assert any(c.startswith("post leakage_floor_85c tt") for c in checks), checks
-    bad = Modulator(well_net="vss")
-    w = well_potential_check(bad.gds(tmp_path / "vss.gds"), bad.cell, "iin", "vrefp")
+    # the planted fault, on a copy of the signed-off GDS (issue 39): a met1 bridge from
+    # vrefp to vss (plant.short_nets) puts the wells' taps on vss too; the clean GDS passes
+    import sys
+    sys.path.insert(0, str(Path(__file__).with_name("cases")))
+    import plant
+    gds = Path(rep.files["gds"])
+    assert well_potential_check(gds, MOD.cell, "iin", "vrefp").ok
+    bad = plant.short_nets(gds, MOD.cell, "vrefp", "vss", tmp_path / "vss.gds")
+    w = well_potential_check(bad, MOD.cell, "iin", "vrefp")
     assert not w.ok and "vss" in w.why, w
 
 

@@ -1,8 +1,16 @@
 """The Vnsh/Vpsh/vrefp shift generators: netlist hygiene, short bench within the stated
 limits (levels, switch cut-off against the junction floor, settling, power), the
 modulator's Vref (a ratio of VDD from the poly divider, +/- 2 %) and the planted "Vnsh
-shorted to ground" fault."""
+shorted to ground" fault.
+
+The short is planted here on a copy of the emitted netlist: one element from vnsh to vss
+added inside the block's subcircuit (plant.add_lines), of the resistance the sign-off
+ties a drawn layout short with (signoff.extract.SHORT_OHM); the real load bench runs on
+that copy."""
 import json
+import sys
+from dataclasses import dataclass
+from pathlib import Path
 
 import pytest
 
@@ -11,12 +19,31 @@ from vufemtoamp.blocks.shift import bench as sb
 from vufemtoamp.blocks.shift import ShiftGen, from_params
 from vufemtoamp.gen import blocks_for
 from vufemtoamp.params import ParamError, TileParams
+from vufemtoamp.signoff.extract import SHORT_OHM
 from vufemtoamp.sim import runner
 
+sys.path.insert(0, str(Path(__file__).with_name("cases")))
+import plant  # noqa: E402
 
-@pytest.mark.parametrize("fault", [False, True])
-def test_netlist_is_kit_devices_only(fault):
-    net = ShiftGen(fault_vnsh_short=fault).spice()
+SHORT = f"Rshort_vnsh vnsh vss {SHORT_OHM:g}"
+
+
+@dataclass(frozen=True)
+class Damaged(ShiftGen):
+    """The block whose emitted netlist is a damaged copy (the benches read spice())."""
+    text: str = ""
+
+    def spice(self) -> str:
+        return self.text
+
+
+def vnsh_shorted() -> Damaged:
+    s = ShiftGen()
+    return Damaged(text=plant.add_lines(s.spice(), s.cell, [SHORT]))
+
+
+def test_netlist_is_kit_devices_only():
+    net = ShiftGen().spice()
     assert ideal_elements(net) == []
     devs = device_lines(net)
     assert sum("nfet_03v3_nvt" in d for d in devs) == 2     # the Vpsh follower and replica
@@ -47,15 +74,19 @@ def test_vrefp_and_vrefn_are_the_last_pins_and_vpsh_replica_is_an_nmos():
     assert s.p_diode.model == "nfet_01v8_lvt"    # Vpsh no longer copies the PMOS Vsg
 
 
-def test_fault_merges_vnsh_into_vss():
-    s = ShiftGen(fault_vnsh_short=True)
-    assert s.vnsh_net("vnsh", "vss") == "vss"
-    assert s.connect("sg").split()[5] == "vss"
+def test_planted_short_adds_one_element_from_vnsh_to_vss():
+    clean, bad = ShiftGen().spice().splitlines(), vnsh_shorted().spice().splitlines()
+    added = [ln for ln in bad if ln not in clean]
+    assert added == [SHORT] and len(bad) == len(clean) + 1
+    assert bad.index(SHORT) == bad.index(f".ends {ShiftGen().cell}") - 1   # inside the block
+    assert ideal_elements(vnsh_shorted().spice()) == [SHORT]
     assert ShiftGen().connect("sg").split()[5] == "vnsh"
+    with pytest.raises(TypeError):           # the product has no fault switch
+        ShiftGen(fault_vnsh_short=True)
 
 
 def test_fault_shorts_vnsh_and_uncuts_the_switch(tmp_path):
-    jobs = (sb.load_jobs(ShiftGen(fault_vnsh_short=True), ["tt"], [27.0], tag="fault")
+    jobs = (sb.load_jobs(vnsh_shorted(), ["tt"], [27.0], tag="fault")
             + sb.load_jobs(ShiftGen(), ["tt"], [27.0], tag="good"))
     bad, good = runner.run(jobs, tmp_path, progress=False)
     assert bad.ok and good.ok, (bad.error, good.error)

@@ -1,8 +1,12 @@
 """Per-block sign-off (issue 6) of the extractor, shift generators, splitter and mirror:
 `vufemtoamp signoff BLOCK` end to end (DRC on every checker, LVS, C and R+C extraction,
 the block's post-layout hook on schematic and extraction).  CI: the mirror and the
-splitter whole, the splitter's Ma-drawn-as-5 fault, the block-limit rows, the extractor,
+splitter whole, the splitter's Ma-drawn-as-5 fault (LVS, and the ratio on its
+extraction; planted in a copy of the GDS), the block-limit rows, the extractor,
 the shift block and the common-centroid splitter (plain and with dummies)."""
+import sys
+from pathlib import Path
+
 import pytest
 
 from vufemtoamp import registry
@@ -10,6 +14,9 @@ from vufemtoamp.blocks.splitter import Splitter
 from vufemtoamp.layout import blockgen
 from vufemtoamp.results import BenchResult, Figure
 from vufemtoamp.signoff import flow, lvs
+
+sys.path.insert(0, str(Path(__file__).with_name("cases")))
+import plant  # noqa: E402
 
 BLOCKS = ("extractor", "shift", "splitter", "mirror")
 
@@ -93,14 +100,43 @@ def test_splitter_signoff_end_to_end(tmp_path, monkeypatch):
 
 
 def test_splitter_ma_drawn_as_5_units_fails_lvs_on_properties(tmp_path):
+    """The fault is planted on a copy of the splitter's own GDS: one middle Ma leg (9
+    parallel unit channels on the gate line, no side on vss) loses 4 channels."""
     s = Splitter()
-    lay = blockgen.generate(s, None, blockgen.Faults(drawn=(("Ma3", 5),)))
-    gds = lay.gds(tmp_path / "ma5.gds")
+    clean = s.gds(tmp_path / "clean.gds")
+    legs = plant.parallel_units(plant.mos_gates(clean, s.cell), s.ratio - 1)
+    assert len(legs) == s.taps                              # Ma0..Ma7 (Min is the diode)
+    leg = next(g for g in legs if "vss" not in g[0].labels)
+    assert {(u.w_nm, u.l_nm) for u in leg} == {(round(s.unit.w * 1000), round(s.unit.l * 1000))}
+    gds = plant.remove_channels(clean, s.cell, leg[:4], tmp_path / "ma5.gds")
+    assert len(plant.mos_gates(gds, s.cell)) == len(plant.mos_gates(clean, s.cell)) - 4
     v = lvs.run_lvs(gds, s.cell, s.spice(), s.pins, tmp_path / "lvs")
     assert not v.passed
     assert v.devices_layout == v.devices_schematic - 4
     assert v.property_errors or not v.unique_match, v.reasons()
     assert not v.junctions_ok
+
+
+def test_splitter_ma_drawn_as_5_units_fails_the_ratio_on_its_extraction(tmp_path):
+    """The brief's fault as drawn: every Ma leg of a copy of the splitter's GDS loses 4
+    of its 9 unit channels; the sign-off's post hook on that copy's C extraction reads
+    the step ratio 6.2 (measured 2026-12-20; 9.8..9.9 on the clean layout): each step
+    FAILs its row.  (One leg alone at 5 units moves one step to 11.2: inside the row.)"""
+    from vufemtoamp.blocks.splitter import bench as splitter_bench
+    from vufemtoamp.signoff import extract
+    s = Splitter()
+    clean = s.gds(tmp_path / "clean.gds")
+    unit = (round(s.unit.w * 1000), round(s.unit.l * 1000))
+    legs = [g for g in plant.parallel_units(plant.mos_gates(clean, s.cell), s.ratio - 1)
+            if (g[0].w_nm, g[0].l_nm) == unit]
+    assert len(legs) == s.taps
+    gds = plant.remove_channels(clean, s.cell, [u for g in legs for u in g[:4]],
+                                tmp_path / "ma5.gds")
+    net = extract.bench_netlist(extract.run_magic(gds, s.cell, tmp_path / "x", "c"), s.pins)
+    post = splitter_bench.post_layout(net, "post", tmp_path / "post")
+    steps = [r for r in flow.post_rows(None, post) if r.check.startswith("post splitter_ratio")]
+    assert len(steps) == 9 and all(r.status == "FAIL" for r in steps), steps
+    assert all(5.0 < f.value < 7.5 for f in post.figures if f.row == "splitter_ratio"), post
 
 
 # --- long form ----------------------------------------------------------------------

@@ -1,12 +1,39 @@
-"""Splitter: netlist hygiene, the short bench against the spec row, the Ma fault, fixed-seed MC."""
+"""Splitter: netlist hygiene, the short bench against the spec row, the Ma fault, fixed-seed MC.
+
+The Ma fault (a key device mis-sized) is planted here, on a copy of the emitted netlist:
+every Ma leg drawn as 5 units instead of ratio - 1 = 9 (units 5..8 of each leg dropped,
+plant.drop_instances), and the real bench runs on that copy.  One leg alone at 5 units
+moves only its own step (I2/I3 11.15 for Ma3, tt 27 C): inside the row's +/- 25 %."""
 import json
 import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
 
 import pytest
 
 from vufemtoamp import Mos, Splitter, check
 from vufemtoamp.block import device_lines, ideal_elements
 from vufemtoamp.blocks.splitter import bench as splitter_bench
+
+sys.path.insert(0, str(Path(__file__).with_name("cases")))
+import plant  # noqa: E402
+
+
+@dataclass(frozen=True)
+class Damaged(Splitter):
+    """The splitter whose emitted netlist is a damaged copy (the bench reads spice())."""
+    text: str = ""
+
+    def spice(self) -> str:
+        return self.text
+
+
+def ma_as_five_units() -> Damaged:
+    """Every Ma leg as 5 units instead of ratio - 1 = 9: units 5..8 of each dropped."""
+    s = Splitter()
+    drop = [f"XMa{k}_{j}" for k in range(s.taps) for j in range(5, s.ratio - 1)]
+    return Damaged(text=plant.drop_instances(s.spice(), drop))
 
 
 def test_constructs_as_the_brief_writes_it(tmp_path):
@@ -32,12 +59,15 @@ def test_constructs_as_the_brief_writes_it(tmp_path):
     assert s.pins[:3] == ("iin", "iout", "dump")
 
 
-def test_fault_parameter_changes_the_legs():
-    s = Splitter(ma_units=5)
-    assert sum(1 for d in device_lines(s.spice()) if d.startswith("XMa3_")) == 5
-    assert s.cell != Splitter().cell
+def test_planted_ma_fault_leaves_five_units_per_leg():
+    clean, bad = device_lines(Splitter().spice()), device_lines(ma_as_five_units().spice())
+    legs = lambda devs, k: sum(1 for d in devs if d.startswith(f"XMa{k}_"))
+    assert all(legs(clean, k) == 9 and legs(bad, k) == 5 for k in range(8))
+    assert len(clean) - len(bad) == 8 * 4            # nothing but the Ma units
     with pytest.raises(ValueError):
         Splitter(ratio=1)
+    with pytest.raises(TypeError):         # the product has no fault switch
+        Splitter(ma_units=5)
 
 
 def _bench_and_check(tmp_path, monkeypatch, splitter):
@@ -62,7 +92,7 @@ def test_short_bench_passes(tmp_path, monkeypatch):
 
 
 def test_fault_ma_five_units_fails(tmp_path, monkeypatch, capsys):
-    doc, v = _bench_and_check(tmp_path, monkeypatch, Splitter(ma_units=5))
+    doc, v = _bench_and_check(tmp_path, monkeypatch, ma_as_five_units())
     assert v.status == "FAIL" and "out of limit" in v.why, v.why
     from vufemtoamp.cli import main
     assert main(["check", "--results", str(tmp_path / "results")]) == 1

@@ -1,13 +1,17 @@
 """Planted layout faults on the whole tile (issue 7), each caught for its own reason,
-each beside the clean tile passing the same check:
+each beside the clean tile passing the same check.  Every fault is an edit of a copy
+of the GDS the product wrote (tests/cases/plant.py, issue 39), found by connectivity,
+never a switch of the generator:
 
-  * Vnsh shorted to ground in the layout: LVS fails (vnsh merged into vss).  The brief's
+  * Vnsh shorted to ground in the layout (a metal bridge where the two nets come
+    closest): LVS fails (vnsh merged into vss).  The brief's
     other symptom, the floor rising past its row, is held as an expected failure (open
     list vnsh_short_floor): since issue 17 the floor no longer sees vnsh (every switch on
     iin is a PMOS T-switch whose middle node is parked at vrefp, in a well at vrefp), so
     the floor on the faulted layout's extraction stays under its row; the fault's other
     spec symptom is the modulator's packet (Cref*V(vrefp), 2.3x; tests/test_modulator.py);
-  * Ma drawn as 5 units instead of 9 (one splitter leg): LVS fails;
+  * Ma drawn as 5 units instead of 9 (the channels of 4 of one leg's 9 parallel
+    units cut out of diff): LVS fails;
   * a spacing cut in the tile's own MIM array: DRC fails on capm spacing;
   * the guard ring opened (a 1 um gap in the drawn n+ tap ring): the guard-ring check
     fails; its nwell ring opened the same way: the well-potential check fails (no closed
@@ -24,12 +28,12 @@ import pytest
 
 from vufemtoamp import check, spec, tech
 from vufemtoamp.blocks.tile import bench as tb
-from vufemtoamp.layout import blockgen
 from vufemtoamp.results import Figure
 from vufemtoamp.signoff import drc, extract, lvs
 from vufemtoamp.blocks.tile.block import Tile
 
 sys.path.insert(0, str(Path(__file__).with_name("cases")))
+import plant  # noqa: E402
 import tile_cache  # noqa: E402
 
 TILE = Tile()
@@ -58,11 +62,15 @@ def _verdict(value):
     return check.judge(FLOOR, figs)
 
 
+def _vnsh_shorted(tmp_path):
+    """A copy of the tile's GDS with vnsh bridged to vss on metal."""
+    return plant.short_nets(TILE.gds(tmp_path / "t.gds"), TILE.cell, "vnsh", "vss",
+                            tmp_path / "short.gds")
+
+
 @pytest.mark.parametrize("fault", [False, True], ids=["clean", "vnsh_short"])
 def test_vnsh_short_in_layout_fails_lvs_floor_guarded(tmp_path, shared, fault):
-    lay = (blockgen.generate(TILE, faults=blockgen.Faults(short=("vnsh", "vss"))) if fault
-           else TILE.layout())
-    gds = lay.gds(tmp_path / "t.gds")
+    gds = _vnsh_shorted(tmp_path) if fault else TILE.gds(tmp_path / "t.gds")
     v = lvs.run_lvs(gds, TILE.cell, TILE.spice(), TILE.pins, tmp_path / "lvs")
     if fault:
         assert not v.passed and not v.pins_match, v.reasons()
@@ -84,17 +92,23 @@ def test_vnsh_short_in_layout_raises_the_floor_past_its_row(tmp_path, shared):
     and LVS fails."  LVS fails (above); the floor, measured on the faulted layout's C
     extraction as on the clean one, does not rise: since issue 17 every junction and
     channel on iin has its other side at vrefp, not vnsh."""
-    gds = blockgen.generate(TILE, faults=blockgen.Faults(short=("vnsh", "vss"))).gds(
-        tmp_path / "t.gds")
-    i_floor, _ = _floor_a(tmp_path, gds, "f")
+    i_floor, _ = _floor_a(tmp_path, _vnsh_shorted(tmp_path), "f")
     assert _verdict(i_floor).status == "FAIL", i_floor
     assert i_floor > FLOOR.max, i_floor
 
 
-def test_ma_drawn_as_five_units_fails_lvs(tmp_path):
-    lay = blockgen.generate(TILE, faults=blockgen.Faults(drawn=(("Xspl/Ma3", 5),)))
-    v = lvs.run_lvs(lay.gds(tmp_path / "t.gds"), TILE.cell, TILE.spice(), TILE.pins,
-                    tmp_path / "lvs")
+def test_ma_drawn_as_five_units_fails_lvs(tmp_path, shared):
+    """One splitter leg (9 parallel ladder units on one gate, drain and source, its
+    source not on vss: not Ma0) with 4 of its units' channels cut out: LVS fails."""
+    gds = TILE.gds(tmp_path / "t.gds")
+    spl = TILE.blocks()["splitter"]
+    u = spl.unit
+    legs = [g for g in plant.parallel_units(plant.mos_gates(gds, TILE.cell), spl.ratio - 1)
+            if (g[0].w_nm, g[0].l_nm) == (round(u.w * 1000), round(u.l * 1000))
+            and "vss" not in g[0].labels]
+    assert len(legs) == spl.taps - 1, len(legs)           # Ma1..Ma7
+    bad = plant.remove_channels(gds, TILE.cell, legs[len(legs) // 2][:4], tmp_path / "ma5.gds")
+    v = lvs.run_lvs(bad, TILE.cell, TILE.spice(), TILE.pins, tmp_path / "lvs")
     assert not v.passed
     assert v.devices_layout == v.devices_schematic - 4
     assert v.property_errors or not v.unique_match
@@ -232,13 +246,19 @@ def test_ota_bias_opened_fails_the_conversion_count(tmp_path, opened):
 
 
 def test_cref_drawn_with_half_its_units_fails_lvs_and_the_full_scale(tmp_path):
-    """The packet capacitor drawn with one of its two MIM units: LVS fails on the device
-    count, and the full scale measured on the extracted tile (tt 27 C) leaves its row."""
+    """The packet capacitor drawn with one of its two MIM units (one capm plate and its
+    via3 removed from a copy of the GDS): LVS fails on the device count, and the full
+    scale measured on the extracted tile (tt 27 C) leaves its row."""
     from vufemtoamp.blocks.tile import fullscale
     mod = TILE.blocks()["modulator"]
     assert mod.cref.m == 2
-    lay = blockgen.generate(TILE, faults=blockgen.Faults(drawn=(("Xmod/CREF", 1),)))
-    gds = lay.gds(tmp_path / "t.gds")
+    clean = TILE.gds(tmp_path / "clean.gds")
+    # Cref: the pair of plates between one unlabelled node (p) and vss
+    groups: dict = {}
+    for pl in plant.mim_plates(clean, TILE.cell):
+        groups.setdefault((pl.top, pl.bottom, pl.labels), []).append(pl)
+    (cref,) = [g for (_, _, lab), g in groups.items() if lab == ("vss",) and len(g) == mod.cref.m]
+    gds = plant.remove_plates(clean, TILE.cell, cref[:1], tmp_path / "t.gds")
     v = lvs.run_lvs(gds, TILE.cell, TILE.spice(), TILE.pins, tmp_path / "lvs")
     assert not v.passed and v.devices_layout == v.devices_schematic - 1, v.reasons()
     ext = extract.run_magic(gds, TILE.cell, tmp_path / "x", "c")

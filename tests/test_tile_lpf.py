@@ -6,7 +6,8 @@ yet the tile's hardware.
     signed-off filter block: the copier holds the tap node at the tile's own V(vpsh), the
     copies Ib1/Ib2 agree, and the step's cut-off over the block's theory sits in the
     lpf_cutoff_ratio row's band.  The same chain with the filter's capacitor drawn at half
-    its area (LogLpf c_half) leaves the band: the check can fail.
+    its area (a copy of the filter's netlist, one of its two MIM units removed:
+    test_lpf.half_c) leaves the band: the check can fail.
   * The tile with the filter and copier drawn by the tile's own floorplanner is over the
     area row: held by a strict xfail, listed in spec/open.toml (tile_lpf_area).
 """
@@ -17,13 +18,23 @@ from vufemtoamp.blocks.lpf.block import LogLpf
 from vufemtoamp.blocks.tile import lpf_chain as lc
 from vufemtoamp.blocks.tile.block import Tile
 
+from test_lpf import half_c    # tests/ is on the path (pytest rootdir)
+
 ROWS = {r.id: r for r in spec.load()}
+
+
+class _HalfC(LogLpf):
+    """The filter as the chain takes it, its netlist the planted copy (C_LPF at half area):
+    the chain's deck instantiates lpf.spice() under lpf.cell, and its theory keeps the
+    design C (c_lpf_f)."""
+    def spice(self) -> str:
+        return half_c(super().spice())
 
 
 def test_chain_through_the_tiles_own_tap_tracks_the_filters_theory(tmp_path):
     band = ROWS["lpf_cutoff_ratio"]
     ok, half = lc.run(Tile(), [("tt", 27.0)], tmp_path / "ok")[0], \
-        lc.run(Tile(), [("tt", 27.0)], tmp_path / "half", lpf=LogLpf(c_half=True))[0]
+        lc.run(Tile(), [("tt", 27.0)], tmp_path / "half", lpf=_HalfC())[0]
     for c in (ok, half):
         # the tile's own tap: IREF/10^5 of the tile's extractor, ~1 pA, held at V(vpsh)
         assert 0.3e-12 < c.tap_a < 3e-12, c

@@ -12,9 +12,10 @@ import pytest
 from vufemtoamp import check, spec
 from vufemtoamp.blocks.mirror import bench as mirror_bench
 from vufemtoamp.blocks.mirror import derive as mirror_derive
-from vufemtoamp.blocks.mirror.block import MirrorPair
 from vufemtoamp.blocks.tile import ENTRY
 from vufemtoamp.blocks.tile import mc as tile_mc
+
+from test_mirror import shifter_opened    # tests/ is on the path (pytest rootdir)
 
 RUNS, SEED = 4, 11
 
@@ -107,10 +108,11 @@ def test_check_and_the_datasheet_see_the_samples(tile_run):
 
 def test_mirror_mc_holds_its_limit_and_catches_an_opened_shifter(tmp_path, monkeypatch):
     """`mc mirror` holds each sample against mirror/derive.py: the drawn pair passes, the
-    pair with its voltage shifter opened (gain ~1.7 at 100 fA, NMOS) does not."""
+    pair with its voltage shifter opened (a copy of its netlist with the sinks' drains cut
+    from the gates, test_mirror.shifter_opened; gain ~1.7 at 100 fA, NMOS) does not."""
     monkeypatch.setenv("VUFEMTOAMP_BUILD", str(tmp_path / "build"))
     assert mirror_bench.mc(runs=1, seed=SEED, out=tmp_path / "a") == 0
-    assert mirror_bench.mc(runs=1, seed=SEED, mirror=MirrorPair(shifter_open=True),
+    assert mirror_bench.mc(runs=1, seed=SEED, mirror=shifter_opened(),
                            out=tmp_path / "b") == 1
     doc = json.loads((tmp_path / "b" / "mirror_mc.json").read_text())
     out = [s for s in doc["data"]["stats"] if s["in_limit"] == 0]

@@ -4,7 +4,8 @@ A 9+1 NMOS ladder mirror (Ma 9 units and Mf 1 unit on one common-centroid grid w
 tied-off dummies at the row ends), a diode-connected input, a two-finger PMOS, a
 thick-oxide native follower (hvi row), and an integrator-like node 'int' with two
 switches and a Cint/Cref MIM pair, enclosed by a guard ring held at vnsh.  Faults
-are planted through blockgen.Faults, never in this netlist.
+are planted by the tests in a copy of the GDS (tests/cases/plant.py), never in this
+netlist.
 """
 from __future__ import annotations
 

@@ -7,7 +7,7 @@
 
 Pins: vdd, vss, t4, t7 (taps routed out), d4, d7 (drains of the two NMOS, sources on
 vss).  Every resistor's third terminal is on the substrate net vss.  Faults are
-planted through blockgen.Faults (res_l), never in this netlist.
+planted by the tests in a copy of the GDS (tests/cases/plant.py), never in this netlist.
 """
 from __future__ import annotations
 

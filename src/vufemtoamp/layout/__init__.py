@@ -57,13 +57,12 @@ checks
 
 blockgen (netlist.py, channels.py)
     generate(block, hints=LayoutHints(centroid=(Centroid(groups, dummy, cols),),
-             guard=(node, ring_net), mim_pairs=..., res_rows=...),
-             faults=Faults(short=, drawn=, res_l=))
+             guard=(node, ring_net), mim_pairs=..., res_rows=...))
                                           a whole block from block.spice(): rows of units,
                                           MIM pairs, resistor rows, guard zone, met2/met3/met4 channel
                                           router, pins on the top edge; Block.gds()/lef()
 floorplan (hints.hierarchical=True)
-    generate(block, hints, faults)       each sub-block (with the top devices on the
+    generate(block, hints)               each sub-block (with the top devices on the
                                           guarded node, and the glue) drawn by blockgen as
                                           a part, parts in one or two facing rows chosen
                                           for least area, inter-part nets in the channel,

@@ -1,6 +1,6 @@
 """Netlist-driven layout of a whole block: GDS and LEF from the same `block.spice()`.
 
-    generate(block, hints=None, faults=None) -> Layout    one flat cell named block.cell
+    generate(block, hints=None) -> Layout                 one flat cell named block.cell
     block_gds(block, path=None) -> Path                    what Block.gds() calls
     block_lef(block) -> str                                what Block.lef() calls
     area_um2(layout) -> float
@@ -29,8 +29,9 @@ Routing: layout.channels (met2 stubs, one met3 track per net per channel, met4
 spines, pins on the top edge).  Dummies (a MOS with every terminal on one net) are
 drawn tied off.
 
-Hints a block may give by defining `layout_hints()` -> LayoutHints; faults are for
-tests only (they change the drawing, never the netlist).
+Hints a block may give by defining `layout_hints()` -> LayoutHints.  The generator
+draws the netlist and nothing else: a planted fault is an edit a test makes to a copy
+of the GDS it wrote (tests/cases/plant.py).
 
 Why one file over 400 lines: placement, routing hand-off, guard ring, MIM pairs, fill
 hooks and the LEF/GDS writers share one Layout state and one sequence of passes; split,
@@ -96,16 +97,6 @@ class LayoutHints:
     row_width_um: float | None = None
     # sub-blocks drawn each by itself and placed as parts (layout/floorplan.py)
     hierarchical: bool = False
-
-
-@dataclass(frozen=True)
-class Faults:
-    """Planted layout faults (tests): a strap joining two port nets at the top edge;
-    a device group drawn with fewer units than the netlist has; a resistor group
-    (instance or group) drawn with another length (name, l um)."""
-    short: tuple[str, str] | None = None
-    drawn: tuple[tuple[str, int], ...] = ()
-    res_l: tuple[tuple[str, float], ...] = ()
 
 
 class LayoutError(ValueError):
@@ -474,7 +465,7 @@ def _mim_pairs(mims: list[FlatDevice], hints: LayoutHints) -> list[tuple[list, l
 # --- poly resistors ---------------------------------------------------------------
 
 def _res_items(ress: list[FlatDevice], devs: list[FlatDevice], ports: tuple[str, ...],
-               sub_net: str | None, hints: LayoutHints, faults: Faults) -> list[Item]:
+               sub_net: str | None, hints: LayoutHints) -> list[Item]:
     """One item per hints.res_rows entry, then one per (length, substrate net)."""
     if not ress:
         return []
@@ -497,7 +488,6 @@ def _res_items(ress: list[FlatDevice], devs: list[FlatDevice], ports: tuple[str,
             rest.setdefault((d.res.l, d.net["sub"]), []).append(d)
     rows += list(rest.values())
     items = []
-    flt = dict(faults.res_l)
     # no NMOS: nothing else ties the substrate, each row draws its own p+ tap
     tap = not any(d.mos and d.mos.kind.polarity == "n" for d in devs)
     for k, row in enumerate(rows):
@@ -505,7 +495,7 @@ def _res_items(ress: list[FlatDevice], devs: list[FlatDevice], ports: tuple[str,
         external = set(ports) | {n for d in devs if d.name not in names
                                  for t, n in d.nets}
         try:
-            items.append(string_item(row, external, f"res{k}", flt, tap=tap))
+            items.append(string_item(row, external, f"res{k}", tap=tap))
         except ValueError as e:
             raise LayoutError(str(e)) from e
     return items
@@ -546,20 +536,19 @@ WIDTH_TRIES = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4)
 MAX_ASPECT = 2.5
 
 
-def generate(block, hints: LayoutHints | None = None, faults: Faults | None = None) -> Layout:
+def generate(block, hints: LayoutHints | None = None) -> Layout:
     """The block's flat layout, from block.spice() and block.pins alone."""
     if hints is None:
         h = getattr(block, "layout_hints", None)
         hints = h() if callable(h) else LayoutHints()
-    faults = faults or Faults()
     if hints.hierarchical:
         from . import floorplan
-        return floorplan.generate(block, hints, faults)
+        return floorplan.generate(block, hints)
     if hints.row_width_um:
-        return _generate(block, hints, faults, None)
+        return _generate(block, hints, None)
     best = None
     for f in WIDTH_TRIES:
-        lay = _generate(block, hints, faults, f)
+        lay = _generate(block, hints, f)
         b = lay.bbox()
         key = (b.h > MAX_ASPECT * b.w, b.w * b.h)
         if best is None or key < best[0]:
@@ -567,19 +556,12 @@ def generate(block, hints: LayoutHints | None = None, faults: Faults | None = No
     return best[1]
 
 
-def _generate(block, hints: LayoutHints, faults: Faults, width_factor: float | None) -> Layout:
+def _generate(block, hints: LayoutHints, width_factor: float | None) -> Layout:
     try:
         devs = flat_devices(block.spice(), block.cell)
     except NetlistError as e:
         raise LayoutError(f"{block.cell}: {e}") from e
     ports = tuple(block.pins)
-    # fault: draw fewer units of a group
-    for grp, k in faults.drawn:
-        idx = [i for i, d in enumerate(devs) if d.group == grp]
-        if not idx:
-            raise LayoutError(f"fault: no device group '{grp}'")
-        drop = set(idx[k:])
-        devs = [d for i, d in enumerate(devs) if i not in drop]
 
     mos = [d for d in devs if d.mos]
     mims = [d for d in devs if d.mim]
@@ -635,7 +617,7 @@ def _generate(block, hints: LayoutHints, faults: Faults, width_factor: float | N
             it.zone = True
     for k, (a, b) in enumerate(pairs):
         items.append(mim_item(a, b, f"mim{k}"))
-    items += _res_items(ress, devs, ports, sub_net, hints, faults)
+    items += _res_items(ress, devs, ports, sub_net, hints)
     for c in hints.centroid:
         items += _centroid_rows(c, by_group, used, width)
     rest = [d for d in mos if d.name not in used]
@@ -678,24 +660,9 @@ def _generate(block, hints: LayoutHints, faults: Faults, width_factor: float | N
         lay.place(guard_ring(inner.grow(wn + gap), sub_net, kind="ptap"), prefix="sub.")
         for st in ring_lo.stubs:
             via1(lay, st.x, routed.item_dy[i_lo] + st.y)
-    if faults.short:
-        draw_short(lay, routed, *faults.short)
     bb = lay.bbox()
     lay.rect("prbndry", bb)
     return lay
-
-
-def draw_short(lay: Layout, routed: channels.Routed, a: str, b: str) -> None:
-    """Planted fault: a met3 strap joining two ports' spines just below the top edge."""
-    if a not in routed.spine_x or b not in routed.spine_x:
-        raise LayoutError(f"fault short: {a} and {b} must both be ports")
-    xa, xb = sorted((routed.spine_x[a], routed.spine_x[b]))
-    y = routed.top - channels.MIN_TRACK // 2
-    y -= y % 5
-    lay.rect("met3", Box(xa - channels.HALF, y - channels.HALF, xb + channels.HALF,
-                         y + channels.HALF))
-    for x in (xa, xb):
-        channels._via(lay, "via3", "met3", "met4", x, y)
 
 
 def area_um2(lay: Layout) -> float:

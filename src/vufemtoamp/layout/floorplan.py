@@ -3,7 +3,7 @@ generator, the parts placed in a two-row floorplan, the inter-part nets routed i
 the channel between the rows.  blockgen.generate() calls this when the block's
 layout hints say `hierarchical=True`.
 
-    generate(block, hints, faults) -> Layout      one flat cell named block.cell
+    generate(block, hints) -> Layout              one flat cell named block.cell
     parts(block, hints) -> list[Part]             what gets drawn separately
 
 Parts.  The block's top subcircuit is split into
@@ -227,19 +227,19 @@ def parts(block, hints: blockgen.LayoutHints, glue_with: int | None = None,
 
 # --- shapes of a part ---------------------------------------------------------------
 
-def shapes(part: Part, faults: blockgen.Faults) -> list[Shape]:
+def shapes(part: Part) -> list[Shape]:
     """The part drawn at several row widths; only shapes no other beats in both w and h."""
     got: dict[tuple[int, int], Shape] = {}
     for f in WIDTH_FACTORS:
         try:
-            lay = blockgen._generate(part, part.hints, faults, f)
+            lay = blockgen._generate(part, part.hints, f)
         except blockgen.LayoutError:
             continue
         b = lay.bbox()
         got.setdefault((b.w, b.h), Shape(lay, b))
     if not got:
         # let the generator say why
-        blockgen._generate(part, part.hints, faults, 1.0)
+        blockgen._generate(part, part.hints, 1.0)
     front = [s for s in got.values()
              if not any((o.w <= s.w and o.h <= s.h) and (o.w, o.h) != (s.w, s.h)
                         for o in got.values())]
@@ -351,20 +351,15 @@ def _plans(ps: list[Part], sh: list[list[Shape]], n_ports: int) -> list[Plan]:
     return sorted(out, key=lambda p: p.est_nm2)
 
 
-def generate(block, hints: blockgen.LayoutHints, faults: blockgen.Faults | None = None,
-             glue_with: int | None = None) -> Layout:
+def generate(block, hints: blockgen.LayoutHints, glue_with: int | None = None) -> Layout:
     """The block's flat layout from its parts (see the module docstring)."""
-    faults = faults or blockgen.Faults()
     node = hints.guard[0] if hints.guard else None
     n_ports = len([q for q in block.pins if q != node])
     cache: dict[Part, list[Shape]] = {}
 
     def shapes_of(p: Part) -> list[Shape]:
         if p not in cache:
-            mine = tuple(i + "/" for i in p.insts)
-            drawn = tuple(d for d in faults.drawn if d[0].startswith(mine) or d[0] in
-                          {re.sub(r"^X", "", i) for i in p.insts})
-            cache[p] = shapes(p, blockgen.Faults(drawn=drawn))
+            cache[p] = shapes(p)
         return cache[p]
     base = parts(block, hints, glue_with)
     # candidates: the parts as split, and each pair of unguarded sub-block parts drawn
@@ -388,9 +383,7 @@ def generate(block, hints: blockgen.LayoutHints, faults: blockgen.Faults | None 
     if best is None:
         raise blockgen.LayoutError(f"{block.cell}: no floorplan could be routed")
     _, ps, sh, rows, spread = best
-    lay, routed = _assemble(block, ps, sh, rows, spread, node)
-    if faults.short:
-        blockgen.draw_short(lay, routed, *faults.short)
+    lay, _ = _assemble(block, ps, sh, rows, spread, node)
     lay.rect("prbndry", _bbox(lay))
     return lay
 

@@ -56,9 +56,8 @@ def inner_reach_nm(kind: str) -> int:
     return r("difftap.10") if kind == "ntap" else 0
 
 
-def guard_ring(inner: Box, net: str, kind: str = "ndiff", name: str = "guard",
-               open_gap_nm: int = 0) -> Layout:
-    """A closed ring just outside `inner` (nm); open_gap_nm > 0 cuts the ring (fault tests)."""
+def guard_ring(inner: Box, net: str, kind: str = "ndiff", name: str = "guard") -> Layout:
+    """A closed ring just outside `inner` (nm)."""
     if kind not in KINDS:
         raise ValueError(f"guard ring kind '{kind}': expected one of {KINDS}")
     lay = Layout(name)
@@ -67,16 +66,16 @@ def guard_ring(inner: Box, net: str, kind: str = "ndiff", name: str = "guard",
     d = r("licon.5a")   # li/met1 inset from the diffusion edges
     layer = "diff" if kind == "ndiff" else "tap"
     imp = "psdm" if kind == "ptap" else "nsdm"
-    diff_sides = _sides(o, inner, open_gap_nm)
+    diff_sides = _sides(o, inner)
     for sb in diff_sides:
         lay.rect(layer, sb)
     if kind == "ntap":
         e = r("difftap.10")
-        for sb in _sides(o.grow(e), inner.grow(-e), open_gap_nm + (2 * e if open_gap_nm else 0)):
+        for sb in _sides(o.grow(e), inner.grow(-e)):
             lay.rect("nwell", sb)
-    for sb in _sides(o.grow(r("nsd.5a")), inner.grow(-r("nsd.5a")), open_gap_nm):
+    for sb in _sides(o.grow(r("nsd.5a")), inner.grow(-r("nsd.5a"))):
         lay.rect(imp, sb)
-    metal_sides = _sides(o.grow(-d), inner.grow(d), open_gap_nm)
+    metal_sides = _sides(o.grow(-d), inner.grow(d))
     for sb in metal_sides:
         lay.rect("li1", sb)
         lay.rect("met1", sb)
@@ -102,17 +101,10 @@ def guard_ring(inner: Box, net: str, kind: str = "ndiff", name: str = "guard",
     return lay
 
 
-def _sides(o: Box, inner: Box, gap: int) -> list[Box]:
-    """Four boxes between outer o and inner (bottom, top, left, right); gap cuts the right."""
-    sides = [Box(o.x0, o.y0, o.x1, inner.y0), Box(o.x0, inner.y1, o.x1, o.y1),
-             Box(o.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, o.x1, inner.y1)]
-    if gap:
-        s = sides[3]
-        mid = (s.y0 + s.y1) // 2
-        mid -= mid % 5
-        g = gap + gap % 10
-        sides[3:] = [Box(s.x0, s.y0, s.x1, mid - g // 2), Box(s.x0, mid + g // 2, s.x1, s.y1)]
-    return sides
+def _sides(o: Box, inner: Box) -> list[Box]:
+    """Four boxes between outer o and inner (bottom, top, left, right)."""
+    return [Box(o.x0, o.y0, o.x1, inner.y0), Box(o.x0, inner.y1, o.x1, o.y1),
+            Box(o.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, o.x1, inner.y1)]
 
 
 @dataclass(frozen=True)

@@ -160,18 +160,15 @@ def sub_tap(lay: Layout, poly: Box, pitch: int) -> tuple[Box, int, int]:
     return bar, x - x % 5, bar.cy - bar.cy % 5
 
 
-def string_item(devs: list, external: set[str], name: str, faults: dict | None = None,
-                tap: bool = False):
+def string_item(devs: list, external: set[str], name: str, tap: bool = False):
     """A row of resistor units as a channels.Item: heads of neighbours on one net are
     joined on met1 (a string becomes a serpentine), each joined group or lone head
     offers a met2 stub (top heads up, bottom heads down) unless its net is wholly
     inside the group; dummies (all terminals on one net) at the row ends as the
-    netlist gives them.  faults: instance or group name -> drawn l (planted fault,
-    tests only).  tap: draw sub_tap() on the units' substrate net."""
+    netlist gives them.  tap: draw sub_tap() on the units' substrate net."""
     from dataclasses import replace
     from . import channels
     from .channels import Item, Stub, via1
-    faults = faults or {}
     real = [d for d in devs if not d.dummy]
     dums = [d for d in devs if d.dummy]
     if not real:
@@ -196,8 +193,7 @@ def string_item(devs: list, external: set[str], name: str, faults: dict | None =
     p = pitch_nm()
     heads: list[tuple[str, Box, bool]] = []   # (net, met1 box, top)
     for i, d in enumerate(slots):
-        drawn = Res(faults.get(d.name, faults.get(d.group, d.res.l)), 1, d.model)
-        u = unit(drawn)
+        u = unit(Res(d.res.l, 1, d.model))
         for layer in ("psdm", "npc", "urpm"):
             u.shapes.pop(layer)
         lay.place(u, i * p, 0)

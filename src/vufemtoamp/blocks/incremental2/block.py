@@ -81,7 +81,8 @@ Topology (all devices sky130 LVT at VDD = 1.2 V, L >= 0.35 um; no ideal element)
     loop), so the decimator's K is fixed point (1/64 steps) and trimmed on the block from
     zero-input conversions with and without one forced packet (behavioural.k_trim).
   * Cint2 = Cint1 = 4 units: vo2's excursion stays under the swing row (0.22..0.29 V over
-    0..2.5 nA at tt/ss/ff); at half its units it doubles (the planted fault).
+    0..2.5 nA at tt/ss/ff); at half its units (the planted fault below) it grows 1.35x on
+    the extraction (204 -> 275 mV at 10 pA), still under the row: LVS catches it.
 
   Measured (bench incremental2 --short, 24-clock conversions at tt/ss/ff 27 C): the
   behavioural loop fitted per corner reproduces the transistor-level D within 3 counts
@@ -99,9 +100,10 @@ Topology (all devices sky130 LVT at VDD = 1.2 V, L >= 0.35 um; no ideal element)
   0.31 V, but OTA1's loop rings through phi2 (iin -31..+89 mV after the Cs2 step, -3 mV
   at phi2's end, against +/-8 and 1.3 mV on the schematic) and packet 1 grows 0.72 %
   from 1 nA to 2.5 nA (0.29 % on the schematic): the nonlinearity reads 0.99 % there,
-  open in spec/open.toml with the Cc/bias variants measured.  Planted fault: Cint2 drawn
-  at half its units fails LVS (186 of 188 devices, 2 property errors) and the post-layout
-  swing row (vo2 396 mV against 350 mV at 10 pA, 24 clocks; signoff.fault_half_cint2).
+  open in spec/open.toml with the Cc/bias variants measured.  Planted fault (two of
+  Cint2's four plates removed from a copy of the GDS, tests/test_incremental2.py): LVS
+  fails (186 of 188 devices, 2 property errors); the swing row does not catch it (vo2
+  275 mV against 204 mV on the good block at 10 pA, 24 clocks; the row's limit 350 mV).
 
   The kit's R/C corners (issue 21).  The block has no resistor: only its MIMs move, one
   4.59 um unit 38.41 fF at ll/hl and 52.13 fF at hh/lh against 44.94 fF at tt (the kit's

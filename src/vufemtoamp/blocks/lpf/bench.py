@@ -27,8 +27,9 @@ loop obeys tau = n_s*Ut*C/Ib with the silicon's C, it equals tt's ratio at every
 Large signal (data section): sine at 50 % and 90 % modulation, f = f3dB/2 (theory), output
 amplitude over the input's against the small-signal |H|, and THD (harmonics 2..5).
 
-Faults: `ib2_open=True` runs the bench with the ibc sink carrying Ib1 only (the Ib2 wire
-opened): the DC gain runs away.  LogLpf(c_half=True) is the half-area C_LPF.
+Faults are planted by tests/test_lpf.py on copies, not by a switch here: "Ib2 opened" is
+the rendered step deck with the ibc sink carrying Ib1 only (the DC gain runs away), the
+half-area C_LPF a copy of the block's netlist fed through `subckt` (the cut-off reads fast).
 """
 from __future__ import annotations
 
@@ -128,16 +129,17 @@ def _fragment(tag: str) -> str:
     return text.split(f"*<{tag}>\n", 1)[1].split(f"*</{tag}>", 1)[0]
 
 
-def _vals(b: LogLpf, ib: float, temp_c: float, nsink: float = 2.0, dotran: int = 1,
+def _vals(b: LogLpf, ib: float, temp_c: float, dotran: int = 1,
           subckt: str | None = None, cell: str | None = None, merged: bool = False) -> dict:
-    """Template values of step.sp (and probe.sp); merged: step.sp carries the probe too."""
+    """Template values of step.sp (and probe.sp); merged: step.sp carries the probe too;
+    subckt/cell: a netlist other than b.spice() (an extraction, or a test's copy)."""
     # the window from the design C (c_lpf_f): parse() fits from the same t0
     tau = _tau_guess(ib, temp_c, b.c_lpf_f)
     t0 = 0.5 * tau
     u = b.unit
     j = u.junctions()
     v = dict(subckt=subckt or b.spice(), cell=cell or b.cell, vdd=VDD_V, vnsh=VNSH_V,
-             vpsh=VPSH_V, vout=VOUT_V, ib=f"{ib:.6g}", step=STEP, nsink=nsink,
+             vpsh=VPSH_V, vout=VOUT_V, ib=f"{ib:.6g}", step=STEP,
              t0=f"{t0:.6g}", trise=f"{tau / 1000:.6g}", tstep=f"{tau / STEPS_PER_TAU:.6g}",
              tmax=f"{t0 + 7 * tau:.6g}", dotran=dotran, model=u.subckt, w=u.w, l=u.l,
              ad=j.ad_um2, pdj=j.pd_um)
@@ -147,7 +149,7 @@ def _vals(b: LogLpf, ib: float, temp_c: float, nsink: float = 2.0, dotran: int =
     return v
 
 
-def jobs(b: LogLpf, corners, temps, ibs, nsink: float = 2.0, dotran: int = 1,
+def jobs(b: LogLpf, corners, temps, ibs, dotran: int = 1,
          name: str = "lpf", **kw) -> list[runner.Job]:
     """The step deck per (Ib, corner, T), named <name>_i<k>_<corner>_<T>C, and one probe
     per (corner, T), named <name>_p_<corner>_<T>C (its sweeps serve every Ib).  With one
@@ -158,11 +160,11 @@ def jobs(b: LogLpf, corners, temps, ibs, nsink: float = 2.0, dotran: int = 1,
     for k, ib in enumerate(ibs):
         for t in temps:
             out += runner.grid_jobs(f"{name}_i{k}", DECK, corners, [t],
-                                    **_vals(b, ib, t, nsink, dotran, merged=merged, **kw))
+                                    **_vals(b, ib, t, dotran, merged=merged, **kw))
     if not merged:
         for t in temps:
             out += runner.grid_jobs(f"{name}_p", PROBE, corners, [t],
-                                    **_vals(b, ibs[0], t, nsink, dotran, **kw))
+                                    **_vals(b, ibs[0], t, dotran, **kw))
     return out
 
 
@@ -256,9 +258,9 @@ def lowest_tracking(rows: list[dict]) -> float:
     return low
 
 
-def measure(b: LogLpf, corners, temps, ibs, workdir: Path, nsink: float = 2.0,
-            dotran: int = 1, **kw) -> list[dict]:
-    js = jobs(b, corners, temps, ibs, nsink, dotran, **kw)
+def measure(b: LogLpf, corners, temps, ibs, workdir: Path, dotran: int = 1,
+            **kw) -> list[dict]:
+    js = jobs(b, corners, temps, ibs, dotran, **kw)
     res = runner.run(js, workdir, parallel=PARALLEL, label="lpf")
     # theory with the designed C_LPF (c_lpf_f): a capacitor drawn wrong must read wrong;
     # beside it, as data, the ratio with the corner's own C (own_c)
@@ -487,27 +489,20 @@ def plot(rows: list[dict], sines: list[dict], path: Path) -> Path:
 # --- the bench -----------------------------------------------------------------------
 
 def bench(corners=None, temps=None, short: bool = False, lpf: LogLpf | None = None,
-          out: Path | None = None, ib2_open: bool = False, ibs=None, sine: bool = True,
+          out: Path | None = None, ibs=None, sine: bool = True,
           **_) -> int:
     b = lpf or LogLpf()
     corners = corners or (short_corners() if short else long_corners())
     temps = temps or (SHORT_TEMPS if short else [-20.0, 27.0, 85.0])
     ibs = tuple(ibs or (IB_SHORT if short else IB_FULL))
     build = results.build_dir()
-    nsink = 1.0 if ib2_open else 2.0
-    rows = measure(b, corners, temps, ibs, build / "sim" / "lpf", nsink=nsink,
-                   dotran=0 if ib2_open else 1)
-    if ib2_open:
-        figs = [Figure("lpf_dc_gain", r["gain"], "", r["corner"], r["temp_c"],
-                       note=f"Ib {fmt_eng(r['ib_a'], 'A')}, Ib2 opened") for r in rows]
-        sines = []
-    else:
-        figs = figures(rows)
-        # the short form's sines at the FET corners only (data, CI time); the long form's
-        # at every corner
-        sc = [c for c in corners if not (short and is_rc(c))]
-        sines = large_signal(b, sc, [t for t in temps if t == 27.0] or temps[:1], rows,
-                             build / "sim" / "lpf_sine") if sine and SINE_IB_A in ibs and sc else []
+    rows = measure(b, corners, temps, ibs, build / "sim" / "lpf")
+    figs = figures(rows)
+    # the short form's sines at the FET corners only (data, CI time); the long form's at
+    # every corner
+    sc = [c for c in corners if not (short and is_rc(c))]
+    sines = large_signal(b, sc, [t for t in temps if t == 27.0] or temps[:1], rows,
+                         build / "sim" / "lpf_sine") if sine and SINE_IB_A in ibs and sc else []
     data = {"rows": [{k: v for k, v in r.items() if k != "wave"} for r in rows],
             "waves": [{"corner": r["corner"], "temp_c": r["temp_c"], "ib_a": r["ib_a"],
                        "wave": r["wave"]} for r in rows if "wave" in r],
@@ -520,11 +515,10 @@ def bench(corners=None, temps=None, short: bool = False, lpf: LogLpf | None = No
                        "c_mim_f": {c: c_mim_f(b, c) for c in corners},
                        "corners": list(corners), "temps_c": list(temps),
                        "step": STEP, "short": short,
-                       "ib2_open": ib2_open, "ibs_a": list(ibs),
+                       "ibs_a": list(ibs),
                        "floor_factor": derive.FLOOR_FACTOR}, data)
     path = res.write(out)
-    print(f"log-domain LPF ({b.cell}, C = {fmt_eng(b.c_drawn_f, 'F')})"
-          + (": Ib2 OPENED (ibc sinks Ib1 only)" if ib2_open else ""))
+    print(f"log-domain LPF ({b.cell}, C = {fmt_eng(b.c_drawn_f, 'F')})")
     print(table(rows))
     for s in sines:
         print(f"large signal {s['corner']} {s['temp_c']:g} C, Ib {fmt_eng(s['ib_a'], 'A')}, "
@@ -536,9 +530,8 @@ def bench(corners=None, temps=None, short: bool = False, lpf: LogLpf | None = No
             print(f"lowest tracking Ib {f.corner} {f.temp_c:g} C: {fmt_eng(f.value, 'A')}")
     for line in rc_lines(rows, b.c_lpf_f):
         print(line)
-    if not ib2_open:
-        png = plot(rows, sines, build / "plots" / "lpf_cutoff.png")
-        print(f"wrote {path} and {png}")
+    png = plot(rows, sines, build / "plots" / "lpf_cutoff.png")
+    print(f"wrote {path} and {png}")
     return 0
 
 

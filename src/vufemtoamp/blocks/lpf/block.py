@@ -108,12 +108,14 @@ Pins (in order):
   vnsh   loop rail 0.4 V (ShiftGen); vpsh cascode gate line 0.8 V (ShiftGen)
   vdd, vss
 
-Faults (tests): c_half=True draws C_LPF at half its area (netlist and layout); the
-"Ib2 opened" fault is a bench condition (the ibc sink carries Ib1 only, bench.py).
+Planted faults are the tests' edits of copies, never a switch here (issue 39): C_LPF at
+half its area is a copy of spice() with half the MIM units on ibc removed
+(tests/test_lpf.py half_c, also fed to the tile's chain in tests/test_tile_lpf.py); "Ib2
+opened" is a copy of the rendered step deck whose ibc sink carries Ib1 only
+(tests/test_lpf.py ib2_opened).
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 from typing import ClassVar
 
@@ -139,7 +141,6 @@ class LogLpf(Block):
     # ibc 7.9 fF directly plus n_g * 6.4 fF on ib1 (ib1 moves n_g times ibc) = 15.8 fF.
     # The drawn MIM is c_lpf_f - c_wiring_f, so the silicon's C is c_lpf_f.
     c_wiring_f: float = param(16e-15, 'wiring capacitance the loop sees as C_LPF (ibc + n_g * ib1), taken off the drawn MIM', 'F', 0.0, 50e-15)
-    c_half: bool = param(False, 'planted fault: C_LPF drawn with half its area', '')
 
     name: ClassVar[str] = "lpf"
     directions: ClassVar[dict[str, str]] = {"iin": "INPUT", "iout": "OUTPUT", "ib1": "INPUT",
@@ -162,8 +163,6 @@ class LogLpf(Block):
         tag = f"c{round(self.c_lpf_f * 1e15)}f"
         if abs(self.c_wiring_f - 16e-15) > 1e-18:
             tag += f"_w{self.c_wiring_f * 1e15:g}f"
-        if self.c_half:
-            tag += "_chalf"
         if self.unit != Mos("nfet_01v8_lvt", w=0.42, l=20.0):
             tag += f"_u{self.unit.w:g}x{self.unit.l:g}"
         return f"vfa_lpf_{tag}"
@@ -173,16 +172,11 @@ class LogLpf(Block):
         return ("iin", "iout", "ib1", "ibc", "vnsh", "vpsh", "vdd", "vss")
 
     def clpf(self) -> Mim:
-        """The drawn MIM, c_lpf_f - c_wiring_f; with c_half the same unit count at 1/sqrt(2)
-        of the side (half the area)."""
-        from ... import tech
+        """The drawn MIM, c_lpf_f - c_wiring_f."""
         m = Mim.for_capacitance(self.c_lpf_f - self.c_wiring_f)
         # sides on a 10 nm grid: the MIM pair's layout centres its plates (5 nm grid)
         even = lambda x: round(x * 100) / 100
-        if not self.c_half:
-            return Mim(even(m.w), even(m.l), m.m)
-        side = even((m.w + tech.MIM_DW_UM) / math.sqrt(2) - tech.MIM_DW_UM)
-        return Mim(side, side, m.m)
+        return Mim(even(m.w), even(m.l), m.m)
 
     @property
     def c_drawn_f(self) -> float:

@@ -1,9 +1,9 @@
 * LPF bench, one bias Ib: the operating point with Iin = Ib1 = Ib (DC gain), then a step
 * Iin = Ib -> ${step}*Ib at t0, Io written for the fit (probe.sp measures n_s and the
 * junction leakage at the same Ib).  Ideal bench sources drive the block's pins: Iin and
-* Ib1 into iin / ib1, the sink ${nsink}*Ib out of ibc (Ib1 + Ib2; 1 = "Ib2 opened"), iout
-* held at ${vout} V.  One-Ib runs splice probe.sp's devices and analyses in
-* (probe_net/op/sweep; empty otherwise).
+* Ib1 into iin / ib1, the sink Ib1 + Ib2 = 2*Ib out of ibc, iout held at ${vout} V.
+* One-Ib runs splice probe.sp's devices and analyses in (probe_net/op/sweep; empty
+* otherwise).
 .lib ${lib} ${section}
 ${options}
 .option method=gear
@@ -17,7 +17,7 @@ Vp vpsh 0 ${vpsh}
 Vo iout 0 ${vout}
 Iin 0 iin pwl(0 ${ib} ${t0} ${ib} {${t0}+${trise}} {${step}*${ib}})
 Ib1 0 ib1 ${ib}
-Ibc ibc 0 {${nsink}*${ib}}
+Ibc ibc 0 {2*${ib}}
 Xdut iin iout ib1 ibc vnsh vpsh vdd 0 ${cell}
 ${probe_net}
 

@@ -150,7 +150,7 @@ def bench(corners=None, temps=None, short: bool = False, mirror: MirrorPair | No
     data = {"gain_tol": GAIN_TOL, "curves": curves, "summary": rows,
             "floor_check": floor_check(rows)}
     sets = {m.topology: curves}
-    if m.topology == "shifted" and not m.shifter_open:
+    if m.topology == "shifted":
         conv = MirrorPair(m.unit_n, m.unit_p, "conventional")
         conv_curves = run(conv, corners, temps, ppd, build / "sim" / "mirror_conv")
         data["conventional"] = {"curves": conv_curves, "summary": summarize(conv_curves)}

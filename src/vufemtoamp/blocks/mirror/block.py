@@ -16,9 +16,10 @@ the channel current falls by ~5 decades below its Vgs = 0 value, leaving the dra
 leakage as the floor (the paper's 69 fA at 85 C).  M4's gate sits on vnsh, so its bias needs no
 extra pin; M3/M4 play the role of the paper's M3-M5 shifter.
 
-`shifter_open=True` plants the fault "mirror voltage shifter opened": M4's drain is cut from
-the gate node, so the follower carries no bias, its Vgs collapses and the gate can no longer go
-below the source: the floor rises to the channel current at Vgs ~ 0.
+The fault "mirror voltage shifter opened" is planted by the tests on a copy of the emitted
+netlist (tests/test_mirror.py, tests/test_tile_mc.py): M4n's and M4p's drains moved off the
+gate nodes to nets of their own, so the follower carries no bias, its Vgs collapses and the
+gate can no longer go below the source: the floor rises to the channel current at Vgs ~ 0.
 
 Pins (in order):
   nin   in   NMOS mirror input, current flows into the pin (sits at ~0.15..1.3 V)
@@ -44,7 +45,6 @@ class MirrorPair(Block):
     unit_n: Mos = param(None, 'NMOS mirror unit', 'device', factory=lambda: Mos("nfet_01v8_lvt", w=1.0, l=4.0))
     unit_p: Mos = param(None, 'PMOS mirror unit', 'device', factory=lambda: Mos("pfet_01v8_lvt", w=1.0, l=4.0))
     topology: str = param("shifted", "'shifted' (paper Fig. 14) or 'conventional' (Fig. 13)", '')
-    shifter_open: bool = param(False, 'planted fault: the voltage shifter opened', '')
 
     name: ClassVar[str] = "mirror"
     directions: ClassVar[dict[str, str]] = {"nin": "INPUT", "nout": "OUTPUT", "pin": "INPUT", "pout": "OUTPUT", "vnsh": "INPUT", "vpsh": "INPUT"}
@@ -54,13 +54,11 @@ class MirrorPair(Block):
             raise ValueError(f"MirrorPair topology={self.topology!r}: 'shifted' or 'conventional'")
         if self.unit_n.kind.polarity != "n" or self.unit_p.kind.polarity != "p":
             raise ValueError("MirrorPair: unit_n must be an NMOS, unit_p a PMOS")
-        if self.shifter_open and self.topology != "shifted":
-            raise ValueError("MirrorPair: shifter_open applies to the shifted topology")
 
     @property
     def cell(self) -> str:
         tag = "conv" if self.topology == "conventional" else "gs"
-        return f"vfa_mirror_{tag}" + ("_shopen" if self.shifter_open else "")
+        return f"vfa_mirror_{tag}"
 
     @property
     def pins(self) -> tuple[str, ...]:
@@ -75,9 +73,9 @@ class MirrorPair(Block):
                     + p.instance("M1p", "pin", "pin", "vdd", "vdd")
                     + p.instance("M2p", "pout", "pin", "vdd", "vdd"))
         return (["* Fig. 14: gate-shifted NMOS mirror, sources on vnsh"]
-                + gsmirror.nmos("n", "nin", "nout", "ng", "vnsh", n, sink_open=self.shifter_open)
+                + gsmirror.nmos("n", "nin", "nout", "ng", "vnsh", n)
                 + ["* gate-shifted PMOS mirror, sources on vpsh"]
-                + gsmirror.pmos("p", "pin", "pout", "pg", "vpsh", p, sink_open=self.shifter_open))
+                + gsmirror.pmos("p", "pin", "pout", "pg", "vpsh", p))
 
 def from_params(params) -> MirrorPair:
     """registry Entry.factory: the tile's gate-shifted pair."""

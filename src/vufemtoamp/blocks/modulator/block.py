@@ -236,10 +236,6 @@ class Modulator(Block):
     # at 0.7 V: ~0.5 pF in 64 um2, a quarter of a MIM's area) holds it there (+6.4 deg).
     vrefp_cap: Mos = param(Mos("nfet_01v8_lvt", 4.0, 8.0, nf=2), 'MOS capacitor on vrefp (gate on vrefp; drain, source, body on vss): holds the OTA reference at the loop\'s crossover', 'device')
     cmp_in: Mos = param(Mos("nfet_01v8_lvt", 0.42, 0.35), 'comparator input pair', 'device')
-    # The net the S2 nwell (body of S2A/S2B/SP) and the guard ring sit on.  vrefp is the
-    # design; anything else is the planted fault of issue 17 (vss: the p+ drain on iin
-    # forward-biased, the 85 C floor row fails).
-    well_net: str = param("vrefp", "net of the S2 nwell and the guard ring (vrefp; other values: planted faults)", "")
 
     name: ClassVar[str] = "modulator"
     directions: ClassVar[dict[str, str]] = {"vnsh": "INPUT", "vrefp": "INPUT", "ibias": "INPUT", "clk": "INPUT", "iin": "INPUT", "vo": "OUTPUT", "bit": "OUTPUT"}
@@ -287,7 +283,7 @@ class Modulator(Block):
         # inside a guard ring at the node's own level: an n+ tap ring in a closed nwell
         # ring, both on vrefp (issue 17; the brief's ring "at the shift voltage": vrefp is
         # Vnsh + Vref, the level the OTA holds iin at).  S2A/S2B/SP form one PMOS row in
-        # their own nwell on well_net (vrefp).  Cint and Cref as one common-centroid MIM
+        # their own nwell on vrefp.  Cint and Cref as one common-centroid MIM
         # pair so their ratio (the packet's gain) tracks.  S1 joins S2 in the ring: every
         # femtofarad on the packet node p adds to the packet, and with S1 in the top
         # logic row p ran a 76 um spine beside vo's (11.8 fF; post full scale 3.56 nA).
@@ -325,13 +321,14 @@ class Modulator(Block):
         l += logic.inv("OB0", "q", "bitb")
         l += logic.inv("OB1", "bitb", "bit")
         l += self.switch.instance("S1", "p", "ph1", "vnsh", "vss")
-        w = self.well_net
-        l += self.s2_iin.instance("S2A", "iin", "g2b", "m2", w)
-        l += self.s2_p.instance("S2B", "m2", "g2b", "p", w)
+        # S2's nwell (the body of S2A/S2B/SP) on vrefp, the guard ring's net: the fault
+        # "the well on vss" is planted by tests/test_modulator.py on a copy of this netlist
+        l += self.s2_iin.instance("S2A", "iin", "g2b", "m2", "vrefp")
+        l += self.s2_p.instance("S2B", "m2", "g2b", "p", "vrefp")
         # spg = NAND(ph2b, g2b): SP turns off on ph2b's fall, before ph2 (and g2b) can
         # close S2, and on again only after g2b has opened S2: m2 never joins p to vrefp
         l += logic.nand("SPN", ("ph2b", "g2b"), "spg")
-        l += self.park.instance("SP", "m2", "spg", "vrefp", w)
+        l += self.park.instance("SP", "m2", "spg", "vrefp", "vrefp")
         l += self.cref.instance("CREF", "p", "vss")
         l += self.cint.instance("CINT", "iin", "vo")
         return l

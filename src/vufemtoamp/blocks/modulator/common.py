@@ -83,11 +83,12 @@ def reset_times(T: float) -> tuple[float, float]:
 class Bias:
     """The bench sources on the block's bias pins (the tile's ShiftGen/Extractor later)."""
     vdd_v: float = tech.VDD_V
-    vnsh_v: float = 0.4        # 0.0 plants the fault 'Vnsh shorted to ground'
+    vnsh_v: float = 0.4        # the bench source on the vnsh pin
     ibias_a: float = 25e-9
 
     def vrefp_v(self, mod: Modulator) -> float:
-        # the reference level sits Vref above the nominal shift, not above a faulted vnsh
+        # the reference level sits Vref above the block's nominal shift, whatever the
+        # bench source on vnsh is set to
         return mod.shift_v + mod.vref_v
 
 

@@ -64,14 +64,13 @@ VREF_SOURCE_A = 1e-9
 
 
 def _values(shift: ShiftGen) -> dict:
-    vnsh = shift.vnsh_net("vnsh", "vssb")
-    probes = (PROBE_N.instance("PN1", "pdn", "0", vnsh, "0")
+    probes = (PROBE_N.instance("PN1", "pdn", "0", "vnsh", "0")
               + PROBE_N.instance("PN0", "pdn", "0", "0", "0")
               + PROBE_P.instance("PP1", "pdp", "vdd", "vpsh", "vdd")
               + PROBE_P.instance("PP0", "pdp", "vdd", "vdd", "vdd"))
     return dict(dut=Extractor().spice() + shift.spice(), vdd=tech.VDD_V,
                 shift_inst=shift.connect("shift", vdd="vdds", vss="vssb"),
-                probes="\n".join(probes), vnsh=vnsh)
+                probes="\n".join(probes), vnsh="vnsh")
 
 
 def load_jobs(shift: ShiftGen, corners, temps, options=runner.SimOptions(), tag="shift"):

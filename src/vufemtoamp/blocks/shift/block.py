@@ -85,11 +85,9 @@ at 0.6 V) on each shift net must leak through its channel <= 10 % of its own dra
 junction (1 fA where the junction is under 10 fA): measured worst PMOS 2.5 fA against
 79 fA at ff 85 C, NMOS 41 aA against 541 fA at sf 85 C.  Power 164..240 nW.
 
-Fault ``fault_vnsh_short`` (the brief's "Vnsh shorted to ground"): no element is added
-(a short is a merged net, not a device).  The block's own vnsh pin is tied to the vss
-net by `connect()`, and every consumer of vnsh must use `vnsh_net()` for its vnsh
-connection, so the whole vnsh net becomes the vss net -- what a metal short in the
-layout does.  The modulator bench renders its deck with ``vnsh = shift.vnsh_net()``.
+The brief's fault "Vnsh shorted to ground" is planted by tests/test_shift.py on a copy of
+the emitted netlist: a short from vnsh to vss added inside this subcircuit; the load bench
+on that copy shows vnsh at 0 V and the probe switch on it leaking decades more.
 
 Pins (order of `pins`):
   vdd    supply, 1.2 V
@@ -198,7 +196,6 @@ class ShiftGen(Block):
     shunt: Mos = param(Mos("nfet_01v8_lvt", 0.42, 20.0), "FVF shunt on vnsh (long LVT)",
                        "device")
     cr_f: float = param(0.0, "MIM on vrefp against the comparator's kickback (0: none)", "F")
-    fault_vnsh_short: bool = param(False, 'planted fault: vnsh merged into vss', '')
 
     def __post_init__(self) -> None:
         lo, hi = SHIFT_RANGE_V
@@ -273,15 +270,11 @@ class ShiftGen(Block):
         l += nb.instance("MND", "vpsh", "nbias", "vss", "vss")
         return l
 
-    def vnsh_net(self, vnsh: str = "vnsh", vss: str = "vss") -> str:
-        """The net every consumer of Vnsh connects to: vss when the short is planted."""
-        return vss if self.fault_vnsh_short else vnsh
-
     def connect(self, name: str, vdd: str = "vdd", vss: str = "vss", pbias: str = "pbias",
                 nbias: str = "nbias", vnsh: str = "vnsh", vpsh: str = "vpsh",
                 vrefp: str = "vrefp", vrefn: str = "vrefn") -> str:
-        """The instance line in a parent netlist (vnsh merged into vss under the fault)."""
-        return (f"X{name} {vdd} {vss} {pbias} {nbias} {self.vnsh_net(vnsh, vss)} {vpsh} "
+        """The instance line in a parent netlist."""
+        return (f"X{name} {vdd} {vss} {pbias} {nbias} {vnsh} {vpsh} "
                 f"{vrefp} {vrefn} {self.cell}")
 
 

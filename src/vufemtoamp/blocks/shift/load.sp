@@ -1,5 +1,5 @@
 * Shift generators under load: extractor + ShiftGen, VDD ${vdd} V.
-* $${vnsh} is the Vnsh net (the block's ground vssb under the planted short).
+* $${vnsh} is the Vnsh net.
 * Iln pushes current INTO vnsh (positive = the load sinks into Vnsh); Ilp draws current
 * OUT OF vpsh (positive = the load sources from Vpsh).  Each is swept with the other at 0.
 * The shift block has its own supply source (Vdds) so its power is reported alone.

@@ -115,7 +115,7 @@ def result(s: Splitter, runs: list[TapRun], short: bool) -> BenchResult:
                      for t in runs]}
     return BenchResult("splitter", figs, runner.SimOptions().record(),
                        {"iref_a": IREF_A, "vout_v": VOUT_V, "vdump_v": VDUMP_V, "vdd_v": VDD_V,
-                        "short": short, "cell": s.cell, "ma_units": s.n_ma,
+                        "short": short, "cell": s.cell,
                         "mb_series": s.mb_series, "floor_factor": FLOOR_FACTOR}, data)
 
 

@@ -46,6 +46,12 @@ asks for the common-centroid splitter: that stands in the open list
 step ratio is held to +/-25 %, and the kit's mismatch alone gives ~8.6 % sigma per step
 (spec row reason); a gradient over the 106 um ladder is second order against that.
 
+The brief's planted fault "a key device mis-sized" is the tests' edit of a copy of this
+block's output: tests/test_splitter.py drops 4 units of each Ma leg from the emitted
+netlist (the ratio fails), tests/test_signoff_blocks.py cuts 4 channels of one Ma leg out
+of the generated GDS (LVS fails) and of every leg (its C extraction's ratio reads 6.2 and
+fails).  One leg alone at 5 units moves one step to 11.2: inside the row's +/- 25 %.
+
 Pins (in order):
   iin    in   IREF from the extractor (flows into the pin), sits at Min's gate voltage ~0.3 V
   iout   out  the selected tap's current, flowing INTO the pin (the splitter sinks it);
@@ -80,7 +86,6 @@ class Splitter(Block):
     taps: int = param(8, 'number of taps (3-bit select)', '', 2, 8)
     unit: Mos = param(None, 'ladder unit NMOS', 'device', factory=lambda: Mos("nfet_01v8_lvt", w=1.0, l=4.0))
     mb_series: int | None = param(5, 'Mb = 1 unit || mb_series units in series (None: 1 unit)', '', 1, None)
-    ma_units: int | None = param(None, 'Ma units (None: ratio - 1); a number plants a fault', '', 1, None)
     centroid: bool = param(False, 'ladder drawn on one common-centroid grid (layout only)', '')
     dummies: bool = param(False, 'with centroid: tied-off dummy units (in the netlist)', '')
 
@@ -96,22 +101,14 @@ class Splitter(Block):
             raise ValueError("Splitter unit: expected one NMOS unit (m=1)")
         if self.mb_series is not None and (not isinstance(self.mb_series, int) or self.mb_series < 1):
             raise ValueError(f"Splitter mb_series={self.mb_series!r}: expected None or >= 1")
-        if self.ma_units is not None and (not isinstance(self.ma_units, int) or self.ma_units < 1):
-            raise ValueError(f"Splitter ma_units={self.ma_units!r}: expected None or >= 1")
         if self.dummies and not self.centroid:
             raise ValueError("Splitter dummies=True: only with centroid=True")
-
-    @property
-    def n_ma(self) -> int:
-        return self.ratio - 1 if self.ma_units is None else self.ma_units
 
     @property
     def cell(self) -> str:
         tag = f"r{self.ratio}t{self.taps}"
         if self.mb_series != 5:
             tag += f"_mb{self.mb_series or 'p'}"
-        if self.ma_units is not None:
-            tag += f"_ma{self.ma_units}"
         if self.centroid:
             tag += "_ccd" if self.dummies else "_cc"
         return f"vfa_splitter_{tag}"
@@ -126,7 +123,7 @@ class Splitter(Block):
         lines += u.scaled(self.ratio - 1).instance("Min", "iin", "iin", "vss", "vss")
         node = ["vss"] + [f"n{k}" for k in range(1, self.taps)]
         for k in range(self.taps):
-            lines += u.scaled(self.n_ma).instance(f"Ma{k}", f"leg{k}", "iin", node[k], "vss")
+            lines += u.scaled(self.ratio - 1).instance(f"Ma{k}", f"leg{k}", "iin", node[k], "vss")
             if k == self.taps - 1:
                 break
             lines += u.instance(f"Mb{k}", node[k + 1], "iin", node[k], "vss")
@@ -168,8 +165,8 @@ class Splitter(Block):
         if not self.dummies:
             return 0
         from ...layout.array import DUMMY, common_centroid
-        n = self.n_ma
-        counts = {"Min": self.ratio - 1, "Mf": 1,
+        n = self.ratio - 1
+        counts = {"Min": n, "Mf": 1,
                   **{f"Ma{k}": n for k in range(self.taps)},
                   **{g: 1 for g in self.ladder_groups() if g.startswith("Mb")}}
         grid = common_centroid(counts, cols=CENTROID_COLS)

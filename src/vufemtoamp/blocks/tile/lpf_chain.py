@@ -314,14 +314,14 @@ def parts_study(k: int = STACK_K) -> list[tuple[str, float, float]]:
     t = TileWithLpf(k=k)
     out = []
     for part in floorplan.parts(t, t.layout_hints()):
-        m = min(floorplan.shapes(part, blockgen.Faults()), key=lambda x: x.w * x.h)
+        m = min(floorplan.shapes(part), key=lambda x: x.w * x.h)
         out.append((part.name, m.w / 1e3, m.h / 1e3))
     return out
 
 
 def main(argv: list[str] | None = None) -> int:
     """python -m vufemtoamp.blocks.tile.lpf_chain [--corners tt,ss,ff] [--temps 27] [--tap 5]
-    [--ib-guess 1e-12] [--k 8] [--half] [--area]: the chain's table, or the proposal's area."""
+    [--ib-guess 1e-12] [--k 8] [--area]: the chain's table, or the proposal's area."""
     import argparse
     a = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     a.add_argument("--corners", default="tt")
@@ -330,7 +330,6 @@ def main(argv: list[str] | None = None) -> int:
     a.add_argument("--ib-guess", type=float, default=1e-12,
                    help="the tap current expected (A): places the step and the time step")
     a.add_argument("--k", type=int, default=STACK_K)
-    a.add_argument("--half", action="store_true", help="the filter's C drawn at half area")
     a.add_argument("--area", action="store_true", help="draw the proposal, print its box")
     a.add_argument("-o", "--out", default=None)
     o = a.parse_args(argv)
@@ -344,7 +343,7 @@ def main(argv: list[str] | None = None) -> int:
               "(no channel, no gaps)")
         return 0
     pts = [(c, float(t)) for c in o.corners.split(",") for t in o.temps.split(",")]
-    rows = run(Tile(), pts, o.out, o.tap, o.ib_guess, LogLpf(c_half=o.half), o.k,
+    rows = run(Tile(), pts, o.out, o.tap, o.ib_guess, LogLpf(), o.k,
                strict=False)
     print(table(rows))
     return 0

@@ -209,6 +209,26 @@ See `vufemtoamp check` and the open issues for what is measured and what is not 
   guard ring and of its nwell ring (a 5 nm neck passes), a node 5 nm over the ring
   (`tests/test_guard_gate.py`); each port of a cell dropped, renamed, left out of the
   `.subckt` line or of the pins, and an extra port (`tests/test_lvs_ports_gate.py`).
+- Planted faults (issue 39): the product has no fault switch -- no block parameter, bench
+  option or generator argument draws or emits a fault.  Each fault is an edit a test makes
+  to a copy of what the product wrote, found by connectivity and labels, not by the
+  generator's names (`tests/cases/plant.py`): a metal bridge where two labelled nets come
+  closest (touching no third net), the channels of k of a group of parallel units cut out
+  of diff, MIM plates and their via3 removed, a box cut through a layer, or instance lines
+  dropped, rewired or added in the emitted netlist.  The real checks then run on the copy.
+  The brief's four: Ma as 5 units -- every leg in the netlist (splitter bench: ratio 6.2,
+  FAIL) and in the splitter's GDS (its C extraction's ratio 6.2, FAIL), one leg in the
+  splitter's and the tile's GDS (LVS FAIL; one leg alone moves one step to 11.2, inside
+  the row); Vnsh bridged to vss in the tile's GDS (LVS FAIL; the floor does not rise: open
+  list vnsh_short_floor); the mirror's shifter opened in its netlist (floor FAIL); a
+  capm spacing cut (DRC FAIL).  Beside them the project's own: Cref at one of two plates
+  (LVS and the full-scale row FAIL), the guard ring and its nwell ring cut, the wells
+  bridged to vss, a via layer of vrefp removed, a resistor's body cut short, C_LPF at half
+  its units, Ib2 opened in the LPF's deck, S2's well on vss in the modulator's netlist.
+  Cint2 at two of its four plates in a copy of the incremental modulator's GDS fails LVS,
+  but not the swing row: vo2 swings 275 mV on its extraction against 204 mV on the good
+  block, under the row's 350 mV (the generator-drawn version of this fault read 396 mV
+  because it redrew the whole layout).
 - The brief's statements (issue 37): `spec/brief_trace.toml` maps every sentence, command,
   call and table row of the brief to the tests that assert it, or to the open list where the
   tile is not built as the brief states it (`tests/test_brief_trace.py` holds that none is
