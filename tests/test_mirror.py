@@ -5,7 +5,6 @@ The fault "mirror voltage shifter opened" is planted here on a copy of the emitt
 to nets of their own, and the real mirror bench runs on that copy."""
 import json
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,19 +17,10 @@ sys.path.insert(0, str(Path(__file__).with_name("cases")))
 import plant  # noqa: E402
 
 
-@dataclass(frozen=True)
-class Damaged(MirrorPair):
-    """The pair whose emitted netlist is a damaged copy (the bench reads spice())."""
-    text: str = ""
-
-    def spice(self) -> str:
-        return self.text
-
-
-def shifter_opened() -> Damaged:
+def shifter_opened() -> MirrorPair:
     """M4n's and M4p's drains (terminal 0) cut from ng / pg onto nets nopen / popen."""
     text = plant.set_node(MirrorPair().spice(), "XM4n", 0, "nopen")
-    return Damaged(text=plant.set_node(text, "XM4p", 0, "popen"))
+    return plant.with_netlist(MirrorPair(), plant.set_node(text, "XM4p", 0, "popen"))
 
 
 def test_netlists_have_only_kit_devices():

@@ -9,7 +9,6 @@ ties a drawn layout short with (signoff.extract.SHORT_OHM); the real load bench 
 that copy."""
 import json
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -28,18 +27,9 @@ import plant  # noqa: E402
 SHORT = f"Rshort_vnsh vnsh vss {SHORT_OHM:g}"
 
 
-@dataclass(frozen=True)
-class Damaged(ShiftGen):
-    """The block whose emitted netlist is a damaged copy (the benches read spice())."""
-    text: str = ""
-
-    def spice(self) -> str:
-        return self.text
-
-
-def vnsh_shorted() -> Damaged:
+def vnsh_shorted() -> ShiftGen:
     s = ShiftGen()
-    return Damaged(text=plant.add_lines(s.spice(), s.cell, [SHORT]))
+    return plant.with_netlist(s, plant.add_lines(s.spice(), s.cell, [SHORT]))
 
 
 def test_netlist_is_kit_devices_only():

@@ -7,7 +7,6 @@ moves only its own step (I2/I3 11.15 for Ma3, tt 27 C): inside the row's +/- 25 
 import json
 import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -20,20 +19,11 @@ sys.path.insert(0, str(Path(__file__).with_name("cases")))
 import plant  # noqa: E402
 
 
-@dataclass(frozen=True)
-class Damaged(Splitter):
-    """The splitter whose emitted netlist is a damaged copy (the bench reads spice())."""
-    text: str = ""
-
-    def spice(self) -> str:
-        return self.text
-
-
-def ma_as_five_units() -> Damaged:
+def ma_as_five_units() -> Splitter:
     """Every Ma leg as 5 units instead of ratio - 1 = 9: units 5..8 of each dropped."""
     s = Splitter()
     drop = [f"XMa{k}_{j}" for k in range(s.taps) for j in range(5, s.ratio - 1)]
-    return Damaged(text=plant.drop_instances(s.spice(), drop))
+    return plant.with_netlist(s, plant.drop_instances(s.spice(), drop))
 
 
 def test_constructs_as_the_brief_writes_it(tmp_path):

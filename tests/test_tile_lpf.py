@@ -19,22 +19,17 @@ from vufemtoamp.blocks.tile import lpf_chain as lc
 from vufemtoamp.blocks.tile.block import Tile
 
 from test_lpf import half_c    # tests/ is on the path (pytest rootdir)
+import plant                   # tests/cases, put on the path by test_lpf
 
 ROWS = {r.id: r for r in spec.load()}
 
 
-class _HalfC(LogLpf):
-    """The filter as the chain takes it, its netlist the planted copy (C_LPF at half area):
-    the chain's deck instantiates lpf.spice() under lpf.cell, and its theory keeps the
-    design C (c_lpf_f)."""
-    def spice(self) -> str:
-        return half_c(super().spice())
-
-
 def test_chain_through_the_tiles_own_tap_tracks_the_filters_theory(tmp_path):
     band = ROWS["lpf_cutoff_ratio"]
+    # the half-C filter: the chain instantiates lpf.spice() (the planted copy) under
+    # lpf.cell, and its theory keeps the design C (c_lpf_f)
     ok, half = lc.run(Tile(), [("tt", 27.0)], tmp_path / "ok")[0], \
-        lc.run(Tile(), [("tt", 27.0)], tmp_path / "half", lpf=_HalfC())[0]
+        lc.run(Tile(), [("tt", 27.0)], tmp_path / "half", lpf=plant.with_netlist(LogLpf(), half_c(LogLpf().spice())))[0]
     for c in (ok, half):
         # the tile's own tap: IREF/10^5 of the tile's extractor, ~1 pA, held at V(vpsh)
         assert 0.3e-12 < c.tap_a < 3e-12, c

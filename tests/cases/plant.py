@@ -12,6 +12,7 @@ Netlist edits (text in, text out; each asserts it changed exactly what it names)
     set_node(text, inst, k, net)           terminal k (0 = first node) of one instance
     add_lines(text, subckt, lines)         elements added just before `.ends subckt`
     scale_params(text, inst, **factors)    w=, l=, ... of one instance multiplied
+    with_netlist(block, text)              a copy of the block whose spice() is text
 
 GDS edits (gds in, a new gds out; the source is never written):
     mos_gates(gds, cell) -> [Gate]          every MOS channel, its gate and S/D nets
@@ -25,7 +26,7 @@ GDS edits (gds in, a new gds out; the source is never written):
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 from vufemtoamp import tech
@@ -74,6 +75,13 @@ def scale_params(text: str, inst: str, **factors: float) -> str:
         assert len(pat.findall(lines[i])) == 1, (lines[i], key)
         lines[i] = pat.sub(lambda m: f"{m.group(1)}{float(m.group(2)) * f:.6g}", lines[i])
     return "\n".join(lines) + "\n"
+
+
+def with_netlist(block, text: str):
+    """A copy of `block` (same parameters, same cell) whose spice() returns `text`: how a
+    bench that reads block.spice() is fed a damaged netlist."""
+    cls = type(f"Damaged{type(block).__name__}", (type(block),), {"spice": lambda self: text})
+    return cls(**{f.name: getattr(block, f.name) for f in fields(block) if f.init})
 
 
 # --- GDS -------------------------------------------------------------------------------------
