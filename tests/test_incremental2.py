@@ -17,6 +17,9 @@ from vufemtoamp.blocks.modulator import Modulator
 from vufemtoamp.cells import packet
 from vufemtoamp.results import Figure
 
+sys.path.insert(0, str(Path(__file__).with_name("cases")))
+import plant  # noqa: E402
+
 BLK = Incremental2()
 CYCLES = 24
 
@@ -219,8 +222,6 @@ def _half_cint2_rows(clean: Path, out: Path) -> list:
     GDS; then LVS against the unchanged netlist, and the C extraction's conversions held
     against the rows as the good block's are (the post view only)."""
     from vufemtoamp.signoff import extract, flow, lvs
-    sys.path.insert(0, str(Path(__file__).with_name("cases")))
-    import plant
     out.mkdir(parents=True, exist_ok=True)
     side = round(BLK.cint2.w * 1000)
     groups: dict = {}
@@ -414,8 +415,7 @@ def test_full_scale_hand_analysis_at_the_rc_corners():
 
 
 # make tile's own short forms (tests/cases/characterized.py): the R/C points are read from
-# the run CI makes anyway, not simulated again here
-sys.path.insert(0, str(Path(__file__).with_name("cases")))
+# the run CI makes anyway, not simulated again here (tests/cases is on the path, above)
 import characterized  # noqa: E402
 
 

@@ -1,5 +1,8 @@
 """Modulator (issue 5): netlist rules, leakage floor and its fault, short transients
 with the behavioural model's agreement, and the paper's noise method (short forms)."""
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -10,6 +13,9 @@ from vufemtoamp.blocks.tile import bench as tb
 from vufemtoamp.blocks.modulator import Modulator, from_params
 from vufemtoamp.params import TileParams
 from vufemtoamp.results import Figure
+
+sys.path.insert(0, str(Path(__file__).with_name("cases")))
+import plant  # noqa: E402
 
 MOD = Modulator()
 FLOOR_LIMIT_A = 100e-15
@@ -61,12 +67,8 @@ def test_floor_rows_guarded_input_and_well_fault_fails(tmp_path):
     vss instead of vrefp -- FAILS the 85 C row (and the 27 C one).  The fault is planted
     on a copy of the emitted netlist (issue 39): the body of S2A, S2B and SP moved from
     vrefp to vss, run on the floor bench's own jobs (floor_jobs' netlist)."""
-    import sys
-    from pathlib import Path
     from vufemtoamp.blocks.modulator.floor import floor_jobs, floor_of
     from vufemtoamp.sim import runner
-    sys.path.insert(0, str(Path(__file__).with_name("cases")))
-    import plant
     good = mb.run_floor(MOD, ["tt", "ss", "ff"], [27.0, 85.0], tmp_path)
     (ramp,) = mb.run_floor(MOD, ["tt"], [85.0], tmp_path, ramp_s=0.02, tag="r")
     bad = MOD.spice()
@@ -217,9 +219,6 @@ def test_signoff_drc_lvs_guard_and_post_floor(tmp_path):
     assert any(c.startswith("post leakage_floor_85c tt") for c in checks), checks
     # the planted fault, on a copy of the signed-off GDS (issue 39): a met1 bridge from
     # vrefp to vss (plant.short_nets) puts the wells' taps on vss too; the clean GDS passes
-    import sys
-    sys.path.insert(0, str(Path(__file__).with_name("cases")))
-    import plant
     gds = Path(rep.files["gds"])
     assert well_potential_check(gds, MOD.cell, "iin", "vrefp").ok
     bad = plant.short_nets(gds, MOD.cell, "vrefp", "vss", tmp_path / "vss.gds")
