@@ -1,5 +1,7 @@
 # Branch wt-lpftile: the tile's guard on vrefp (issue 17 leftover) and the LPF in the tile (issue 13, release 2)
 
+> Since issue 39 the product has no fault switch: `lpf_chain --half` and `LogLpf(c_half=)` named below are gone; the half-area C_LPF is a copy of the filter's netlist with one of its two MIM units removed, planted by `tests/test_lpf.py` (`half_c`) and fed to the chain by `tests/test_tile_lpf.py` (ratio 1.913 at tt 27 C, measured 2026-12-20).
+
 The issue-17 report that used to be here is kept as `docs/design/issue17_report.md` (it was an identical copy).
 
 All commands ran in `/work/wt-lpftile`, pinned with `taskset -c 6,7`. `vfa` below means `.venv/bin/vufemtoamp`. The machine was shared throughout, with a load average of 10–11 on 8 cores from other sessions, so every time below is an upper estimate.

@@ -1,5 +1,7 @@
 # Issue 17 on branch wt-guard: a guarded input, and a 20 fA floor row at 85 °C
 
+> Since issue 39 the product has no fault switch: `Modulator(well_net=)` named below is gone (S2's nwell is vrefp in the netlist); the "well on vss" fault is a copy of the emitted netlist with S2A/S2B/SP's body on vss (`tests/test_modulator.py`, 85 C floor 0.82 uA at tt ss ff, measured 2026-12-20), and in the layout a copy of the GDS with vrefp bridged to vss fails the well check.
+
 Sign convention everywhere: **+ = current leaving iin**.
 
 Unless a line says otherwise, every number below comes from a command run on this branch. The commands use
