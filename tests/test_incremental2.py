@@ -142,7 +142,9 @@ def test_k_trim_at_transistor_level(conversions):
 def test_swings_power_and_the_half_capacitor_model(conversions):
     """Both integrators' swings inside the row at every input 0..FS (transistor level);
     power under 1 uW; the behavioural loop with Cint2 at half its units doubles vo2's
-    excursion past the row (the planted fault's mechanism)."""
+    excursion over 256 clocks (the planted fault's mechanism; on the damaged layout's
+    extraction, 24 clocks at 10 pA, it grows 1.35x and stays under the row: LVS is what
+    catches that fault, test_signoff_guard_and_the_half_cint2_fault)."""
     conv, _ = conversions
     vr = Bias().vrefp_v(BLK)
     figs = bench.swing_figures([c for c in conv if c.kcal is None], vr)
@@ -158,8 +160,7 @@ def test_swings_power_and_the_half_capacitor_model(conversions):
     e_good = max(np.max(np.abs(np.r_[good.vo2_range] - p.th2_v)), 1e-6)
     e_half = np.max(np.abs(np.r_[half.vo2_range] - p.th2_v))
     assert e_half == pytest.approx(2 * e_good, rel=0.05)
-    # the decimated output does not see it (the comparator reads vo2's sign): the swing
-    # row is what catches the fault
+    # the decimated output does not see it (the comparator reads vo2's sign)
     assert np.array_equal(good.d, half.d)
 
 
