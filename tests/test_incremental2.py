@@ -22,6 +22,7 @@ import plant  # noqa: E402
 
 BLK = Incremental2()
 CYCLES = 24
+SIGNOFF_CURRENTS = (1e-9, 2.5e-9)   # the sign-off's post conversions, good and damaged alike
 
 
 def _verdict(row_id, figs):
@@ -143,7 +144,7 @@ def test_swings_power_and_the_half_capacitor_model(conversions):
     """Both integrators' swings inside the row at every input 0..FS (transistor level);
     power under 1 uW; the behavioural loop with Cint2 at half its units doubles vo2's
     excursion over 256 clocks (the planted fault's mechanism; on the damaged layout's
-    extraction, 24 clocks at 10 pA, it grows 1.35x and stays under the row: LVS is what
+    extraction, 24 clocks at 1 nA and 2.5 nA, it grows 1.36x and stays under the row: LVS is what
     catches that fault, test_signoff_guard_and_the_half_cint2_fault)."""
     conv, _ = conversions
     vr = Bias().vrefp_v(BLK)
@@ -200,7 +201,7 @@ def signed(tmp_path_factory, conversions):
     from vufemtoamp.signoff.extract import View
     root = tmp_path_factory.mktemp("inc2_signoff")
     pre, post = {}, {}
-    conv = [c for c in conversions[0] if c.iin_a in (1e-9, 2.5e-9)]
+    conv = [c for c in conversions[0] if c.iin_a in SIGNOFF_CURRENTS]
 
     def hook(netlist, view, out):
         if view == "pre":
@@ -209,7 +210,7 @@ def signed(tmp_path_factory, conversions):
                             conditions=View("pre", netlist).conditions(),
                             data={"conversions": [asdict(c) for c in conv]})
         else:
-            r = bench.post_layout(netlist, view, out, currents=(1e-9, 2.5e-9), cycles=CYCLES)
+            r = bench.post_layout(netlist, view, out, currents=SIGNOFF_CURRENTS, cycles=CYCLES)
         (pre if view == "pre" else post)["r"] = r
         return r
     rep = flow.signoff(BLK, root / "good", hook=hook, name="incremental2", write_results=False)
@@ -235,9 +236,18 @@ def _half_cint2_rows(clean: Path, out: Path) -> list:
     rows = flow.lvs_rows(lvs.run_lvs(gds, BLK.cell, BLK.spice(), BLK.pins, out / "lvs"))
     ext = extract.run_magic(gds, BLK.cell, out / "extract_c", "c")
     net = extract.bench_netlist(ext, BLK.pins, allow_shorts=True)
-    post = bench.post_layout(net, "post", out / "post", currents=bench.POST_SHORT_CURRENTS,
-                             cycles=bench.SHORT_CYCLES)
-    return rows + flow.netlist_rows(None, post, None, net) + flow.post_rows(None, post)
+    post = bench.post_layout(net, "post", out / "post", currents=SIGNOFF_CURRENTS, cycles=CYCLES)
+    return rows + flow.netlist_rows(None, post, None, net) + flow.post_rows(None, post), post
+
+
+def _vo2_excursion_v(result) -> float:
+    """vo2's largest distance from V(vrefp) over a result's in-range conversions (the
+    swing row's figure is the larger of vo1's and vo2's: vo1 does not see Cint2)."""
+    from vufemtoamp.blocks.incremental2.conversion import Conversion
+    conv = [Conversion(**{k: tuple(v) if isinstance(v, list) else v for k, v in c.items()})
+            for c in result.data["conversions"]]
+    vr = Bias().vrefp_v(BLK)
+    return max(max(abs(c.vo2_min_v - vr), abs(c.vo2_max_v - vr)) for c in bench.in_range(conv))
 
 
 def test_signoff_guard_and_the_half_cint2_fault(signed):
@@ -246,10 +256,11 @@ def test_signoff_guard_and_the_half_cint2_fault(signed):
     scale inside their rows (the nonlinearity on the extraction is open: the next test).
     The planted fault, Cint2 drawn at half its units (two of its four plates removed from
     a copy of the signed GDS), fails LVS (2 devices short, their property errors).  The
-    swing row does not catch it: on the damaged copy's extraction vo2 swings 275 mV at
-    10 pA (24 clocks) against 204 mV on the good block, under the row's 350 mV (measured
-    2026-12-20; the generator-drawn fault of issue 14 read 396 mV, but it redrew the whole
-    layout and moved vo1 too, 156 -> 242 mV)."""
+    swing row does not catch it: on the damaged copy's extraction vo2 swings 294 mV
+    against 217 mV on the good block's, at the same points (1 nA and 2.5 nA, 24 clocks),
+    under the row's 350 mV (measured 2026-12-21; the row's figure, the larger of vo1's and
+    vo2's, 0.294 V against 0.276 V; the generator-drawn fault of issue 14 read 396 mV, but
+    it redrew the whole layout and moved vo1 too)."""
     rep, _, post, root = signed
     rows = {r.check: r for r in rep.rows}
     for k in ("DRC klayout_mr", "DRC klayout_fe", "DRC magic", "DRC own", "LVS netgen",
@@ -259,16 +270,16 @@ def test_signoff_guard_and_the_half_cint2_fault(signed):
     for rid in ("inc2_swing", "inc2_full_scale"):
         r = [r for r in rep.rows if r.check.startswith(f"post {rid}")]
         assert len(r) == 1 and r[0].status == "PASS", rep.table()
-    bad = {r.check: r for r in _half_cint2_rows(Path(rep.files["gds"]), root / "half")}
+    bad_rows, bad_post = _half_cint2_rows(Path(rep.files["gds"]), root / "half")
+    bad = {r.check: r for r in bad_rows}
     good_n = int(rows["LVS devices"].figure.split()[0])
     assert bad["LVS devices"].status == "FAIL", bad
     assert bad["LVS devices"].figure == f"{good_n - BLK.cint2_units // 2} drawn", bad
     assert bad["LVS properties"].status == "FAIL", bad
     swing = [r for k, r in bad.items() if k.startswith("post inc2_swing")]
     assert len(swing) == 1, bad
-    good_swing = next(f.value for f in post.figures if f.row == "inc2_swing")
-    # vo2's excursion grows by half its part that scales with 1/Cint2 (1.35x measured)
-    assert float(swing[0].figure.split()[-2]) > 1.2 * good_swing, (swing, good_swing)
+    e_good, e_bad = _vo2_excursion_v(post), _vo2_excursion_v(bad_post)
+    assert e_bad > 1.2 * e_good, (swing, e_good, e_bad)
 
 
 def test_packet_growth_schematic(signed):

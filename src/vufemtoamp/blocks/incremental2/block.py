@@ -81,8 +81,8 @@ Topology (all devices sky130 LVT at VDD = 1.2 V, L >= 0.35 um; no ideal element)
     loop), so the decimator's K is fixed point (1/64 steps) and trimmed on the block from
     zero-input conversions with and without one forced packet (behavioural.k_trim).
   * Cint2 = Cint1 = 4 units: vo2's excursion stays under the swing row (0.22..0.29 V over
-    0..2.5 nA at tt/ss/ff); at half its units (the planted fault below) it grows 1.35x on
-    the extraction (204 -> 275 mV at 10 pA), still under the row: LVS catches it.
+    0..2.5 nA at tt/ss/ff); at half its units (the planted fault below) it grows 1.36x on
+    the extraction (217 -> 294 mV at 1 nA and 2.5 nA), still under the row: LVS catches it.
 
   Measured (bench incremental2 --short, 24-clock conversions at tt/ss/ff 27 C): the
   behavioural loop fitted per corner reproduces the transistor-level D within 3 counts
@@ -103,7 +103,8 @@ Topology (all devices sky130 LVT at VDD = 1.2 V, L >= 0.35 um; no ideal element)
   open in spec/open.toml with the Cc/bias variants measured.  Planted fault (two of
   Cint2's four plates removed from a copy of the GDS, tests/test_incremental2.py): LVS
   fails (186 of 188 devices, 2 property errors); the swing row does not catch it (vo2
-  275 mV against 204 mV on the good block at 10 pA, 24 clocks; the row's limit 350 mV).
+  294 mV against 217 mV on the good block at 1 nA and 2.5 nA, 24 clocks; the row's
+  figure, the larger of vo1's and vo2's, 0.294 V against 0.276 V; its limit 350 mV).
 
   The kit's R/C corners (issue 21).  The block has no resistor: only its MIMs move, one
   4.59 um unit 38.41 fF at ll/hl and 52.13 fF at hh/lh against 44.94 fF at tt (the kit's

@@ -226,9 +226,9 @@ See `vufemtoamp check` and the open issues for what is measured and what is not 
   bridged to vss, a via layer of vrefp removed, a resistor's body cut short, C_LPF at half
   its units, Ib2 opened in the LPF's deck, S2's well on vss in the modulator's netlist.
   Cint2 at two of its four plates in a copy of the incremental modulator's GDS fails LVS,
-  but not the swing row: vo2 swings 275 mV on its extraction against 204 mV on the good
-  block, under the row's 350 mV (the generator-drawn version of this fault read 396 mV
-  because it redrew the whole layout).
+  but not the swing row: on its extraction vo2 swings 294 mV against 217 mV on the good
+  block's (1 nA and 2.5 nA, 24 clocks), under the row's 350 mV (the generator-drawn
+  version of this fault read 396 mV because it redrew the whole layout).
 - The brief's statements (issue 37): `spec/brief_trace.toml` maps every sentence, command,
   call and table row of the brief to the tests that assert it, or to the open list where the
   tile is not built as the brief states it (`tests/test_brief_trace.py` holds that none is
