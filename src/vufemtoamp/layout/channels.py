@@ -38,7 +38,7 @@ HALF = LANE_W // 2
 STUB_W = {"met2": 200, "met4": 400}
 MIN_TRACK = 800       # met3 lane minimum length (m3.6 area 0.24 um2 at 0.38 um)
 ROW_GAP = 1300        # between item bounding boxes: nwell.2a 1.27 um, hvi, implants
-TOP_MARGIN = 1200     # above the top channel: pins, fault straps
+TOP_MARGIN = 1200     # above the top channel: the pins
 # met2 stubs of different nets closer than this (centre to centre) must not overlap
 # in y: a 0.2 um stub beside a 0.37 um via2 pad at m2.2 0.14 um, rounded up
 CONFLICT_DX = 430
@@ -101,7 +101,7 @@ class Item:
 
 @dataclass
 class Routed:
-    """What the router decided (for the caller's faults, pins and checks)."""
+    """What the router decided (for the caller's rings, pins and checks)."""
     item_dy: list[int]
     spine_x: dict[str, int]
     spine_y: dict[str, tuple[int, int]]
