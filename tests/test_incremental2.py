@@ -144,8 +144,8 @@ def test_swings_power_and_the_half_capacitor_model(conversions):
     """Both integrators' swings inside the row at every input 0..FS (transistor level);
     power under 1 uW; the behavioural loop with Cint2 at half its units doubles vo2's
     excursion over 256 clocks (the planted fault's mechanism; on the damaged layout's
-    extraction, 24 clocks at 1 nA and 2.5 nA, it grows 1.36x and stays under the row: LVS is what
-    catches that fault, test_signoff_guard_and_the_half_cint2_fault)."""
+    extraction, 24 clocks at 1 nA and 2.5 nA, it grows 1.36x and stays under the row: LVS
+    is what catches that fault, test_signoff_guard_and_the_half_cint2_fault)."""
     conv, _ = conversions
     vr = Bias().vrefp_v(BLK)
     figs = bench.swing_figures([c for c in conv if c.kcal is None], vr)
@@ -240,14 +240,19 @@ def _half_cint2_rows(clean: Path, out: Path) -> list:
     return rows + flow.netlist_rows(None, post, None, net) + flow.post_rows(None, post), post
 
 
+def _conversions(result) -> list:
+    """The conversions a BenchResult recorded in its data (lists back to tuples)."""
+    from vufemtoamp.blocks.incremental2.conversion import Conversion
+    return [Conversion(**{k: tuple(v) if isinstance(v, list) else v for k, v in c.items()})
+            for c in result.data["conversions"]]
+
+
 def _vo2_excursion_v(result) -> float:
     """vo2's largest distance from V(vrefp) over a result's in-range conversions (the
     swing row's figure is the larger of vo1's and vo2's: vo1 does not see Cint2)."""
-    from vufemtoamp.blocks.incremental2.conversion import Conversion
-    conv = [Conversion(**{k: tuple(v) if isinstance(v, list) else v for k, v in c.items()})
-            for c in result.data["conversions"]]
     vr = Bias().vrefp_v(BLK)
-    return max(max(abs(c.vo2_min_v - vr), abs(c.vo2_max_v - vr)) for c in bench.in_range(conv))
+    return max(max(abs(c.vo2_min_v - vr), abs(c.vo2_max_v - vr))
+               for c in bench.in_range(_conversions(result)))
 
 
 def test_signoff_guard_and_the_half_cint2_fault(signed):
@@ -286,9 +291,7 @@ def test_packet_growth_schematic(signed):
     """OTA1's lag on the schematic: packet 1 grows by < 0.4 % from 1 nA to 2.5 nA (the
     bow it implies at 0.97 FS after calibration at 1 nA stays under 0.5 %)."""
     _, pre, _, _ = signed
-    from vufemtoamp.blocks.incremental2.conversion import Conversion
-    conv = [Conversion(**{k: tuple(v) if isinstance(v, list) else v for k, v in c.items()})
-            for c in pre.data["conversions"]]
+    conv = _conversions(pre)
     g = bench.packet_growth(conv, BLK)
     assert 0 < g < 0.004, g
 
@@ -297,9 +300,7 @@ def test_packet_growth_schematic(signed):
 def test_packet_growth_extracted(signed):
     """The same on the C extraction (open: 0.7 % measured, the nonlinearity row 0.99 %)."""
     _, _, post, _ = signed
-    from vufemtoamp.blocks.incremental2.conversion import Conversion
-    conv = [Conversion(**{k: tuple(v) if isinstance(v, list) else v for k, v in c.items()})
-            for c in post.data["conversions"]]
+    conv = _conversions(post)
     g = bench.packet_growth(conv, BLK)
     assert g > 0, g                       # measured: the lag grows the packet
     assert g < 0.004, g

@@ -238,5 +238,6 @@ def inc2_swing() -> tuple[float, list[str]]:
                 "with the packets' and Cs2's transients (~x1.5): "
                 f"{1e3 * sw:.0f} mV; the Miller OTA keeps its output devices in saturation "
                 "to ~0.15 V from either rail: 0.35 V above V(vrefp) = 0.7 V",
-                f"Cint2 at half its units doubles this bound on vo2's excursion: {2e3 * v2 * 1.5:.0f} mV "
-                "(a bound: on the extraction at 1 nA and 2.5 nA, 24 clocks, vo2 grows 1.36x, under the row)"]
+                "Cint2 at half its units doubles this bound on vo2's excursion: "
+                f"{2e3 * v2 * 1.5:.0f} mV (a bound: on the extraction at 1 nA and 2.5 nA, "
+                "24 clocks, vo2 grows 1.36x, under the row)"]
