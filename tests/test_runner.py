@@ -110,3 +110,28 @@ def test_a_power_overflow_on_a_newton_step_is_an_error_only_when_nothing_recover
                       "Note: Dynamic gmin stepping completed\n").ok
     assert not res(err).ok and "out of range" in res(err).error
     assert not res(err + "Note: Transient op failed\n").ok
+
+
+def test_a_deck_that_does_not_run_at_its_jobs_temperature_fails(tmp_path):
+    """Issue 50: the floor deck without its `.temp` line ran at ngspice's default 27 C and
+    its "85 C" figure was the 27 C one.  The runner reads ngspice's own report of each
+    analysis ("Doing analysis at TEMP = ..."): a job whose deck ran at another temperature
+    is an error, on each side (the line missing, or a temperature other than the job's)."""
+    real = DECK.read_text()
+    assert real.count(".temp ${temp}") == 1
+    cases = {"kept": real, "dropped": real.replace(".temp ${temp}", ""),
+             "other": real.replace(".temp ${temp}", ".temp 84")}
+    dev = "\n".join(Mos("nfet_01v8_lvt", 1.0, 4.0).instance("M1", "d", "g", "s", "0"))
+    jobs = []
+    for name, text in cases.items():
+        vals = runner.common_values("tt", 85.0, runner.SimOptions()) | dict(
+            vd=0.6, vs=0.0, vg=-0.4, vgs=0.4, device=dev)
+        jobs.append(runner.Job(name, runner.render(text, **vals), "tt", 85.0))
+    res = {r.job.name: r for r in runner.run(jobs, tmp_path, progress=False)}
+    assert res["kept"].ok and "TEMP = 85.0" in res["kept"].log, res["kept"].error
+    for name, ran in (("dropped", "27"), ("other", "84")):
+        assert res[name].returncode == 0 and "idrain" in res[name].measures   # it did run
+        assert not res[name].ok, name
+        assert f"ran at {ran} C, not the job's 85 C" in res[name].error, res[name].error
+    with pytest.raises(RuntimeError, match="dropped: ran at 27 C"):
+        runner.run_checked([jobs[1]], tmp_path / "checked", progress=False)

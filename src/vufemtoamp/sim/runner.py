@@ -85,6 +85,9 @@ class SimResult:
     def error(self) -> str:
         if self.returncode != 0:
             return f"ngspice exit {self.returncode}"
+        wrong = temperature_error(self.job, self.log)
+        if wrong:
+            return wrong
         lines = self.log.splitlines()
         for pat in ("Error", "error:", "singular matrix", "Timestep too small",
                     "no such vector", "Could not find"):
@@ -106,6 +109,23 @@ class SimResult:
 
 
 _RECOVERABLE = re.compile(r"singular matrix|out of range for \^")
+
+# ngspice prints this line for every analysis it runs (op, dc, tran, ac, noise), with the
+# circuit temperature the devices were evaluated at
+_TEMP_RE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.M)
+
+
+def temperature_error(job: Job, log: str) -> str:
+    """Every analysis must run at the temperature its job stands for (issue 50: a floor
+    deck without its `.temp` line ran at ngspice's default 27 C, and its "85 C" figure
+    was the 27 C one to every digit).  Read from ngspice's own report of each analysis,
+    so a deck that drops, misspells or overrides `.temp` fails whatever it measures."""
+    ran = {float(t) for t in _TEMP_RE.findall(log)}
+    off = sorted(t for t in ran if abs(t - job.temp_c) > 1e-6)
+    if off:
+        return (f"ran at {', '.join(f'{t:g}' for t in off)} C, not the job's "
+                f"{job.temp_c:g} C (ngspice's 'Doing analysis at TEMP' lines)")
+    return ""
 
 
 def _op_recovered(after: list[str]) -> bool:

@@ -167,6 +167,12 @@ class Power:
     by_block_w: dict
     count: int
     cycles: int
+    # the second opinion (issue 50): VDD x I(VDD) of a DC operating point of the whole
+    # tile on ONE supply (op.sp: clock held low, the loop closed by a bench resistor),
+    # at the same corner and temperature -- another deck, another analysis, another
+    # supply arrangement.  The transient's average over six supplies adds the clocked
+    # part to it: 0.6 .. 2.0 % at the short form's six points (issue 50)
+    op_w: float = float("nan")
 
 
 def power_of(r: runner.SimResult, vdd_v: float, split: bool) -> tuple[float, dict]:
@@ -178,15 +184,22 @@ def power_of(r: runner.SimResult, vdd_v: float, split: bool) -> tuple[float, dic
 
 
 def run_power(tile: Tile, corners, temps, cycles: int, root: Path) -> list[Power]:
+    """The tile's power at every (corner, temperature): a transient of the split-supply
+    netlist (one source per block, Power.by_block_w), and its second opinion, an
+    operating point of the one-supply tile at the same point (Power.op_w)."""
     dut = Dut.schematic(tile, split=True)
+    one = Dut.schematic(tile)
     pts = [(c, t) for c in corners for t in temps]
     jobs = [tran_job(dut, tile.params, POWER_IIN_A, cycles, c, t, name=f"power_{c}_{t:g}C")
             for c, t in pts]
+    jobs += [op_job(one, tile.params, c, t, name=f"power_op_{c}_{t:g}C") for c, t in pts]
+    res = _run(jobs, root, "power")
     out = []
-    for r, (c, t) in zip(_run(jobs, root, "power"), pts):
+    for r, ro, (c, t) in zip(res, res[len(pts):], pts):
         tot, by = power_of(r, tile.params.vdd_v, True)
         conv = mb.conversion(_mod(tile), r, POWER_IIN_A, cycles)
-        out.append(Power(c, t, tot, by, conv.count, cycles))
+        out.append(Power(c, t, tot, by, conv.count, cycles,
+                         op_w=-tile.params.vdd_v * ro.measures["ivdd"]))
     return out
 
 
@@ -195,11 +208,16 @@ def _mod(tile: Tile):
 
 
 def power_table(pw: list[Power]) -> str:
-    hdr = f"{'corner':6} {'T/C':>5} {'total':>10}  " + "  ".join(f"{k:>10}" for k in SUPPLIES)
+    hdr = (f"{'corner':6} {'T/C':>5} {'total':>10}  " + "  ".join(f"{k:>10}" for k in SUPPLIES)
+           + f"  {'op, 1 supply':>12}")
     out = [hdr, "-" * len(hdr)]
     for p in pw:
         out.append(f"{p.corner:6} {p.temp_c:5g} {fmt_eng(p.total_w, 'W'):>10}  "
-                   + "  ".join(f"{fmt_eng(p.by_block_w[k], 'W'):>10}" for k in SUPPLIES))
+                   + "  ".join(f"{fmt_eng(p.by_block_w[k], 'W'):>10}" for k in SUPPLIES)
+                   + f"  {fmt_eng(p.op_w, 'W'):>12}")
+    out.append("total: the transient's average over the counted clocks (one source per block); "
+               "op: the second opinion, VDD x I(VDD) of the one-supply tile's operating point "
+               "(clock low)")
     return "\n".join(out)
 
 
@@ -590,12 +608,19 @@ def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchRes
     jobs += [tran_job(dut, p, POWER_IIN_A, cyc, c, t, name=f"line_{view}_{c}_{t:g}C",
                      skip=mb.SETTLE_CYCLES) for c, t in nl_more]
     ci = cint_of(netlist, tile) if post else None
-    with ThreadPoolExecutor(max_workers=2) as pool:     # the runner shares the cores
+    # the power's second opinion (issue 50): the one-supply operating point of this
+    # netlist at each power point (op.sp), as run_power's
+    pw_pts = [("tt", 27.0)] + ([RC_POST_POWER_POINT] if post else [])
+    op_jobs = [op_job(dut, p, c, t, name=f"power_op_{view}_{c}_{t:g}C") for c, t in pw_pts]
+    with ThreadPoolExecutor(max_workers=3) as pool:     # the runner shares the cores
         f_fs = (pool.submit(fullscale.run, tile, fs_pts, Path(out) / "fs", dut, view=view,
                             cint_of=ci) if fs_pts else None)
+        f_op = pool.submit(_run, op_jobs, Path(out) / "power_op", f"tile {view} op")
         rr, rt, *rest = pool.submit(_run, jobs, Path(out), f"tile {view}").result()
         rt_rc, rt_nl = rest[:len(rest) - len(nl_more)], rest[len(rest) - len(nl_more):]
         fs = f_fs.result() if f_fs else []
+        power_op = [dict(corner=c, temp_c=t, op_w=-p.vdd_v * r.measures["ivdd"])
+                    for (c, t), r in zip(pw_pts, f_op.result())]
     cint = ci("tt") if ci else _mod(tile).cint.c_f
     i_floor = floor_from_ramp(rr, cint, ramp_s)
     tot, _ = power_of(rt, p.vdd_v, False)
@@ -624,7 +649,7 @@ def post_layout(netlist: Path, view: str, out: Path, fs_points=None) -> BenchRes
                        dict(floor_a=i_floor, vo_ramp=dict(rr.measures), power_w=tot,
                             power_rc=dict(corner=RC_POST_POWER_POINT[0],
                                           temp_c=RC_POST_POWER_POINT[1], power_w=tot_rc)
-                            if post else None,
+                            if post else None, power_op=power_op,
                             count=conv.count, cycles=cyc, bits=conv.bits,
                             i_count_a=conv.i_count_a, full_scale=fullscale.as_data(fs),
                             nonlinearity=linearity.as_data(tl)))
