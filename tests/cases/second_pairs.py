@@ -67,3 +67,266 @@ def floor_op(records) -> dict:
         records = [dict(r, corner=k.split()[0], temp_c=float(k.split()[1]))
                    for k, r in records.items()]
     return {key(r["corner"], r["temp_c"]): float(r["i_net_a"]) for r in records}
+
+
+# --- area ------------------------------------------------------------------------------------
+
+def gds_area_mm2(gds, cell: str) -> float:
+    """The bounding box of `cell` in a GDS file, read by KLayout: the file the sign-off
+    wrote (what DRC and LVS ran on), not the generator's own record of what it drew."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    b = ly.cell(cell).dbbox()
+    return b.width() * b.height() / 1e6
+
+
+# --- LPF ---------------------------------------------------------------------------------------
+
+def lpf_key(corner, temp_c, note: str) -> tuple[str, float | None, str]:
+    """An LPF point: corner, temperature and the figure's note ("Ib 1 pA"): the bench
+    reports the cut-off and the DC gain at several Ib per corner and temperature."""
+    return str(corner), (None if temp_c is None else float(temp_c)), str(note)
+
+
+def lpf_figures(doc: dict, row: str, view: str = "pre") -> dict:
+    """(corner, temp, note) -> [values] of one row and view of results/lpf*.json."""
+    out: dict = {}
+    for f in doc["figures"]:
+        if f["row"] == row and f.get("view", "pre") == view:
+            out.setdefault(lpf_key(f["corner"], f["temp_c"], f.get("note", "")),
+                           []).append(float(f["value"]))
+    return out
+
+
+def lpf_second(doc: dict, field: str) -> dict:
+    """(corner, temp, "Ib <Ib>") -> data["rows"][field] of the LPF bench (bench lpf) or its
+    sign-off hook (lpf_post): the step deck's second transient, two small sines at the
+    theory's cut-off f1 and at f1/4 (blocks/lpf/step.sp, bench.small_sine).  A row
+    without the field is left out (the figure's pair is then NaN, which fails)."""
+    from vufemtoamp.units import fmt_eng
+    return {lpf_key(r["corner"], r["temp_c"], f"Ib {fmt_eng(r['ib_a'], 'A')}"): float(r[field])
+            for r in doc["data"]["rows"] if r.get(field) is not None}
+
+
+def lpf_pair(reported: dict, second: dict) -> list[tuple[str, float, float]]:
+    """As pair(), on LPF points (corner, temp, note)."""
+    out = []
+    for k, vals in sorted(reported.items(), key=lambda kv: (kv[0][0], kv[0][1] or 0, kv[0][2])):
+        for v in vals:
+            out.append((f"{label(k[:2])} {k[2]}".strip(), v, second.get(k, math.nan)))
+    return out
+
+
+def lpf_lowest_by_sine(doc: dict) -> dict:
+    """(corner, temp) -> the lowest tracking Ib by the bench's own rule (bench.lowest_tracking:
+    the lowest Ib of a sweep of >= 3 currents whose cut-off over theory is in 1 +/- 25 %,
+    every larger Ib in band too), applied to the two-sine cut-off (ratio_sine) instead of
+    the step fit's; a point whose largest Ib is already out of band is left out."""
+    from vufemtoamp.blocks.lpf.bench import lowest_tracking
+    groups: dict = {}
+    for r in doc["data"]["rows"]:
+        s = r.get("ratio_sine")
+        ok = s is not None and s == s
+        groups.setdefault(key(r["corner"], r["temp_c"]), []).append(
+            dict(r, ratio=s if ok else math.nan, fit_ok=ok))
+    out = {}
+    for k, rs in groups.items():
+        low = lowest_tracking(rs) if len(rs) >= 3 else math.nan
+        if low == low:
+            out[k] = low
+    return out
+
+
+# --- nonlinearity ------------------------------------------------------------------------------
+
+def hand_nonlinearity_pct(q0_c: float, slope_s: float, top_a: float, i_cal_a: float = 1e-9,
+                          i_low_a: float = 10e-12) -> float:
+    """The row's worst error by hand, from the transistor-level packet line alone: a packet
+    Q(I) = q0 + slope I read after a one-point calibration at i_cal reads I Q(i_cal)/Q(I),
+    off by Q(i_cal)/Q(I) - 1, which is largest at an end of the sweep (10 pA or its top).
+    No behavioural loop: no clocks, no quantisation, no OTA."""
+    def err(i):
+        return (q0_c + slope_s * i_cal_a) / (q0_c + slope_s * i) - 1
+    return 100 * max(abs(err(i_low_a)), abs(err(top_a)))
+
+
+def loop_line(params: dict) -> tuple[float, float]:
+    """(q0, slope) of a LoopParams record: the packet line the loop was given."""
+    return params["cref_f"] * params["vref_v"] + params["q_extra_c"], params["q_slope_s"]
+
+
+# --- the user's accuracy end to end ------------------------------------------------------------
+
+def hand_end_to_end_pct(row: dict, n_clocks: int = 1 << 17, fclk_hz: float = 100e3) -> float:
+    """The end-to-end row's worst error by hand from what its loop was given (the tile's
+    packet line, the tap as the meter reads it on iout and as iin receives it): the count
+    calibrated at the delivered tap reads I Q(tap)/Q(I); the user's gain takes the meter's
+    tap, so every reading is further off by meter/delivered.  A current at or above the
+    corner's full scale less one count reads OVER RANGE: infinite, as the row's own.
+    Closed form: no clocks, no quantisation (one count is 0.2 % of 10 pA, which the loop
+    carries and this does not)."""
+    fs = row["fs_a"]
+    q0 = row["q0_c"] if row["q0_c"] is not None else fs / fclk_hz
+    s = row["q_slope_s"] if row["q0_c"] is not None else 0.0
+    ical = row["tap_delivered_a"]
+    worst = 0.0
+    for i in row["currents_a"]:
+        if i >= fs * (n_clocks - 1) / n_clocks:
+            return math.inf
+        e = (1 + (q0 + s * ical) / (q0 + s * i) - 1) * row["tap_meter_a"] / ical - 1
+        worst = max(worst, abs(e))
+    return 100 * worst
+
+
+# --- extractor, splitter, Monte Carlo ----------------------------------------------------------
+
+def spread_over(points: list[dict], field: str, at) -> float:
+    """max/min of `field` over the records of `points` at exactly the points `at` (a set of
+    (corner, temp) keys); NaN when one of them is missing (nothing compared)."""
+    by = {key(p["corner"], p["temp_c"]): float(p[field]) for p in points
+          if p.get(field) is not None}
+    if not at or any(k not in by for k in at):
+        return math.nan
+    v = [by[k] for k in at]
+    return max(v) / min(v)
+
+
+def step_of(note: str) -> str:
+    """The step "I<w>/I<w+1>" a splitter_ratio figure's note names (its last word)."""
+    import re
+    m = re.search(r"I(\d+)/I(\d+)$", note)
+    if not m or int(m.group(2)) != int(m.group(1)) + 1:
+        raise ValueError(f"no step in note {note!r}")
+    return f"I{m.group(1)}/I{m.group(2)}"
+
+
+def step_figures(doc: dict, row: str = "splitter_ratio", view: str = "pre") -> dict:
+    """(corner, temp, step) -> [values] of the step-ratio figures in one results document."""
+    out: dict = {}
+    for f in doc["figures"]:
+        if f["row"] == row and f.get("view", "pre") == view:
+            out.setdefault(key(f["corner"], f["temp_c"]) + (step_of(f["note"]),), []).append(
+                float(f["value"]))
+    return out
+
+
+def tap_steps(iout_a) -> dict:
+    """step -> I(w)/I(w+1) of one list of tap currents (taps 0, 1, ...)."""
+    return {f"I{w}/I{w + 1}": iout_a[w] / iout_a[w + 1] for w in range(len(iout_a) - 1)}
+
+
+def tile_mc_step_means(tile_mc: dict) -> dict:
+    """step -> mean over the tile Monte Carlo's draws of I(w)/I(w+1), from the tap currents
+    each draw read on the iout pin (data["runs"][k]["iout_a"], deck blocks/tile/mc.sp)."""
+    per = [tap_steps(r["iout_a"]) for r in tile_mc["data"]["runs"]]
+    return {s: sum(p[s] for p in per) / len(per) for s in per[0]} if per else {}
+
+
+def splitter_nominal_steps(splitter: dict) -> dict:
+    """(corner, temp) -> {step: ratio} of the splitter bench's nominal taps (taps.sp, the
+    block alone, data["runs"][k]["iout_a"])."""
+    return {key(r["corner"], r["temp_c"]): tap_steps(r["iout_a"])
+            for r in splitter["data"]["runs"]}
+
+
+def deepest_step(steps: dict, step: str) -> float:
+    """steps[step], or the deepest step `steps` has when it stops short of `step` (the
+    short splitter bench reads taps 0..3; the tile Monte Carlo taps 0..5)."""
+    if step in steps:
+        return steps[step]
+    return steps[max(steps, key=lambda s: int(s.split("/")[0][1:]))] if steps else math.nan
+
+
+def mean_figures(doc: dict, row: str, view: str = "pre") -> dict:
+    """(corner, temp) -> [mean of the row's values there]: a Monte Carlo's draws as their
+    mean, the statistic an independent simulation can be compared with."""
+    return {k: [sum(v) / len(v)] for k, v in figures(doc, row, view).items()}
+
+
+def tile_mc_mirror_means(tile_mc: dict, side: str) -> dict:
+    """input current (A) -> mean over the tile Monte Carlo's draws of the mirror's gain
+    Iout/Iin (side "n" or "p"; data["runs"], deck blocks/tile/mc.sp)."""
+    runs = tile_mc["data"]["runs"]
+    out = "n_out_a" if side == "n" else "p_out_a"
+    cur = tile_mc["conditions"]["mirror_currents_a"]
+    return {float(i): sum(r[out][k] / r["mirror_in_a"][k] for r in runs) / len(runs)
+            for k, i in enumerate(cur)} if runs else {}
+
+
+def mirror_mc_means(mirror_mc: dict, side: str) -> dict:
+    """input current (A) -> mean gain over the mirror Monte Carlo's draws (the block alone,
+    deck blocks/mirror/sweep.sp; data["gains"][run][current][n, p], currents from its
+    stats)."""
+    g = mirror_mc["data"]["gains"]
+    s = 0 if side == "n" else 1
+    cur = [x["iin_a"] for x in mirror_mc["data"]["stats"] if x["mirror"] == side]
+    return {float(i): sum(run[k][s] for run in g) / len(g) for k, i in enumerate(cur)}
+
+
+def log_interp(gains: dict, i_a: float) -> float:
+    """gain at i_a: gains[i_a], else ln(gain) linear in ln(I) between the two currents
+    around it (NaN outside them)."""
+    if i_a in gains:
+        return gains[i_a]
+    lo = [i for i in gains if i < i_a]
+    hi = [i for i in gains if i > i_a]
+    if not lo or not hi:
+        return math.nan
+    a, b = max(lo), min(hi)
+    x = math.log(i_a / a) / math.log(b / a)
+    return math.exp((1 - x) * math.log(gains[a]) + x * math.log(gains[b]))
+
+
+def mirror_row_current(row: str) -> tuple[str, float]:
+    """("n" or "p", input current in A) of a row mirror_gain_<side>_<current>_mc."""
+    import re
+    m = re.fullmatch(r"mirror_gain_([np])_(\d+(?:\.\d+)?)([munpf]?)A_mc", row)
+    if not m:
+        raise ValueError(row)
+    scale = dict(m=1e-3, u=1e-6, n=1e-9, p=1e-12, f=1e-15)
+    return m.group(1), float(m.group(2)) * scale.get(m.group(3), 1.0)
+
+
+def floor_slope(records: list[dict], corner: str, temp_c: float, field: str) -> float:
+    """G = floor / Vos (A/V) of the nominal (no mismatch) floor op at (corner, temp): the
+    floor is the off conductance on iin times the OTA's offset Vos."""
+    for r in records:
+        if (r["corner"] == corner and float(r["temp_c"]) == float(temp_c)
+                and r.get("seed") is None):
+            return float(r[field]) / float(r["vos_v"])
+    return math.nan
+
+
+def worst_draw(vos_v, floor_a) -> tuple[float, float]:
+    """(Vos, floor) of the draw with the largest |floor| (the one the figure reports)."""
+    k = max(range(len(floor_a)), key=lambda j: abs(floor_a[j]))
+    return float(vos_v[k]), float(floor_a[k])
+
+
+# --- incremental2 ----------------------------------------------------------------------------
+
+def inc2_packet_balance(convs: list[dict], i_min_a: float = 1e-9,
+                        i_over_a: float = 3.5e-9) -> dict:
+    """Packet 1 x fclk of the incremental modulator by charge balance, by point: over each
+    corner's conversions (results data["conversions"]) from i_min_a (a 10 pA or 100 pA
+    run of 24 clocks holds 0 .. 1 packets) to below over-range, whole runs pooled,
+    sum(Iin (M-1) T + Cint1 (vo1[M-1] - vo1[0])) / sum(packets counted in clocks 0..M-2)
+    (bench.packet_growth's balance; Cint1 the drawn MIM at the corner, conversion.Caps).
+    Free of the behavioural fit: no least squares, no lag term, no chunks."""
+    from vufemtoamp.blocks.incremental2.block import Incremental2
+    from vufemtoamp.blocks.incremental2.conversion import Caps
+    blk = Incremental2()
+    T = 1 / blk.fclk_hz
+    q: dict = {}
+    for c in convs:
+        if c.get("kcal") is not None or not i_min_a <= c["iin_a"] < i_over_a:
+            continue
+        c1 = Caps.at(blk, c["corner"]).cint1_f
+        v = c["vo1_dec_v"]
+        n = sum(int(b) for b in c["bits1"][:-1])
+        charge = c["iin_a"] * (c["cycles"] - 1) * T + c1 * (v[-1] - v[0])
+        acc = q.setdefault(key(c["corner"], c["temp_c"]), [0.0, 0])
+        acc[0] += charge
+        acc[1] += n
+    return {k: qn / n * blk.fclk_hz for k, (qn, n) in q.items() if n > 0}

@@ -40,10 +40,12 @@ class Second:
     band: tuple[float, float] = (math.nan, math.nan)    # ratio: [lo, hi]
     below: float = math.nan       # bound: both sides under this (same unit as the figure)
     temps: tuple[float, ...] = () # only the figures at these temperatures (none: all)
+    corners: tuple[str, ...] = () # only the figures at these corners (none: all)
 
-    def holds(self, bench: str, row: str, temp_c) -> bool:
+    def holds(self, bench: str, row: str, temp_c, corner: str | None = None) -> bool:
         return (row == self.row and bench in self.results
-                and (not self.temps or (temp_c is not None and float(temp_c) in self.temps)))
+                and (not self.temps or (temp_c is not None and float(temp_c) in self.temps))
+                and (not self.corners or corner in self.corners))
 
 
 def load(path: Path = DATA) -> list[Second]:
@@ -53,18 +55,22 @@ def load(path: Path = DATA) -> list[Second]:
         e = dict(e)
         e["results"] = tuple(e["results"])
         e["temps"] = tuple(float(t) for t in e.get("temps", ()))
+        e["corners"] = tuple(e.get("corners", ()))
         if "band" in e:
             e["band"] = tuple(float(x) for x in e["band"])
         out.append(Second(**e))
     return out
 
 
-def entry(bench: str, row: str, temp_c=None, items: list[Second] | None = None) -> Second:
-    """The one entry that holds `row`'s figures in results/<bench>.json at `temp_c`."""
-    found = [e for e in (load() if items is None else items) if e.holds(bench, row, temp_c)]
+def entry(bench: str, row: str, temp_c=None, items: list[Second] | None = None,
+          corner: str | None = None) -> Second:
+    """The one entry that holds `row`'s figures in results/<bench>.json at `temp_c` (and
+    `corner`, where entries split the row by corner)."""
+    found = [e for e in (load() if items is None else items)
+             if e.holds(bench, row, temp_c, corner)]
     if len(found) != 1:
         raise KeyError(f"{len(found)} second-opinion entries for {row} in {bench} "
-                       f"at {temp_c} C")
+                       f"at {corner} {temp_c} C")
     return found[0]
 
 
@@ -90,13 +96,16 @@ def problems(e: Second) -> list[str]:
 def judge(e: Second, pairs: list[tuple[str, float, float]]) -> list[str]:
     """Each (point, reported, second) pair held to entry `e`: the failures, one line each
     (empty: they agree).  No pair at all is a failure: a second opinion that compared
-    nothing did not agree."""
+    nothing did not agree.  Both infinite and alike (a reading over range, which has no
+    bounded error, on both sides) agree; one infinite or NaN side does not."""
     if e.kind == "none":
         return [f"{e.row}: no second opinion"]
     if not pairs:
         return [f"{e.row} ({', '.join(e.results)}): no point to compare"]
     bad = []
     for point, rep, sec in pairs:
+        if math.isinf(rep) and rep == sec:
+            continue                   # both read over range (no bounded figure): agreed
         if not (math.isfinite(rep) and math.isfinite(sec)):
             bad.append(f"{e.row} {point}: reported {rep:.4g}, second {sec:.4g} (not a number)")
         elif e.kind == "ratio":

@@ -17,7 +17,7 @@ from ...units import fmt_eng
 from ..modulator.common import TRAN_OPTS
 from . import behavioural, hdl
 from .block import Incremental2
-from .conversion import Bias, Conversion, mim_scale, run_points, run_transients
+from .conversion import Bias, Conversion, mim_scale, run_points, run_transients, supply_ops
 
 I_CAL_A = 1e-9                 # one-point calibration (a splitter tap)
 I_POWER_A = 1e-9
@@ -260,6 +260,9 @@ def bench(corners=None, temps=None, short=False, iin=None, cycles=None) -> int:
             figs.append(Figure("inc2_power", 1.2 * c.ivdd_a, "W", c.corner, c.temp_c,
                                note=f"VDD x I(VDD) over a {fmt_eng(c.iin_a, 'A')} conversion, "
                                     "ibias source included"))
+    # the power's second opinion (issue 50): the block held static in reset (op.sp)
+    data["power_op"] = supply_ops(blk, [(c.iin_a, c.corner, c.temp_c) for c in conv
+                                        if abs(c.iin_a - I_POWER_A) < 1e-15], root / "op", bias)
 
     # the decimator's Verilog on every transient's bitstreams
     h = hdl_check([c for c in conv], blk.k_q, blk.k_frac_bits, root / "hdl")

@@ -166,3 +166,20 @@ def run_points(blk: Incremental2, pts: list[tuple], cycles: int, root: Path,
     jobs = [tran_job(blk, i, cycles, c, t, bias, netlist=netlist, kcal=k) for i, c, t, k in pts]
     res = runner.run_checked(jobs, root, label=label)
     return [conversion(blk, r, i, cycles, k) for r, (i, _, _, k) in zip(res, pts)]
+
+
+def supply_ops(blk: Incremental2, pts: list[tuple], root: Path, bias: Bias = Bias(),
+               netlist: str | None = None) -> list[dict]:
+    """VDD x I(VDD) of the block held static in reset (op.sp: rst and the clock high, the
+    comparators' latches set) at (iin, corner, temp) points: the static power,
+    inc2_power's second opinion (issue 50: no clock, against a conversion's average)."""
+    jobs = []
+    for i, c, t in pts:
+        vals = runner.common_values(c, t, TRAN_OPTS) | dict(
+            netlist=netlist or blk.spice(), cell=blk.cell, vdd=bias.vdd_v, vnsh=bias.vnsh_v,
+            vrefp=bias.vrefp_v(blk), ibias=bias.ibias_a, iin=i)
+        deck = runner.render(HERE / "op.sp", **{k: str(v) for k, v in vals.items()})
+        jobs.append(runner.Job(f"inc2_op_{i:.4g}A_{c}_{t:g}C", deck, c, t))
+    res = runner.run_checked(jobs, root, label="inc2 op")
+    return [dict(iin_a=i, corner=c, temp_c=t, op_w=-bias.vdd_v * r.measures["ivdd"])
+            for r, (i, c, t) in zip(res, pts)]

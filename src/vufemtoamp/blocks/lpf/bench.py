@@ -27,6 +27,11 @@ loop obeys tau = n_s*Ut*C/Ib with the silicon's C, it equals tt's ratio at every
 Large signal (data section): sine at 50 % and 90 % modulation, f = f3dB/2 (theory), output
 amplitude over the input's against the small-signal |H|, and THD (harmonics 2..5).
 
+Second opinion (issue 50): after the step, step.sp runs a second transient from the same
+op, Iin at Ib plus two small sines (f1 = the theory's cut-off, f1/4); small_sine reads the
+cut-off from their amplitude ratio and the DC gain from Io's mean (data rows: fc_sine_hz,
+ratio_sine, gain_sine), which tests/test_second_opinion_lpf.py holds the figures to.
+
 Faults are planted by tests/test_lpf.py on copies, not by a switch here: "Ib2 opened" is
 the rendered step deck with the ibc sink carrying Ib1 only (the DC gain runs away), the
 half-area C_LPF a copy of the block's netlist fed through `subckt` (the cut-off reads fast).
@@ -68,6 +73,10 @@ STEPS_PER_TAU = 200
 # the step fit's even time grid (fit_step): 2000 points over 6.5 tau, ~tau/300 apart
 FIT_POINTS = 2000
 N_S_NOMINAL = 1.05           # only to place the bench's time window (derive: 1.035..1.059)
+# the second opinion in step.sp (issue 50): two small sines (SINE2_M of Ib each), at the
+# theory's cut-off f1 and at f2 = f1/SINE2_LOW, for SINE2_PERIODS periods of f2 (the last
+# two analysed), SINE2_STEPS steps per period of f1
+SINE2_M, SINE2_LOW, SINE2_PERIODS, SINE2_STEPS = 0.1, 4, 3, 200
 PARALLEL = 2                 # the machine's rule: at most two ngspice jobs at once
 # the paper's measured points (Sec. 6): Ib inferred by the saw-tooth method, f3dB
 PAPER_POINTS = ((3.51e-15, 0.5), (6.25e-15, 0.7), (9.53e-15, 1.0), (77.8e-15, 3.5),
@@ -130,9 +139,11 @@ def _fragment(tag: str) -> str:
 
 
 def _vals(b: LogLpf, ib: float, temp_c: float, dotran: int = 1,
-          subckt: str | None = None, cell: str | None = None, merged: bool = False) -> dict:
+          subckt: str | None = None, cell: str | None = None, merged: bool = False,
+          two_sines: int = 1) -> dict:
     """Template values of step.sp (and probe.sp); merged: step.sp carries the probe too;
-    subckt/cell: a netlist other than b.spice() (an extraction, or a test's copy)."""
+    subckt/cell: a netlist other than b.spice() (an extraction, or a test's copy); two_sines:
+    the second opinion's two-sine transient after the step (with dotran only)."""
     # the window from the design C (c_lpf_f): parse() fits from the same t0
     tau = _tau_guess(ib, temp_c, b.c_lpf_f)
     t0 = 0.5 * tau
@@ -143,6 +154,11 @@ def _vals(b: LogLpf, ib: float, temp_c: float, dotran: int = 1,
              t0=f"{t0:.6g}", trise=f"{tau / 1000:.6g}", tstep=f"{tau / STEPS_PER_TAU:.6g}",
              tmax=f"{t0 + 7 * tau:.6g}", dotran=dotran, model=u.subckt, w=u.w, l=u.l,
              ad=j.ad_um2, pdj=j.pd_um)
+    fs = 1 / (2 * math.pi * tau)
+    v |= dict(dosine=int(bool(dotran and two_sines)), fsine1=f"{fs:.6g}",
+              fsine2=f"{fs / SINE2_LOW:.6g}", samp=f"{SINE2_M * ib:.6g}",
+              sstep=f"{1 / (fs * SINE2_STEPS):.6g}",
+              smax=f"{SINE2_PERIODS * SINE2_LOW / fs:.6g}")
     for tag in ("net", "op", "sweep"):
         v[f"probe_{tag}"] = (string.Template(_fragment(tag)).substitute(
             {k: str(x) for k, x in v.items()}) if merged else "")
@@ -198,6 +214,30 @@ def fit_step(t: np.ndarray, io: np.ndarray, t0: float, tau0: float) -> tuple[flo
     return float(p[2]), float(np.sqrt(np.mean(res ** 2)) / step)
 
 
+def small_sine(t: np.ndarray, io: np.ndarray, f1: float, f2: float, ib: float) -> dict:
+    """The second opinion's two sines (step.sp, dosine): Io over the last two periods of
+    f2 on an even grid, projected on sin and cos of each input tone.  A first-order low
+    pass's |H(f2)|^2/|H(f1)|^2 = (1 + (f1/fc)^2)/(1 + (f2/fc)^2) gives its cut-off from
+    the amplitudes alone (no DC gain in it); each tone's phase is kept (an output that is
+    not in phase with its input at f2, e.g. inverted, makes the cut-off nan); the mean of
+    Io over Ib is the DC gain."""
+    g = np.linspace(t[-1] - 2 / f2, t[-1], 4096, endpoint=False)
+    y = np.interp(g, t, io)
+    tone = {}
+    for k, f in ((1, f1), (2, f2)):
+        w = 2 * math.pi * f * g
+        b, c = 2 * np.mean(y * np.sin(w)), 2 * np.mean(y * np.cos(w))
+        tone[k] = (math.hypot(b, c) / (SINE2_M * ib), math.degrees(math.atan2(c, b)))
+    (h1, p1), (h2, p2) = tone[1], tone[2]
+    r2 = (h1 / h2) ** 2
+    lag_ok = -90 < p1 < 0 and -90 < p2 < 0
+    fc = (math.sqrt((r2 * f1 ** 2 - f2 ** 2) / (1 - r2))
+          if lag_ok and (f2 / f1) ** 2 < r2 < 1 else float("nan"))
+    return {"fsine1_hz": f1, "fsine2_hz": f2, "h1_sine": h1, "h2_sine": h2,
+            "phase1_deg": p1, "phase2_deg": p2, "fc_sine_hz": fc,
+            "gain_sine": float(np.mean(y)) / ib}
+
+
 def parse(r: runner.SimResult, p: runner.SimResult | None, ib: float, c_f: float,
           dotran: int = 1) -> dict:
     """One step run r and its probe p (None: the DC gain alone, nothing held)."""
@@ -222,6 +262,10 @@ def parse(r: runner.SimResult, p: runner.SimResult | None, ib: float, c_f: float
                 "fc_theory_hz": ib / (2 * math.pi * ns * ut * c_f),
                 "fit_ok": bool(rms < 0.05 and fc == fc)}
         row["ratio"] = fc / row["fc_theory_hz"] if row["fit_ok"] else float("nan")
+        if "fsine1" in m:         # the second opinion: the sines' cut-off over the theory
+            d = r.wrdata("sine.txt")
+            row |= small_sine(d[:, 0], d[:, 1], m["fsine1"], m["fsine2"], ib)
+            row["ratio_sine"] = row["fc_sine_hz"] / row["fc_theory_hz"]
         k = max(1, len(t) // 300)
         row["wave"] = [t[::k].tolist(), io[::k].tolist()]
     return row
@@ -541,7 +585,7 @@ MC_IB_A = 1e-12
 
 
 def mc_rows(b: LogLpf, runs: int, seed: int, workdir: Path) -> list[dict]:
-    v = _vals(b, MC_IB_A, 27.0)
+    v = _vals(b, MC_IB_A, 27.0, two_sines=0)
     js = runner.mc_jobs("lpf_i0", DECK, runs, seed, **v)
     # the theory's n_s from the nominal device (tt, 27 C); mismatch moves the loop
     js += runner.grid_jobs("lpf_p", PROBE, ["tt"], [27.0], **v)

@@ -126,6 +126,48 @@ tested (a scratch survey ran the modulator's 1 nA post conversion and the second
 modulator's 10 pA one in 5 orders each, the tile's post ramp and the modulator's post
 ramps at 85 C in 9 each: all ran, the figures within their last printed digit or two).
 
+Every analysis runs at the temperature its job names: the runner reads ngspice's own
+"Doing analysis at TEMP = ..." line of every analysis and refuses a run at any other
+(issue 50: the floor deck without its `.temp` line ran at ngspice's default 27 C, and
+its "85 C" floor was the 27 C one to every digit; `tests/test_runner.py`).
+
+## Second opinions
+
+Every figure a bench reports (every row of every results file make tile writes) is held
+against an independent simulation or method (issue 50): `spec/second_opinion.toml` names,
+for each results file and row, what the second opinion is, how close the two must agree
+and why (the ratios measured), and the test that pairs them point by point
+(`tests/test_second_opinion*.py`, on make tile's own run: no simulation of their own).
+A band is narrower than 2x, so half or twice a figure fails; `tests/test_second_opinion.py`
+fails any figure a bench starts writing without an entry.  Examples: the tile's power
+(a transient's average over six supplies) against the one-supply tile's operating point
+(1.005 .. 1.019 pre, 1.04 on the extraction, which adds its wiring's C V f); the
+modulator's floor op against its input-open ramp at 85 C (within 6 %); the full scale
+against the hand packet (within 2.1 %); the nonlinearity and end-to-end rows (the
+behavioural loop) against the same measured packet line read in closed form; the areas
+against the bounding box of the GDS the sign-off checked, read by KLayout.  The
+handed-over case c-second-opinion (a halved power, a floor deck without `.temp`) runs its
+patches on copies (`tests/test_second_opinion_case.py`).
+
+What they do not hold:
+- Below a method's resolution there is no ratio: the floor at 27 C (under 1 aA; a 20 ms
+  ramp resolves about 2 aA, the tile's ramp 10 aA) is held only under a bound (5 aA, 20 aA),
+  which catches a wrong decade, not a factor of 2.
+- Some bands are wide where the second opinion is a mean of few Monte Carlo draws
+  (the splitter's steps +/-12 %, the calibration path's gain at tt 27 C +/-15 %): they catch
+  a factor of 2, not a 10 % error.  A figure that is 1 within 0.3 % (the calibration
+  path's gain) cannot tell delivered/meter from meter/delivered.
+- A swapped corner stays inside where the corners differ by less than the band (the
+  splitter's steps, the FET corners' full scale at one temperature); each entry's `why`
+  says which.
+- Figures with no second opinion yet are entries of kind `none`, listed in the open list
+  (`second_opinions`), not hidden.
+
+pytest's `approx` adds an absolute tolerance of 1e-12 unless told otherwise, which made
+every rel-only comparison of femtoamps, femtofarads or femtocoulombs pass (the floor op
+against its ramp passed at 1.08e-19 A against 1.37e-16 A): `tests/conftest.py` turns it
+off for the suite.
+
 The packet is measured per conversion by charge balance (issue 32): (Iin N T + Cint
 (V(iin) - V(vo)) at the window's two ends) / count, with V read at the end of phi1 (every
 counted packet's switch has opened and split its channel charge), after SETTLE_CYCLES (6)
