@@ -96,14 +96,21 @@ def test_every_reported_figure_has_one_second_opinion(made):
     """Every figure make tile writes into results/ -- each (results file, row, temperature)
     -- is held by exactly one entry: a bench that starts reporting a figure without a
     second opinion fails here."""
-    missing, twice = [], []
+    missing, twice, used = [], [], set()
     for d in results.load_all(made.build / "results"):
         for f in d.get("figures", []):
-            n = sum(e.holds(d["bench"], f["row"], f.get("temp_c"), f["corner"]) for e in ITEMS)
+            hit = [k for k, e in enumerate(ITEMS)
+                   if e.holds(d["bench"], f["row"], f.get("temp_c"), f["corner"])]
+            used.update(hit)
             where = f"{d['bench']}: {f['row']} {f.get('view', 'pre')} {f['corner']} {f.get('temp_c')}"
-            (missing if n == 0 else twice if n > 1 else []).append(where)
+            (missing if not hit else twice if len(hit) > 1 else []).append(where)
     assert not missing, sorted(set(missing))
     assert not twice, sorted(set(twice))
+    # and no entry holds nothing (a row renamed, a results file gone): the summaries'
+    # entries (rows "mc_summary:...") hold numbers of the datasheet, not figures
+    dead = [f"{e.row} {e.results} {e.corners} {e.temps}" for k, e in enumerate(ITEMS)
+            if k not in used and e.kind != "none" and not e.row.startswith("mc_summary:")]
+    assert not dead, dead
 
 
 def test_the_open_list_names_every_figure_without_a_second_opinion():

@@ -330,3 +330,87 @@ def inc2_packet_balance(convs: list[dict], i_min_a: float = 1e-9,
         acc[0] += charge
         acc[1] += n
     return {k: qn / n * blk.fclk_hz for k, (qn, n) in q.items() if n > 0}
+
+
+# --- Monte Carlo summaries ---
+# The datasheet's Monte Carlo lines (each block's Entry.mc_summary on its <name>_mc result)
+# print means, sigmas, yields and worst values; these pair them with a nominal bench, a
+# hand Pelgrom figure or another deck (tests/test_second_opinion_mc.py).
+
+def at_point(records: list[dict], field: str, corner: str = "tt", temp_c: float = 27.0) -> float:
+    """records[k][field] of the one record at (corner, temp) (a bench's nominal points, no
+    mismatch: a record with a seed is a draw and is skipped); NaN when there is none."""
+    v = [float(r[field]) for r in records if r.get("corner") == corner
+         and r.get("temp_c") is not None and float(r["temp_c"]) == float(temp_c)
+         and r.get("seed") is None and r.get(field) is not None]
+    return v[0] if len(v) == 1 else math.nan
+
+
+def rel_sigma(values) -> float:
+    """Sample standard deviation (ddof 1) over the mean."""
+    v = [float(x) for x in values]
+    if len(v) < 2:
+        return math.nan
+    m = sum(v) / len(v)
+    return math.sqrt(sum((x - m) ** 2 for x in v) / (len(v) - 1)) / m
+
+
+def lognormal_mass(nominal: float, sigma_ln: float, lo: float | None, hi: float | None) -> float:
+    """The share of a log-normal quantity (ln x ~ N(ln nominal, sigma_ln^2)) inside
+    [lo, hi] (None: open on that side): the yield a hand sigma about a nominal predicts."""
+    def cdf(x):
+        if x is None:
+            return None
+        return 0.5 * (1 + math.erf(math.log(x / nominal) / (sigma_ln * math.sqrt(2))))
+    up = 1.0 if hi is None else cdf(hi)
+    down = 0.0 if lo is None else cdf(lo)
+    return up - down
+
+
+def splitter_hand_sigma() -> float:
+    """The step ratio's sigma by hand (blocks/splitter/derive.splitter_ratio: the kit's
+    sw_mm_vth0 on the 1/4 unit, weak inversion, n = 1.3, one unit against nine), as the
+    analysis prints it ("step ratio sigma = 8.6 %"); NaN when its text no longer says it."""
+    import re
+    from vufemtoamp.blocks.splitter import derive
+    for line in derive.splitter_ratio()[1]:
+        m = re.search(r"step ratio sigma = ([\d.]+) %", line)
+        if m:
+            return float(m.group(1)) / 100
+    return math.nan
+
+
+def mirror_nominal_gains(mirror: dict, side: str, corner: str = "tt",
+                         temp_c: float = 27.0) -> dict:
+    """input current (A) -> nominal gain Iout/Iin of the mirror bench (sweep.sp, no
+    mismatch, output at vout) at (corner, temp), from data["curves"]."""
+    for c in mirror["data"]["curves"]:
+        if c["corner"] == corner and float(c["temp_c"]) == float(temp_c):
+            out = c[f"{side}_out_a"]
+            return {float(i): float(o) / float(i) for i, o in zip(c["iin_a"], out) if i > 0}
+    return {}
+
+
+def near_gain(gains: dict, i_a: float, rel: float = 1e-3) -> float:
+    """gains at i_a: the swept point within `rel` of it (a sweep's currents come back from
+    ngspice's measures, not exactly the decade), else log_interp between its neighbours."""
+    for i, g in gains.items():
+        if abs(i / i_a - 1) <= rel:
+            return g
+    return log_interp(gains, i_a)
+
+
+def floor_draw_pairs(label: str, vos_v, floor_a, g_nom: float, printed: dict) -> list:
+    """Each printed floor statistic (name -> value) against G x Vos of the draw the
+    statistic picks (G the nominal floor/Vos slope): "worst |floor|" the draw with the
+    largest |floor| (against |G x Vos|), "floor min" the most negative, "floor max" the
+    most positive (signed).  The draws' floors only choose the draw; the second is its
+    offset times the nominal slope, so a min printed for the max is held to the max's."""
+    picks = {"worst |floor|": abs, "floor min": lambda f: -f, "floor max": lambda f: f}
+    out = []
+    for name, val in printed.items():
+        k = max(range(len(floor_a)), key=lambda j: picks[name](floor_a[j]))
+        v = float(vos_v[k])
+        sec = abs(g_nom * v) if name == "worst |floor|" else g_nom * v
+        out.append((f"{label} {name}, Vos {1e3 * v:+.3f} mV", float(val), sec))
+    return out

@@ -145,7 +145,11 @@ fails any figure a bench starts writing without an entry.  Examples: the tile's 
 modulator's floor op against its input-open ramp at 85 C (within 6 %); the full scale
 against the hand packet (within 2.1 %); the nonlinearity and end-to-end rows (the
 behavioural loop) against the same measured packet line read in closed form; the areas
-against the bounding box of the GDS the sign-off checked, read by KLayout.  The
+against the bounding box of the GDS the sign-off checked, read by KLayout; the LPF's
+cut-off and DC gain against a two-sine transient after the step (`blocks/lpf/step.sp`);
+the numbers of the datasheet's Monte Carlo lines (`mc_summary:*` entries) -- a mean
+against the block's nominal figure, a sigma of 40 draws against the hand Pelgrom
+estimate.  The
 handed-over case c-second-opinion (a halved power, a floor deck without `.temp`) runs its
 patches on copies (`tests/test_second_opinion_case.py`).
 
@@ -161,7 +165,10 @@ What they do not hold:
   splitter's steps, the FET corners' full scale at one temperature); each entry's `why`
   says which.
 - Figures with no second opinion yet are entries of kind `none`, listed in the open list
-  (`second_opinions`), not hidden.
+  (`second_opinions`), not hidden: the calibration path's gain away from tt 27 C, the
+  end-to-end error at hh 85 C, the incremental modulator's clocks M and nonlinearity (the
+  behavioural loop alone runs that procedure), and the Monte Carlo sigmas of 4 or 10 draws
+  (uncertain by 41 % or 24 % themselves).
 
 pytest's `approx` adds an absolute tolerance of 1e-12 unless told otherwise, which made
 every rel-only comparison of femtoamps, femtofarads or femtocoulombs pass (the floor op

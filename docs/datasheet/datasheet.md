@@ -57,7 +57,7 @@ The project's one list (spec/open.toml; CI prints it last, `make release` refuse
 - **Brief, Layout: "The integrator node is enclosed by a guard ring held at the shift voltage". The tile's ring around iin (an n+ tap ring in a closed nwell ring, layout.guard's checks prove it present) is held at vrefp = Vnsh + Vref, not at a shift generator's output (Vnsh or Vpsh)**, limit the guard ring around iin on vnsh or vpsh, at every tile parameter set: measured by `pytest tests/test_brief_build.py -k guard_ring`, held by `tests/test_brief_build.py::test_the_integrator_guard_ring_is_held_at_the_shift_voltage`
 - **Brief's table: "Nonlinearity after one-point calibration, 10 pA to 3 nA". The row's sweep stops at 2.9 nA, or at 97 % of the corner's own full scale where that is lower (since 586d3ee, after the first milestone): above the full scale the count saturates, and the tile's full scale is below 3 nA at tt**, limit <= 0.5 % of reading at every point from 10 pA to 3 nA: measured by `vufemtoamp bench tile --short; vufemtoamp signoff tile --short`, held by `tests/test_make_tile.py::test_nonlinearity_is_held_from_10pa_to_3na`
 - **Brief, Faults: "Vnsh shorted to ground in the layout: the floor rises past its limit, and LVS fails." LVS fails (tests/test_tile_faults.py); the floor does not rise: since issue 17 every junction and channel on iin has its other side at vrefp, so the guarded input does not see vnsh**, limit with vnsh shorted to vss in the tile's layout, the floor on its C extraction > 100 fA (row leakage_floor), tt 27 C: measured by `pytest tests/test_tile_faults.py -k vnsh_short`, held by `tests/test_tile_faults.py::test_vnsh_short_in_layout_raises_the_floor_past_its_row`
-- **Every reported figure compared with an independent simulation or method, tightly enough to catch a factor of 2 (issue 50; spec/second_opinion.toml). The figures with no second opinion yet (entries of kind none): the calibration path's gain away from tt 27 C (tile_cal_path: tt -20/85 C and every other corner; the whole-tile transient through the path runs at tt 27 C only); the end-to-end error at hh 85 C (reported, not held: no packet line there, the figure is its counts' quantisation); the incremental modulator's conversion clocks M and nonlinearity at M = 1024 (incremental2, incremental2_post: the behavioural loop alone runs the procedure; one power-of-two step of M is itself a factor of 2)**, limit no entry of kind none in spec/second_opinion.toml: measured by `pytest tests/test_second_opinion.py tests/test_second_opinion_blocks.py tests/test_second_opinion_lpf.py tests/test_second_opinion_inc2.py`, held by `tests/test_second_opinion.py::test_no_figure_is_without_a_second_opinion`
+- **Every reported figure compared with an independent simulation or method, tightly enough to catch a factor of 2 (issue 50; spec/second_opinion.toml). The figures with no second opinion yet (entries of kind none): the calibration path's gain away from tt 27 C (tile_cal_path: tt -20/85 C and every other corner; the whole-tile transient through the path runs at tt 27 C only); the end-to-end error at hh 85 C (reported, not held: no packet line there, the figure is its counts' quantisation); the incremental modulator's conversion clocks M and nonlinearity at M = 1024 (incremental2, incremental2_post: the behavioural loop alone runs the procedure; one power-of-two step of M is itself a factor of 2); the datasheet's Monte Carlo lines: Vref's sigma (mc_summary:vref_sigma, shift_mc and tile_mc; no hand figure), the OTA offset's sigma (mc_summary:vos_sigma, modulator_mc), the LPF's sigmas of 4 draws (mc_summary:gain_sigma, mc_summary:ratio_sigma), the incremental modulator's count of draws over 0.5 % (mc_summary:over_limit), the tile's sigmas of 10 draws and the path's yield (mc_summary:step_sigma, mc_summary:cal_path_gain_sigma, mc_summary:cal_path_gain_yield, mc_summary:mirror_sigma) and its floor sentence's Vos (mc_summary:floor_vos): a sigma of 4 or 10 draws is itself uncertain by 41 % or 24 %, no band under 2x holds it**, limit no entry of kind none in spec/second_opinion.toml: measured by `pytest tests/test_second_opinion.py tests/test_second_opinion_blocks.py tests/test_second_opinion_lpf.py tests/test_second_opinion_inc2.py tests/test_second_opinion_mc.py`, held by `tests/test_second_opinion.py::test_no_figure_is_without_a_second_opinion`
 
 ### Limits revised at the first milestone
 
