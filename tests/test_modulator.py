@@ -267,7 +267,11 @@ def test_rc_corners_packet_and_nonlinearity(tmp_path):
         cc = [x for x in conv if x.corner == c]
         assert all(not x.over_range and x.count >= 3 for x in cc), cc
         p[c] = mb.loop_params(MOD, cc)
-        assert p[c].cint_f == pytest.approx(MOD.cint.c_at(c)) and p[c].cref_f == pytest.approx(MOD.cref.c_at(c))
+        # the loop's Cint is the idle clocks' (the conversions' own), the drawn MIM at the
+        # corner within 0.02 % (179.764 against 179.741 fF at tt; pytest's hidden 1e-12
+        # absolute tolerance had passed any two capacitances, issue 50); Cref is the drawn
+        assert p[c].cint_f == pytest.approx(MOD.cint.c_at(c), rel=1e-3)
+        assert p[c].cref_f == pytest.approx(MOD.cref.c_at(c), rel=1e-9)
         for a in mb.model_agreement(p[c], cc):
             assert abs(a["count_model"] - a["count_tran"]) <= 1 and not a["over_model"], (c, a)
         nl = mb.nonlinearity(p[c], short=True)

@@ -47,9 +47,19 @@ def test_default_writes_every_view(default):
     assert "MACRO vfa_tile" in lef and "SIZE" in lef
     assert "PIN iin" in lef and "USE ANALOG" in lef and "USE POWER" in lef
     model = json.loads((default / "tile_model.json").read_text())
-    assert model["cint_f"] == pytest.approx(200e-15, rel=0.02)
-    assert model["cref_f"] == pytest.approx(100e-15, rel=0.02)
-    assert model["full_scale_a"] == pytest.approx(3e-9)
+    # no sign-off here: the model carries the schematic's MIM units (the drawn ones), not
+    # the options' 200f / 100f.  Cref is drawn at cref_f less p's wiring (2 units, 89.9
+    # fF), Cint at the nearest whole number of those units (4: 179.7 fF against the 200f
+    # asked, 10 % under).  This test held them to 200 / 100 fF within 2 %, which was never
+    # true: pytest.approx's hidden 1e-12 absolute tolerance passed it (issue 50).
+    from vufemtoamp.blocks.tile.block import Tile
+    mod = Tile(TileParams()).blocks()["modulator"]
+    unit = mod.cref.c_f / mod.cref.m
+    assert model["cint_f"] == pytest.approx(mod.cint.c_f, rel=1e-9)
+    assert model["cref_f"] == pytest.approx(mod.cref.c_f, rel=1e-9)
+    assert abs(model["cint_f"] - 200e-15) <= unit / 2 and mod.cint.m == 4
+    assert model["cref_f"] == pytest.approx(100e-15 - mod.cref_wiring_f, rel=0.03)
+    assert model["full_scale_a"] == pytest.approx(3e-9)       # the design value, Cref Vref fclk
     assert set(model["sources"]) >= {"cint_f", "cref_f", "i_floor_a"}
     sheet = (default / "datasheet.md").read_text()
     for part in ("### Pinout", "| iin |", "### Area by block", "### Calibration",
