@@ -39,15 +39,6 @@ def doc(made, bench: str) -> dict:
     return made.result(bench)
 
 
-def judged(made, bench: str, row: str, pairs, temp_c=None, corner=None) -> list:
-    """Judge `pairs` against the entry for (bench, row, temp, corner); the pairs, printed."""
-    e = so.entry(bench, row, temp_c, ITEMS, corner)
-    bad = so.judge(e, pairs)
-    print("\n".join(f"{bench} {row} {p}: {r:.4g} / {s:.4g} = {r / s if s else math.inf:.4g}"
-                    for p, r, s in pairs))
-    return bad
-
-
 # --- the data and the one comparison ------------------------------------------------------
 
 def test_entries_are_sound_and_name_existing_tests():
@@ -139,10 +130,10 @@ def test_power_against_the_one_supply_operating_point(made):
     operating point at the same corner and temperature (op.sp)."""
     bad = []
     pw = doc(made, "tile_power")
-    bad += judged(made, "tile_power", "power",
+    bad += sp.judged("tile_power", "power",
                   sp.pair(sp.figures(pw, "power"), sp.power_second(pw["data"]["power"])))
     post = doc(made, "tile_post")
-    bad += judged(made, "tile_post", "power",
+    bad += sp.judged("tile_post", "power",
                   sp.pair(sp.figures(post, "power", "post"),
                           sp.power_second(post["data"]["power_op"])))
     assert not bad, bad
@@ -180,7 +171,7 @@ def test_modulator_floor_against_the_other_method(made, bench, view, ops):
             if row == "leakage_floor_85c" and temp == 27.0:
                 assert not pairs
                 continue
-            bad += judged(made, bench, row, pairs, temp)
+            bad += sp.judged(bench, row, pairs, temp)
     assert not bad, bad
 
 
@@ -202,7 +193,7 @@ def test_full_scale_against_the_hand_packet(made, tmp_path, monkeypatch):
     ext = made.build / "signoff" / "tile" / "extract_c" / f"{tile.cell}.c.bench.spice"
     bad = []
     pre = sp.figures(doc(made, "tile_full_scale"), "full_scale")
-    bad += judged(made, "tile_full_scale", "full_scale",
+    bad += sp.judged("tile_full_scale", "full_scale",
                   sp.pair(pre, {k: derive.full_scale_at(*k) for k in pre}))
     post = sp.figures(doc(made, "tile_post"), "full_scale", "post")
 
@@ -211,7 +202,7 @@ def test_full_scale_against_the_hand_packet(made, tmp_path, monkeypatch):
         wiring = x["c_p_fixed_f"] + x["c_p_vo_f"] + x["c_p_other_f"] + \
             x["cref_mim_f"] - x["cref_drawn_f"]
         return derive.full_scale_at(*k) + wiring * mod.vref_v * mod.fclk_hz
-    bad += judged(made, "tile_post", "full_scale", sp.pair(post, {k: hand_post(k) for k in post}))
+    bad += sp.judged("tile_post", "full_scale", sp.pair(post, {k: hand_post(k) for k in post}))
     assert not bad, bad
 
 
@@ -224,7 +215,7 @@ def test_tile_area_against_the_signed_off_gds(made):
     cell = Tile().cell
     gds = made.build / "signoff" / "tile" / f"{cell}_nofill.gds"
     area = sp.figures(doc(made, "tile_post"), "area", "post")
-    assert not judged(made, "tile_post", "area",
+    assert not sp.judged("tile_post", "area",
                       sp.pair(area, {k: sp.gds_area_mm2(gds, cell) for k in area}))
 
 
@@ -247,7 +238,7 @@ def test_cal_path_gain_against_a_transient_and_the_monte_carlo_tap(made):
     k = sp.key("tt", 27.0)
     figs = {kk: v for kk, v in sp.figures(cp, "cal_path_gain").items() if kk == k}
     assert figs, cp["figures"][:3]
-    assert not judged(made, "tile_cal_path", "cal_path_gain",
+    assert not sp.judged("tile_cal_path", "cal_path_gain",
                       sp.pair(figs, {k: cal["i_residue_a"] / tap_mc}), 27.0, "tt")
 
 
@@ -269,20 +260,20 @@ def test_nonlinearity_against_the_hand_packet_line(made):
             hand[sp.key(r["corner"], r["temp_c"])] = sp.hand_nonlinearity_pct(
                 q1 - slope * i1, slope, r["top_a"])
         view = "post" if bench == "tile_post" else "pre"
-        bad += judged(made, bench, "nonlinearity",
+        bad += sp.judged(bench, "nonlinearity",
                       sp.pair(sp.figures(d, "nonlinearity", view), hand))
     m = doc(made, "modulator")
     hand = {}
     for k, rec in m["data"]["nonlinearity"].items():
         c, t = k.split()[:2]
         hand[sp.key(c, t)] = sp.hand_nonlinearity_pct(*sp.loop_line(rec["params"]), rec["i"][-1])
-    bad += judged(made, "modulator", "modulator_nonlinearity",
+    bad += sp.judged("modulator", "modulator_nonlinearity",
                   sp.pair(sp.figures(m, "modulator_nonlinearity"), hand))
     mp = doc(made, "modulator_post")
     recs = {"tt": mp["data"]["model"], **mp["data"].get("model_rc", {})}
     hand = {sp.key(c, 27.0): sp.hand_nonlinearity_pct(*sp.loop_line(r["params"]), r["i"][-1])
             for c, r in recs.items()}
-    bad += judged(made, "modulator_post", "modulator_nonlinearity",
+    bad += sp.judged("modulator_post", "modulator_nonlinearity",
                   sp.pair(sp.figures(mp, "modulator_nonlinearity", "post"), hand))
     assert not bad, bad
 
@@ -303,7 +294,7 @@ def test_modulator_full_scale_against_the_hand_packet(made, tmp_path, monkeypatc
     bad = []
     m = doc(made, "modulator")
     pre = sp.figures(m, "modulator_full_scale")
-    bad += judged(made, "modulator", "modulator_full_scale",
+    bad += sp.judged("modulator", "modulator_full_scale",
                   sp.pair(pre, {k: derive.full_scale_at(*k) for k in pre}))
     mp = doc(made, "modulator_post")
     net = Path(mp["data"]["netlist"])
@@ -314,7 +305,7 @@ def test_modulator_full_scale_against_the_hand_packet(made, tmp_path, monkeypatc
             x["cref_mim_f"] - x["cref_drawn_f"]
         return derive.full_scale_at(*k) + wiring * mod.vref_v * mod.fclk_hz
     post = sp.figures(mp, "modulator_full_scale", "post")
-    bad += judged(made, "modulator_post", "modulator_full_scale",
+    bad += sp.judged("modulator_post", "modulator_full_scale",
                   sp.pair(post, {k: hand_post(k) for k in post}))
     assert not bad, bad
 
@@ -330,7 +321,7 @@ def test_tile_floor_ramp_under_the_bound_with_the_per_device_op(made):
     ops = {sp.key(r["corner"], r["temp_c"]): r["total_a"]
            for r in doc(made, "tile_cal_path")["data"]["floor_devices"]}
     figs = sp.figures(post, "leakage_floor", "post")
-    assert not judged(made, "tile_post", "leakage_floor", sp.pair(figs, ops), 27.0)
+    assert not sp.judged("tile_post", "leakage_floor", sp.pair(figs, ops), 27.0)
 
 
 # --- the user's accuracy end to end --------------------------------------------------------------
@@ -349,7 +340,7 @@ def test_end_to_end_error_against_the_hand_reading(made):
         if e.kind == "none":
             none.append(k)          # the open list's (second_opinions)
             continue
-        bad += judged(made, "tile_accuracy", "end_to_end_error", sp.pair({k: figs[k]}, hand),
+        bad += sp.judged("tile_accuracy", "end_to_end_error", sp.pair({k: figs[k]}, hand),
                       k[1], k[0])
     assert set(figs) - set(none) >= {sp.key("tt", 27.0), sp.key("fs", 85.0)}, figs
     assert not bad, bad

@@ -40,14 +40,6 @@ def made(tmp_path_factory):
     return characterized.get(tmp_path_factory)
 
 
-def judged(bench: str, row: str, pairs, temp_c=None, corner=None) -> list:
-    """Judge `pairs` against the entry for (bench, row, temp); the pairs, printed."""
-    bad = so.judge(so.entry(bench, row, temp_c, ITEMS, corner), pairs)
-    print("\n".join(f"{bench} {row} {p}: {r:.6g} / {s:.6g} = {r / s if s else math.inf:.6g}"
-                    for p, r, s in pairs))
-    return bad
-
-
 # --- the extractor's spread ------------------------------------------------------------------
 
 @pytest.mark.parametrize("bench,view", [("extractor", "pre"), ("extractor_post", "post")])
@@ -67,7 +59,7 @@ def test_extractor_spread_against_the_startup_transient(made, bench, view):
              for f in doc["figures"] if f["row"] == "extractor_spread"
              and f.get("view", "pre") == view]
     assert len(pairs) == 1
-    assert not judged(bench, "extractor_spread", pairs)
+    assert not sp.judged(bench, "extractor_spread", pairs)
 
 
 # --- the splitter's step ratio --------------------------------------------------------------
@@ -86,7 +78,7 @@ def test_splitter_ratio_against_the_tile_monte_carlo(made, bench, view):
     figs = sp.step_figures(doc, "splitter_ratio", view)
     pairs = [(f"{c} {t:g} C {s}", v, means.get(s, math.nan))
              for (c, t, s), vals in sorted(figs.items()) for v in vals]
-    assert not judged(bench, "splitter_ratio", pairs, 27.0)
+    assert not sp.judged(bench, "splitter_ratio", pairs, 27.0)
 
 
 def test_tile_mc_splitter_ratio_against_the_block_alone(made):
@@ -104,7 +96,7 @@ def test_tile_mc_splitter_ratio_against_the_block_alone(made):
               sp.deepest_step(nominal.get(sp.key("tt", t), {}), s))
              for (c, t, s), vals in sorted(figs.items())]
     assert len(pairs) == d["conditions"]["held_taps"] - 1
-    assert not judged("tile_mc", "splitter_ratio", pairs, 27.0)
+    assert not sp.judged("tile_mc", "splitter_ratio", pairs, 27.0)
 
 
 # --- the tile Monte Carlo's Vref and calibration path --------------------------------------
@@ -120,7 +112,7 @@ def test_tile_mc_vref_against_the_shift_generator_monte_carlo(made):
     pairs = sp.pair(sp.figures(made.result("tile_mc"), "tile_vref_mc"),
                     {sp.key("tt", sh["conditions"]["temp_c"]): second})
     assert len(pairs) == made.result("tile_mc")["conditions"]["runs"]
-    assert not judged("tile_mc", "tile_vref_mc", pairs, 27.0)
+    assert not sp.judged("tile_mc", "tile_vref_mc", pairs, 27.0)
 
 
 def test_tile_mc_cal_path_gain_against_the_nominal_path(made):
@@ -133,7 +125,7 @@ def test_tile_mc_cal_path_gain_against_the_nominal_path(made):
     second = {sp.key(r["corner"], r["temp_c"]): float(r["gain"]) for r in cp}
     pairs = sp.pair(sp.figures(made.result("tile_mc"), "cal_path_gain"), second)
     assert len(pairs) == made.result("tile_mc")["conditions"]["runs"]
-    assert not judged("tile_mc", "cal_path_gain", pairs, 27.0)
+    assert not sp.judged("tile_mc", "cal_path_gain", pairs, 27.0)
 
 
 # --- the mirrors' Monte Carlo ----------------------------------------------------------------
@@ -161,7 +153,7 @@ def test_mirror_gain_monte_carlo_against_the_other_deck(made, bench, other):
         side, i_a = sp.mirror_row_current(row)
         second = sp.log_interp(mean_of(oth, side), i_a)
         pairs = sp.pair(sp.mean_figures(doc, row), {sp.key("tt", 27.0): second})
-        bad += judged(bench, row, pairs, 27.0)
+        bad += sp.judged(bench, row, pairs, 27.0)
     assert not bad, bad
 
 
@@ -192,7 +184,7 @@ def test_modulator_mc_floor_against_the_nominal_slope(made):
     for f in figs:
         corner = f["corner"].removesuffix("_mm")
         g = sp.floor_slope(fl, corner, f["temp_c"], "i_net_a")
-        bad += judged("modulator_mc", "leakage_floor_85c",
+        bad += sp.judged("modulator_mc", "leakage_floor_85c",
                       _floor_mc_pairs(f, mc["data"]["vos_v"], mc["data"]["floor_a"], g),
                       f["temp_c"], f["corner"])
     assert not bad, bad
@@ -215,7 +207,7 @@ def test_tile_floor_mc_against_the_nominal_slope(made):
         corner = f["corner"].removesuffix("_mm")
         rows = [r for r in mc["data"]["rows"] if r["corner"] == corner]
         g = sp.floor_slope(devs, corner, f["temp_c"], "total_a")
-        bad += judged("tile_floor_mc", "leakage_floor_85c",
+        bad += sp.judged("tile_floor_mc", "leakage_floor_85c",
                       _floor_mc_pairs(f, [r["vos_v"] for r in rows],
                                       [r["total_a"] for r in rows], g),
                       f["temp_c"], f["corner"])

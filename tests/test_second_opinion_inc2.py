@@ -39,14 +39,6 @@ def made(tmp_path_factory):
     return characterized.get(tmp_path_factory)
 
 
-def judged(bench: str, row: str, pairs, temp_c=None) -> list:
-    """Judge `pairs` against the entry for (bench, row, temp); the pairs, printed."""
-    bad = so.judge(so.entry(bench, row, temp_c, ITEMS), pairs)
-    print("\n".join(f"{bench} {row} {p}: {r:.4g} / {s:.4g} = {r / s if s else math.inf:.4g}"
-                    for p, r, s in pairs))
-    return bad
-
-
 def test_inc2_power_against_the_static_operating_point(made):
     """inc2_power (VDD x the average I(VDD) over a 1 nA conversion, tran.sp's measure)
     against VDD x I(VDD) of the same block held static in reset at the same corner and
@@ -55,7 +47,7 @@ def test_inc2_power_against_the_static_operating_point(made):
     slewing) is what separates them, 8 .. 9 % at 27 C."""
     d = made.result("incremental2")
     pairs = sp.pair(sp.figures(d, "inc2_power"), sp.power_second(d["data"]["power_op"]))
-    bad = judged("incremental2", "inc2_power", pairs)
+    bad = sp.judged("incremental2", "inc2_power", pairs)
     assert not bad, bad
 
 
@@ -73,7 +65,7 @@ def test_inc2_full_scale_against_the_charge_balance(made, bench, view):
     d = made.result(bench)
     pairs = sp.pair(sp.figures(d, "inc2_full_scale", view),
                     sp.inc2_packet_balance(d["data"]["conversions"]))
-    bad = judged(bench, "inc2_full_scale", pairs)
+    bad = sp.judged(bench, "inc2_full_scale", pairs)
     assert not bad, bad
 
 
@@ -90,7 +82,7 @@ def test_inc2_swing_against_the_hand_analysis(made, bench, view):
     d = made.result(bench)
     figs = sp.figures(d, "inc2_swing", view)
     hand = derive.inc2_swing()[0]
-    bad = judged(bench, "inc2_swing", sp.pair(figs, {k: hand for k in figs}))
+    bad = sp.judged(bench, "inc2_swing", sp.pair(figs, {k: hand for k in figs}))
     assert not bad, bad
 
 
@@ -107,5 +99,5 @@ def test_inc2_area_against_the_signed_off_gds(made):
     assert gds.is_file(), gds
     pairs = sp.pair(sp.figures(d, "inc2_area"),
                     {sp.key("-", None): sp.gds_area_mm2(gds, cell)})
-    bad = judged("incremental2", "inc2_area", pairs)
+    bad = sp.judged("incremental2", "inc2_area", pairs)
     assert not bad, bad

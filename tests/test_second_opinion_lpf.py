@@ -34,14 +34,6 @@ def made(tmp_path_factory):
     return characterized.get(tmp_path_factory)
 
 
-def judged(bench: str, row: str, pairs, temp_c=None) -> list:
-    """Judge `pairs` against the entry for (bench, row, temp); the pairs, printed."""
-    bad = so.judge(so.entry(bench, row, temp_c, ITEMS), pairs)
-    print("\n".join(f"{bench} {row} {p}: {r:.4g} / {s:.4g} = {r / s if s else math.inf:.4g}"
-                    for p, r, s in pairs))
-    return bad
-
-
 def by_temp(pairs_of, figs: dict):
     """The figures split by temperature (an entry may hold one temperature only)."""
     temps = sorted({k[1] for k in figs}, key=lambda t: -math.inf if t is None else t)
@@ -63,7 +55,7 @@ def test_lpf_cutoff_ratio_against_the_two_sines(made, bench, view):
     bad = []
     for t, pairs in by_temp(lambda f: sp.lpf_pair(f, second),
                             sp.lpf_figures(d, "lpf_cutoff_ratio", view)):
-        bad += judged(bench, "lpf_cutoff_ratio", pairs, t)
+        bad += sp.judged(bench, "lpf_cutoff_ratio", pairs, t)
     assert not bad, bad
 
 
@@ -76,7 +68,7 @@ def test_lpf_fc_brief_against_the_two_sines(made):
     bad = []
     for t, pairs in by_temp(lambda f: sp.lpf_pair(f, second),
                             sp.lpf_figures(d, "lpf_fc_brief")):
-        bad += judged("lpf", "lpf_fc_brief", pairs, t)
+        bad += sp.judged("lpf", "lpf_fc_brief", pairs, t)
     assert not bad, bad
 
 
@@ -91,7 +83,7 @@ def test_lpf_dc_gain_against_the_sine_mean(made, bench, view):
     bad = []
     for t, pairs in by_temp(lambda f: sp.lpf_pair(f, second),
                             sp.lpf_figures(d, "lpf_dc_gain", view)):
-        bad += judged(bench, "lpf_dc_gain", pairs, t)
+        bad += sp.judged(bench, "lpf_dc_gain", pairs, t)
     assert not bad, bad
 
 
@@ -104,7 +96,7 @@ def test_lpf_lowest_ib_against_the_two_sine_sweep(made):
     second = sp.lpf_lowest_by_sine(d)
     bad = []
     for t, pairs in by_temp(lambda f: sp.pair(f, second), sp.figures(d, "lpf_lowest_ib")):
-        bad += judged("lpf", "lpf_lowest_ib", pairs, t)
+        bad += sp.judged("lpf", "lpf_lowest_ib", pairs, t)
     assert not bad, bad
 
 
@@ -117,6 +109,6 @@ def test_lpf_area_against_the_signed_off_gds(made):
     gds = made.build / "signoff" / "lpf" / f"{cell}.gds"
     assert gds.is_file(), gds
     figs = sp.figures(d, "lpf_area", "post")
-    bad = judged("lpf_post", "lpf_area",
+    bad = sp.judged("lpf_post", "lpf_area",
                  sp.pair(figs, {k: sp.gds_area_mm2(gds, cell) for k in figs}))
     assert not bad, bad

@@ -45,13 +45,8 @@ def made(tmp_path_factory):
 
 
 def judged(bench: str, quantity: str, pairs, temp_c=None) -> list:
-    """Judge `pairs` against the entry for (bench, "mc_summary:<quantity>"); the pairs,
-    printed."""
-    row = f"mc_summary:{quantity}"
-    bad = so.judge(so.entry(bench, row, temp_c, ITEMS), pairs)
-    print("\n".join(f"{bench} {row} {p}: {r:.6g} / {s:.6g} = {r / s if s else math.inf:.6g}"
-                    for p, r, s in pairs))
-    return bad
+    """second_pairs.judged for the row "mc_summary:<quantity>"."""
+    return sp.judged(bench, f"mc_summary:{quantity}", pairs, temp_c)
 
 
 def line(name: str, doc: dict) -> str:

@@ -12,6 +12,16 @@ from __future__ import annotations
 import math
 
 
+def judged(bench: str, row: str, pairs, temp_c=None, corner=None) -> list[str]:
+    """The pairs of (bench, row) at temp_c (and corner) held to their one entry in
+    spec/second_opinion.toml: the failures (empty: they agree); every pair printed."""
+    from vufemtoamp.spec import second_opinion as so
+    bad = so.judge(so.entry(bench, row, temp_c, so.load(so.DATA), corner), pairs)
+    print("\n".join(f"{bench} {row} {p}: {r:.6g} / {s:.6g} = "
+                    f"{r / s if s else math.inf:.6g}" for p, r, s in pairs))
+    return bad
+
+
 def key(corner, temp_c) -> tuple[str, float | None]:
     return str(corner), (None if temp_c is None else float(temp_c))
 
