@@ -133,23 +133,23 @@ its "85 C" floor was the 27 C one to every digit; `tests/test_runner.py`).
 
 ## Second opinions
 
-Every figure a bench reports (every row of every results file make tile writes) is held
-against an independent simulation or method (issue 50): `spec/second_opinion.toml` names,
-for each results file and row, what the second opinion is, how close the two must agree
-and why (the ratios measured), and the test that pairs them point by point
-(`tests/test_second_opinion*.py`, on make tile's own run: no simulation of their own).
-A band is narrower than 2x, so half or twice a figure fails; `tests/test_second_opinion.py`
-fails any figure a bench starts writing without an entry.  Examples: the tile's power
-(a transient's average over six supplies) against the one-supply tile's operating point
-(1.005 .. 1.019 pre, 1.04 on the extraction, which adds its wiring's C V f); the
-modulator's floor op against its input-open ramp at 85 C (within 6 %); the full scale
-against the hand packet (within 2.1 %); the nonlinearity and end-to-end rows (the
-behavioural loop) against the same measured packet line read in closed form; the areas
-against the bounding box of the GDS the sign-off checked, read by KLayout; the LPF's
-cut-off and DC gain against a two-sine transient after the step (`blocks/lpf/step.sp`);
-the numbers of the datasheet's Monte Carlo lines (`mc_summary:*` entries) -- a mean
-against the block's nominal figure, a sigma of 40 draws against the hand Pelgrom
-estimate.  The
+Every figure a bench reports (every row of every results file make tile writes, and the
+numbers of the datasheet's Monte Carlo lines) is held against an independent simulation or
+method (issue 50): `spec/second_opinion.toml` names, for each results file and row, what
+the second opinion is, how close the two must agree and why (the ratios measured), and the
+test that pairs them point by point (`tests/test_second_opinion*.py`, on make tile's own
+run: no simulation of their own).  A band is narrower than 2x, so half or twice a figure
+fails; `tests/test_second_opinion.py` fails any figure a bench starts writing without an
+entry.  Examples: the tile's power (a transient's average over six supplies) against the
+one-supply tile's operating point (1.005 .. 1.019 pre, 1.04 on the extraction, which adds
+its wiring's C V f); the incremental modulator's power against its static operating point
+in reset (1.08 .. 1.09); the modulator's floor op against its input-open ramp at 85 C
+(within 6 % on the schematic, 10 % on the extraction); the full scale against the hand
+packet (within 2 %); the nonlinearity and end-to-end rows (the behavioural loop) against
+the same measured packet line read in closed form; the areas against the bounding box of
+the GDS the sign-off checked, read by KLayout; the LPF's cut-off and DC gain against a
+two-sine transient after the step (`blocks/lpf/step.sp`); a Monte Carlo mean against the
+block's nominal figure, a sigma of 40 draws against the hand Pelgrom estimate.  The
 handed-over case c-second-opinion (a halved power, a floor deck without `.temp`) runs its
 patches on copies (`tests/test_second_opinion_case.py`).
 
