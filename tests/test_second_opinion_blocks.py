@@ -25,14 +25,11 @@ from pathlib import Path
 
 import pytest
 
-from vufemtoamp.spec import second_opinion as so
-
 sys.path.insert(0, str(Path(__file__).with_name("cases")))
 import characterized  # noqa: E402
 import second_pairs as sp  # noqa: E402
 
 pytestmark = pytest.mark.xdist_group("make_tile")
-ITEMS = so.load(so.DATA)
 
 
 @pytest.fixture(scope="module")

@@ -18,20 +18,16 @@ Held on make tile's own run (tests/cases/characterized.py), with no simulation o
 inc2_clocks and inc2_nonlinearity (the behavioural loop at M = 512 .. 2048) have no
 second method yet (kind "none": the open list).
 """
-import math
 import sys
 from pathlib import Path
 
 import pytest
-
-from vufemtoamp.spec import second_opinion as so
 
 sys.path.insert(0, str(Path(__file__).with_name("cases")))
 import characterized  # noqa: E402
 import second_pairs as sp  # noqa: E402
 
 pytestmark = pytest.mark.xdist_group("make_tile")
-ITEMS = so.load()
 
 
 @pytest.fixture(scope="module")

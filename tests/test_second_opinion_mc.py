@@ -21,7 +21,6 @@ Each test also finds the paired number in the line the datasheet prints, so a li
 starts printing another field fails here.  Held on make tile's own run
 (tests/cases/characterized.py), with no simulation of its own.
 """
-import math
 import sys
 from pathlib import Path
 
