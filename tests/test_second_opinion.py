@@ -93,7 +93,8 @@ def test_every_reported_figure_has_one_second_opinion(made):
             hit = [k for k, e in enumerate(ITEMS)
                    if e.holds(d["bench"], f["row"], f.get("temp_c"), f["corner"])]
             used.update(hit)
-            where = f"{d['bench']}: {f['row']} {f.get('view', 'pre')} {f['corner']} {f.get('temp_c')}"
+            where = (f"{d['bench']}: {f['row']} {f.get('view', 'pre')} {f['corner']} "
+                     f"{f.get('temp_c')}")
             (missing if not hit else twice if len(hit) > 1 else []).append(where)
     assert not missing, sorted(set(missing))
     assert not twice, sorted(set(twice))
@@ -131,10 +132,10 @@ def test_power_against_the_one_supply_operating_point(made):
     bad = []
     pw = doc(made, "tile_power")
     bad += sp.judged("tile_power", "power",
-                  sp.pair(sp.figures(pw, "power"), sp.power_second(pw["data"]["power"])))
+                     sp.pair(sp.figures(pw, "power"), sp.power_second(pw["data"]["power"])))
     post = doc(made, "tile_post")
     bad += sp.judged("tile_post", "power",
-                  sp.pair(sp.figures(post, "power", "post"),
+                     sp.pair(sp.figures(post, "power", "post"),
                           sp.power_second(post["data"]["power_op"])))
     assert not bad, bad
 
@@ -194,7 +195,7 @@ def test_full_scale_against_the_hand_packet(made, tmp_path, monkeypatch):
     bad = []
     pre = sp.figures(doc(made, "tile_full_scale"), "full_scale")
     bad += sp.judged("tile_full_scale", "full_scale",
-                  sp.pair(pre, {k: derive.full_scale_at(*k) for k in pre}))
+                     sp.pair(pre, {k: derive.full_scale_at(*k) for k in pre}))
     post = sp.figures(doc(made, "tile_post"), "full_scale", "post")
 
     def hand_post(k):
@@ -216,7 +217,7 @@ def test_tile_area_against_the_signed_off_gds(made):
     gds = made.build / "signoff" / "tile" / f"{cell}_nofill.gds"
     area = sp.figures(doc(made, "tile_post"), "area", "post")
     assert not sp.judged("tile_post", "area",
-                      sp.pair(area, {k: sp.gds_area_mm2(gds, cell) for k in area}))
+                         sp.pair(area, {k: sp.gds_area_mm2(gds, cell) for k in area}))
 
 
 # --- the calibration path's gain ---------------------------------------------------------------
@@ -239,7 +240,7 @@ def test_cal_path_gain_against_a_transient_and_the_monte_carlo_tap(made):
     figs = {kk: v for kk, v in sp.figures(cp, "cal_path_gain").items() if kk == k}
     assert figs, cp["figures"][:3]
     assert not sp.judged("tile_cal_path", "cal_path_gain",
-                      sp.pair(figs, {k: cal["i_residue_a"] / tap_mc}), 27.0, "tt")
+                         sp.pair(figs, {k: cal["i_residue_a"] / tap_mc}), 27.0, "tt")
 
 
 # --- nonlinearity (the tile's row, the modulator alone) ------------------------------------------
@@ -261,20 +262,20 @@ def test_nonlinearity_against_the_hand_packet_line(made):
                 q1 - slope * i1, slope, r["top_a"])
         view = "post" if bench == "tile_post" else "pre"
         bad += sp.judged(bench, "nonlinearity",
-                      sp.pair(sp.figures(d, "nonlinearity", view), hand))
+                         sp.pair(sp.figures(d, "nonlinearity", view), hand))
     m = doc(made, "modulator")
     hand = {}
     for k, rec in m["data"]["nonlinearity"].items():
         c, t = k.split()[:2]
         hand[sp.key(c, t)] = sp.hand_nonlinearity_pct(*sp.loop_line(rec["params"]), rec["i"][-1])
     bad += sp.judged("modulator", "modulator_nonlinearity",
-                  sp.pair(sp.figures(m, "modulator_nonlinearity"), hand))
+                     sp.pair(sp.figures(m, "modulator_nonlinearity"), hand))
     mp = doc(made, "modulator_post")
     recs = {"tt": mp["data"]["model"], **mp["data"].get("model_rc", {})}
     hand = {sp.key(c, 27.0): sp.hand_nonlinearity_pct(*sp.loop_line(r["params"]), r["i"][-1])
             for c, r in recs.items()}
     bad += sp.judged("modulator_post", "modulator_nonlinearity",
-                  sp.pair(sp.figures(mp, "modulator_nonlinearity", "post"), hand))
+                     sp.pair(sp.figures(mp, "modulator_nonlinearity", "post"), hand))
     assert not bad, bad
 
 
@@ -295,7 +296,7 @@ def test_modulator_full_scale_against_the_hand_packet(made, tmp_path, monkeypatc
     m = doc(made, "modulator")
     pre = sp.figures(m, "modulator_full_scale")
     bad += sp.judged("modulator", "modulator_full_scale",
-                  sp.pair(pre, {k: derive.full_scale_at(*k) for k in pre}))
+                     sp.pair(pre, {k: derive.full_scale_at(*k) for k in pre}))
     mp = doc(made, "modulator_post")
     net = Path(mp["data"]["netlist"])
 
@@ -306,7 +307,7 @@ def test_modulator_full_scale_against_the_hand_packet(made, tmp_path, monkeypatc
         return derive.full_scale_at(*k) + wiring * mod.vref_v * mod.fclk_hz
     post = sp.figures(mp, "modulator_full_scale", "post")
     bad += sp.judged("modulator_post", "modulator_full_scale",
-                  sp.pair(post, {k: hand_post(k) for k in post}))
+                     sp.pair(post, {k: hand_post(k) for k in post}))
     assert not bad, bad
 
 
@@ -341,6 +342,6 @@ def test_end_to_end_error_against_the_hand_reading(made):
             none.append(k)          # the open list's (second_opinions)
             continue
         bad += sp.judged("tile_accuracy", "end_to_end_error", sp.pair({k: figs[k]}, hand),
-                      k[1], k[0])
+                         k[1], k[0])
     assert set(figs) - set(none) >= {sp.key("tt", 27.0), sp.key("fs", 85.0)}, figs
     assert not bad, bad

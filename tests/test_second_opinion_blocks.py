@@ -182,8 +182,8 @@ def test_modulator_mc_floor_against_the_nominal_slope(made):
         corner = f["corner"].removesuffix("_mm")
         g = sp.floor_slope(fl, corner, f["temp_c"], "i_net_a")
         bad += sp.judged("modulator_mc", "leakage_floor_85c",
-                      _floor_mc_pairs(f, mc["data"]["vos_v"], mc["data"]["floor_a"], g),
-                      f["temp_c"], f["corner"])
+                         _floor_mc_pairs(f, mc["data"]["vos_v"], mc["data"]["floor_a"], g),
+                         f["temp_c"], f["corner"])
     assert not bad, bad
 
 
@@ -205,7 +205,7 @@ def test_tile_floor_mc_against_the_nominal_slope(made):
         rows = [r for r in mc["data"]["rows"] if r["corner"] == corner]
         g = sp.floor_slope(devs, corner, f["temp_c"], "total_a")
         bad += sp.judged("tile_floor_mc", "leakage_floor_85c",
-                      _floor_mc_pairs(f, [r["vos_v"] for r in rows],
+                         _floor_mc_pairs(f, [r["vos_v"] for r in rows],
                                       [r["total_a"] for r in rows], g),
-                      f["temp_c"], f["corner"])
+                         f["temp_c"], f["corner"])
     assert not bad, bad

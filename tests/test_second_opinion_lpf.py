@@ -31,10 +31,12 @@ def made(tmp_path_factory):
     return characterized.get(tmp_path_factory)
 
 
-def by_temp(pairs_of, figs: dict):
-    """The figures split by temperature (an entry may hold one temperature only)."""
+def judged_by_temp(bench: str, row: str, figs: dict, second: dict) -> list[str]:
+    """figs paired with second and judged one temperature at a time (an entry may hold
+    one temperature only): the failures."""
     temps = sorted({k[1] for k in figs}, key=lambda t: -math.inf if t is None else t)
-    return [(t, pairs_of({k: v for k, v in figs.items() if k[1] == t})) for t in temps]
+    return [b for t in temps for b in sp.judged(
+        bench, row, sp.pair({k: v for k, v in figs.items() if k[1] == t}, second), t)]
 
 
 BENCHES = [("lpf", "pre"), ("lpf_post", "post")]
@@ -49,10 +51,8 @@ def test_lpf_cutoff_ratio_against_the_two_sines(made, bench, view):
     another estimator (amplitude ratio of two tones), the DC gain cancelled."""
     d = made.result(bench)
     second = sp.lpf_second(d, "ratio_sine")
-    bad = []
-    for t, pairs in by_temp(lambda f: sp.lpf_pair(f, second),
-                            sp.lpf_figures(d, "lpf_cutoff_ratio", view)):
-        bad += sp.judged(bench, "lpf_cutoff_ratio", pairs, t)
+    bad = judged_by_temp(bench, "lpf_cutoff_ratio",
+                         sp.figures(d, "lpf_cutoff_ratio", view, by=sp.lpf_note), second)
     assert not bad, bad
 
 
@@ -62,10 +62,8 @@ def test_lpf_fc_brief_against_the_two_sines(made):
     not over a theory, so a wrong n_s or C in the theory cannot hide here."""
     d = made.result("lpf")
     second = sp.lpf_second(d, "fc_sine_hz")
-    bad = []
-    for t, pairs in by_temp(lambda f: sp.lpf_pair(f, second),
-                            sp.lpf_figures(d, "lpf_fc_brief")):
-        bad += sp.judged("lpf", "lpf_fc_brief", pairs, t)
+    bad = judged_by_temp("lpf", "lpf_fc_brief",
+                         sp.figures(d, "lpf_fc_brief", by=sp.lpf_note), second)
     assert not bad, bad
 
 
@@ -77,10 +75,8 @@ def test_lpf_dc_gain_against_the_sine_mean(made, bench, view):
     the op reported.  Signed: an Io read with the wrong sense gives -1."""
     d = made.result(bench)
     second = sp.lpf_second(d, "gain_sine")
-    bad = []
-    for t, pairs in by_temp(lambda f: sp.lpf_pair(f, second),
-                            sp.lpf_figures(d, "lpf_dc_gain", view)):
-        bad += sp.judged(bench, "lpf_dc_gain", pairs, t)
+    bad = judged_by_temp(bench, "lpf_dc_gain",
+                         sp.figures(d, "lpf_dc_gain", view, by=sp.lpf_note), second)
     assert not bad, bad
 
 
@@ -91,9 +87,8 @@ def test_lpf_lowest_ib_against_the_two_sine_sweep(made):
     differ by at least one tap (>= 1.41x on the long sweep, 1.59x on the short)."""
     d = made.result("lpf")
     second = sp.lpf_lowest_by_sine(d)
-    bad = []
-    for t, pairs in by_temp(lambda f: sp.pair(f, second), sp.figures(d, "lpf_lowest_ib")):
-        bad += sp.judged("lpf", "lpf_lowest_ib", pairs, t)
+    bad = judged_by_temp("lpf", "lpf_lowest_ib",
+                         sp.figures(d, "lpf_lowest_ib"), second)
     assert not bad, bad
 
 
@@ -107,5 +102,5 @@ def test_lpf_area_against_the_signed_off_gds(made):
     assert gds.is_file(), gds
     figs = sp.figures(d, "lpf_area", "post")
     bad = sp.judged("lpf_post", "lpf_area",
-                 sp.pair(figs, {k: sp.gds_area_mm2(gds, cell) for k in figs}))
+                    sp.pair(figs, {k: sp.gds_area_mm2(gds, cell) for k in figs}))
     assert not bad, bad

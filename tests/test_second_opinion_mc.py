@@ -291,8 +291,8 @@ def test_lpf_mc_means_against_the_nominal_bench(made, quantity, field, row, text
     mc = made.result("lpf_mc")
     c, s = mc["conditions"], mc["data"]["stats"]
     printed(text.format(s[field]), line("lpf", mc))
-    k = sp.lpf_key("tt", c["temp_c"], f"Ib {fmt_eng(c['ib_a'], 'A')}")
-    nom = sp.lpf_figures(made.result("lpf"), row).get(k, [])
+    k = sp.key("tt", c["temp_c"], f"Ib {fmt_eng(c['ib_a'], 'A')}")
+    nom = sp.figures(made.result("lpf"), row, by=sp.lpf_note).get(k, [])
     assert len(nom) == 1, nom
     pairs = [(f"{c['section']} {c['temp_c']:g} C Ib {fmt_eng(c['ib_a'], 'A')}, mean of "
               f"{c['runs']}", s[field], nom[0])]

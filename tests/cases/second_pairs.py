@@ -22,21 +22,25 @@ def judged(bench: str, row: str, pairs, temp_c=None, corner=None) -> list[str]:
     return bad
 
 
-def key(corner, temp_c) -> tuple[str, float | None]:
-    return str(corner), (None if temp_c is None else float(temp_c))
+def key(corner, temp_c, *more: str) -> tuple:
+    """A point: (corner, temperature), and what else tells two figures there apart (an
+    LPF's "Ib 1 pA", a splitter step "I0/I1")."""
+    return (str(corner), None if temp_c is None else float(temp_c), *more)
 
 
 def label(k) -> str:
-    c, t = k
-    return c if t is None else f"{c} {t:g} C"
+    c, t = k[:2]
+    return " ".join([c if t is None else f"{c} {t:g} C", *k[2:]]).strip()
 
 
-def figures(doc: dict, row: str, view: str = "pre") -> dict:
-    """(corner, temp) -> [values] of one row and view in one results document."""
+def figures(doc: dict, row: str, view: str = "pre", by=None) -> dict:
+    """point -> [values] of one row and view in one results document; by(figure): the
+    point's further part, if any (second_pairs.key)."""
     out: dict = {}
     for f in doc["figures"]:
         if f["row"] == row and f.get("view", "pre") == view:
-            out.setdefault(key(f["corner"], f["temp_c"]), []).append(float(f["value"]))
+            k = key(f["corner"], f["temp_c"], *(() if by is None else (by(f),)))
+            out.setdefault(k, []).append(float(f["value"]))
     return out
 
 
@@ -44,7 +48,7 @@ def pair(reported: dict, second: dict, how=lambda v: v) -> list[tuple[str, float
     """One pair per reported value whose point the second opinion has; a reported point
     without one is a pair with NaN (judge fails it: nothing compared is not agreement)."""
     out = []
-    for k, vals in sorted(reported.items(), key=lambda kv: (kv[0][0], kv[0][1] or 0)):
+    for k, vals in sorted(reported.items(), key=lambda kv: (kv[0][0], kv[0][1] or 0, *kv[0][2:])):
         for v in vals:
             out.append((label(k), how(v), second.get(k, math.nan)))
     return out
@@ -60,23 +64,24 @@ def power_second(records: list[dict]) -> dict:
 
 # --- the modulator's floor -------------------------------------------------------------------
 
-def floor_ramp(records) -> dict:
-    """The input-open ramp's node current (transient: Cint dvo/dt), by point, from the
-    modulator bench's data["floor"] (a list) or its post hook's data["floors"] (a dict
-    "<corner> <temp>" -> record)."""
+def _floor_records(records) -> list[dict]:
+    """The modulator bench's data["floor"] (a list) or its post hook's data["floors"] (a
+    dict "<corner> <temp>" -> record), as a list of records with corner and temp_c."""
     if isinstance(records, dict):
-        records = [dict(r, corner=k.split()[0], temp_c=float(k.split()[1]))
-                   for k, r in records.items()]
-    return {key(r["corner"], r["temp_c"]): float(r["i_ramp_a"]) for r in records
-            if r.get("i_ramp_a") is not None}
+        return [dict(r, corner=k.split()[0], temp_c=float(k.split()[1]))
+                for k, r in records.items()]
+    return records
+
+
+def floor_ramp(records) -> dict:
+    """The input-open ramp's node current (transient: Cint dvo/dt), by point."""
+    return {key(r["corner"], r["temp_c"]): float(r["i_ramp_a"])
+            for r in _floor_records(records) if r.get("i_ramp_a") is not None}
 
 
 def floor_op(records) -> dict:
     """The floor operating point's node current (floor.sp / post_floor.sp), by point."""
-    if isinstance(records, dict):
-        records = [dict(r, corner=k.split()[0], temp_c=float(k.split()[1]))
-                   for k, r in records.items()]
-    return {key(r["corner"], r["temp_c"]): float(r["i_net_a"]) for r in records}
+    return {key(r["corner"], r["temp_c"]): float(r["i_net_a"]) for r in _floor_records(records)}
 
 
 # --- area ------------------------------------------------------------------------------------
@@ -93,20 +98,10 @@ def gds_area_mm2(gds, cell: str) -> float:
 
 # --- LPF ---------------------------------------------------------------------------------------
 
-def lpf_key(corner, temp_c, note: str) -> tuple[str, float | None, str]:
-    """An LPF point: corner, temperature and the figure's note ("Ib 1 pA"): the bench
-    reports the cut-off and the DC gain at several Ib per corner and temperature."""
-    return str(corner), (None if temp_c is None else float(temp_c)), str(note)
-
-
-def lpf_figures(doc: dict, row: str, view: str = "pre") -> dict:
-    """(corner, temp, note) -> [values] of one row and view of results/lpf*.json."""
-    out: dict = {}
-    for f in doc["figures"]:
-        if f["row"] == row and f.get("view", "pre") == view:
-            out.setdefault(lpf_key(f["corner"], f["temp_c"], f.get("note", "")),
-                           []).append(float(f["value"]))
-    return out
+def lpf_note(f: dict) -> str:
+    """An LPF figure's further point part (figures(by=lpf_note)): its note ("Ib 1 pA"); the
+    bench reports the cut-off and the DC gain at several Ib per corner and temperature."""
+    return str(f.get("note", ""))
 
 
 def lpf_second(doc: dict, field: str) -> dict:
@@ -115,17 +110,8 @@ def lpf_second(doc: dict, field: str) -> dict:
     theory's cut-off f1 and at f1/4 (blocks/lpf/step.sp, bench.small_sine).  A row
     without the field is left out (the figure's pair is then NaN, which fails)."""
     from vufemtoamp.units import fmt_eng
-    return {lpf_key(r["corner"], r["temp_c"], f"Ib {fmt_eng(r['ib_a'], 'A')}"): float(r[field])
+    return {key(r["corner"], r["temp_c"], f"Ib {fmt_eng(r['ib_a'], 'A')}"): float(r[field])
             for r in doc["data"]["rows"] if r.get(field) is not None}
-
-
-def lpf_pair(reported: dict, second: dict) -> list[tuple[str, float, float]]:
-    """As pair(), on LPF points (corner, temp, note)."""
-    out = []
-    for k, vals in sorted(reported.items(), key=lambda kv: (kv[0][0], kv[0][1] or 0, kv[0][2])):
-        for v in vals:
-            out.append((f"{label(k[:2])} {k[2]}".strip(), v, second.get(k, math.nan)))
-    return out
 
 
 def lpf_lowest_by_sine(doc: dict) -> dict:
@@ -184,7 +170,7 @@ def hand_end_to_end_pct(row: dict, n_clocks: int = 1 << 17, fclk_hz: float = 100
     for i in row["currents_a"]:
         if i >= fs * (n_clocks - 1) / n_clocks:
             return math.inf
-        e = (1 + (q0 + s * ical) / (q0 + s * i) - 1) * row["tap_meter_a"] / ical - 1
+        e = (q0 + s * ical) / (q0 + s * i) * row["tap_meter_a"] / ical - 1
         worst = max(worst, abs(e))
     return 100 * worst
 
@@ -213,12 +199,7 @@ def step_of(note: str) -> str:
 
 def step_figures(doc: dict, row: str = "splitter_ratio", view: str = "pre") -> dict:
     """(corner, temp, step) -> [values] of the step-ratio figures in one results document."""
-    out: dict = {}
-    for f in doc["figures"]:
-        if f["row"] == row and f.get("view", "pre") == view:
-            out.setdefault(key(f["corner"], f["temp_c"]) + (step_of(f["note"]),), []).append(
-                float(f["value"]))
-    return out
+    return figures(doc, row, view, by=lambda f: step_of(f["note"]))
 
 
 def tap_steps(iout_a) -> dict:
@@ -291,11 +272,11 @@ def log_interp(gains: dict, i_a: float) -> float:
 def mirror_row_current(row: str) -> tuple[str, float]:
     """("n" or "p", input current in A) of a row mirror_gain_<side>_<current>_mc."""
     import re
-    m = re.fullmatch(r"mirror_gain_([np])_(\d+(?:\.\d+)?)([munpf]?)A_mc", row)
+    from vufemtoamp.units import parse_eng
+    m = re.fullmatch(r"mirror_gain_([np])_(\S+A)_mc", row)
     if not m:
         raise ValueError(row)
-    scale = dict(m=1e-3, u=1e-6, n=1e-9, p=1e-12, f=1e-15)
-    return m.group(1), float(m.group(2)) * scale.get(m.group(3), 1.0)
+    return m.group(1), parse_eng(m.group(2))
 
 
 def floor_slope(records: list[dict], corner: str, temp_c: float, field: str) -> float:
@@ -322,20 +303,19 @@ def inc2_packet_balance(convs: list[dict], i_min_a: float = 1e-9,
     corner's conversions (results data["conversions"]) from i_min_a (a 10 pA or 100 pA
     run of 24 clocks holds 0 .. 1 packets) to below over-range, whole runs pooled,
     sum(Iin (M-1) T + Cint1 (vo1[M-1] - vo1[0])) / sum(packets counted in clocks 0..M-2)
-    (bench.packet_growth's balance; Cint1 the drawn MIM at the corner, conversion.Caps).
+    (bench.charge_balance, as bench.packet_growth; Cint1 the drawn MIM at the corner,
+    conversion.Caps).
     Free of the behavioural fit: no least squares, no lag term, no chunks."""
+    from vufemtoamp.blocks.incremental2.bench import charge_balance
     from vufemtoamp.blocks.incremental2.block import Incremental2
     from vufemtoamp.blocks.incremental2.conversion import Caps
     blk = Incremental2()
-    T = 1 / blk.fclk_hz
     q: dict = {}
     for c in convs:
         if c.get("kcal") is not None or not i_min_a <= c["iin_a"] < i_over_a:
             continue
-        c1 = Caps.at(blk, c["corner"]).cint1_f
-        v = c["vo1_dec_v"]
-        n = sum(int(b) for b in c["bits1"][:-1])
-        charge = c["iin_a"] * (c["cycles"] - 1) * T + c1 * (v[-1] - v[0])
+        charge, n = charge_balance(c["iin_a"], c["cycles"], c["bits1"], c["vo1_dec_v"],
+                                   Caps.at(blk, c["corner"]).cint1_f, blk.fclk_hz)
         acc = q.setdefault(key(c["corner"], c["temp_c"]), [0.0, 0])
         acc[0] += charge
         acc[1] += n
@@ -358,11 +338,9 @@ def at_point(records: list[dict], field: str, corner: str = "tt", temp_c: float 
 
 def rel_sigma(values) -> float:
     """Sample standard deviation (ddof 1) over the mean."""
-    v = [float(x) for x in values]
-    if len(v) < 2:
-        return math.nan
-    m = sum(v) / len(v)
-    return math.sqrt(sum((x - m) ** 2 for x in v) / (len(v) - 1)) / m
+    import numpy as np
+    v = np.asarray(values, dtype=float)
+    return float(v.std(ddof=1) / v.mean()) if v.size > 1 else math.nan
 
 
 def lognormal_mass(nominal: float, sigma_ln: float, lo: float | None, hi: float | None) -> float:
@@ -378,16 +356,10 @@ def lognormal_mass(nominal: float, sigma_ln: float, lo: float | None, hi: float 
 
 
 def splitter_hand_sigma() -> float:
-    """The step ratio's sigma by hand (blocks/splitter/derive.splitter_ratio: the kit's
-    sw_mm_vth0 on the 1/4 unit, weak inversion, n = 1.3, one unit against nine), as the
-    analysis prints it ("step ratio sigma = 8.6 %"); NaN when its text no longer says it."""
-    import re
+    """The step ratio's sigma by hand (blocks/splitter/derive.step_ratio_sigma: the kit's
+    sw_mm_vth0 on the 1/4 unit, weak inversion, n = 1.3, one unit against nine)."""
     from vufemtoamp.blocks.splitter import derive
-    for line in derive.splitter_ratio()[1]:
-        m = re.search(r"step ratio sigma = ([\d.]+) %", line)
-        if m:
-            return float(m.group(1)) / 100
-    return math.nan
+    return derive.step_ratio_sigma()
 
 
 def mirror_nominal_gains(mirror: dict, side: str, corner: str = "tt",

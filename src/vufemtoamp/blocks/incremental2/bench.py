@@ -478,11 +478,18 @@ def packet_growth(convs: list[Conversion], blk: Incremental2, i_lo: float = 1e-9
     """Packet 1's relative growth from i_lo to i_hi, each from its conversion's charge
     balance (input charge + Cint1 x vo1's change) over its packets: OTA1's lag (and p's
     coupling to vo1) as one number, free of the behavioural fit."""
-    T = 1 / blk.fclk_hz
-
     def q(i):
         c = next(c for c in convs if c.iin_a == i and c.kcal is None)
-        b1 = np.array([int(x) for x in c.bits1])
-        v = np.array(c.vo1_dec_v)
-        return (i * (c.cycles - 1) * T + blk.cint1.c_f * (v[-1] - v[0])) / b1[:-1].sum()
+        charge, n = charge_balance(i, c.cycles, c.bits1, c.vo1_dec_v, blk.cint1.c_f,
+                                   blk.fclk_hz)
+        return charge / n
     return q(i_hi) / q(i_lo) - 1
+
+
+def charge_balance(iin_a: float, cycles: int, bits1, vo1_dec_v, cint1_f: float,
+                   fclk_hz: float) -> tuple[float, int]:
+    """One conversion's charge balance on integrator 1: (the input's charge over clocks
+    0..M-2 plus Cint1 x vo1's change between the first and last decisions, the packets
+    comparator 1 counted in those clocks).  Their ratio is packet 1, free of the fit."""
+    charge = iin_a * (cycles - 1) / fclk_hz + cint1_f * (vo1_dec_v[-1] - vo1_dec_v[0])
+    return charge, int(sum(int(b) for b in bits1[:-1]))

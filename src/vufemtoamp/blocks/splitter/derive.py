@@ -6,14 +6,27 @@ import math
 from ...spec.derive import global_param, phi_t
 
 
-def splitter_ratio() -> tuple[float, list[str]]:
+W_UM, L_UM, RATIO, N_SLOPE = 1.0, 4.0, 10, 1.3   # the unit, the step, weak-inversion n
+
+
+def _mismatch() -> tuple[float, float, float, float]:
+    """(A_Vt in mV*um, sigma_Vt of one unit in mV, sigma_I/I of one unit, sigma of the step
+    ratio): the kit's sw_mm_vth0 on the unit, weak inversion dI/I = dVt/(n phi_t); the step
+    ratio (Ma + Mb-equivalent)/Mf with Mf 1 unit and Ma 9 units in parallel."""
     avt_mv_um = global_param("sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt") * 1e3  # mV*um
-    w, l, ratio = 1.0, 4.0, 10
-    sig_vt = avt_mv_um / math.sqrt(w * l)          # mV, one unit
-    n, phit = 1.3, phi_t(27) * 1e3
-    sig_i = sig_vt / (n * phit)                    # weak inversion dI/I = dVt/(n phi_t)
-    # step ratio = (Ma + Mb-equivalent)/Mf with Mf 1 unit and Ma 9 units in parallel
-    sig_ratio = math.sqrt(sig_i ** 2 + sig_i ** 2 / (ratio - 1))
+    sig_vt = avt_mv_um / math.sqrt(W_UM * L_UM)    # mV, one unit
+    sig_i = sig_vt / (N_SLOPE * phi_t(27) * 1e3)
+    return avt_mv_um, sig_vt, sig_i, math.sqrt(sig_i ** 2 + sig_i ** 2 / (RATIO - 1))
+
+
+def step_ratio_sigma() -> float:
+    """The step ratio's relative sigma by hand (the number splitter_ratio prints)."""
+    return _mismatch()[3]
+
+
+def splitter_ratio() -> tuple[float, list[str]]:
+    avt_mv_um, sig_vt, sig_i, sig_ratio = _mismatch()
+    w, l, ratio = W_UM, L_UM, RATIO
     k = 0.25 / sig_ratio
     return float(ratio), [
         f"unit counts: Mf = 1, Ma = {ratio - 1} units -> nominal step ratio {ratio}",
